@@ -1,0 +1,156 @@
+import math
+
+import pytest
+
+from ulholdcontour.lookup import Table
+from ulholdcontour.unseen import Record, centres, errors, judge, refine, worst
+
+LIMIT = 5e-12
+INDEX_1 = [10e-12, 50e-12, 250e-12]
+INDEX_2 = [20e-12, 100e-12, 500e-12]
+VALUES = [
+    [30e-12, 45e-12, 90e-12],
+    [35e-12, 52e-12, 110e-12],
+    [60e-12, 80e-12, 150e-12],
+]
+
+
+@pytest.fixture
+def table():
+    return Table(INDEX_1, INDEX_2, VALUES)
+
+
+def record(error, x=30e-12, y=60e-12):
+    return Record(x, y, 50e-12 + error, 50e-12, error)
+
+
+def test_centres_are_midpoints_of_every_cell_including_the_last():
+    points = centres(INDEX_1, INDEX_2)
+    assert [x for x, _ in points] == pytest.approx([30e-12, 30e-12, 150e-12, 150e-12])
+    assert [y for _, y in points] == pytest.approx([60e-12, 300e-12, 60e-12, 300e-12])
+
+
+def test_centres_lie_off_the_grid_in_both_axes():
+    for x, y in centres(INDEX_1, INDEX_2):
+        assert x not in INDEX_1
+        assert y not in INDEX_2
+
+
+def test_errors_are_lookup_minus_measured(table):
+    x, y = 150e-12, 300e-12
+    predicted = (52e-12 + 110e-12 + 80e-12 + 150e-12) / 4
+    records = errors(table, [(x, y, 90e-12)])
+    assert records[0].lookup == pytest.approx(predicted)
+    assert records[0].measured == 90e-12
+    assert records[0].error == pytest.approx(predicted - 90e-12)
+
+
+def test_error_just_past_limit_fails(table):
+    x, y = 150e-12, 300e-12
+    measured = table.lookup(x, y) - 5.01e-12
+    verdict = judge(errors(table, [(x, y, measured)]), LIMIT)
+    assert not verdict.passed
+    assert verdict.limit == LIMIT
+
+
+def test_error_just_under_limit_passes(table):
+    x, y = 150e-12, 300e-12
+    measured = table.lookup(x, y) - 4.99e-12
+    verdict = judge(errors(table, [(x, y, measured)]), LIMIT)
+    assert verdict.passed
+    assert verdict.worst.error == pytest.approx(4.99e-12)
+
+
+def test_limit_comes_from_the_caller():
+    records = [record(4e-12)]
+    assert judge(records, 5e-12).passed
+    assert not judge(records, 3e-12).passed
+
+
+def test_worst_ignores_record_order():
+    small, large = record(2e-12), record(4e-12, x=150e-12)
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
+
+
+def test_negative_error_larger_in_magnitude_wins():
+    positive, negative = record(3e-12), record(-4e-12, x=150e-12)
+    assert worst([positive, negative]) is negative
+    assert not judge([positive, negative], 3.5e-12).passed
+
+
+def test_tie_goes_to_first_record():
+    first, second = record(3e-12), record(-3e-12, x=150e-12)
+    assert worst([first, second]) is first
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, "fast"])
+def test_missing_or_garbled_measurement_raises(table, value):
+    with pytest.raises(ValueError):
+        errors(table, [(30e-12, 60e-12, 40e-12), (150e-12, 300e-12, value)])
+
+
+def test_empty_measurement_list_raises(table):
+    with pytest.raises(ValueError):
+        errors(table, [])
+    with pytest.raises(ValueError):
+        judge([], LIMIT)
+
+
+def test_measurement_outside_table_raises(table):
+    with pytest.raises(ValueError):
+        errors(table, [(300e-12, 60e-12, 40e-12)])
+
+
+def test_nan_error_in_record_raises():
+    with pytest.raises(ValueError):
+        judge([record(1e-12), record(math.nan)], LIMIT)
+
+
+@pytest.mark.parametrize("limit", [None, math.nan, 0.0, -5e-12])
+def test_bad_limit_raises(limit):
+    with pytest.raises(ValueError):
+        judge([record(1e-12)], limit)
+
+
+def test_garbled_index_for_centres_raises():
+    with pytest.raises(ValueError):
+        centres([10e-12, 10e-12], INDEX_2)
+    with pytest.raises(ValueError):
+        centres(INDEX_1, [20e-12])
+
+
+def test_refine_inserts_midpoints_of_failing_intervals_only():
+    index = [10e-12, 50e-12, 250e-12, 650e-12]
+    records = [
+        record(6e-12, x=30e-12, y=60e-12),
+        record(1e-12, x=150e-12, y=60e-12),
+        record(-7e-12, x=450e-12, y=60e-12),
+        record(8e-12, x=450e-12, y=300e-12),
+    ]
+    refined = refine(index, records, LIMIT, axis=0)
+    assert refined == pytest.approx([10e-12, 30e-12, 50e-12, 250e-12, 450e-12, 650e-12])
+
+
+def test_refine_uses_y_for_axis_1():
+    index = [20e-12, 100e-12, 500e-12]
+    records = [
+        record(6e-12, x=30e-12, y=300e-12),
+        record(1e-12, x=30e-12, y=60e-12),
+    ]
+    assert refine(index, records, LIMIT, axis=1) == pytest.approx([20e-12, 100e-12, 300e-12, 500e-12])
+
+
+def test_refine_leaves_passing_index_alone():
+    index = [20e-12, 100e-12, 500e-12]
+    assert refine(index, [record(1e-12)], LIMIT, axis=0) == pytest.approx(index)
+
+
+def test_refine_rejects_bad_axis_and_points_off_the_intervals():
+    index = [20e-12, 100e-12, 500e-12]
+    with pytest.raises(ValueError):
+        refine(index, [record(6e-12)], LIMIT, axis=2)
+    with pytest.raises(ValueError):
+        refine(index, [record(6e-12, x=100e-12)], LIMIT, axis=0)
+    with pytest.raises(ValueError):
+        refine(index, [record(6e-12, x=600e-12)], LIMIT, axis=0)

@@ -1,0 +1,164 @@
+"""Methods a (pass/fail) and b (10% push-out) on one constraint table."""
+
+import math
+from dataclasses import dataclass, field
+
+from . import search
+from .bench import NS, PS
+from .lookup import Table
+from . import unseen
+
+
+class EntryFailed(RuntimeError):
+    pass
+
+
+@dataclass
+class Settings:
+    resolution: float = 0.1 * PS
+    bracket_steps: int = 12
+    narrow_steps: int = 20
+    pushout: float = 0.10
+    settle_fraction: float = 0.10
+    self_check: float = 0.1 * PS
+
+
+@dataclass
+class Entry:
+    data_slew: float
+    clock_slew: float
+    value: float
+    reference: float
+    runs: int
+    trace: list = field(default_factory=list)
+
+
+class TableJob:
+    """Characterises one table (pin, timing_type, rise or fall) by one method."""
+
+    def __init__(self, bench, method, pin, table, cload, settings):
+        if method not in ("a", "b"):
+            raise ValueError(f"method {method!r}")
+        self.bench = bench
+        self.method = method
+        self.pin = pin
+        self.table = table
+        self.cload = cload
+        self.settings = settings
+        self.setup = table[0].startswith("setup")
+        after, before = bench.stored(pin, table)
+        self.rail = float(after)
+        self.edge = after != before
+
+    def far(self, data_slew, clock_slew):
+        th = self.bench.corner.thresholds
+        return th.ramp(data_slew, True) / 2 + th.ramp(clock_slew, True) / 2 + 1 * NS
+
+    def reference(self, data_slew, clock_slew):
+        """Delay at far setup and hold, and the layout that later runs share."""
+        th = self.bench.corner.thresholds
+        far = self.far(data_slew, clock_slew)
+        first = self.bench.layout(data_slew, clock_slew, 2 * far, 2 * far,
+                                  2 * NS + 4 * th.ramp(clock_slew, True))
+        delay = self._far_delay(data_slew, clock_slew, far, first)
+        window = max(2 * NS, 4 * delay)
+        layout = self.bench.layout(data_slew, clock_slew, 2 * far, 2 * far, window)
+        delay = self._far_delay(data_slew, clock_slew, far, layout)
+        doubled = self._far_delay(data_slew, clock_slew, 2 * far, layout)
+        if abs(doubled - delay) >= self.settings.self_check:
+            raise EntryFailed(f"reference delay moved {abs(doubled - delay) / PS:.3f} ps "
+                              f"with far values doubled")
+        return delay, far, layout
+
+    def _far_delay(self, data_slew, clock_slew, far, layout):
+        outcome = self.bench.run(self.pin, self.table, data_slew, clock_slew, far, far,
+                                 self.cload, layout)
+        if not outcome.run_ok:
+            raise EntryFailed("far run did not converge: " + "; ".join(outcome.messages))
+        if not outcome.settled(self.rail, 1.0, self.settings.settle_fraction):
+            raise EntryFailed("far run does not store the expected value")
+        if self.edge and outcome.delay is None:
+            raise EntryFailed("far run has no output edge")
+        return outcome.delay if self.edge else 0.0
+
+    def judge(self, outcome, reference):
+        """(passes, signed distance from the limit) for this method."""
+        if not outcome.run_ok:
+            raise EntryFailed("run did not converge: " + "; ".join(outcome.messages))
+        fraction = self.settings.settle_fraction
+        settled = outcome.settled(self.rail, 1.0, fraction)
+        if self.method == "a":
+            return settled, None
+        if not settled:
+            return False, None
+        if self.edge:
+            if outcome.delay is None:
+                return False, None
+            distance = outcome.delay - (1 + self.settings.pushout) * reference
+        else:
+            distance = outcome.excursion - fraction
+        return distance <= 0, distance
+
+    def entry(self, data_slew, clock_slew, guess=None, step=None):
+        reference, far, layout = self.reference(data_slew, clock_slew)
+        runs_before = self.bench.simulations + self.bench.hits
+
+        def probe(offset):
+            setup, hold = (offset, far) if self.setup else (far, offset)
+            outcome = self.bench.run(self.pin, self.table, data_slew, clock_slew, setup, hold,
+                                     self.cload, layout)
+            return self.judge(outcome, reference)
+
+        if guess is None:
+            guess, step = 0.0, 50 * PS
+        try:
+            result = search.least_passing(
+                probe, guess, step or 10 * PS, self.settings.resolution,
+                self.settings.bracket_steps, self.settings.narrow_steps,
+                illinois=True if self.method == "b" else None)
+        except search.SearchFailed as error:
+            raise EntryFailed(str(error)) from error
+        if result.value >= 2 * far:
+            raise EntryFailed("limit lies beyond the far value")
+        runs = self.bench.simulations + self.bench.hits - runs_before
+        return Entry(data_slew, clock_slew, result.value, reference, runs, result.trace)
+
+    def grid(self, data_slews, clock_slews, known=None):
+        """Values over the grid; known maps (data, clock) to finished entries."""
+        known = dict(known or {})
+        values = []
+        for i, data_slew in enumerate(data_slews):
+            row = []
+            for j, clock_slew in enumerate(clock_slews):
+                key = (data_slew, clock_slew)
+                if key not in known:
+                    guess = row[-1] if row else (values[-1][0] if values else None)
+                    known[key] = self.entry(data_slew, clock_slew, guess,
+                                            10 * PS if guess is not None else None)
+                row.append(known[key].value)
+            values.append(row)
+        return values, known
+
+
+def characterise(job, data_slews, clock_slews, limit, rounds):
+    """Grid, unseen centres and up to `rounds` refinements.
+
+    Returns (table, unseen records, verdict, entries). A table that still
+    misses after the last round is returned with passed False.
+    """
+    data_slews, clock_slews = list(data_slews), list(clock_slews)
+    known = {}
+    for round_number in range(rounds + 1):
+        values, known = job.grid(data_slews, clock_slews, known)
+        table = Table(data_slews, clock_slews, values)
+        measured = []
+        for x, y in unseen.centres(data_slews, clock_slews):
+            if (x, y) not in known:
+                known[(x, y)] = job.entry(x, y, table.lookup(x, y), 5 * PS)
+            measured.append((x, y, known[(x, y)].value))
+        records = unseen.errors(table, measured)
+        verdict = unseen.judge(records, limit)
+        if verdict.passed or round_number == rounds:
+            return table, records, verdict, known
+        data_slews = unseen.refine(data_slews, records, limit, 0)
+        clock_slews = unseen.refine(clock_slews, records, limit, 1)
