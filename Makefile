@@ -15,7 +15,7 @@ DATA_PIN_sky130_fd_sc_hd__dfxtp_1 := D
 TABLES := setup_rising.rise_constraint setup_rising.fall_constraint \
           hold_rising.rise_constraint hold_rising.fall_constraint
 
-.PHONY: all sample venv extracted netlists libs signoff test pending clean
+.PHONY: all sample venv extracted netlists libs signoff samples summary test pending clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -51,12 +51,14 @@ $(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$
 define delay_rule
 build/tables/delay/$(1)/$(2).json: netlists/$(2).spice config/grids.toml | venv
 	$$(RUN) $$(ULHC) delay --cell $(2) --corner $(1) --data-pin $(DATA_PIN_$(2)) --out $$@
+build/tables/capacitance/$(1)/$(2).json: netlists/$(2).spice config/grids.toml | venv
+	$$(RUN) $$(ULHC) capacitance --cell $(2) --corner $(1) --out $$@
 endef
 $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(call delay_rule,$(k),$(c)))))
 
 # results, one-cell libraries and merged libraries
 define cell_rule
-build/results/$(1)/$(2)/$(3).json: build/tables/delay/$(2)/$(3).json \
+build/results/$(1)/$(2)/$(3).json: build/tables/delay/$(2)/$(3).json build/tables/capacitance/$(2)/$(3).json \
     $(foreach p,$(PINS_$(3)),$(foreach t,$(TABLES),build/tables/$(1)/$(2)/$(3)/$(p).$(t).json))
 	$$(ULHC) assemble --cell $(3) --corner $(2) --method $(1) --out $$@
 build/cells/$(1)/$(2)/$(3).lib: build/results/$(1)/$(2)/$(3).json templates/cell.lib.j2 templates/header.lib.j2
@@ -79,8 +81,22 @@ signoff: $(LIBS)
 	  tail -n 30 build/signoff-$$m.txt; [ $$rc -eq 0 ] || status=1; \
 	done; exit $$status
 
+# committed Liberty samples, held to the build by signoff's rebuilt check
+samples: $(LIBS)
+	for m in $(METHODS); do mkdir -p lib/samples/$$m && cp build/lib/$$m/*.lib lib/samples/$$m/; done
+
+summary:
+	$(PYTHON) -m ulholdcontour.summary build build/summary.md
+
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/# committed Liberty samples, held to the build by signoff's rebuilt check
+samples: $(LIBS)
+	for m in $(METHODS); do mkdir -p lib/samples/$$m && cp build/lib/$$m/*.lib lib/samples/$$m/; done
+
+summary:
+	$(PYTHON) -m ulholdcontour.summary build build/summary.md
+
+pending:"; cat signoff/pending
 	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results
 
 test: venv

@@ -154,3 +154,29 @@ def test_refine_rejects_bad_axis_and_points_off_the_intervals():
         refine(index, [record(6e-12, x=100e-12)], LIMIT, axis=0)
     with pytest.raises(ValueError):
         refine(index, [record(6e-12, x=600e-12)], LIMIT, axis=0)
+
+
+def test_refine_grid_splits_only_the_bending_axis():
+    from ulholdcontour.lookup import Table
+    from ulholdcontour.unseen import centres, errors, refine_grid
+    xs = [0.0, 1.0, 2.0, 3.0]
+    ys = [0.0, 1.0, 2.0]
+    table = Table(xs, ys, [[x * x * 8e-12 + y * 1e-12 for y in ys] for x in xs])
+    measured = [(x, y, x * x * 8e-12 + y * 1e-12) for x, y in centres(xs, ys)]
+    records = errors(table, measured)
+    new_x, new_y = refine_grid(table, records, 1e-12)
+    assert new_x == [0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0]
+    assert new_y == ys
+
+
+def test_refine_grid_splits_both_axes_where_both_bend():
+    from ulholdcontour.lookup import Table
+    from ulholdcontour.unseen import centres, errors, refine_grid
+    xs = [0.0, 1.0, 2.0]
+    ys = [0.0, 1.0, 2.0]
+    function = lambda x, y: (x * x + y * y) * 8e-12
+    table = Table(xs, ys, [[function(x, y) for y in ys] for x in xs])
+    records = errors(table, [(x, y, function(x, y)) for x, y in centres(xs, ys)])
+    new_x, new_y = refine_grid(table, records, 1e-12)
+    assert new_x == [0.0, 0.5, 1.0, 1.5, 2.0]
+    assert new_y == [0.0, 0.5, 1.0, 1.5, 2.0]

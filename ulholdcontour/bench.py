@@ -82,9 +82,12 @@ class FlipFlopBench:
 
     deck = "constraint.sp"
 
+    # reltol 1e-6: at 1e-4 the clock-to-Q delay jumped by up to 0.8 ps between setup
+    # steps of 0.1 ps, more than the push-out search can bracket.
+
     def __init__(self, cell, corner, netlist, models, cache, clock, output,
                  next_state_function, side_levels, options="reltol=1e-6", settle_fraction=0.10,
-                 max_step=20 * PS):
+                 max_step=100 * PS):
         self.cell = cell
         self.corner = corner
         self.netlist = Path(netlist)

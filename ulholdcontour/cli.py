@@ -135,6 +135,17 @@ def table_job(args):
     print(f"{args.out}: {summary(result)}")
 
 
+def entry_job(args):
+    """One table entry, printed as JSON; for spot checks."""
+    job = f"{args.method}-{args.pin}-{args.timing}-{args.edge}"
+    view, kit_cell, bench = _bench(FlipFlopBench, args.cell, args.corner, job)
+    settings = cell_config(args.cell)
+    table_job_ = methods.TableJob(bench, args.method, args.pin, (args.timing, args.edge),
+                                  least_load(kit_cell, settings["output"]), search_settings())
+    entry = table_job_.entry(float(args.data_slew), float(args.clock_slew))
+    print(json.dumps({"value": entry.value, "reference": entry.reference, "runs": entry.runs}))
+
+
 def summary(result):
     parts = []
     for state in result["states"]:
@@ -160,30 +171,38 @@ def delay_job(args):
     tables, worst = split_grid(bench, transitions, loads, grids["split_limit_pct"],
                                grids["split_limit_ps"])
     first = next(iter(tables.values()))
-
-    view, kit_cell, capacitance_bench = _bench(CapacitanceBench, args.cell, args.corner,
-                                               "capacitance", slew=transitions[2])
-    capacitance = capacitance_bench.measure_pins()
     result = {
         "delay": [{"pin": output, "related_pin": cell_config(args.cell)["clock"],
                    "timing_type": "rising_edge", "timing_sense": "non_unate",
                    "index_1": list(first.index_1), "index_2": list(first.index_2),
                    **{name: [list(map(float, row)) for row in table.values]
                       for name, table in tables.items()}}],
-        "capacitance": {pin: {edge: float(value) for edge, value in values.items()}
-                        for pin, values in capacitance.items()},
         "split_worst": {"ratio": worst[0], "at": list(worst[1]) if worst[1] else None},
-        "simulations": bench.simulations + capacitance_bench.simulations,
+        "simulations": bench.simulations,
     }
     write_json(args.out, result)
     print(f"{args.out}: {len(first.index_1)}x{len(first.index_2)} delay grid, worst centre "
           f"{worst[0]:.2f} of its split bound")
 
 
+def capacitance_job(args):
+    """Pin capacitance at the kit's third input transition."""
+    grids = config("grids")["delay"]
+    view, kit_cell, bench = _bench(CapacitanceBench, args.cell, args.corner, "capacitance",
+                                   slew=0.0)
+    span = kit_cell.delay_ranges[cell_config(args.cell)["output"]]
+    bench.slew = geometric(*span.transition, grids["transitions"])[2]
+    result = {"slew": bench.slew,
+              "capacitance": {pin: {edge: float(value) for edge, value in values.items()}
+                              for pin, values in bench.measure_pins().items()}}
+    write_json(args.out, result)
+
+
 def assemble(args):
     """Results file for one cell, corner and method, with the misses it found."""
     base = BUILD / "tables"
     delay = json.loads((base / "delay" / args.corner / f"{args.cell}.json").read_text())
+    capacitance = json.loads((base / "capacitance" / args.corner / f"{args.cell}.json").read_text())
     view, corner = corner_view(args.corner)
     settings = cell_config(args.cell)
     constraints, left_out, figures = {}, [], []
@@ -232,7 +251,7 @@ def assemble(args):
             group[edge] = {"index_1": state["index_1"], "index_2": state["index_2"],
                            "values": state["values"]}
     results = {"cell": args.cell, "corner": args.corner, "method": args.method,
-               "capacitance": delay["capacitance"], "delay": delay["delay"],
+               "capacitance": capacitance["capacitance"], "delay": delay["delay"],
                "constraints": list(constraints.values()), "left_out": left_out,
                "figures": figures}
     write_json(args.out, results)
@@ -253,9 +272,15 @@ def main(argv=None):
     table = commands.add_parser("table")
     for name in ("cell", "corner", "method", "pin", "timing", "edge", "out"):
         table.add_argument(f"--{name}", required=True)
+    single = commands.add_parser("entry")
+    for name in ("cell", "corner", "method", "pin", "timing", "edge", "data-slew", "clock-slew"):
+        single.add_argument(f"--{name}", required=True)
     delay = commands.add_parser("delay")
     for name in ("cell", "corner", "data-pin", "out"):
         delay.add_argument(f"--{name}", required=True)
+    pins = commands.add_parser("capacitance")
+    for name in ("cell", "corner", "out"):
+        pins.add_argument(f"--{name}", required=True)
     collect = commands.add_parser("assemble")
     for name in ("cell", "corner", "method", "out"):
         collect.add_argument(f"--{name}", required=True)
@@ -263,7 +288,7 @@ def main(argv=None):
     for name in ("corner", "results", "out"):
         write.add_argument(f"--{name}", required=True)
     args = parser.parse_args(argv)
-    {"table": table_job, "delay": delay_job, "assemble": assemble,
+    {"table": table_job, "entry": entry_job, "delay": delay_job, "capacitance": capacitance_job, "assemble": assemble,
      "liberty": liberty_job}[args.command](args)
 
 

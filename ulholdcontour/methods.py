@@ -1,6 +1,7 @@
 """Methods a (pass/fail) and b (10% push-out) on one constraint table."""
 
 import math
+import sys
 from dataclasses import dataclass, field
 
 from . import search
@@ -49,21 +50,32 @@ class TableJob:
         after, before = bench.stored(pin, table)
         self.rail = float(after)
         self.edge = after != before
+        self.references = {}
 
     def far(self, data_slew, clock_slew):
         th = self.bench.corner.thresholds
         return th.ramp(data_slew, True) / 2 + th.ramp(clock_slew, True) / 2 + 1 * NS
 
     def reference(self, data_slew, clock_slew):
-        """Delay at far setup and hold, and the layout that later runs share."""
+        """Delay at far setup and hold, and the layout that later runs share.
+
+        The window is sized from an earlier entry at the same clock slew where
+        there is one, and from a generous first run otherwise.
+        """
         th = self.bench.corner.thresholds
         far = self.far(data_slew, clock_slew)
-        first = self.bench.layout(data_slew, clock_slew, 2 * far, 2 * far,
-                                  2 * NS + 4 * th.ramp(clock_slew, True))
-        delay = self._far_delay(data_slew, clock_slew, far, first)
-        window = max(2 * NS, 4 * delay)
+        estimate = self.references.get(clock_slew)
+        if estimate is None:
+            first = self.bench.layout(data_slew, clock_slew, 2 * far, 2 * far,
+                                      2 * NS + 4 * th.ramp(clock_slew, True))
+            estimate = self._far_delay(data_slew, clock_slew, far, first)
+        window = max(2 * NS, 4 * estimate)
         layout = self.bench.layout(data_slew, clock_slew, 2 * far, 2 * far, window)
         delay = self._far_delay(data_slew, clock_slew, far, layout)
+        if 4 * delay > window * (1 + 1e-6):
+            layout = self.bench.layout(data_slew, clock_slew, 2 * far, 2 * far, 4 * delay)
+            delay = self._far_delay(data_slew, clock_slew, far, layout)
+        self.references.setdefault(clock_slew, delay)
         doubled = self._far_delay(data_slew, clock_slew, 2 * far, layout)
         if abs(doubled - delay) >= self.settings.self_check:
             raise EntryFailed(f"reference delay moved {abs(doubled - delay) / PS:.3f} ps "
@@ -132,12 +144,22 @@ class TableJob:
             for j, clock_slew in enumerate(clock_slews):
                 key = (data_slew, clock_slew)
                 if key not in known:
-                    guess = row[-1] if row else (values[-1][0] if values else None)
-                    known[key] = self.entry(data_slew, clock_slew, guess,
-                                            10 * PS if guess is not None else None)
+                    guess, step = self.predict(values, row, j)
+                    known[key] = self.entry(data_slew, clock_slew, guess, step)
                 row.append(known[key].value)
             values.append(row)
         return values, known
+
+    @staticmethod
+    def predict(values, row, column):
+        """Start of the search from finished neighbours: a plane through three where it can."""
+        if values and row:
+            return row[-1] + values[-1][column] - values[-1][column - 1], 2 * PS
+        if row:
+            return row[-1], 10 * PS
+        if values:
+            return values[-1][column], 10 * PS
+        return None, None
 
 
 def characterise(job, data_slews, clock_slews, limit, rounds):
@@ -154,11 +176,13 @@ def characterise(job, data_slews, clock_slews, limit, rounds):
         measured = []
         for x, y in unseen.centres(data_slews, clock_slews):
             if (x, y) not in known:
-                known[(x, y)] = job.entry(x, y, table.lookup(x, y), 5 * PS)
+                known[(x, y)] = job.entry(x, y, table.lookup(x, y), 3 * PS)
             measured.append((x, y, known[(x, y)].value))
         records = unseen.errors(table, measured)
         verdict = unseen.judge(records, limit)
+        print(f"{job.method} {job.pin} {' '.join(job.table)}: round {round_number}, "
+              f"{len(data_slews)}x{len(clock_slews)}, unseen worst {verdict.worst.error / PS:+.2f} ps",
+              file=sys.stderr, flush=True)
         if verdict.passed or round_number == rounds:
             return table, records, verdict, known
-        data_slews = unseen.refine(data_slews, records, limit, 0)
-        clock_slews = unseen.refine(clock_slews, records, limit, 1)
+        data_slews, clock_slews = unseen.refine_grid(table, records, limit)

@@ -43,7 +43,11 @@ def find_bracket(probe, guess, step, steps, trace):
 
 
 def narrow(probe, failing, passing, resolution, steps, trace, illinois=True):
-    """Closes the bracket to resolution; Illinois where both ends settle."""
+    """Closes the bracket to resolution; Illinois where both ends settle.
+
+    illinois=None bisects throughout (method a); False is plain regula falsi,
+    kept only to show in tests why it is not used.
+    """
     (a, fa), (b, fb) = failing, passing
     kept = None
     for _ in range(steps):
@@ -51,9 +55,10 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True):
             return b
         if illinois is not None and fa is not None and fb is not None and fa != fb:
             x = (a * fb - b * fa) / (fb - fa)
-            low, high = min(a, b), max(a, b)
-            inset = resolution / 2
-            x = min(max(x, low + inset), high - inset)
+            if illinois:
+                # keep the estimate off the ends so that one step can close the bracket
+                low, high = min(a, b), max(a, b)
+                x = min(max(x, low + resolution / 2), high - resolution / 2)
         else:
             x = (a + b) / 2
         passes, fx = probe(x)

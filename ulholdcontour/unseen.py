@@ -68,6 +68,56 @@ def judge(records, limit):
     return Verdict(abs(largest.error) <= limit, largest, limit)
 
 
+def curvature(table, i, j, axis):
+    """Linear-interpolation error expected at the middle of interval i (or j).
+
+    A parabola through three neighbouring grid values gives it as the second
+    divided difference times h^2 / 4; we take the larger of the two triples
+    that hold the interval, on both edges of the grid cell.
+    """
+    index = table.index_1 if axis == 0 else table.index_2
+    values = np.asarray(table.values) if axis == 0 else np.asarray(table.values).T
+    other = j if axis == 0 else i
+    at = i if axis == 0 else j
+    step = index[at + 1] - index[at]
+    estimates = [0.0]
+    for start in (at - 1, at):
+        if start < 0 or start + 2 >= len(index):
+            continue
+        x = index[start:start + 3]
+        for line in (other, other + 1):
+            f = values[start:start + 3, line]
+            divided = ((f[2] - f[1]) / (x[2] - x[1]) - (f[1] - f[0]) / (x[1] - x[0])) / (x[2] - x[0])
+            estimates.append(abs(divided) * step * step / 4)
+    return max(estimates)
+
+
+def refine_grid(table, records, limit):
+    """New indices with the failing cells split along the axis that bends.
+
+    An axis is split where its own curvature estimate is at least half of the
+    larger one, so a cell that bends in one direction only grows in that one.
+    """
+    limit = _limit(limit)
+    index_1, index_2 = list(table.index_1), list(table.index_2)
+    new_1, new_2 = set(), set()
+    for record in records:
+        if abs(as_number(record.error, "error")) <= limit:
+            continue
+        i = int(np.searchsorted(table.index_1, record.x)) - 1
+        j = int(np.searchsorted(table.index_2, record.y)) - 1
+        if not (0 <= i < len(index_1) - 1 and 0 <= j < len(index_2) - 1):
+            raise ValueError(f"failing point ({record.x!r}, {record.y!r}) is outside the table")
+        bend_1 = curvature(table, i, j, 0)
+        bend_2 = curvature(table, i, j, 1)
+        larger = max(bend_1, bend_2)
+        if larger == 0 or bend_1 >= larger / 2:
+            new_1.add(float((index_1[i] + index_1[i + 1]) / 2))
+        if larger == 0 or bend_2 >= larger / 2:
+            new_2.add(float((index_2[j] + index_2[j + 1]) / 2))
+    return sorted(set(index_1) | new_1), sorted(set(index_2) | new_2)
+
+
 def refine(index, records, limit, axis):
     index = as_index(index)
     limit = _limit(limit)

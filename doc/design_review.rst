@@ -1,0 +1,206 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and got only the requirements and the plan. Later changes to the architecture
+get the same review.
+
+Findings of the first review
+----------------------------
+
+The reviewers worked each case by reading the plan, with no simulation. Each
+fix below is now part of the architecture plan. Where the part that covers a
+finding does not exist yet, the finding is listed on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Method b, setup rise of dfxtp_1 at tt. Push-out falls convexly with s,
+       so each regula falsi chord lands on the passing side and the failing
+       end never moves. On a model curve it was still at 60.0 ps after 20
+       steps, with the root at 71.5 ps.
+     - serious
+     - Illinois search (modified regula falsi), with bisection where an end
+       does not settle. It closes the same curve to 0.1 ps in 7 steps.
+     - tests/test_search.py. Illinois closes a convex push-out curve to
+       0.1 ps within its step count, plain regula falsi on the same curve does
+       not, and a search that runs out of steps fails.
+   * - 2
+     - dlxtp_1 setup_falling. At the far setup, Q follows D about 290 ps after
+       the D edge and before GATE falls. The rule of one Q crossing after the
+       clock edge then fails and no bracket forms. Hold tables need no
+       crossing at all.
+     - serious
+     - Outcomes are derived from the cell function. Latch setup is measured
+       from the D edge and hold is a stay outcome.
+     - Not built yet. A dlxtp_1 testbench test at one entry of each table is
+       planned (signoff/pending).
+   * - 3
+     - edfxtp_1 DE fall_constraint with D=0 and Q=1. DE falling in time keeps
+       Q at 1, so the expected falling Q edge shows up only on a violation.
+       The SCE arcs of sdfxtp_2 have the same trap.
+     - serious
+     - Expected Q comes from next_state in each side state. Stay outcomes are
+       judged by a 10% no-glitch limit.
+     - Expected Q is derived from the kit's next_state in
+       ulholdcontour/bench.py, and tests/test_bench.py checks the derivation
+       for dfxtp_1 and for an enable function string. The DE and SCE testbench
+       tests in each side state are not built yet (signoff/pending).
+   * - 4
+     - dfxtp_1 at tt. The extra setup needed at method b's hold h_b meets the
+       contour only at infinite setup. The figure is then set by the search
+       tolerance and the worst pair lands at the largest slews.
+     - serious
+     - Optimism is the length of the 45 degree ray from (s_b, h_b) to the
+       contour.
+     - Method c is not built yet. A report test on a synthetic contour is
+       planned (signoff/pending).
+   * - 5
+     - study.toml listed five corners and five cells while CI built two
+       corners of dfxtp_1, so signoff failed on missing files in each run.
+     - serious
+     - signoff/ci.toml names the CI sample, study.toml serves full runs and
+       faults.toml holds the faults.
+     - signoff/ci.toml, which names exactly the CI sample, and CI itself.
+   * - 6
+     - The feedback fault changes the netlist bytes, so a fault copy
+       characterised all of dfxtp_1 again in each of three signoff runs. With
+       replay and slow-corner windows the sample took 74 minutes or more on 2
+       cores, against a 60 minute limit.
+     - serious
+     - Each fault rebuilds only the item that catches it and faults run once.
+       The window is max(2 ns, 4 x delay). The sample is tt_025C_1v80 plus
+       method b at ss_125C_1v60, timed on two cores.
+     - The measured ``taskset -c 0,1 make test`` on a fresh clone, with its
+       wall time in reports/summary.md. Fault runs are not built yet.
+   * - 7
+     - A contour needs 13 root solves rather than 5, and the kit's 3 by 3
+       tables miss the 5 ps bound at cell centres by 15 to 20 ps, so grids
+       grow to 41 points. The per-unit budget was 2.2 times too low.
+     - serious
+     - 5 by 5 start grid and a knee from a parabola over three rays. The full
+       study is budgeted again at about 60 core-hours.
+     - The 5 by 5 start grid is built. Simulations and runs per entry are
+       given in reports/summary.md. The method c budget stays open until
+       method c is built.
+   * - 8
+     - A refined table may sit 4.9 ps from the truth at a cell centre. A 1 ps
+       replay there fails an arc that meets its 5 ps bound.
+     - serious
+     - Replay on grid and contour points only. Between points the
+       unseen-point bound applies alone.
+     - Replay is not built yet (signoff/pending). Between grid points the
+       unseen-point gate (tests/test_unseen.py) is the bound.
+   * - 9
+     - At ss_n40C_1v60 the kit's constraint index runs to 5 ns. Against a
+       1.5 ns grid, 8 of 9 kit comparison points would be extrapolated.
+     - serious
+     - The grids of each corner span its kit range. The 125 C corners take
+       the -40 C range of the same process.
+     - Grids span the kit range of each corner as read by
+       ulholdcontour/kit.py. tests/test_kitcompare.py fails a kit point
+       outside our grid rather than extrapolating.
+   * - 10
+     - A missed dfxtp_1 setup arc that is left out removes the setup check at
+       its endpoints, and the study's WNS improves by the whole setup time.
+     - serious
+     - No slack figure is given for a corner and method with a left-out arc
+       that the design uses.
+     - The slack study is not built yet (signoff/pending).
+   * - 11
+     - At ss_n40C_1v60, 19 of 36 dfxtp_1 constraint entries are negative,
+       down to -2.41 ns. Their signed values fall below 20 ps and take the
+       absolute limit for small values, so a 2% error there (28 ps) scored
+       70%.
+     - minor
+     - The magnitude of the kit value is compared with 20 ps.
+     - tests/test_kitcompare.py, with negative kit values on both sides of
+       20 ps.
+   * - 12
+     - o21ai_1 cell_fall at 1.5 ns and 13 fF is about 6 ps off linear where
+       2 ps is allowed. With 7-point grids, 23 of 100 delay tables at
+       ff_n40C_1v95 miss somewhere between points.
+     - minor
+     - 8 by 8 delay grids, with a build-step split where a centre is off
+       linear interpolation by more than 4% or 1.5 ps.
+     - ulholdcontour/delay.py builds the grids, and signoff checks the arcs
+       between points.
+   * - 13
+     - One cache file per run gave 0.3 to 0.7 million files per study, and
+       they were copied into each fault copy.
+     - minor
+     - One JSON-lines file per job.
+     - ulholdcontour/cache.py. tests/test_cache.py resumes from a file whose
+       last line is cut off.
+   * - 14
+     - The feedback fault's +7.3 ps shift was measured at 20 ps slews and
+       2 fF, not at the load and grid of our testbench.
+     - serious
+     - The shift is measured on our testbench at tt_025C_1v80 before the
+       fault is listed.
+     - The planted faults are not built yet (signoff/pending).
+
+Cases from the second review
+----------------------------
+
+A second pass over the plan found five more cases, again by reading alone.
+Nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - No.
+     - Case
+     - Status
+   * - 1
+     - Method c's data pulse cannot be built at large data slews because its
+       two full ramps overlap. At 1.5 ns slew a full ramp lasts 2.5 ns, and
+       s = 100 ps with h = 0 puts the PWL times out of order.
+     - Fixed in the testbench. A high pulse is the lower of the two full ramps
+       at each instant (a low pulse the upper), and the PWL points are
+       computed from their crossing. This works for any width down to none
+       (ulholdcontour/waveform.py, tests/test_waveform.py). Method c and the
+       replay deck are not built yet, and the replay deck must compute the
+       pulse in the same way.
+   * - 2
+     - The planned cold hold corner ff_n40C_1v95 already misses the 10% kit
+       median on the clock-to-Q rise arcs of dfxtp_1 (about 22%, measured
+       outside the project). Hold slack at -40 C could not be delivered.
+     - Not built yet. The ff corners come in a later issue. Before that study
+       starts, the cause of the ff mismatch must be found, or another -40 C ff
+       kit library that meets 10% must be chosen. Listed on signoff/pending.
+   * - 3
+     - Hold WNS and TNS read zero for each method, because OpenSTA reports
+       WNS as 0 when timing is met and TNS sums only negative slack. In a
+       shift register with 200 ps clock-to-Q, a hold of -40 ps (method b) and
+       +10 ps (method c) give slacks of +240 and +190 ps. Method c costs
+       50 ps, yet the table shows 0 and 0.
+     - A rule for the slack study, which is not built yet. Methods are
+       compared by signed worst slack from ``report_worst_slack -min`` and
+       ``-max`` at the same endpoint, with WNS and TNS as extra figures only.
+       Listed on signoff/pending.
+   * - 4
+     - Replay rejects correct method c pairs when setup and hold come from
+       different side states. For the SCE arcs of sdfxtp_2 the knees are
+       (120, -40) and (100, -10) ps, and the written pair (120, -10) lies on
+       neither contour.
+     - A rule for replay, which is not built yet. Each state's knee pair is
+       replayed on both sides. The written pair must pass in each state, and
+       each of its values must equal the greatest of the states' knee values.
+       Listed on signoff/pending.
+   * - 5
+     - The kit constraint check applied the plain-netlist bound (25%) to
+       extracted netlists. With the kit at 100 ps and ours at 118 ps at each
+       entry, an 18% median passed where 10% is required.
+     - Fixed. The bound is 10% for constraints from extracted netlists, and
+       the 10 ps absolute limit for small kit values is scaled so that 10 ps
+       scores the bound itself (ulholdcontour/kitcompare.py,
+       tests/test_kitcompare.py).

@@ -1,0 +1,29 @@
+* dfxtp_1 setup at 10% clock-to-Q push-out, hand-written second simulation
+* D rises at tclk - tsu, CLK rises at tclk; both 10 ps (20-80%) ramps, Q loaded with 0.5 fF.
+* The test fills in PDK_ROOT, NETLIST and the three setup times of the loop.
+.lib "PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "NETLIST"
+.temp 25
+.option reltol=1e-6
+.param vdd=1.8 ramp=16.6667p tprior=0.5n tclk=6n tsu=1n
+
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+vclk clk 0 pwl(0 0 {tprior} 0 {tprior+ramp} {vdd} {tprior+2n} {vdd} {tprior+2n+ramp} 0
++ {tclk-ramp/2} 0 {tclk+ramp/2} {vdd})
+vd d 0 pwl(0 0 {tclk-tsu-ramp/2} 0 {tclk-tsu+ramp/2} {vdd})
+xff clk d vgnd vgnd vpwr vpwr q sky130_fd_sc_hd__dfxtp_1
+cq q 0 0.5f
+
+.control
+set ngbehavior=hsa
+foreach value TSU_FAR TSU_PASS TSU_FAIL
+  alterparam tsu = $value
+  reset
+  tran 1p 9n 0 20p
+  meas tran tq when v(q)=0.9 rise=last
+  meas tran qend find v(q) at=9n
+  echo "result $value $&tq $&qend"
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+import json
+
+import pytest
+
+from ulholdcontour import pending
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def results(tmp_path, left_out):
+    folder = tmp_path / "results"
+    path = folder / "b" / "tt_025C_1v80" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": CELL, "corner": "tt_025C_1v80", "method": "b",
+                                "left_out": left_out}))
+    return folder
+
+
+def listing(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+MISS_ITEM = {"item": "D setup_rising rise_constraint", "reason": "kit median error 31.0% over the 10% bound"}
+MISS_KEY = f"ulhc:miss:{CELL}/tt_025C_1v80/b/D.setup_rising.rise_constraint"
+
+
+def test_listed_miss_is_true(tmp_path):
+    folder = results(tmp_path, [MISS_ITEM])
+    rows = listing(tmp_path, f"{MISS_KEY}  left out, kit median error 31.0%\nulhc:method:c  not built yet\n")
+    assert pending.check(rows, folder) == []
+
+
+def test_unlisted_miss_fails(tmp_path):
+    folder = results(tmp_path, [MISS_ITEM])
+    rows = listing(tmp_path, "ulhc:method:c  not built yet\n")
+    assert any("not listed" in problem for problem in pending.check(rows, folder))
+
+
+def test_listed_miss_that_passes_fails(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"{MISS_KEY}  left out\n")
+    assert any("passed" in problem for problem in pending.check(rows, folder))
+
+
+def test_miss_not_built_is_undecided_and_fails(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"ulhc:miss:{CELL}/ss_n40C_1v60/b/D.setup_rising.rise_constraint  left out\n")
+    assert any("can't be judged" in problem for problem in pending.check(rows, folder))
+
+
+@pytest.mark.parametrize("key", ["ulhc:unseen", "ci-b:reference", "ci-a:arcs:dfxtp", "ulhc:kit_median",
+                                 "ulhc:timed-paths"])
+def test_accuracy_gate_on_the_list_fails(tmp_path, key):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"{key}  waived\n")
+    assert any("accuracy gate" in problem for problem in pending.check(rows, folder))
+
+
+def test_row_without_reason_fails(tmp_path):
+    folder = results(tmp_path, [])
+    with pytest.raises(pending.PendingError):
+        pending.check(listing(tmp_path, "ulhc:method:c\n"), folder)
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(pending.PendingError):
+        pending.check(listing(tmp_path, "ulhc:method:c  not built yet\n"), tmp_path / "none")
+
+
+def test_main_exit_codes(tmp_path):
+    folder = results(tmp_path, [MISS_ITEM])
+    assert pending.main([str(listing(tmp_path, "ulhc:method:c  x\n")), str(folder)]) == 1
+    assert pending.main([str(listing(tmp_path, f"{MISS_KEY}  x\n")), str(folder)]) == 0
+    assert pending.main([]) == 2
