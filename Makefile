@@ -89,14 +89,8 @@ summary:
 	$(PYTHON) -m ulholdcontour.summary build build/summary.md
 
 pending:
-	@echo "signoff/# committed Liberty samples, held to the build by signoff's rebuilt check
-samples: $(LIBS)
-	for m in $(METHODS); do mkdir -p lib/samples/$$m && cp build/lib/$$m/*.lib lib/samples/$$m/; done
-
-summary:
-	$(PYTHON) -m ulholdcontour.summary build build/summary.md
-
-pending:"; cat signoff/pending
+	@echo "signoff/pending, items not met or not built yet:"
+	@grep -v '^#' signoff/pending
 	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results
 
 test: venv

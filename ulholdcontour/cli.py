@@ -198,6 +198,23 @@ def capacitance_job(args):
     write_json(args.out, result)
 
 
+def kit_median(view, cell, pin, timing_type, edge, table, bound):
+    """Our table against the kit's at the kit's own index points."""
+    kit_tables = [t for t in view.constraint_tables(cell, pin)
+                  if t.timing_type == timing_type and t.edge == edge.split("_")[0]]
+    if len(kit_tables) != 1:
+        raise RuntimeError(f"kit has {len(kit_tables)} tables for {pin} {timing_type} {edge}")
+    kit_table = kit_tables[0]
+    index_1, index_2, values = kit_table.index_1, kit_table.index_2, kit_table.values
+    if tuple(kit_table.variables) == ("constrained_pin_transition", "related_pin_transition"):
+        index_1, index_2 = index_2, index_1
+        values = [list(column) for column in zip(*values)]
+    elif tuple(kit_table.variables) != ("related_pin_transition", "constrained_pin_transition"):
+        raise RuntimeError(f"kit table axes {kit_table.variables}")
+    records = kitcompare.compare(table, index_1, index_2, values, bound)
+    return kitcompare.median_judge(records, bound)
+
+
 def assemble(args):
     """Results file for one cell, corner and method, with the misses it found."""
     base = BUILD / "tables"
@@ -206,7 +223,7 @@ def assemble(args):
     view, corner = corner_view(args.corner)
     settings = cell_config(args.cell)
     constraints, left_out, figures = {}, [], []
-    kit_bound = config("grids")["constraint"].get("kit_median_pct", 10.0)
+    kit_bound = config("grids")["constraint"]["kit_median_pct"]
     for pin in settings["constrained"]:
         for timing_type, edge in TABLES:
             path = base / args.method / args.corner / args.cell / f"{pin}.{timing_type}.{edge}.json"
@@ -216,36 +233,25 @@ def assemble(args):
             if failed:
                 left_out.append({"item": name, "reason": f"characterisation failed: {failed[0]['failed']}"})
                 continue
-            state = max(part["states"], key=lambda s: max(max(row) for row in s["values"]))
+            if len(part["states"]) != 1:
+                raise RuntimeError(f"{name}: the worst over several side states is not built yet")
+            state = part["states"][0]
             figure = {"item": name, "unseen_worst_ps": state["unseen"]["worst_error"] / PS,
                       "runs_per_entry": state["runs_per_entry"], "grid": [len(state["index_1"]), len(state["index_2"])]}
+            figures.append(figure)
             if not state["unseen"]["passed"]:
                 left_out.append({"item": name, "reason": f"unseen-point error {figure['unseen_worst_ps']:+.2f} ps "
                                  f"over the {state['unseen']['limit'] / PS:.0f} ps bound"})
-                figures.append(figure)
                 continue
             table = Table(state["index_1"], state["index_2"], state["values"])
-            if args.method == "b" and view.header.path and "ranges_from" not in config("corners")[args.corner]:
-                kit_tables = [t for t in view.constraint_tables(args.cell, pin)
-                              if t.timing_type == timing_type and t.edge == edge.split("_")[0]]
-                if len(kit_tables) != 1:
-                    raise RuntimeError(f"kit has {len(kit_tables)} tables for {name}")
-                kit_table = kit_tables[0]
-                index_1, index_2, values = kit_table.index_1, kit_table.index_2, kit_table.values
-                if tuple(kit_table.variables) == ("constrained_pin_transition", "related_pin_transition"):
-                    index_1, index_2 = index_2, index_1
-                    values = [list(column) for column in zip(*values)]
-                elif tuple(kit_table.variables) != ("related_pin_transition", "constrained_pin_transition"):
-                    raise RuntimeError(f"kit table axes {kit_table.variables}")
-                records = kitcompare.compare(table, index_1, index_2, values, kit_bound)
-                verdict = kitcompare.median_judge(records, kit_bound)
+            if "kit_lib" in config("corners")[args.corner]:
+                verdict = kit_median(view, args.cell, pin, timing_type, edge, table, kit_bound)
                 figure["kit_median_pct"] = verdict.median
-                if not verdict.passed:
+                # only method b shares the kit's definition, so only it is held to the kit
+                if args.method == "b" and not verdict.passed:
                     left_out.append({"item": name, "reason": f"kit median error {verdict.median:.1f}% "
                                      f"over the {kit_bound:.0f}% bound"})
-                    figures.append(figure)
                     continue
-            figures.append(figure)
             group = constraints.setdefault((pin, timing_type), {
                 "pin": pin, "related_pin": settings["clock"], "timing_type": timing_type})
             group[edge] = {"index_1": state["index_1"], "index_2": state["index_2"],
