@@ -75,7 +75,7 @@ $(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(eval $(call lib_rule,$(m),$(k)))
 LIBS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib))
 libs sample: $(LIBS)
 
-signoff: $(LIBS)
+signoff: $(LIBS) extracted
 	status=0; for m in $(METHODS); do \
 	  signoff run signoff/ci.toml -D method=$$m > build/signoff-$$m.txt 2>&1; rc=$$?; \
 	  tail -n 30 build/signoff-$$m.txt; [ $$rc -eq 0 ] || status=1; \
@@ -98,6 +98,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -j$$(nproc) sample
 	$(MAKE) signoff
+	$(MAKE) summary
 	$(MAKE) pending
 
 clean:

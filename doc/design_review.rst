@@ -151,7 +151,8 @@ Cases from the second review
 ----------------------------
 
 A second pass over the plan found five more cases, again by reading alone.
-Nothing was simulated.
+We then ran the shortest simulation that shows each case where its part exists
+(probe runs of 2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -167,16 +168,21 @@ Nothing was simulated.
      - Fixed in the testbench. A high pulse is the lower of the two full ramps
        at each instant (a low pulse the upper), and the PWL points are
        computed from their crossing. This works for any width down to none
-       (ulholdcontour/waveform.py, tests/test_waveform.py). Method c and the
+       (ulholdcontour/waveform.py, tests/test_waveform.py). In the probe run
+       at 1.5 ns slews, s = 100 ps and h = 0 gave a pulse that tops out at
+       52% of the swing, its PWL points in order, and a converged run. Method c and the
        replay deck are not built yet, and the replay deck must compute the
        pulse in the same way.
    * - 2
      - The planned cold hold corner ff_n40C_1v95 already misses the 10% kit
        median on the clock-to-Q rise arcs of dfxtp_1 (about 22%, measured
        outside the project). Hold slack at -40 C could not be delivered.
-     - Not built yet. The ff corners come in a later issue. Before that study
-       starts, the cause of the ff mismatch must be found, or another -40 C ff
-       kit library that meets 10% must be chosen. Listed on signoff/pending.
+     - Still open and listed on signoff/pending. In the probe run our own
+       dfxtp_1 delay and slew tables at ff_n40C_1v95 were 16.9% from the
+       kit's at the median (signoff's reference check), and the other -40 C
+       ff kit libraries did no better (ff_n40C_1v56 19.4%, ff_n40C_1v65
+       18.5%, ff_n40C_1v76 17.8%). The cause must be found before the hold
+       study starts.
    * - 3
      - Hold WNS and TNS read zero for each method, because OpenSTA reports
        WNS as 0 when timing is met and TNS sums only negative slack. In a

@@ -32,6 +32,12 @@ def test_listed_miss_is_true(tmp_path):
     assert pending.check(rows, folder) == []
 
 
+def test_listed_miss_without_its_figure_fails(tmp_path):
+    folder = results(tmp_path, [MISS_ITEM])
+    rows = listing(tmp_path, f"{MISS_KEY}  left out, kit median error 30.0%\n")
+    assert any("31.0%" in problem for problem in pending.check(rows, folder))
+
+
 def test_unlisted_miss_fails(tmp_path):
     folder = results(tmp_path, [MISS_ITEM])
     rows = listing(tmp_path, "ulhc:method:c  not built yet\n")
@@ -72,5 +78,5 @@ def test_missing_results_fail(tmp_path):
 def test_main_exit_codes(tmp_path):
     folder = results(tmp_path, [MISS_ITEM])
     assert pending.main([str(listing(tmp_path, "ulhc:method:c  x\n")), str(folder)]) == 1
-    assert pending.main([str(listing(tmp_path, f"{MISS_KEY}  x\n")), str(folder)]) == 0
+    assert pending.main([str(listing(tmp_path, f"{MISS_KEY}  31.0%\n")), str(folder)]) == 0
     assert pending.main([]) == 2

@@ -7,6 +7,7 @@ from pathlib import Path
 
 GATES = re.compile(r"(unseen|kit[_-]?median|kitcompare|timed[_-]?path|:reference\b|:arcs\b)", re.I)
 MISS = "ulhc:miss:"
+FIGURE = re.compile(r"[-+]?\d+(\.\d+)?( ?%| ps)")
 
 
 class PendingError(RuntimeError):
@@ -55,6 +56,10 @@ def check(pending_path, results_folder):
     for key, reason in found.items():
         if key not in rows:
             problems.append(f"{key}: left out ({reason}) but not listed")
+            continue
+        figure = FIGURE.search(reason)
+        if figure and figure.group(0) not in rows[key]:
+            problems.append(f"{key}: the row must give the measured error {figure.group(0)}")
     for key in rows:
         if not key.startswith(MISS):
             continue
