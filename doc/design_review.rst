@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it
-and got only the requirements and the plan. Later changes to the architecture
-get the same review.
+Before any design work, reviewers who had no part in the plan got only the
+requirements and the plan, and worked concrete cases through it to break it.
+Later changes to the architecture go through the same step.
 
 Findings of the first review
 ----------------------------

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from ulholdcontour.lookup import Table
-from ulholdcontour.unseen import Record, centres, errors, judge, refine, worst
+from ulholdcontour.unseen import Record, centres, errors, judge, refine_grid, worst
 
 LIMIT = 5e-12
 INDEX_1 = [10e-12, 50e-12, 250e-12]
@@ -120,45 +120,7 @@ def test_garbled_index_for_centres_raises():
         centres(INDEX_1, [20e-12])
 
 
-def test_refine_inserts_midpoints_of_failing_intervals_only():
-    index = [10e-12, 50e-12, 250e-12, 650e-12]
-    records = [
-        record(6e-12, x=30e-12, y=60e-12),
-        record(1e-12, x=150e-12, y=60e-12),
-        record(-7e-12, x=450e-12, y=60e-12),
-        record(8e-12, x=450e-12, y=300e-12),
-    ]
-    refined = refine(index, records, LIMIT, axis=0)
-    assert refined == pytest.approx([10e-12, 30e-12, 50e-12, 250e-12, 450e-12, 650e-12])
-
-
-def test_refine_uses_y_for_axis_1():
-    index = [20e-12, 100e-12, 500e-12]
-    records = [
-        record(6e-12, x=30e-12, y=300e-12),
-        record(1e-12, x=30e-12, y=60e-12),
-    ]
-    assert refine(index, records, LIMIT, axis=1) == pytest.approx([20e-12, 100e-12, 300e-12, 500e-12])
-
-
-def test_refine_leaves_passing_index_alone():
-    index = [20e-12, 100e-12, 500e-12]
-    assert refine(index, [record(1e-12)], LIMIT, axis=0) == pytest.approx(index)
-
-
-def test_refine_rejects_bad_axis_and_points_off_the_intervals():
-    index = [20e-12, 100e-12, 500e-12]
-    with pytest.raises(ValueError):
-        refine(index, [record(6e-12)], LIMIT, axis=2)
-    with pytest.raises(ValueError):
-        refine(index, [record(6e-12, x=100e-12)], LIMIT, axis=0)
-    with pytest.raises(ValueError):
-        refine(index, [record(6e-12, x=600e-12)], LIMIT, axis=0)
-
-
 def test_refine_grid_splits_only_the_bending_axis():
-    from ulholdcontour.lookup import Table
-    from ulholdcontour.unseen import centres, errors, refine_grid
     xs = [0.0, 1.0, 2.0, 3.0]
     ys = [0.0, 1.0, 2.0]
     table = Table(xs, ys, [[x * x * 8e-12 + y * 1e-12 for y in ys] for x in xs])
@@ -170,8 +132,6 @@ def test_refine_grid_splits_only_the_bending_axis():
 
 
 def test_refine_grid_splits_both_axes_where_both_bend():
-    from ulholdcontour.lookup import Table
-    from ulholdcontour.unseen import centres, errors, refine_grid
     xs = [0.0, 1.0, 2.0]
     ys = [0.0, 1.0, 2.0]
     function = lambda x, y: (x * x + y * y) * 8e-12
@@ -180,3 +140,9 @@ def test_refine_grid_splits_both_axes_where_both_bend():
     new_x, new_y = refine_grid(table, records, 1e-12)
     assert new_x == [0.0, 0.5, 1.0, 1.5, 2.0]
     assert new_y == [0.0, 0.5, 1.0, 1.5, 2.0]
+
+
+def test_refine_grid_rejects_a_point_outside_the_table():
+    table = Table([0.0, 1.0], [0.0, 1.0], [[0.0, 1e-12], [2e-12, 4e-12]])
+    with pytest.raises(ValueError):
+        refine_grid(table, [Record(2.0, 0.5, 0.0, 1e-11, -1e-11)], 1e-12)

@@ -1,7 +1,6 @@
 """Constraint and clock-to-output testbenches on one libngspice session."""
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,8 +9,8 @@ import jinja2
 import numpy as np
 
 from . import waveform
-from .cache import Cache, deck_key
-from .session import Session, SimulationError
+from .cache import deck_key
+from .session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
@@ -107,7 +106,7 @@ class FlipFlopBench:
         self.template = jinja2.Template((DECKS / self.deck).read_text(),
                                         undefined=jinja2.StrictUndefined)
         self.netlist_bytes = self.netlist.read_bytes()
-        self.session = None
+        self.session = Session()
         self.simulations = 0
         self.hits = 0
 
@@ -130,8 +129,8 @@ class FlipFlopBench:
         return params
 
     def _session(self):
-        if self.session is None:
-            self.session = Session(self.render(self.default_params()))
+        if not self.session.loaded:
+            self.session.load(self.render(self.default_params()))
         return self.session
 
     # stimulus
@@ -214,7 +213,7 @@ class FlipFlopBench:
                             for name, value in params.items()})
         options = f"tran 1p {stop:.6g} max {self.max_step:.3g}"
         key = deck_key(deck, self.netlist_bytes, self.models, self.corner.section,
-                       self._version(), options)
+                       self.session.version, options)
         record = self.cache.get(key)
         if record is not None:
             self.hits += 1
@@ -231,11 +230,6 @@ class FlipFlopBench:
             record = {"converged": False, "messages": result.messages[-5:]}
         self.cache.put(key, record)
         return record
-
-    def _version(self):
-        if self.session is not None:
-            return self.session.version
-        return self.cache.ngspice_version
 
     def measure(self, vectors, t_c, pin, table):
         time = vectors["time"]

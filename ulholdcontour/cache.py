@@ -20,11 +20,10 @@ def deck_key(deck_text, netlist_bytes, models, section, version, options):
 class Cache:
     """Reads every job file of a cell and corner, appends to its own."""
 
-    def __init__(self, folder, job, ngspice_version):
+    def __init__(self, folder, job):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.path = self.folder / f"{job}.jsonl"
-        self.ngspice_version = ngspice_version
         self.records = {}
         self.discarded = 0
         for path in sorted(self.folder.glob("*.jsonl")):

@@ -3,13 +3,12 @@
 import argparse
 import json
 import os
-import sys
 import time
 import tomllib
 from pathlib import Path
 
-from . import kit, kitcompare, liberty, methods, unseen
-from .bench import Corner, FlipFlopBench, NS, PS
+from . import kit, kitcompare, liberty, methods
+from .bench import Corner, FlipFlopBench, PS
 from .cache import Cache
 from .delay import FF, CapacitanceBench, DelayBench, geometric, split_grid
 from .lookup import Table
@@ -69,7 +68,7 @@ def _bench(kind, cell, corner_name, job, **extra):
     view, corner = corner_view(corner_name)
     kit_cell = view.cell(cell)
     settings = cell_config(cell)
-    cache = Cache(BUILD / "cache" / cell / corner_name, job, "")
+    cache = Cache(BUILD / "cache" / cell / corner_name, job)
     function = kit_cell.storage.attributes["next_state"]
     bench = kind(cell, corner, netlist(cell), models(), cache, settings["clock"],
                  settings["output"], function, extra.pop("side", {}), **extra)
@@ -97,39 +96,39 @@ def write_json(path, data):
 
 
 def table_job(args):
-    """One constraint table by one method, worst over the pin's side states."""
+    """One constraint table by one method."""
     timing_type, edge = args.timing, args.edge
     grids = config("grids")["constraint"]
     settings = cell_config(args.cell)
     states = settings.get("states", {}).get(args.pin, [{}])
+    if len(states) != 1:
+        raise RuntimeError(f"{args.pin}: the worst over several side states is not built yet")
+    state = states[0]
     started = time.time()
-    outputs = []
-    for state in states:
-        job = f"{args.method}-{args.pin}-{timing_type}-{edge}"
-        view, kit_cell, bench = _bench(FlipFlopBench, args.cell, args.corner, job, side=state)
-        span = kit_cell.constraint_ranges[args.pin]
-        data_slews = geometric(*span.constrained, grids["points"])
-        clock_slews = geometric(*span.related, grids["points"])
-        table_job_ = methods.TableJob(bench, args.method, args.pin, (timing_type, edge),
-                                      least_load(kit_cell, settings["output"]), search_settings())
-        try:
-            table, records, verdict, entries = methods.characterise(
-                table_job_, data_slews, clock_slews, grids["unseen_limit_ps"] * PS,
-                grids["refine_rounds"])
-        except methods.EntryFailed as error:
-            outputs.append({"state": state, "failed": str(error)})
-            break
+    job = f"{args.method}-{args.pin}-{timing_type}-{edge}"
+    view, kit_cell, bench = _bench(FlipFlopBench, args.cell, args.corner, job, side=state)
+    span = kit_cell.constraint_ranges[args.pin]
+    data_slews = geometric(*span.constrained, grids["points"])
+    clock_slews = geometric(*span.related, grids["points"])
+    table_job_ = methods.TableJob(bench, args.method, args.pin, (timing_type, edge),
+                                  least_load(kit_cell, settings["output"]), search_settings())
+    try:
+        table, records, verdict, entries = methods.characterise(
+            table_job_, data_slews, clock_slews, grids["unseen_limit_ps"] * PS,
+            grids["refine_rounds"])
         runs = [entry.runs for entry in entries.values()]
-        outputs.append({
+        output = {
             "state": state, "index_1": list(table.index_1), "index_2": list(table.index_2),
             "values": [list(map(float, row)) for row in table.values],
             "unseen": {"passed": verdict.passed, "worst_error": verdict.worst.error,
                        "worst_at": [verdict.worst.x, verdict.worst.y],
                        "limit": verdict.limit, "points": len(records)},
             "entries": len(entries), "runs_per_entry": sum(runs) / len(runs),
-            "simulations": bench.simulations, "cache_hits": bench.hits})
+            "simulations": bench.simulations, "cache_hits": bench.hits}
+    except methods.EntryFailed as error:
+        output = {"state": state, "failed": str(error)}
     result = {"cell": args.cell, "corner": args.corner, "method": args.method, "pin": args.pin,
-              "timing_type": timing_type, "edge": edge, "states": outputs,
+              "timing_type": timing_type, "edge": edge, "states": [output],
               "seconds": round(time.time() - started, 1)}
     write_json(args.out, result)
     print(f"{args.out}: {summary(result)}")

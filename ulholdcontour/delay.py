@@ -1,7 +1,5 @@
 """Clock-to-output delay and slew tables, and pin capacitance."""
 
-import math
-
 import numpy as np
 
 from . import waveform

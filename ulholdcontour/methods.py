@@ -1,6 +1,5 @@
 """Methods a (pass/fail) and b (10% push-out) on one constraint table."""
 
-import math
 import sys
 from dataclasses import dataclass, field
 

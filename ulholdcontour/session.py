@@ -1,7 +1,6 @@
 """One libngspice session per worker process."""
 
 import logging
-import os
 import re
 from dataclasses import dataclass, field
 
@@ -39,13 +38,15 @@ class Session:
 
     instance = None
 
-    def __init__(self, deck_text, options=""):
+    def __init__(self):
         if Session.instance is not None:
             raise SimulationError("one libngspice session per process")
         Session.instance = self
         self.spice = NgSpiceShared.new_instance()
         self.version = str(self.spice.ngspice_version)
-        self.options = options
+        self.loaded = False
+
+    def load(self, deck_text):
         self._command("set ngbehavior=hsa")
         self._command("set ng_nomodcheck")
         self._command("set num_threads=1")
@@ -57,6 +58,7 @@ class Session:
         errors = [line for line in self.spice._stderr if not BENIGN.match(line)]
         if errors:
             raise SimulationError("deck did not load:\n" + "\n".join(errors))
+        self.loaded = True
 
     def _command(self, text):
         try:

@@ -116,22 +116,3 @@ def refine_grid(table, records, limit):
         if larger == 0 or bend_2 >= larger / 2:
             new_2.add(float((index_2[j] + index_2[j + 1]) / 2))
     return sorted(set(index_1) | new_1), sorted(set(index_2) | new_2)
-
-
-def refine(index, records, limit, axis):
-    index = as_index(index)
-    limit = _limit(limit)
-    if axis not in (0, 1):
-        raise ValueError(f"axis must be 0 or 1, got {axis!r}")
-
-    inserted = set()
-    for record in records:
-        if abs(as_number(record.error, "error")) <= limit:
-            continue
-        point = record.x if axis == 0 else record.y
-        high = int(np.searchsorted(index, point, side="right"))
-        if not 0 < high < len(index) or index[high - 1] == point:
-            raise ValueError(f"failing point {point!r} is not inside an interval of the index")
-        inserted.add(float((index[high - 1] + index[high]) / 2))
-
-    return sorted(set(index.tolist()) | inserted)

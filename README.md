@@ -11,8 +11,8 @@ compare three definitions on one cell set and show what each costs in slack at -
 | b | as a, and clock-to-Q at most 1.10 times its value at far setup and hold | Illinois on the distance from the limit, bisection where an end does not settle |
 | c | the contour of (setup, hold) pairs at the same 10% push-out, Liberty pair at its knee | not built yet |
 
-The first slice is built: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, methods a and b. Everything
-that the brief asks for and that is not built yet stands on `signoff/pending`.
+The first slice is built: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, methods a and b. Every
+required part that is not built yet, and every measured miss, stands on `signoff/pending`.
 
 ## Set-up
 
