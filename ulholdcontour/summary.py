@@ -22,7 +22,7 @@ def ngspice_version():
         output = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
     except OSError:
         return "unknown"
-    return next((line.strip("* ").split(":")[0] for line in output.splitlines() if "ngspice-" in line),
+    return next((line.strip("* ").split(":")[0].strip() for line in output.splitlines() if "ngspice-" in line),
                 "unknown")
 
 

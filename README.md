@@ -74,4 +74,10 @@ than 4% or 1.5 ps off linear interpolation.
 
 ## Results
 
-`reports/summary.md` holds the figures of the last full run of the sample.
+`reports/summary.md` holds the figures of the last full run of the sample, written by
+`make summary`, and `reports/runs.md` lists the runs that the documents quote. In the run of
+2026-12-20 at 2b7e586 the delay and slew tables of dfxtp_1 were 5.35% from the kit's at the
+median (signoff's reference check), and every constraint table met the 5 ps unseen-point bound.
+Three of method b's four tables missed the 10% kit median (20.2%, 13.1% and 10.8%), so method b's
+library carries only hold_rising fall_constraint, and the three misses stand on
+`signoff/pending`.
