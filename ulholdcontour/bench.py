@@ -85,8 +85,7 @@ class FlipFlopBench:
     # steps of 0.1 ps, more than the push-out search can bracket.
 
     def __init__(self, cell, corner, netlist, models, cache, clock, output,
-                 next_state_function, side_levels, options="reltol=1e-6", settle_fraction=0.10,
-                 max_step=100 * PS):
+                 next_state_function, side_levels, options="reltol=1e-6", max_step=100 * PS):
         self.cell = cell
         self.corner = corner
         self.netlist = Path(netlist)
@@ -96,7 +95,6 @@ class FlipFlopBench:
         self.output = output
         self.function = next_state_function
         self.side_levels = dict(side_levels)
-        self.settle_fraction = settle_fraction
         self.max_step = max_step
         self.options = options
         self.ports = subckt_ports(self.netlist, cell)

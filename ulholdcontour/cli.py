@@ -272,30 +272,23 @@ def liberty_job(args):
 
 
 def main(argv=None):
+    commands = {
+        "table": (table_job, ("cell", "corner", "method", "pin", "timing", "edge", "out")),
+        "entry": (entry_job, ("cell", "corner", "method", "pin", "timing", "edge",
+                              "data-slew", "clock-slew")),
+        "delay": (delay_job, ("cell", "corner", "data-pin", "out")),
+        "capacitance": (capacitance_job, ("cell", "corner", "out")),
+        "assemble": (assemble, ("cell", "corner", "method", "out")),
+        "liberty": (liberty_job, ("corner", "results", "out")),
+    }
     parser = argparse.ArgumentParser(prog="ulhc")
-    commands = parser.add_subparsers(dest="command", required=True)
-    table = commands.add_parser("table")
-    for name in ("cell", "corner", "method", "pin", "timing", "edge", "out"):
-        table.add_argument(f"--{name}", required=True)
-    single = commands.add_parser("entry")
-    for name in ("cell", "corner", "method", "pin", "timing", "edge", "data-slew", "clock-slew"):
-        single.add_argument(f"--{name}", required=True)
-    delay = commands.add_parser("delay")
-    for name in ("cell", "corner", "data-pin", "out"):
-        delay.add_argument(f"--{name}", required=True)
-    pins = commands.add_parser("capacitance")
-    for name in ("cell", "corner", "out"):
-        pins.add_argument(f"--{name}", required=True)
-    collect = commands.add_parser("assemble")
-    for name in ("cell", "corner", "method", "out"):
-        collect.add_argument(f"--{name}", required=True)
-    write = commands.add_parser("liberty")
-    for name in ("corner", "results", "out"):
-        write.add_argument(f"--{name}", required=True)
+    subparsers = parser.add_subparsers(dest="command", required=True)
+    for command, (_, options) in commands.items():
+        subparser = subparsers.add_parser(command)
+        for option in options:
+            subparser.add_argument(f"--{option}", required=True)
     args = parser.parse_args(argv)
-    {"table": table_job, "entry": entry_job, "delay": delay_job, "capacitance": capacitance_job, "assemble": assemble,
-     "liberty": liberty_job}[args.command](args)
-
+    commands[args.command][0](args)
 
 if __name__ == "__main__":
     main()
