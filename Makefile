@@ -6,16 +6,22 @@ export PDK_ROOT
 PYTHON := .venv/bin/python
 ULHC := $(PYTHON) -m ulholdcontour.cli
 RUN ?=
+JOBS ?= $(shell nproc)
 
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
 CORNERS ?= tt_025C_1v80
 METHODS ?= a b
-PINS_sky130_fd_sc_hd__dfxtp_1 := D
-DATA_PIN_sky130_fd_sc_hd__dfxtp_1 := D
-TABLES := setup_rising.rise_constraint setup_rising.fall_constraint \
-          hold_rising.rise_constraint hold_rising.fall_constraint
+STUDY_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_2 \
+               sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1
+TABLES := setup.rise setup.fall hold.rise hold.fall
 
-.PHONY: all sample venv extracted netlists libs signoff samples summary test pending clean
+# constrained pins and delay arcs of each cell, from config/cells.toml
+cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
+  print(*tomllib.load(open("config/cells.toml", "rb"))[sys.argv[1]][sys.argv[2]])' $(1) $(2))
+$(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
+$(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
+
+.PHONY: all sample venv extracted netlists libs signoff samples summary test pending study clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -42,23 +48,27 @@ netlists: extracted
 define table_rule
 build/tables/$(1)/$(2)/$(3)/$(4).$(5).json: netlists/$(3).spice config/grids.toml config/cells.toml | venv
 	$$(RUN) $$(ULHC) table --cell $(3) --corner $(2) --method $(1) --pin $(4) \
-	  --timing $(basename $(5)) --edge $(subst .,,$(suffix $(5))) --out $$@
+	  --kind $(basename $(5)) --edge $(subst .,,$(suffix $(5))) --out $$@
 endef
 $(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
   $(foreach t,$(TABLES),$(eval $(call table_rule,$(m),$(k),$(c),$(p),$(t))))))))
 
-# clock-to-output tables and pin capacitance
+# delay and slew tables of each arc, and pin capacitance
 define delay_rule
-build/tables/delay/$(1)/$(2).json: netlists/$(2).spice config/grids.toml | venv
-	$$(RUN) $$(ULHC) delay --cell $(2) --corner $(1) --data-pin $(DATA_PIN_$(2)) --out $$@
-build/tables/capacitance/$(1)/$(2).json: netlists/$(2).spice config/grids.toml | venv
+build/tables/delay/$(1)/$(2).$(3).json: netlists/$(2).spice config/grids.toml config/cells.toml | venv
+	$$(RUN) $$(ULHC) delay --cell $(2) --corner $(1) --arc $(3) --out $$@
+endef
+define capacitance_rule
+build/tables/capacitance/$(1)/$(2).json: netlists/$(2).spice config/grids.toml config/cells.toml | venv
 	$$(RUN) $$(ULHC) capacitance --cell $(2) --corner $(1) --out $$@
 endef
-$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(call delay_rule,$(k),$(c)))))
+$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach a,$(ARCS_$(c)),$(eval $(call delay_rule,$(k),$(c),$(a))))))
+$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(call capacitance_rule,$(k),$(c)))))
 
 # results, one-cell libraries and merged libraries
 define cell_rule
-build/results/$(1)/$(2)/$(3).json: build/tables/delay/$(2)/$(3).json build/tables/capacitance/$(2)/$(3).json \
+build/results/$(1)/$(2)/$(3).json: $(foreach a,$(ARCS_$(3)),build/tables/delay/$(2)/$(3).$(a).json) \
+    build/tables/capacitance/$(2)/$(3).json \
     $(foreach p,$(PINS_$(3)),$(foreach t,$(TABLES),build/tables/$(1)/$(2)/$(3)/$(p).$(t).json))
 	$$(ULHC) assemble --cell $(3) --corner $(2) --method $(1) --out $$@
 build/cells/$(1)/$(2)/$(3).lib: build/results/$(1)/$(2)/$(3).json templates/cell.lib.j2 templates/header.lib.j2
@@ -100,6 +110,16 @@ test: venv
 	$(MAKE) signoff
 	$(MAKE) summary
 	$(MAKE) pending
+
+# the study at tt: every cell, methods a and b, outside CI
+study: venv
+	$(MAKE) -j$(JOBS) sample CELLS="$(STUDY_CELLS)" METHODS="a b"
+	$(MAKE) extracted CELLS="$(STUDY_CELLS)"
+	status=0; for m in a b; do \
+	  signoff run signoff/study.toml -D method=$$m > build/signoff-study-$$m.txt 2>&1 || status=1; \
+	  tail -n 30 build/signoff-study-$$m.txt; \
+	done; \
+	$(PYTHON) -m ulholdcontour.summary build build/study.md; exit $$status
 
 clean:
 	rm -rf build

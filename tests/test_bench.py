@@ -1,39 +1,11 @@
+import numpy as np
 import pytest
 
-from ulholdcontour.bench import FlipFlopBench, next_state, crossing_times
-import numpy as np
+from ulholdcontour import states
+from ulholdcontour.bench import BenchError, ConstraintBench, NS, PS, crossing_times, pad
+from ulholdcontour.waveform import Thresholds
 
-
-def test_next_state_of_plain_and_enable_functions():
-    assert next_state("D", {"D": 1}) == 1
-    assert next_state("(D&DE) | (IQ&!DE)", {"D": 0, "DE": 0, "IQ": 1}) == 1
-    assert next_state("(D&DE) | (IQ&!DE)", {"D": 0, "DE": 1, "IQ": 1}) == 0
-    assert next_state("(D&!SCE) | (SCD&SCE)", {"D": 0, "SCD": 1, "SCE": 1}) == 1
-
-
-def test_garbled_function_fails():
-    with pytest.raises(Exception):
-        next_state("D &", {"D": 1})
-    with pytest.raises(Exception):
-        next_state("E", {"D": 1})
-
-
-class Stub(FlipFlopBench):
-    def __init__(self, function, side):
-        self.function = function
-        self.side_levels = side
-
-
-@pytest.mark.parametrize("table, level, after, before", [
-    (("setup_rising", "rise_constraint"), 1, 1, 0),
-    (("setup_rising", "fall_constraint"), 0, 0, 1),
-    (("hold_rising", "rise_constraint"), 0, 0, 1),
-    (("hold_rising", "fall_constraint"), 1, 1, 0),
-])
-def test_outcomes_of_a_plain_flip_flop(table, level, after, before):
-    bench = Stub("D", {})
-    assert bench.pulse_level("D", table) == level
-    assert bench.stored("D", table) == (after, before)
+THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
 
 def test_crossings_interpolate_both_directions():
@@ -41,3 +13,43 @@ def test_crossings_interpolate_both_directions():
     values = np.array([0.0, 1.0, 1.0, 0.0])
     assert crossing_times(time, values, 0.25, True) == [pytest.approx(0.25)]
     assert crossing_times(time, values, 0.25, False) == [pytest.approx(2.75)]
+
+
+def test_pad_fills_the_first_flat_interval():
+    points = pad([(0.0, 1.0), (3.0, 1.0), (4.0, 0.0)], 5)
+    assert points == [(0.0, 1.0), (1.0, 1.0), (2.0, 1.0), (3.0, 1.0), (4.0, 0.0)]
+    assert pad(points, 5) == points
+
+
+def test_pad_refuses_a_sloped_start_or_too_many_points():
+    with pytest.raises(BenchError):
+        pad([(0.0, 0.0), (1.0, 1.0)], 4)
+    with pytest.raises(BenchError):
+        pad([(0.0, 0.0), (1.0, 0.0), (2.0, 1.0)], 2)
+
+
+class Stub(ConstraintBench):
+    def __init__(self, latch):
+        self.storage = states.Storage("latch" if latch else "ff", "G" if latch else "CLK", True, "D")
+        self.corner = type("Corner", (), {"thresholds": THRESHOLDS})()
+
+
+def test_latch_setup_keeps_the_data_edge_and_moves_the_gate():
+    bench = Stub(latch=True)
+    test = type("Test", (), {"preamble": [], "reference": "data"})()
+    layout = bench.layout(test, 10 * PS, 10 * PS, 2 * NS, 2 * NS, 2 * NS)
+    assert layout.anchor is not None
+    assert bench.edge_time(layout, 100 * PS) - 100 * PS == layout.anchor
+    assert bench.edge_time(layout, 200 * PS) - 200 * PS == layout.anchor
+    with pytest.raises(BenchError):
+        bench.edge_time(layout, layout.prior_done - layout.anchor - 1 * PS)
+
+
+def test_flip_flop_edge_stays_put_and_a_preamble_makes_room():
+    bench = Stub(latch=False)
+    plain = type("Test", (), {"preamble": [], "reference": "clock"})()
+    moved = type("Test", (), {"preamble": ["D"], "reference": "clock"})()
+    first = bench.layout(plain, 10 * PS, 10 * PS, 2 * NS, 2 * NS, 2 * NS)
+    second = bench.layout(moved, 10 * PS, 10 * PS, 2 * NS, 2 * NS, 2 * NS)
+    assert first.anchor is None and bench.edge_time(first, 100 * PS) == first.t_c
+    assert second.t_c > first.t_c

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -13,13 +14,15 @@ class StubBench:
     def __init__(self, after=1, before=0):
         self.stored_pair = (after, before)
 
-    def stored(self, pin, table):
-        return self.stored_pair
+    def plan(self, pin, timing_type, which, state):
+        after, before = self.stored_pair
+        return SimpleNamespace(stored=after, prior=before, edge=after != before)
 
 
-def job(method, after=1, before=0):
+def job(method, after=1, before=0, state=None):
     return methods.TableJob(StubBench(after, before), method, "D",
-                            ("setup_rising", "rise_constraint"), 0.5e-15, methods.Settings())
+                            ("setup_rising", "rise_constraint"), state or {}, 0.5e-15,
+                            methods.Settings())
 
 
 def outcome(final=1.0, delay=None, excursion=0.0, ok=True):
@@ -76,3 +79,76 @@ def test_prediction_from_neighbours():
     assert guess == pytest.approx(25 * PS)
     assert methods.TableJob.predict([], [], 0) == (None, None)
     assert methods.TableJob.predict(values, [], 2)[0] == 40 * PS
+
+
+class FixedJob:
+    """A side state whose entries are a given function of the slews."""
+
+    def __init__(self, value, fail_at=None):
+        self.method, self.pin, self.table = "b", "D", ("setup_rising", "rise_constraint")
+        self.value, self.fail_at = value, fail_at
+        self.calls = []
+
+    def entry(self, x, y, guess=None, step=None):
+        self.calls.append((x, y, guess))
+        if (x, y) == self.fail_at:
+            raise methods.EntryFailed("run did not converge")
+        return methods.Entry(x, y, self.value(x, y), 300 * PS, 7)
+
+    def grid(self, xs, ys, known=None):
+        known = dict(known or {})
+        values = []
+        for x in xs:
+            for y in ys:
+                known.setdefault((x, y), self.entry(x, y))
+            values.append([known[(x, y)].value for y in ys])
+        return values, known
+
+
+XS, YS = [1.0, 2.0], [10.0, 20.0]
+
+
+def crossing(x, y):
+    return 100 * PS if x == 1.0 else 50 * PS
+
+
+def level(x, y):
+    return 80 * PS
+
+
+@pytest.mark.parametrize("order", [(crossing, level), (level, crossing)])
+def test_worst_over_states_in_either_order(order):
+    wrapper = methods.WorstOverStates([FixedJob(value) for value in order])
+    values, known = wrapper.grid(XS, YS)
+    assert values == [[100 * PS, 100 * PS], [80 * PS, 80 * PS]]
+    crossing_index = order.index(crossing)
+    assert known[(1.0, 10.0)].state == crossing_index
+    assert known[(2.0, 20.0)].state == 1 - crossing_index
+    assert known[(1.0, 10.0)].runs == 14
+
+
+def test_unseen_entry_starts_from_each_states_own_table():
+    jobs = [FixedJob(crossing), FixedJob(level)]
+    wrapper = methods.WorstOverStates(jobs)
+    wrapper.grid(XS, YS)
+    entry = wrapper.entry(1.5, 15.0, guess=999 * PS)
+    assert entry.value == 80 * PS and entry.state == 1
+    assert jobs[0].calls[-1][2] == pytest.approx(75 * PS)
+    assert jobs[1].calls[-1][2] == pytest.approx(80 * PS)
+
+
+@pytest.mark.parametrize("failing", [0, 1])
+def test_a_failing_state_fails_the_table(failing):
+    jobs = [FixedJob(crossing), FixedJob(level)]
+    jobs[failing].fail_at = (2.0, 20.0)
+    with pytest.raises(methods.EntryFailed):
+        methods.characterise(methods.WorstOverStates(jobs), XS, YS, 5 * PS, 0)
+
+
+def test_states_of_different_tables_are_refused():
+    other = FixedJob(level)
+    other.table = ("hold_rising", "rise_constraint")
+    with pytest.raises(ValueError):
+        methods.WorstOverStates([FixedJob(crossing), other])
+    with pytest.raises(ValueError):
+        methods.WorstOverStates([])

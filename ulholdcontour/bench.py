@@ -1,4 +1,4 @@
-"""Constraint and clock-to-output testbenches on one libngspice session."""
+"""Constraint testbenches on one libngspice session, for flip-flops and latches."""
 
 import math
 import re
@@ -8,7 +8,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import waveform
+from . import states, waveform
 from .cache import deck_key
 from .session import Session
 
@@ -16,14 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
 PS = 1e-12
 NS = 1e-9
-
-# Setup and hold tests per table, as (timing_type, table) -> (pulse level, edge at hold)
-TABLES = {
-    ("setup_rising", "rise_constraint"): 1,
-    ("setup_rising", "fall_constraint"): 0,
-    ("hold_rising", "rise_constraint"): 0,
-    ("hold_rising", "fall_constraint"): 1,
-}
 
 
 class BenchError(RuntimeError):
@@ -51,12 +43,12 @@ class Corner:
     thresholds: waveform.Thresholds
 
 
-def next_state(expression, levels):
-    """Evaluates a Liberty function string for pin levels (0 or 1)."""
-    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    python = python.replace("^", " != ").replace("*", " and ").replace("+", " or ")
-    value = eval(python, {"__builtins__": {}}, {pin: bool(level) for pin, level in levels.items()})
-    return int(bool(value))
+@dataclass(frozen=True)
+class Layout:
+    t_c: float
+    stop: float
+    prior_done: float
+    anchor: float | None
 
 
 @dataclass
@@ -72,35 +64,46 @@ class Outcome:
         return abs(self.final - rail) <= fraction * swing
 
 
-class FlipFlopBench:
-    """Loads constraint.sp for one cell and corner and runs tests on it.
+def pad(points, count):
+    """Fills a PWL list up to the deck's point count inside its first, flat interval."""
+    if len(points) > count:
+        raise BenchError(f"{len(points)} points, the deck has {count}")
+    missing = count - len(points)
+    if missing == 0:
+        return points
+    (t0, level0), (t1, level1) = points[0], points[1]
+    if level0 != level1 or t1 <= t0:
+        raise BenchError("the first interval of a padded waveform must be flat")
+    extra = [(t0 + (t1 - t0) * k / (missing + 1), level0) for k in range(1, missing + 1)]
+    return [points[0]] + extra + points[1:]
 
-    The stored rail of every test follows from the ff group's next_state with
-    the moved pin at its new level (setup) or old level (hold).
-    """
+
+class Bench:
+    """A deck template on one session, with cached runs."""
 
     deck = "constraint.sp"
 
     # reltol 1e-6: at 1e-4 the clock-to-Q delay jumped by up to 0.8 ps between setup
     # steps of 0.1 ps, more than the push-out search can bracket.
 
-    def __init__(self, cell, corner, netlist, models, cache, clock, output,
-                 next_state_function, side_levels, options="reltol=1e-6", max_step=100 * PS):
+    def __init__(self, cell, corner, netlist, models, cache, storage, output,
+                 options="reltol=1e-6", max_step=100 * PS):
         self.cell = cell
         self.corner = corner
         self.netlist = Path(netlist)
         self.models = models
         self.cache = cache
-        self.clock = clock
+        self.storage = storage
+        self.clock = storage.clock
         self.output = output
-        self.function = next_state_function
-        self.side_levels = dict(side_levels)
         self.max_step = max_step
         self.options = options
         self.ports = subckt_ports(self.netlist, cell)
         self.inputs = [port for port in self.ports
                        if supply_net(port) is None and port != output]
-        self.points = {port: (7 if port == clock else 5) for port in self.inputs}
+        if self.clock not in self.inputs:
+            raise BenchError(f"{cell} has no input {self.clock}")
+        self.points = {port: 2 for port in self.inputs}
         self.template = jinja2.Template((DECKS / self.deck).read_text(),
                                         undefined=jinja2.StrictUndefined)
         self.netlist_bytes = self.netlist.read_bytes()
@@ -108,7 +111,6 @@ class FlipFlopBench:
         self.simulations = 0
         self.hits = 0
 
-    # deck text
     def render(self, params):
         sources = [{"net": port.lower(), "points": self.points[port]} for port in self.inputs]
         nets = [supply_net(port) or port.lower() for port in self.ports]
@@ -131,79 +133,16 @@ class FlipFlopBench:
             self.session.load(self.render(self.default_params()))
         return self.session
 
-    # stimulus
-    def stimulus(self, pin, table, data_slew, clock_slew, setup, hold, cload, t_c, stop):
-        """Parameters for one run: pin pulses around the clock edge at t_c."""
-        th = self.corner.thresholds
-        level = self.pulse_level(pin, table)
-        params = {"cload": cload}
-
-        # clock: prior-state edge, then the measured edge at t_c
-        first = 0.1 * NS + th.ramp(clock_slew, True) * th.input_rise
-        high = max(1 * NS, 2 * th.ramp(clock_slew, True))
-        clock_points = [(0.0, 0.0)] + waveform.edge(th, first, clock_slew, True)
-        clock_points += waveform.edge(th, first + th.ramp(clock_slew, True) + high, clock_slew, False)
-        clock_points += waveform.edge(th, t_c, clock_slew, True)
-        self._put(params, self.clock, clock_points)
-
-        # moved pin: a pulse to level, leading edge at t_c - setup, trailing at t_c + hold
-        pulse = waveform.pulse(th, t_c - setup, t_c + hold, data_slew, data_slew, high=bool(level))
-        start_level = 1.0 - level
-        self._put(params, pin, [(0.0, start_level)] + pulse)
-
-        # side pins held
-        for other in self.inputs:
-            if other in (pin, self.clock):
-                continue
-            value = float(self.side_levels.get(other, 0))
-            self._put(params, other, [(0.0, value)] * self.points[other])
-        return params
-
     def _put(self, params, pin, points):
-        points = waveform.ordered(points)
-        if len(points) != self.points[pin]:
-            raise BenchError(f"{pin}: {len(points)} points, deck has {self.points[pin]}")
+        points = waveform.ordered(pad(points, self.points[pin]))
         for i, (time, level) in enumerate(points):
             params[f"{pin.lower()}_t{i}"] = time
             params[f"{pin.lower()}_v{i}"] = level
 
-    def pulse_level(self, pin, table):
-        """Level that the moved pin pulses to."""
-        timing_type, which = table
-        rises = which == "rise_constraint"
-        if timing_type.startswith("setup"):
-            return 1 if rises else 0
-        return 0 if rises else 1
-
-    def stored(self, pin, table):
-        """Expected Q after the measured edge, and the prior Q."""
-        level = self.pulse_level(pin, table)
-        levels = dict(self.side_levels)
-        levels[pin] = level
-        after = next_state(self.function, levels)
-        levels[pin] = 1 - level
-        before = next_state(self.function, levels)
-        return after, before
-
-    def layout(self, data_slew, clock_slew, setup_reach, hold_reach, window):
-        """Edge time t_c and stop time for a test whose edges reach this far."""
-        th = self.corner.thresholds
-        rc = th.ramp(clock_slew, True)
-        rd = th.ramp(data_slew, True)
-        first_end = 0.1 * NS + rc
-        high = max(1 * NS, 2 * rc)
-        prior_done = first_end + high + rc
-        t_c = prior_done + 0.1 * NS + rd + max(setup_reach, 0.0)
-        stop = t_c + max(hold_reach, 0.0) + rd + window
-        return round(t_c / PS) * PS, round(stop / PS) * PS
-
-    # one run
-    def run(self, pin, table, data_slew, clock_slew, setup, hold, cload, layout):
-        t_c, stop = layout
-        params = self.stimulus(pin, table, data_slew, clock_slew, setup, hold, cload, t_c, stop)
-        record = self.simulate(params, stop, [self.output.lower()],
-                               lambda vectors: self.measure(vectors, t_c, pin, table))
-        return self._outcome(record, t_c, pin, table)
+    def clock_edge(self, time, slew, active):
+        """Clock ramp whose active edge (rising for a pin clocked high) crosses at time."""
+        rising = active == self.storage.clock_high
+        return waveform.edge(self.corner.thresholds, time, slew, rising)
 
     def simulate(self, params, stop, names, measure):
         """Cached run; measure turns the vectors into a small record."""
@@ -229,27 +168,120 @@ class FlipFlopBench:
         self.cache.put(key, record)
         return record
 
-    def measure(self, vectors, t_c, pin, table):
-        time = vectors["time"]
-        q = vectors[self.output.lower()] / self.corner.vdd
-        after, before = self.stored(pin, table)
-        th = self.corner.thresholds
-        rising = after > before
-        threshold = th.output_rise if rising else 1 - th.output_fall
-        delay = None
-        if after != before:
-            crossings = crossing_times(time, q, threshold, rising)
-            crossings = [t for t in crossings if t > t_c - 0.5 * NS]
-            if crossings:
-                delay = crossings[-1] - t_c
-        window = time >= t_c - 0.5 * NS
-        excursion = float(np.max(np.abs(q[window] - before))) if after == before else 0.0
-        return {"converged": True, "final": float(q[-1]), "delay": delay, "excursion": excursion}
 
-    def _outcome(self, record, t_c, pin, table):
+class ConstraintBench(Bench):
+    """Setup and hold tests of one constrained pin, in any of its side states.
+
+    The pins start at a vector that loads the prior Q on a first clock edge
+    (a flip-flop) or while the gate is open (a latch), move to their test
+    levels after it, and then the constrained pin pulses around the measured
+    edge at t_c.
+    """
+
+    def __init__(self, *args, moved, **kwargs):
+        super().__init__(*args, **kwargs)
+        if moved not in self.inputs or moved == self.clock:
+            raise BenchError(f"{moved} is not a data input of {self.cell}")
+        self.moved = moved
+        self.points = {port: 3 for port in self.inputs}
+        self.points[self.clock] = 7
+        self.points[moved] = 7
+
+    def plan(self, pin, timing_type, which, state):
+        if pin != self.moved:
+            raise BenchError(f"this bench moves {self.moved}, not {pin}")
+        return states.plan(self.storage, pin, timing_type, which, state, self.inputs)
+
+    def layout(self, test, data_slew, clock_slew, setup_reach, hold_reach, window):
+        """Edge times shared by the runs of one entry.
+
+        A latch's setup is measured from the D edge, whose delay drifts by about
+        0.15 ps for each ns that the gate has been open. So the D edge stays at
+        `anchor` and the closing edge moves with the setup instead.
+        """
+        th = self.corner.thresholds
+        rc = th.ramp(clock_slew, True)
+        rd = th.ramp(data_slew, True)
+        # a latch stays open as long as a flip-flop's clock stays high, so Q settles first
+        prior_done = 0.1 * NS + rc + max(1 * NS, 2 * rc)
+        if not self.storage.latch:
+            prior_done += rc
+        ready = prior_done + 0.1 * NS + rd + 0.1 * NS if test.preamble else prior_done
+        anchor = ready + 0.1 * NS + rd
+        t_c = anchor + max(setup_reach, 0.0)
+        stop = t_c + max(hold_reach, 0.0) + rd + window
+        return Layout(round(t_c / PS) * PS, round(stop / PS) * PS, prior_done,
+                      round(anchor / PS) * PS if test.reference == "data" else None)
+
+    def edge_time(self, layout, setup):
+        """The measured edge; after the gate has opened, for a latch."""
+        if layout.anchor is None:
+            return layout.t_c
+        t_c = layout.anchor + setup
+        if t_c < layout.prior_done:
+            raise BenchError(f"setup {setup / PS:.1f} ps would close the gate before it opened")
+        return t_c
+
+    def stimulus(self, test, data_slew, clock_slew, setup, hold, cload, layout):
+        th = self.corner.thresholds
+        t_c, prior_done = self.edge_time(layout, setup), layout.prior_done
+        params = {"cload": cload}
+
+        # clock: prior-state edge (a latch opens), then the measured edge at t_c
+        rc = th.ramp(clock_slew, True)
+        first = 0.1 * NS + rc * th.input_rise
+        idle = 0.0 if self.storage.clock_high else 1.0
+        clock = [(0.0, idle)] + self.clock_edge(first, clock_slew, True)
+        if not self.storage.latch:
+            clock += self.clock_edge(first + rc + max(1 * NS, 2 * rc), clock_slew, False)
+            clock += self.clock_edge(t_c, clock_slew, True)
+        else:
+            clock += self.clock_edge(t_c, clock_slew, False)
+        self._put(params, self.clock, clock)
+
+        # every other pin: prior-state level, then its test level
+        for pin in self.inputs:
+            if pin == self.clock:
+                continue
+            start = test.start if pin == test.pin else test.levels.get(pin, 0)
+            before = test.loader.get(pin, start)
+            if before != start:
+                crossing = prior_done + 0.1 * NS + th.ramp(data_slew, True) * th.input_rise
+                points = [(0.0, float(before))] + waveform.edge(th, crossing, data_slew, start > before)
+            else:
+                points = [(0.0, float(start)), (prior_done, float(start)),
+                          (prior_done + 0.05 * NS, float(start))]
+            if pin == test.pin:
+                points += waveform.pulse(th, t_c - setup, t_c + hold, data_slew, data_slew,
+                                         high=bool(test.pulse))
+            self._put(params, pin, points)
+        return params
+
+    def run(self, test, data_slew, clock_slew, setup, hold, cload, layout):
+        t_c = self.edge_time(layout, setup)
+        params = self.stimulus(test, data_slew, clock_slew, setup, hold, cload, layout)
+        reference = t_c if test.reference == "clock" else t_c - setup
+        record = self.simulate(params, layout.stop, [self.output.lower()],
+                               lambda vectors: self.measure(vectors, t_c, reference, test))
         if not record.get("converged"):
             return Outcome(math.nan, None, math.nan, False, record.get("messages", []))
         return Outcome(record["final"], record["delay"], record["excursion"], True, [])
+
+    def measure(self, vectors, t_c, reference, test):
+        time = vectors["time"]
+        q = vectors[self.output.lower()] / self.corner.vdd
+        th = self.corner.thresholds
+        rising = test.stored > test.prior
+        threshold = th.output_rise if rising else 1 - th.output_fall
+        delay = None
+        if test.edge:
+            crossings = crossing_times(time, q, threshold, rising)
+            crossings = [t for t in crossings if t > reference - 0.5 * NS]
+            if crossings:
+                delay = crossings[-1] - reference
+        window = time >= t_c - 0.5 * NS
+        excursion = 0.0 if test.edge else float(np.max(np.abs(q[window] - test.prior)))
+        return {"converged": True, "final": float(q[-1]), "delay": delay, "excursion": excursion}
 
 
 def crossing_times(time, values, level, rising):

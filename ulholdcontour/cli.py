@@ -3,22 +3,28 @@
 import argparse
 import json
 import os
+import sys
 import time
 import tomllib
 from pathlib import Path
 
-from . import kit, kitcompare, liberty, methods
-from .bench import Corner, FlipFlopBench, PS
+from . import kit, kitcompare, liberty, methods, states
+from .bench import Corner, ConstraintBench, PS
 from .cache import Cache
-from .delay import FF, CapacitanceBench, DelayBench, geometric, split_grid
+from .delay import FF, CapacitanceBench, ClearBench, DelayBench, LatchDelayBench, geometric, split_grid
 from .lookup import Table
 from .waveform import Thresholds
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config"
 BUILD = Path(os.environ.get("ULHC_BUILD", ROOT / "build"))
-TABLES = (("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
-          ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint"))
+NS = 1e-9
+KINDS = ("setup", "hold")
+EDGES = ("rise", "fall")
+
+
+class JobError(RuntimeError):
+    pass
 
 
 def config(name):
@@ -64,14 +70,20 @@ def cell_config(cell):
     return cells[cell]
 
 
+def storage_of(kit_cell):
+    return states.Storage.from_kit(kit_cell.storage)
+
+
+def kit_inputs(kit_cell):
+    return [pin.name for pin in kit_cell.pins.values() if pin.direction == "input"]
+
+
 def _bench(kind, cell, corner_name, job, **extra):
     view, corner = corner_view(corner_name)
     kit_cell = view.cell(cell)
-    settings = cell_config(cell)
     cache = Cache(BUILD / "cache" / cell / corner_name, job)
-    function = kit_cell.storage.attributes["next_state"]
-    bench = kind(cell, corner, netlist(cell), models(), cache, settings["clock"],
-                 settings["output"], function, extra.pop("side", {}), **extra)
+    bench = kind(cell, corner, netlist(cell), models(), cache, storage_of(kit_cell),
+                 cell_config(cell)["output"], **extra)
     return view, kit_cell, bench
 
 
@@ -95,103 +107,204 @@ def write_json(path, data):
     temporary.replace(path)
 
 
+def table_names(storage, kind, edge):
+    if kind not in KINDS or edge not in EDGES:
+        raise JobError(f"no table {kind} {edge}")
+    return storage.timing_type(kind), f"{edge}_constraint"
+
+
+def pin_states(kit_cell, pin):
+    if pin not in kit_cell.constraint_ranges:
+        raise JobError(f"{kit_cell.name} has no setup or hold on {pin} in the kit")
+    return states.side_states(storage_of(kit_cell), pin, kit_inputs(kit_cell))
+
+
+def table_jobs(bench, kit_cell, method, pin, names):
+    output = cell_config(kit_cell.name)["output"]
+    return [methods.TableJob(bench, method, pin, names, state, least_load(kit_cell, output),
+                             search_settings())
+            for state in pin_states(kit_cell, pin)]
+
+
 def table_job(args):
-    """One constraint table by one method."""
-    timing_type, edge = args.timing, args.edge
+    """One constraint table by one method, the worst over the pin's side states."""
     grids = config("grids")["constraint"]
-    settings = cell_config(args.cell)
-    states = settings.get("states", {}).get(args.pin, [{}])
-    if len(states) != 1:
-        raise RuntimeError(f"{args.pin}: the worst over several side states is not built yet")
-    state = states[0]
     started = time.time()
-    job = f"{args.method}-{args.pin}-{timing_type}-{edge}"
-    view, kit_cell, bench = _bench(FlipFlopBench, args.cell, args.corner, job, side=state)
+    job = f"{args.method}-{args.pin}-{args.kind}-{args.edge}"
+    view, kit_cell, bench = _bench(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
+    timing_type, which = table_names(bench.storage, args.kind, args.edge)
+    jobs = table_jobs(bench, kit_cell, args.method, args.pin, (timing_type, which))
     span = kit_cell.constraint_ranges[args.pin]
     data_slews = geometric(*span.constrained, grids["points"])
     clock_slews = geometric(*span.related, grids["points"])
-    table_job_ = methods.TableJob(bench, args.method, args.pin, (timing_type, edge),
-                                  least_load(kit_cell, settings["output"]), search_settings())
+    result = {"cell": args.cell, "corner": args.corner, "method": args.method, "pin": args.pin,
+              "timing_type": timing_type, "edge": which,
+              "states": [job.state for job in jobs],
+              "labels": [states.label(job.state) for job in jobs],
+              "outcomes": ["edge" if job.edge else "stay" for job in jobs]}
     try:
         table, records, verdict, entries = methods.characterise(
-            table_job_, data_slews, clock_slews, grids["unseen_limit_ps"] * PS,
-            grids["refine_rounds"])
-        runs = [entry.runs for entry in entries.values()]
-        output = {
-            "state": state, "index_1": list(table.index_1), "index_2": list(table.index_2),
+            methods.WorstOverStates(jobs), data_slews, clock_slews,
+            grids["unseen_limit_ps"] * PS, grids["refine_rounds"])
+        keys = [(x, y) for x in table.index_1 for y in table.index_2]
+        grid = [[entries[(x, y)] for y in table.index_2] for x in table.index_1]
+        runs = sum(entry.runs for entry in entries.values())
+        result.update({
+            "index_1": list(map(float, table.index_1)), "index_2": list(map(float, table.index_2)),
             "values": [list(map(float, row)) for row in table.values],
+            "set_by": [[entry.state for entry in row] for row in grid],
+            "per_state": [[[float(entry.entries[k].value) for entry in row] for row in grid]
+                          for k in range(len(jobs))],
+            "greatest_set_by": entries[max(keys, key=lambda key: entries[key].value)].state,
             "unseen": {"passed": verdict.passed, "worst_error": verdict.worst.error,
                        "worst_at": [verdict.worst.x, verdict.worst.y],
                        "limit": verdict.limit, "points": len(records)},
-            "entries": len(entries), "runs_per_entry": sum(runs) / len(runs),
-            "simulations": bench.simulations, "cache_hits": bench.hits}
+            "entries": len(entries),
+            "runs_per_entry": runs / (len(entries) * len(jobs)),
+            "transients_per_entry": bench.simulations / (len(entries) * len(jobs)),
+            "simulations": bench.simulations, "cache_hits": bench.hits})
     except methods.EntryFailed as error:
-        output = {"state": state, "failed": str(error)}
-    result = {"cell": args.cell, "corner": args.corner, "method": args.method, "pin": args.pin,
-              "timing_type": timing_type, "edge": edge, "states": [output],
-              "seconds": round(time.time() - started, 1)}
+        result["failed"] = str(error)
+    result["seconds"] = round(time.time() - started, 1)
     write_json(args.out, result)
     print(f"{args.out}: {summary(result)}")
 
 
-def entry_job(args):
-    """One table entry, printed as JSON; for spot checks."""
-    job = f"{args.method}-{args.pin}-{args.timing}-{args.edge}"
-    view, kit_cell, bench = _bench(FlipFlopBench, args.cell, args.corner, job)
-    settings = cell_config(args.cell)
-    table_job_ = methods.TableJob(bench, args.method, args.pin, (args.timing, args.edge),
-                                  least_load(kit_cell, settings["output"]), search_settings())
-    entry = table_job_.entry(float(args.data_slew), float(args.clock_slew))
-    print(json.dumps({"value": entry.value, "reference": entry.reference, "runs": entry.runs}))
-
-
 def summary(result):
-    parts = []
-    for state in result["states"]:
-        if "failed" in state:
-            parts.append(f"state {state['state']} failed: {state['failed']}")
-        else:
-            worst = state["unseen"]["worst_error"] / PS
-            parts.append(f"{len(state['index_1'])}x{len(state['index_2'])}, unseen worst "
-                         f"{worst:+.2f} ps, {state['runs_per_entry']:.1f} runs per entry")
-    return "; ".join(parts)
+    if "failed" in result:
+        return f"failed: {result['failed']}"
+    worst = result["unseen"]["worst_error"] / PS
+    return (f"{len(result['index_1'])}x{len(result['index_2'])} over {len(result['states'])} "
+            f"state(s), unseen worst {worst:+.2f} ps, {result['runs_per_entry']:.1f} runs per entry")
+
+
+def slew_in_range(value, span, what):
+    """A slew given in ns on the command line, checked against the kit's range before any run."""
+    try:
+        slew = float(value) * NS
+    except ValueError:
+        raise JobError(f"{what} slew {value!r} is not a number of ns") from None
+    low, high = span
+    if not (low * (1 - 1e-9) <= slew <= high * (1 + 1e-9)):
+        raise JobError(f"{what} slew {value} ns lies outside the kit's range "
+                       f"{low / NS:g} to {high / NS:g} ns (slews are given in ns)")
+    return slew
+
+
+def entry_job(args):
+    """One table entry in every side state, printed as JSON lines; for spot checks."""
+    view, _ = corner_view(args.corner)
+    kit_cell = view.cell(args.cell)
+    span = kit_cell.constraint_ranges.get(args.pin)
+    if span is None:
+        raise JobError(f"{args.cell} has no setup or hold on {args.pin} in the kit")
+    data_slew = slew_in_range(args.data_slew, span.constrained, "data")
+    clock_slew = slew_in_range(args.clock_slew, span.related, "clock")
+    job = f"{args.method}-{args.pin}-{args.kind}-{args.edge}"
+    _, kit_cell, bench = _bench(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
+    names = table_names(bench.storage, args.kind, args.edge)
+    for table in table_jobs(bench, kit_cell, args.method, args.pin, names):
+        entry = table.entry(data_slew, clock_slew)
+        print(json.dumps({"state": table.state, "outcome": "edge" if table.edge else "stay",
+                          "value": entry.value, "reference": entry.reference, "runs": entry.runs}))
+
+
+def probe_job(args):
+    """Every table of one pin in every side state, at the kit's least slews; bench tests."""
+    job = f"probe-{args.method}-{args.pin}"
+    view, kit_cell, bench = _bench(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
+    span = kit_cell.constraint_ranges[args.pin]
+    for kind in KINDS:
+        for edge in EDGES:
+            names = table_names(bench.storage, kind, edge)
+            for table in table_jobs(bench, kit_cell, args.method, args.pin, names):
+                line = {"pin": args.pin, "timing_type": names[0], "edge": names[1],
+                        "state": table.state, "outcome": "edge" if table.edge else "stay",
+                        "stored": table.test.stored, "prior": table.test.prior,
+                        "preamble": table.test.preamble}
+                try:
+                    entry = table.entry(span.constrained[0], span.related[0])
+                    line.update(value=entry.value, reference=entry.reference, runs=entry.runs)
+                except methods.EntryFailed as error:
+                    line["failed"] = str(error)
+                print(json.dumps(line), flush=True)
+
+
+def delay_groups(args, view, kit_cell, bench):
+    """Liberty timing groups of one arc kind, from the bench's split grid."""
+    grids = config("grids")["delay"]
+    output = cell_config(args.cell)["output"]
+    span = kit_cell.delay_ranges[output]
+    slews = geometric(*span.transition, grids["transitions"])
+    loads = geometric(grids["least_load_ff"] * FF, kit_cell.pins[output].max_capacitance,
+                      grids["loads"])
+    tables, worst = split_grid(bench, slews, loads, grids["split_limit_pct"],
+                               grids["split_limit_ps"])
+    first = next(iter(tables.values()))
+    axes = {"index_1": list(first.index_1), "index_2": list(first.index_2)}
+
+    def values(prefix):
+        return {name[len(prefix):]: [list(map(float, row)) for row in table.values]
+                for name, table in tables.items() if name.startswith(prefix) and "." not in name[len(prefix):]}
+
+    storage = bench.storage
+    edge = "rising_edge" if storage.clock_high else "falling_edge"
+    if args.arc == "clock":
+        groups = [{"pin": output, "related_pin": storage.clock, "timing_type": edge,
+                   "timing_sense": "non_unate", **axes, **values("")}]
+    elif args.arc == "clear":
+        groups = [{"pin": output, "related_pin": bench.clear_pin, "timing_type": "clear",
+                   "timing_sense": bench.timing_sense(), **axes, **values("")}]
+    else:
+        sense = states.polarity(storage, bench.data_pin, bench.inputs)
+        groups = [{"pin": output, "related_pin": storage.clock, "timing_type": edge,
+                   "timing_sense": "non_unate", **axes, **values("")},
+                  {"pin": output, "related_pin": bench.data_pin, "timing_type": "combinational",
+                   "timing_sense": f"{sense}_unate", **axes, **values("data.")}]
+    return groups, worst
 
 
 def delay_job(args):
-    grids = config("grids")["delay"]
-    view, kit_cell, bench = _bench(DelayBench, args.cell, args.corner, "delay",
-                                   data_pin=args.data_pin, data_slew=None)
+    view, corner = corner_view(args.corner)
+    kit_cell = view.cell(args.cell)
+    storage = storage_of(kit_cell)
     output = cell_config(args.cell)["output"]
-    span = kit_cell.delay_ranges[output]
-    bench.data_slew = span.transition[0]
-    transitions = geometric(*span.transition, grids["transitions"])
-    loads = geometric(grids["least_load_ff"] * FF, kit_cell.pins[output].max_capacitance,
-                      grids["loads"])
-    tables, worst = split_grid(bench, transitions, loads, grids["split_limit_pct"],
-                               grids["split_limit_ps"])
-    first = next(iter(tables.values()))
-    result = {
-        "delay": [{"pin": output, "related_pin": cell_config(args.cell)["clock"],
-                   "timing_type": "rising_edge", "timing_sense": "non_unate",
-                   "index_1": list(first.index_1), "index_2": list(first.index_2),
-                   **{name: [list(map(float, row)) for row in table.values]
-                      for name, table in tables.items()}}],
-        "split_worst": {"ratio": worst[0], "at": list(worst[1]) if worst[1] else None},
-        "simulations": bench.simulations,
-    }
+    least = kit_cell.delay_ranges[output].transition[0]
+    if args.arc == "clock":
+        kind, extra = DelayBench, {"data_slew": least}
+    elif args.arc == "clear":
+        pins = states.names(storage.clear)
+        if len(pins) != 1:
+            raise JobError(f"{args.cell}: clear {storage.clear!r} is not one pin")
+        kind, extra = ClearBench, {"clear_pin": pins[0], "fixed_slew": least}
+    elif args.arc == "latch":
+        kind, extra = LatchDelayBench, {"data_pin": states.names(storage.function)[0]}
+    else:
+        raise JobError(f"no delay arc {args.arc!r}")
+    _, _, bench = _bench(kind, args.cell, args.corner, f"delay-{args.arc}", **extra)
+    groups, worst = delay_groups(args, view, kit_cell, bench)
+    result = {"delay": groups, "states": [str(state) for state in bench.delay_states],
+              "split_worst": {"ratio": worst[0], "at": list(worst[1]) if worst[1] else None},
+              "simulations": bench.simulations}
     write_json(args.out, result)
-    print(f"{args.out}: {len(first.index_1)}x{len(first.index_2)} delay grid, worst centre "
-          f"{worst[0]:.2f} of its split bound")
+    first = groups[0]
+    print(f"{args.out}: {len(first['index_1'])}x{len(first['index_2'])} delay grid over "
+          f"{len(bench.delay_states)} state(s), worst centre {worst[0]:.2f} of its split bound")
 
 
 def capacitance_job(args):
-    """Pin capacitance at the kit's third input transition."""
+    """Pin capacitance at the kit's third input transition, other pins at a side state."""
     grids = config("grids")["delay"]
-    view, kit_cell, bench = _bench(CapacitanceBench, args.cell, args.corner, "capacitance",
-                                   slew=0.0)
-    span = kit_cell.delay_ranges[cell_config(args.cell)["output"]]
-    bench.slew = geometric(*span.transition, grids["transitions"])[2]
-    result = {"slew": bench.slew,
+    view, _ = corner_view(args.corner)
+    kit_cell = view.cell(args.cell)
+    settings = cell_config(args.cell)
+    side = pin_states(kit_cell, settings["constrained"][0])[0]
+    side = {pin: level for pin, level in side.items() if pin != states.STORED}
+    span = kit_cell.delay_ranges[settings["output"]]
+    slew = geometric(*span.transition, grids["transitions"])[2]
+    _, _, bench = _bench(CapacitanceBench, args.cell, args.corner, "capacitance",
+                         slew=slew, side_levels=side)
+    result = {"slew": bench.slew, "side_levels": side,
               "capacitance": {pin: {edge: float(value) for edge, value in values.items()}
                               for pin, values in bench.measure_pins().items()}}
     write_json(args.out, result)
@@ -202,61 +315,68 @@ def kit_median(view, cell, pin, timing_type, edge, table, bound):
     kit_tables = [t for t in view.constraint_tables(cell, pin)
                   if t.timing_type == timing_type and t.edge == edge.split("_")[0]]
     if len(kit_tables) != 1:
-        raise RuntimeError(f"kit has {len(kit_tables)} tables for {pin} {timing_type} {edge}")
+        raise JobError(f"kit has {len(kit_tables)} tables for {pin} {timing_type} {edge}")
     kit_table = kit_tables[0]
     index_1, index_2, values = kit_table.index_1, kit_table.index_2, kit_table.values
     if tuple(kit_table.variables) == ("constrained_pin_transition", "related_pin_transition"):
         index_1, index_2 = index_2, index_1
         values = [list(column) for column in zip(*values)]
     elif tuple(kit_table.variables) != ("related_pin_transition", "constrained_pin_transition"):
-        raise RuntimeError(f"kit table axes {kit_table.variables}")
+        raise JobError(f"kit table axes {kit_table.variables}")
     records = kitcompare.compare(table, index_1, index_2, values, bound)
     return kitcompare.median_judge(records, bound)
+
+
+def part_path(base, method, corner, cell, pin, kind, edge):
+    return base / method / corner / cell / f"{pin}.{kind}.{edge}.json"
 
 
 def assemble(args):
     """Results file for one cell, corner and method, with the misses it found."""
     base = BUILD / "tables"
-    delay = json.loads((base / "delay" / args.corner / f"{args.cell}.json").read_text())
+    settings = cell_config(args.cell)
+    delay = []
+    for arc in settings.get("delay", ["clock"]):
+        delay += json.loads((base / "delay" / args.corner / f"{args.cell}.{arc}.json").read_text())["delay"]
     capacitance = json.loads((base / "capacitance" / args.corner / f"{args.cell}.json").read_text())
     view, corner = corner_view(args.corner)
-    settings = cell_config(args.cell)
+    clock = storage_of(view.cell(args.cell)).clock
     constraints, left_out, figures = {}, [], []
     kit_bound = config("grids")["constraint"]["kit_median_pct"]
     for pin in settings["constrained"]:
-        for timing_type, edge in TABLES:
-            path = base / args.method / args.corner / args.cell / f"{pin}.{timing_type}.{edge}.json"
-            part = json.loads(path.read_text())
-            name = f"{pin} {timing_type} {edge}"
-            failed = [state for state in part["states"] if "failed" in state]
-            if failed:
-                left_out.append({"item": name, "reason": f"characterisation failed: {failed[0]['failed']}"})
-                continue
-            if len(part["states"]) != 1:
-                raise RuntimeError(f"{name}: the worst over several side states is not built yet")
-            state = part["states"][0]
-            figure = {"item": name, "unseen_worst_ps": state["unseen"]["worst_error"] / PS,
-                      "runs_per_entry": state["runs_per_entry"], "grid": [len(state["index_1"]), len(state["index_2"])]}
-            figures.append(figure)
-            if not state["unseen"]["passed"]:
-                left_out.append({"item": name, "reason": f"unseen-point error {figure['unseen_worst_ps']:+.2f} ps "
-                                 f"over the {state['unseen']['limit'] / PS:.0f} ps bound"})
-                continue
-            table = Table(state["index_1"], state["index_2"], state["values"])
-            if "kit_lib" in config("corners")[args.corner]:
-                verdict = kit_median(view, args.cell, pin, timing_type, edge, table, kit_bound)
-                figure["kit_median_pct"] = verdict.median
-                # only method b shares the kit's definition, so only it is held to the kit
-                if args.method == "b" and not verdict.passed:
-                    left_out.append({"item": name, "reason": f"kit median error {verdict.median:.1f}% "
-                                     f"over the {kit_bound:.0f}% bound"})
+        for kind in KINDS:
+            for edge in EDGES:
+                path = part_path(base, args.method, args.corner, args.cell, pin, kind, edge)
+                part = json.loads(path.read_text())
+                timing_type, which = part["timing_type"], part["edge"]
+                name = f"{pin} {timing_type} {which}"
+                if "failed" in part:
+                    left_out.append({"item": name, "reason": f"characterisation failed: {part['failed']}"})
                     continue
-            group = constraints.setdefault((pin, timing_type), {
-                "pin": pin, "related_pin": settings["clock"], "timing_type": timing_type})
-            group[edge] = {"index_1": state["index_1"], "index_2": state["index_2"],
-                           "values": state["values"]}
+                figure = {"item": name, "unseen_worst_ps": part["unseen"]["worst_error"] / PS,
+                          "runs_per_entry": part["runs_per_entry"],
+                          "grid": [len(part["index_1"]), len(part["index_2"])],
+                          "states": part["labels"], "greatest_set_by": part["labels"][part["greatest_set_by"]]}
+                figures.append(figure)
+                if not part["unseen"]["passed"]:
+                    left_out.append({"item": name, "reason": f"unseen-point error {figure['unseen_worst_ps']:+.2f} ps "
+                                     f"over the {part['unseen']['limit'] / PS:.0f} ps bound"})
+                    continue
+                table = Table(part["index_1"], part["index_2"], part["values"])
+                if "kit_lib" in config("corners")[args.corner]:
+                    verdict = kit_median(view, args.cell, pin, timing_type, which, table, kit_bound)
+                    figure["kit_median_pct"] = verdict.median
+                    # only method b shares the kit's definition, so only it is held to the kit
+                    if args.method == "b" and not verdict.passed:
+                        left_out.append({"item": name, "reason": f"kit median error {verdict.median:.1f}% "
+                                         f"over the {kit_bound:.0f}% bound"})
+                        continue
+                group = constraints.setdefault((pin, timing_type), {
+                    "pin": pin, "related_pin": clock, "timing_type": timing_type})
+                group[which] = {"index_1": part["index_1"], "index_2": part["index_2"],
+                                "values": part["values"]}
     results = {"cell": args.cell, "corner": args.corner, "method": args.method,
-               "capacitance": capacitance["capacitance"], "delay": delay["delay"],
+               "capacitance": capacitance["capacitance"], "delay": delay,
                "constraints": list(constraints.values()), "left_out": left_out,
                "figures": figures}
     write_json(args.out, results)
@@ -273,10 +393,11 @@ def liberty_job(args):
 
 def main(argv=None):
     commands = {
-        "table": (table_job, ("cell", "corner", "method", "pin", "timing", "edge", "out")),
-        "entry": (entry_job, ("cell", "corner", "method", "pin", "timing", "edge",
+        "table": (table_job, ("cell", "corner", "method", "pin", "kind", "edge", "out")),
+        "entry": (entry_job, ("cell", "corner", "method", "pin", "kind", "edge",
                               "data-slew", "clock-slew")),
-        "delay": (delay_job, ("cell", "corner", "data-pin", "out")),
+        "probe": (probe_job, ("cell", "corner", "method", "pin")),
+        "delay": (delay_job, ("cell", "corner", "arc", "out")),
         "capacitance": (capacitance_job, ("cell", "corner", "out")),
         "assemble": (assemble, ("cell", "corner", "method", "out")),
         "liberty": (liberty_job, ("corner", "results", "out")),
@@ -286,9 +407,16 @@ def main(argv=None):
     for command, (_, options) in commands.items():
         subparser = subparsers.add_parser(command)
         for option in options:
-            subparser.add_argument(f"--{option}", required=True)
+            help_text = "ns" if option.endswith("slew") else None
+            subparser.add_argument(f"--{option}", required=True, help=help_text)
     args = parser.parse_args(argv)
-    commands[args.command][0](args)
+    try:
+        commands[args.command][0](args)
+    except (JobError, states.StateError, kit.KitError) as error:
+        print(f"ulhc {args.command}: {error}", file=sys.stderr)
+        return 2
+    return 0
+
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

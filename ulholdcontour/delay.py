@@ -1,84 +1,57 @@
-"""Clock-to-output delay and slew tables, and pin capacitance."""
+"""Delay and slew tables of the clock, clear and latch arcs, and pin capacitance."""
 
 import numpy as np
 
-from . import waveform
-from .bench import FlipFlopBench, BenchError, NS, PS, crossing_times
+from . import states, waveform
+from .bench import Bench, BenchError, NS, PS, crossing_times
 from .lookup import Table
 
 FF = 1e-15
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RISE = ("cell_rise", "rise_transition")
+FALL = ("cell_fall", "fall_transition")
 
 
 def geometric(low, high, count):
     return [float(value) for value in np.geomspace(low, high, count)]
 
 
-class DelayBench(FlipFlopBench):
-    """Three clock edges: clear Q, then Q rises, then Q falls."""
+def phase_length(thresholds, slew, cload):
+    return thresholds.ramp(slew, True) + 1.5 * NS + 40 * PS / FF * cload
+
+
+class EdgeBench(Bench):
+    """Runs one transient per side state and keeps the slowest state's figures."""
 
     deck = "delay.sp"
 
-    def __init__(self, *args, data_pin, data_slew, **kwargs):
-        super().__init__(*args, **kwargs)
-        self.data_pin = data_pin
-        self.data_slew = data_slew
-        self.points = {port: 2 for port in self.inputs}
-        self.points[self.clock] = 11
-        self.points[data_pin] = 5
+    def transient(self, state, slew, cload):
+        raise NotImplementedError
 
-    def phase(self, clock_slew, cload):
-        th = self.corner.thresholds
-        return th.ramp(clock_slew, True) + 1.5 * NS + 40 * PS / FF * cload
+    def point(self, slew, cload):
+        records = [self.transient(state, slew, cload) for state in self.delay_states]
+        result = {}
+        for names in self.groups:
+            index, _ = states.worst(record[names[0]] for record in records)
+            for name in names:
+                result[name] = records[index][name]
+        return result
 
-    def edges(self, clock_slew, cload):
-        """Times of the three rising clock edges, and the stop time."""
-        th = self.corner.thresholds
-        rc = th.ramp(clock_slew, True)
-        phase = self.phase(clock_slew, cload)
-        first = 0.1 * NS + rc / 2
-        times = [first + k * 2 * phase for k in range(3)]
-        return times, round((times[-1] + phase) / PS) * PS
-
-    def params(self, clock_slew, cload):
-        th = self.corner.thresholds
-        phase = self.phase(clock_slew, cload)
-        times, stop = self.edges(clock_slew, cload)
-        params = {"cload": cload}
-        clock = [(0.0, 0.0)]
-        for k, time in enumerate(times):
-            clock += waveform.edge(th, time, clock_slew, True)
-            if k < 2:
-                clock += waveform.edge(th, time + phase, clock_slew, False)
-        self._put(params, self.clock, clock)
-        data = [(0.0, 0.0)] + waveform.pulse(th, times[0] + 1.5 * phase, times[1] + 1.5 * phase,
-                                             self.data_slew, self.data_slew, True)
-        self._put(params, self.data_pin, data)
-        for other in self.inputs:
-            if other not in (self.clock, self.data_pin):
-                level = float(self.side_levels.get(other, 0))
-                self._put(params, other, [(0.0, level), (1 * NS, level)])
-        return params, times, stop
-
-    def point(self, clock_slew, cload):
-        params, times, stop = self.params(clock_slew, cload)
+    def run_measured(self, params, stop, events):
         record = self.simulate(params, stop, [self.output.lower()],
-                               lambda vectors: self.measure_delays(vectors, times))
+                               lambda vectors: self.measure_edges(vectors, events))
         if not record.get("converged"):
             raise BenchError("delay run did not converge: " + "; ".join(record["messages"]))
         if "error" in record:
             raise BenchError(record["error"])
         return record
 
-    def measure_delays(self, vectors, times):
+    def measure_edges(self, vectors, events):
+        """events: (rising, start, end, delay name, slew name) for each output edge."""
         th = self.corner.thresholds
         time = vectors["time"]
         q = vectors[self.output.lower()] / self.corner.vdd
-        derate = th.derate
         record = {}
-        for rising, start, end, delay_name, slew_name in (
-                (True, times[1], times[2], "cell_rise", "rise_transition"),
-                (False, times[2], time[-1], "cell_fall", "fall_transition")):
+        for rising, start, end, delay_name, slew_name in events:
             span = (time > start - 0.2 * NS) & (time <= end)
             t, v = time[span], q[span]
             level = th.output_rise if rising else 1 - th.output_fall
@@ -91,60 +64,202 @@ class DelayBench(FlipFlopBench):
             if len(middle) != 1 or len(low) != 1 or len(high) != 1 or not settled:
                 return {"error": f"{delay_name}: output did not make one clean edge"}
             record[delay_name] = middle[0] - start
-            slew = (high[0] - low[0]) if rising else (low[0] - high[0])
-            record[slew_name] = abs(slew) / derate
+            record[slew_name] = abs(high[0] - low[0]) / th.derate
         return record
 
-    def tables(self, clock_slews, loads):
-        grid = {table: [] for table in TABLES}
-        for clock_slew in clock_slews:
-            rows = {table: [] for table in TABLES}
+    def tables(self, slews, loads):
+        grid = {}
+        for slew in slews:
+            rows = {}
             for cload in loads:
-                record = self.point(clock_slew, cload)
-                for table in TABLES:
-                    rows[table].append(record[table])
-            for table in TABLES:
-                grid[table].append(rows[table])
-        return {table: Table(clock_slews, loads, grid[table]) for table in TABLES}
+                for name, value in self.point(slew, cload).items():
+                    rows.setdefault(name, []).append(value)
+            for name, row in rows.items():
+                grid.setdefault(name, []).append(row)
+        return {name: Table(slews, loads, values) for name, values in grid.items()}
 
 
-def split_grid(bench, clock_slews, loads, limit_pct, limit_ps, rounds=2):
+class DelayBench(EdgeBench):
+    """Three clock edges: clear Q, then Q rises, then Q falls, in each delay state."""
+
+    groups = (RISE, FALL)
+
+    def __init__(self, *args, data_slew, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.data_slew = data_slew
+        self.delay_states = states.delay_states(self.storage, self.inputs)
+        self.points = {port: 5 for port in self.inputs}
+        self.points[self.clock] = 11
+
+    def edges(self, clock_slew, cload):
+        """Times of the three active clock edges, and the stop time."""
+        th = self.corner.thresholds
+        phase = phase_length(th, clock_slew, cload)
+        first = 0.1 * NS + th.ramp(clock_slew, True) / 2
+        times = [first + k * 2 * phase for k in range(3)]
+        return times, round((times[-1] + phase) / PS) * PS
+
+    def params(self, state, clock_slew, cload):
+        pin, levels, inverted = state
+        th = self.corner.thresholds
+        phase = phase_length(th, clock_slew, cload)
+        times, stop = self.edges(clock_slew, cload)
+        params = {"cload": cload}
+        clock = [(0.0, 0.0 if self.storage.clock_high else 1.0)]
+        for k, time in enumerate(times):
+            clock += self.clock_edge(time, clock_slew, True)
+            if k < 2:
+                clock += self.clock_edge(time + phase, clock_slew, False)
+        self._put(params, self.clock, clock)
+        low = 1.0 if inverted else 0.0
+        data = [(0.0, low)] + waveform.pulse(th, times[0] + 1.5 * phase, times[1] + 1.5 * phase,
+                                             self.data_slew, self.data_slew, not inverted)
+        self._put(params, pin, data)
+        for other in self.inputs:
+            if other not in (self.clock, pin):
+                level = float(levels.get(other, 0))
+                self._put(params, other, [(0.0, level), (1 * NS, level)])
+        return params, times, stop
+
+    def transient(self, state, clock_slew, cload):
+        params, times, stop = self.params(state, clock_slew, cload)
+        events = [(True, times[1], times[2], *RISE), (False, times[2], stop, *FALL)]
+        return self.run_measured(params, stop, events)
+
+
+class ClearBench(EdgeBench):
+    """Q loaded high, then the clear pin asserted, once for each level of the other inputs."""
+
+    groups = (FALL,)
+
+    def __init__(self, *args, clear_pin, fixed_slew, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.clear_pin = clear_pin
+        self.fixed_slew = fixed_slew
+        self.active = self.active_level()
+        self.delay_states = states.clear_states(self.storage, self.inputs, clear_pin)
+        self.loader = states.prior_vector(self.storage, {}, 1, self.inputs)
+        self.points = {port: 3 for port in self.inputs}
+        self.points[self.clock] = 5
+
+    def active_level(self):
+        for level in (0, 1):
+            others = [name for name in self.storage.read_pins(self.inputs) if name != self.clear_pin]
+            if all(states.evaluate(self.storage.clear, {**dict(zip(others, values)), self.clear_pin: level})
+                   for values in np.ndindex(*([2] * len(others)))):
+                return level
+        raise BenchError(f"{self.clear_pin} alone does not clear the cell")
+
+    def timing_sense(self):
+        return "positive_unate" if self.active == 0 else "negative_unate"
+
+    def transient(self, state, slew, cload):
+        th = self.corner.thresholds
+        fixed = th.ramp(self.fixed_slew, True)
+        load_edge = 0.1 * NS + fixed / 2
+        settle = load_edge + fixed + 1 * NS
+        clear_at = settle + fixed + 1 * NS + th.ramp(slew, True) / 2
+        stop = round((clear_at + phase_length(th, slew, cload)) / PS) * PS
+        params = {"cload": cload}
+
+        clock = [(0.0, 0.0 if self.storage.clock_high else 1.0)]
+        clock += self.clock_edge(load_edge, self.fixed_slew, True)
+        if not state[self.clock]:
+            clock += self.clock_edge(settle, self.fixed_slew, False)
+        self._put(params, self.clock, clock)
+
+        idle = float(1 - self.active)
+        self._put(params, self.clear_pin,
+                  [(0.0, idle)] + waveform.edge(th, clear_at, slew, bool(self.active)))
+        for pin in self.inputs:
+            if pin in (self.clock, self.clear_pin):
+                continue
+            before, after = self.loader.get(pin, 0), state.get(pin, 0)
+            points = [(0.0, float(before))]
+            if before != after:
+                points += waveform.edge(th, settle, self.fixed_slew, after > before)
+            else:
+                points += [(settle, float(before)), (settle + 0.05 * NS, float(before))]
+            self._put(params, pin, points)
+        return self.run_measured(params, stop, [(False, clear_at, stop, *FALL)])
+
+
+class LatchDelayBench(EdgeBench):
+    """Gate to Q (Q rises, then falls, as the gate opens) and D to Q with the gate open."""
+
+    groups = (RISE, FALL, tuple(f"data.{name}" for name in RISE),
+              tuple(f"data.{name}" for name in FALL))
+
+    def __init__(self, *args, data_pin, **kwargs):
+        super().__init__(*args, **kwargs)
+        if not self.storage.latch:
+            raise BenchError(f"{self.cell} is not a latch")
+        self.data_pin = data_pin
+        self.delay_states = [{}]
+        self.points = {port: 9 for port in self.inputs}
+
+    def transient(self, state, slew, cload):
+        th = self.corner.thresholds
+        phase = phase_length(th, slew, cload)
+        close = 0.1 * NS + th.ramp(slew, True) / 2
+        opens = [close + phase, close + 3 * phase]
+        data_edges = [close + 0.5 * phase, close + 2.5 * phase, close + 4 * phase, close + 5 * phase]
+        stop = round((close + 6 * phase) / PS) * PS
+        params = {"cload": cload}
+
+        gate = [(0.0, 1.0 if self.storage.clock_high else 0.0)]
+        gate += self.clock_edge(close, slew, False) + self.clock_edge(opens[0], slew, True)
+        gate += self.clock_edge(opens[0] + phase, slew, False) + self.clock_edge(opens[1], slew, True)
+        self._put(params, self.clock, gate)
+        data = [(0.0, 0.0)]
+        for k, time in enumerate(data_edges):
+            data += waveform.edge(th, time, slew, k % 2 == 0)
+        self._put(params, self.data_pin, data)
+
+        events = [(True, opens[0], opens[0] + phase, *RISE),
+                  (False, opens[1], data_edges[2], *FALL),
+                  (True, data_edges[2], data_edges[3], *(f"data.{name}" for name in RISE)),
+                  (False, data_edges[3], stop, *(f"data.{name}" for name in FALL))]
+        return self.run_measured(params, stop, events)
+
+
+def split_grid(bench, slews, loads, limit_pct, limit_ps, rounds=2):
     """Adds grid points where a cell centre is off linear interpolation.
 
-    Returns the tables, the worst centre error found in the last round, and
-    the count of centres checked.
+    Returns the tables and the worst centre error found in the last round.
     """
-    clock_slews, loads = list(clock_slews), list(loads)
+    slews, loads = list(slews), list(loads)
     for round_number in range(rounds + 1):
-        tables = bench.tables(clock_slews, loads)
+        tables = bench.tables(slews, loads)
         bad_x, bad_y, worst = set(), set(), (0.0, None)
-        for i in range(len(clock_slews) - 1):
+        for i in range(len(slews) - 1):
             for j in range(len(loads) - 1):
-                x = (clock_slews[i] + clock_slews[i + 1]) / 2
+                x = (slews[i] + slews[i + 1]) / 2
                 y = (loads[j] + loads[j + 1]) / 2
                 record = bench.point(x, y)
-                for table in TABLES:
-                    error = tables[table].lookup(x, y) - record[table]
-                    bound = max(limit_pct / 100 * abs(record[table]), limit_ps * PS)
+                for name, table in tables.items():
+                    error = table.lookup(x, y) - record[name]
+                    bound = max(limit_pct / 100 * abs(record[name]), limit_ps * PS)
                     if abs(error) / bound > worst[0]:
-                        worst = (abs(error) / bound, (table, x, y, error))
+                        worst = (abs(error) / bound, (name, x, y, error))
                     if abs(error) > bound:
                         bad_x.add(i)
                         bad_y.add(j)
         if not bad_x or round_number == rounds:
             return tables, worst
-        clock_slews = sorted(set(clock_slews) | {(clock_slews[i] + clock_slews[i + 1]) / 2 for i in bad_x})
+        slews = sorted(set(slews) | {(slews[i] + slews[i + 1]) / 2 for i in bad_x})
         loads = sorted(set(loads) | {(loads[j] + loads[j + 1]) / 2 for j in bad_y})
 
 
-class CapacitanceBench(FlipFlopBench):
-    """Charge over swing on each input, with the output held."""
+class CapacitanceBench(Bench):
+    """Charge over swing on each input, with the other inputs at their side levels."""
 
     deck = "capacitance.sp"
 
-    def __init__(self, *args, slew, **kwargs):
+    def __init__(self, *args, slew, side_levels, **kwargs):
         super().__init__(*args, **kwargs)
         self.slew = slew
+        self.side_levels = dict(side_levels)
         self.points = {port: 6 for port in self.inputs}
 
     def measure_pins(self):
@@ -155,13 +270,13 @@ class CapacitanceBench(FlipFlopBench):
         windows = {}
         start = 0.2 * NS
         for pin in self.inputs:
-            level = float(self.side_levels.get(pin, 0))
-            rise_at, fall_at = start + ramp / 2, start + period + ramp / 2
-            points = [(0.0, 0.0)] + waveform.pulse(th, rise_at, fall_at, self.slew, self.slew, True)
-            points.append((start + 2 * period + ramp, 0.0))
-            self._put(params, pin, points)
-            windows[pin] = (start, start + period, start + 2 * period)
+            idle = float(self.side_levels.get(pin, 0))
+            first, second = start + ramp / 2, start + period + ramp / 2
+            points = [(0.0, idle)] + waveform.pulse(th, first, second, self.slew, self.slew, not idle)
+            points.append((start + 2 * period + ramp, idle))
+            windows[pin] = (start, start + period, start + 2 * period, bool(idle))
             start += 2 * period + 0.2 * NS
+            self._put(params, pin, points)
         stop = round(start / PS) * PS
         names = [f"v{pin.lower()}#branch" for pin in self.inputs]
         record = self.simulate(params, stop, names, lambda vectors: self._charges(vectors, windows))
@@ -172,12 +287,13 @@ class CapacitanceBench(FlipFlopBench):
     def _charges(self, vectors, windows):
         time = vectors["time"]
         result = {}
-        for pin, (start, middle, end) in windows.items():
+        for pin, (start, middle, end, idles_high) in windows.items():
             current = vectors[f"v{pin.lower()}#branch"]
             charges = []
             for low, high in ((start, middle), (middle, end)):
                 span = (time >= low) & (time <= high)
                 charge = np.trapezoid(current[span], time[span])
                 charges.append(abs(charge) / self.corner.vdd)
-            result[pin] = charges
+            # a pin idling high falls first
+            result[pin] = charges[::-1] if idles_high else charges
         return result

@@ -3,10 +3,9 @@
 import sys
 from dataclasses import dataclass, field
 
-from . import search
+from . import search, states, unseen
 from .bench import NS, PS
 from .lookup import Table
-from . import unseen
 
 
 class EntryFailed(RuntimeError):
@@ -34,21 +33,22 @@ class Entry:
 
 
 class TableJob:
-    """Characterises one table (pin, timing_type, rise or fall) by one method."""
+    """Characterises one table (pin, timing_type, rise or fall) by one method in one side state."""
 
-    def __init__(self, bench, method, pin, table, cload, settings):
+    def __init__(self, bench, method, pin, table, state, cload, settings):
         if method not in ("a", "b"):
             raise ValueError(f"method {method!r}")
         self.bench = bench
         self.method = method
         self.pin = pin
         self.table = table
+        self.state = dict(state)
         self.cload = cload
         self.settings = settings
         self.setup = table[0].startswith("setup")
-        after, before = bench.stored(pin, table)
-        self.rail = float(after)
-        self.edge = after != before
+        self.test = bench.plan(pin, table[0], table[1], self.state)
+        self.rail = float(self.test.stored)
+        self.edge = self.test.edge
         self.references = {}
 
     def far(self, data_slew, clock_slew):
@@ -65,14 +65,14 @@ class TableJob:
         far = self.far(data_slew, clock_slew)
         estimate = self.references.get(clock_slew)
         if estimate is None:
-            first = self.bench.layout(data_slew, clock_slew, 2 * far, 2 * far,
+            first = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far,
                                       2 * NS + 4 * th.ramp(clock_slew, True))
             estimate = self._far_delay(data_slew, clock_slew, far, first)
         window = max(2 * NS, 4 * estimate)
-        layout = self.bench.layout(data_slew, clock_slew, 2 * far, 2 * far, window)
+        layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, window)
         delay = self._far_delay(data_slew, clock_slew, far, layout)
         if 4 * delay > window * (1 + 1e-6):
-            layout = self.bench.layout(data_slew, clock_slew, 2 * far, 2 * far, 4 * delay)
+            layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, 4 * delay)
             delay = self._far_delay(data_slew, clock_slew, far, layout)
         self.references.setdefault(clock_slew, delay)
         doubled = self._far_delay(data_slew, clock_slew, 2 * far, layout)
@@ -82,14 +82,15 @@ class TableJob:
         return delay, far, layout
 
     def _far_delay(self, data_slew, clock_slew, far, layout):
-        outcome = self.bench.run(self.pin, self.table, data_slew, clock_slew, far, far,
-                                 self.cload, layout)
+        outcome = self.bench.run(self.test, data_slew, clock_slew, far, far, self.cload, layout)
         if not outcome.run_ok:
             raise EntryFailed("far run did not converge: " + "; ".join(outcome.messages))
         if not outcome.settled(self.rail, 1.0, self.settings.settle_fraction):
             raise EntryFailed("far run does not store the expected value")
         if self.edge and outcome.delay is None:
             raise EntryFailed("far run has no output edge")
+        if not self.edge and outcome.excursion > self.settings.settle_fraction:
+            raise EntryFailed(f"far run moves Q by {outcome.excursion:.0%} of the swing where it must stay")
         return outcome.delay if self.edge else 0.0
 
     def judge(self, outcome, reference):
@@ -116,7 +117,7 @@ class TableJob:
 
         def probe(offset):
             setup, hold = (offset, far) if self.setup else (far, offset)
-            outcome = self.bench.run(self.pin, self.table, data_slew, clock_slew, setup, hold,
+            outcome = self.bench.run(self.test, data_slew, clock_slew, setup, hold,
                                      self.cload, layout)
             return self.judge(outcome, reference)
 
@@ -159,6 +160,58 @@ class TableJob:
         if values:
             return values[-1][column], 10 * PS
         return None, None
+
+
+@dataclass
+class WorstEntry:
+    value: float
+    state: int
+    runs: int
+    entries: list
+
+
+class WorstOverStates:
+    """One table for every side state of a pin: each entry the greatest of the states'.
+
+    Each state keeps its own grid and warm starts. A state whose entry fails
+    fails the table, so no partial worst is ever written.
+    """
+
+    def __init__(self, jobs):
+        if not jobs:
+            raise ValueError("no side states")
+        first = jobs[0]
+        if any((job.pin, job.table, job.method) != (first.pin, first.table, first.method) for job in jobs):
+            raise ValueError("side states of different tables")
+        self.jobs = list(jobs)
+        self.method, self.pin, self.table = first.method, first.pin, first.table
+        self.own_tables = [None] * len(jobs)
+
+    def combine(self, entries):
+        index, value = states.worst(entry.value for entry in entries)
+        return WorstEntry(value, index, sum(entry.runs for entry in entries), list(entries))
+
+    def grid(self, data_slews, clock_slews, known=None):
+        known = dict(known or {})
+        found = []
+        for number, job in enumerate(self.jobs):
+            own = {key: entry.entries[number] for key, entry in known.items()}
+            values, own = job.grid(data_slews, clock_slews, own)
+            self.own_tables[number] = Table(data_slews, clock_slews, values)
+            found.append(own)
+        for key in found[0]:
+            if key not in known:
+                known[key] = self.combine([own[key] for own in found])
+        values = [[known[(x, y)].value for y in clock_slews] for x in data_slews]
+        return values, known
+
+    def entry(self, data_slew, clock_slew, guess=None, step=None):
+        entries = []
+        for number, job in enumerate(self.jobs):
+            table = self.own_tables[number]
+            own_guess = table.lookup(data_slew, clock_slew) if table is not None else guess
+            entries.append(job.entry(data_slew, clock_slew, own_guess, step))
+        return self.combine(entries)
 
 
 def characterise(job, data_slews, clock_slews, limit, rounds):
