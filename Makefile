@@ -101,7 +101,7 @@ summary:
 pending:
 	@echo "signoff/pending, items not met or not built yet:"
 	@grep -v '^#' signoff/pending
-	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results
+	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results reports/study.json
 
 test: venv
 	rm -rf build
@@ -119,7 +119,7 @@ study: venv
 	  signoff run signoff/study.toml -D method=$$m > build/signoff-study-$$m.txt 2>&1 || status=1; \
 	  tail -n 30 build/signoff-study-$$m.txt; \
 	done; \
-	$(PYTHON) -m ulholdcontour.summary build build/study.md; exit $$status
+	$(PYTHON) -m ulholdcontour.summary build reports/study.md reports/study.json; exit $$status
 
 clean:
 	rm -rf build

@@ -40,8 +40,11 @@ finding does not exist yet, the finding is listed on signoff/pending.
      - serious
      - Outcomes are derived from the cell function. Latch setup is measured
        from the D edge and hold is a stay outcome.
-     - Not built yet. A dlxtp_1 testbench test at one entry of each table is
-       planned (signoff/pending).
+     - The latch's setup is timed from the D edge, with that edge held at a
+       fixed time after the gate opens, and its hold is a stay outcome
+       (ulholdcontour/states.py, ulholdcontour/bench.py).
+       tests/test_benches_sim.py runs every dlxtp_1 table at one entry in
+       ngspice, and tests/test_states.py checks the outcomes.
    * - 3
      - edfxtp_1 DE fall_constraint with D=0 and Q=1. DE falling in time keeps
        Q at 1, so the expected falling Q edge shows up only on a violation.
@@ -49,10 +52,11 @@ finding does not exist yet, the finding is listed on signoff/pending.
      - serious
      - Expected Q comes from next_state in each side state. Stay outcomes are
        judged by a 10% no-glitch limit.
-     - Expected Q is derived from the kit's next_state in
-       ulholdcontour/bench.py, and tests/test_bench.py checks the derivation
-       for dfxtp_1 and for an enable function string. The DE and SCE testbench
-       tests in each side state are not built yet (signoff/pending).
+     - Side states and expected Q are derived from the kit's next_state in
+       ulholdcontour/states.py. tests/test_states.py checks the derivation for
+       every cell and the outcomes worked by hand, and
+       tests/test_benches_sim.py runs every DE and SCE table in every side
+       state at one entry in ngspice.
    * - 4
      - dfxtp_1 at tt. The extra setup needed at method b's hold h_b meets the
        contour only at infinite setup. The figure is then set by the search
@@ -198,10 +202,9 @@ We then ran the shortest simulation that shows each case where its part exists
        different side states. For the SCE arcs of sdfxtp_2 the knees are
        (120, -40) and (100, -10) ps, and the written pair (120, -10) lies on
        neither contour.
-     - A rule for replay, which is not built yet. Each state's knee pair is
-       replayed on both sides. The written pair must pass in each state, and
-       each of its values must equal the greatest of the states' knee values.
-       Listed on signoff/pending.
+     - Superseded by finding 16 below. Method c will trace the envelope
+       contour of the states and write its knee. Replay is not built yet and
+       is listed on signoff/pending.
    * - 5
      - The kit constraint check applied the plain-netlist bound (25%) to
        extracted netlists. With the kit at 100 ps and ours at 118 ps at each
@@ -210,3 +213,71 @@ We then ran the shortest simulation that shows each case where its part exists
        the 10 ps absolute limit for small kit values is scaled so that 10 ps
        scores the bound itself (ulholdcontour/kitcompare.py,
        tests/test_kitcompare.py).
+
+Findings of the review of the plan change
+-----------------------------------------
+
+After the first slice, the plan changed its corners, the kit capture figure,
+the slack comparison and the CI sample. One reviewer who had no part in it
+read the requirements, the whole plan and the change, in one round by reading.
+The numbers follow the plan's own list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Adding dlxtp_1 and edfxtp_1 (three units) to the CI sample at the
+       measured 29 core-minutes per unit for methods a and b, plus method c,
+       gives 270 to 430 core-minutes, or 135 to 215 minutes on two cores
+       against 45.
+     - serious
+     - The CI sample stays dfxtp_1. The other cells get testbench tests at one
+       entry of every table in every side state, and the study runs outside
+       CI.
+     - tests/test_benches_sim.py, and the two-core CI time in
+       reports/runs.md.
+   * - 16
+     - edfxtp_1 DE with knees (150, -40) and (147, -36) ps on hyperbolic
+       contours. The greatest of each coordinate, (150, -36), still passes in
+       both states 1 ps short along the 45 degree ray, so the replay fails a
+       correct arc.
+     - serious
+     - Method c traces the envelope contour of the states and writes its
+       knee. Replay requires a pass in every state 1 ps beyond and a miss in
+       at least one state 1 ps short.
+     - Method c and replay are not built yet (signoff/pending). The worst
+       over states that methods a and b write is tested with unequal values
+       in both orders (tests/test_methods.py, tests/test_states.py).
+   * - 17
+     - signoff forbids a missed median on its pending list, and a
+       configuration that drops ff_n40C_1v95 measures nothing, so the row
+       would carry only a probe's figure and could never be shown to pass.
+     - serious
+     - The ff library gets a configuration of its own, run in the study with
+       ``--only reference``, and the pending guard reads the median from its
+       report.json.
+     - Not built yet. The corner stands on signoff/pending.
+   * - 18
+     - At ss_125C_1v60 method c's worst endpoint is the adder's MSB and
+       method a's the LFSR, so the difference of the two worst slacks (25 ps)
+       is neither endpoint's (70 and 15 ps).
+     - serious
+     - Endpoints are taken from method c, and every method's slack is
+       reported at those pins.
+     - The slack study is not built yet (signoff/pending).
+   * - 19
+     - The latch added at tt only, in a configuration that also lists
+       ss_125C_1v60 for method b, makes signoff look for it there and fail
+       on every landing.
+     - minor
+     - One configuration per set of cells and corners.
+     - signoff/ci.toml builds dfxtp_1 at tt_025C_1v80, and signoff/study.toml
+       the five cells at tt_025C_1v80. Each names only what its build writes,
+       so CI and the study run cover it.
+

@@ -46,6 +46,9 @@
 {% if timing.timing_sense %}
         timing_sense : {{ timing.timing_sense }};
 {% endif %}
+{% if timing.when %}
+        when : "{{ timing.when }}";
+{% endif %}
 {% for table in timing.tables %}
         {{ table.name }} ("{{ table.template }}") {
           index_1 ("{{ table.index_1 }}");

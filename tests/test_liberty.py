@@ -334,3 +334,148 @@ def test_command_line(tmp_path):
 
     run = run_cli("merge", tmp_path / "merged.lib", part, part)
     assert run.returncode != 0 and "error" in run.stderr
+
+
+# Latch and clear cells
+
+LATCH_RESULTS = CASES / "results_dlxtp_1.json"
+RESET_RESULTS = CASES / "results_dfrtp_4.json"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+RESET_DFF = "sky130_fd_sc_hd__dfrtp_4"
+
+
+@pytest.fixture
+def latch_results():
+    return json.loads(LATCH_RESULTS.read_text())
+
+
+@pytest.fixture
+def reset_results():
+    return json.loads(RESET_RESULTS.read_text())
+
+
+def delay(results, related_pin):
+    return next(group for group in results["delay"] if group["related_pin"] == related_pin)
+
+
+def check_delay_tables(arc, group):
+    for table_name in liberty.DELAY_TABLES:
+        table = arc.get_group(table_name)
+        assert table.get_array("index_1").ravel() == pytest.approx(np.array(group["index_1"]) / 1e-9)
+        assert table.get_array("index_2").ravel() == pytest.approx(np.array(group["index_2"]) / 1e-12)
+        assert table.get_array("values") == pytest.approx(np.array(group[table_name]) / 1e-9)
+
+
+def test_latch_storage_group(tmp_path, typical, latch_results):
+    cell = read(write(tmp_path, latch_results, typical)).get_group("cell", LATCH)
+    latch = cell.get_group("latch")
+    assert [name(arg) for arg in latch.args] == ["IQ", "IQ_N"]
+    assert name(latch["enable"]) == "GATE" and name(latch["data_in"]) == "D"
+    assert not cell.get_groups("ff")
+
+
+def test_latch_timing(tmp_path, typical, latch_results):
+    cell = read(write(tmp_path, latch_results, typical)).get_group("cell", LATCH)
+
+    # Setup and hold to the closing edge of GATE
+    checks = timings(cell, "D")
+    assert set(checks) == {"setup_falling", "hold_falling"}
+    for timing_type, group in checks.items():
+        assert name(group["related_pin"]) == "GATE"
+        for edge in ("rise_constraint", "fall_constraint"):
+            table = group.get_group(edge)
+            expected = constraint(latch_results, timing_type)[edge]
+            assert name(table.args[0]) == "constraint_3x3"
+            assert table.get_array("index_1").ravel() == pytest.approx(np.array(expected["index_1"]) / 1e-9)
+            assert table.get_array("index_2").ravel() == pytest.approx(np.array(expected["index_2"]) / 1e-9)
+            assert table.get_array("values") == pytest.approx(np.array(expected["values"]) / 1e-9)
+
+    hold = checks["hold_falling"].get_group("fall_constraint").get_array("values")
+    assert hold[0, 0] == pytest.approx(-0.068) and hold[0, 0] < 0
+
+    # GATE opening and D passing through
+    arcs = timings(cell, "Q")
+    assert set(arcs) == {"rising_edge", "combinational"}
+    assert name(arcs["rising_edge"]["related_pin"]) == "GATE"
+    assert name(arcs["rising_edge"]["timing_sense"]) == "non_unate"
+    assert name(arcs["combinational"]["related_pin"]) == "D"
+    assert name(arcs["combinational"]["timing_sense"]) == "positive_unate"
+    check_delay_tables(arcs["rising_edge"], delay(latch_results, "GATE"))
+    check_delay_tables(arcs["combinational"], delay(latch_results, "D"))
+
+
+def test_clear_arc(tmp_path, typical, reset_results):
+    cell = read(write(tmp_path, reset_results, typical)).get_group("cell", RESET_DFF)
+    arcs = timings(cell, "Q")
+    assert set(arcs) == {"rising_edge", "clear"}
+    check_delay_tables(arcs["rising_edge"], delay(reset_results, "CLK"))
+
+    clears = {name(group["when"]): group for group in cell.get_group("pin", "Q").get_groups("timing")
+              if name(group["timing_type"]) == "clear"}
+    assert set(clears) == {"CLK", "!CLK"}
+    for when, clear in clears.items():
+        assert name(clear["related_pin"]) == "RESET_B"
+        assert name(clear["timing_sense"]) == "positive_unate"
+        assert not clear.get_groups("cell_rise") and not clear.get_groups("rise_transition")
+        expected = next(group for group in reset_results["delay"] if group.get("when") == when)
+        for table_name in ("cell_fall", "fall_transition"):
+            table = clear.get_group(table_name)
+            assert table.get_array("index_2").ravel() == pytest.approx([0.002, 0.04, 0.3])
+            assert table.get_array("values") == pytest.approx(np.array(expected[table_name]) / 1e-9)
+
+    assert set(timings(cell, "D")) == {"setup_rising", "hold_rising"}
+
+
+@pytest.mark.parametrize(
+    "path, pin",
+    [
+        (LATCH_RESULTS, "D"),
+        (LATCH_RESULTS, "GATE"),
+        (RESET_RESULTS, "CLK"),
+        (RESET_RESULTS, "D"),
+        (RESET_RESULTS, "RESET_B"),
+    ],
+)
+def test_input_capacitance(tmp_path, typical, path, pin):
+    results = json.loads(path.read_text())
+    cell = read(write(tmp_path, results, typical)).get_group("cell", results["cell"])
+    written = cell.get_group("pin", pin)
+    rise, fall = (results["capacitance"][pin][edge] / 1e-12 for edge in ("rise", "fall"))
+    assert written["rise_capacitance"] == pytest.approx(rise)
+    assert written["fall_capacitance"] == pytest.approx(fall)
+    assert written["capacitance"] == pytest.approx((rise + fall) / 2)
+
+
+@pytest.mark.parametrize("path", [LATCH_RESULTS, RESET_RESULTS], ids=["dlxtp_1", "dfrtp_4"])
+def test_latch_and_clear_read_by_tools(tmp_path, typical, path):
+    results = json.loads(path.read_text())
+    check_tools(tmp_path, write(tmp_path, results, typical))
+
+
+def short_latch_table(results):
+    constraint(results, "hold_falling")["fall_constraint"]["values"].pop()
+
+
+def untyped_clear(results):
+    del delay(results, "RESET_B")["timing_type"]
+
+
+@pytest.mark.parametrize(
+    "path, edit",
+    [(LATCH_RESULTS, short_latch_table), (RESET_RESULTS, untyped_clear)],
+    ids=["latch_table_short", "clear_untyped"],
+)
+def test_garbled_latch_and_clear_raise(tmp_path, typical, path, edit):
+    results = json.loads(path.read_text())
+    edit(results)
+    with pytest.raises(liberty.ResultsError):
+        write(tmp_path, results, typical, "bad.lib")
+    assert not (tmp_path / "bad.lib").exists()
+
+
+@pytest.mark.parametrize("when", [3, ""])
+def test_garbled_when_raises(tmp_path, typical, reset_results, when):
+    clear = next(group for group in reset_results["delay"] if group["timing_type"] == "clear")
+    clear["when"] = when
+    with pytest.raises(liberty.ResultsError):
+        write(tmp_path, reset_results, typical)

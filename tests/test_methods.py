@@ -152,3 +152,25 @@ def test_states_of_different_tables_are_refused():
         methods.WorstOverStates([FixedJob(crossing), other])
     with pytest.raises(ValueError):
         methods.WorstOverStates([])
+
+
+class FarBench(StubBench):
+    """Reports one far-run outcome for a stay test."""
+
+    def __init__(self, excursion):
+        super().__init__(1, 1)
+        self.excursion = excursion
+
+    def run(self, test, data_slew, clock_slew, setup, hold, cload, layout):
+        return outcome(final=1.0, excursion=self.excursion)
+
+
+@pytest.mark.parametrize("excursion, passes", [(0.099, True), (0.101, False)])
+def test_stay_outcome_must_hold_at_the_far_values(excursion, passes):
+    stay = methods.TableJob(FarBench(excursion), "b", "DE", ("setup_rising", "fall_constraint"),
+                            {"D": 0, "IQ": 1}, 0.5e-15, methods.Settings())
+    if passes:
+        assert stay._far_delay(1e-11, 1e-11, 1e-9, None) == 0.0
+    else:
+        with pytest.raises(methods.EntryFailed):
+            stay._far_delay(1e-11, 1e-11, 1e-9, None)

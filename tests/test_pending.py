@@ -80,3 +80,51 @@ def test_main_exit_codes(tmp_path):
     assert pending.main([str(listing(tmp_path, "ulhc:method:c  x\n")), str(folder)]) == 1
     assert pending.main([str(listing(tmp_path, f"{MISS_KEY}  31.0%\n")), str(folder)]) == 0
     assert pending.main([]) == 2
+
+
+STUDY_CELL = "sky130_fd_sc_hd__edfxtp_1"
+STUDY_KEY = f"ulhc:miss:{STUDY_CELL}/tt_025C_1v80/b/DE.setup_rising.rise_constraint"
+
+
+def study(tmp_path, misses, built=(f"b/tt_025C_1v80/{STUDY_CELL}",)):
+    path = tmp_path / "study.json"
+    path.write_text(json.dumps({"built": list(built), "misses": misses}))
+    return path
+
+
+def test_study_miss_listed_with_its_figure_is_true(tmp_path):
+    folder = results(tmp_path, [])
+    record = study(tmp_path, {STUDY_KEY: "kit median error 24.0% over the 10% bound"})
+    rows = listing(tmp_path, f"{STUDY_KEY}  left out, kit median error 24.0% in the study run\n")
+    assert pending.check(rows, folder, record) == []
+
+
+def test_study_miss_not_listed_fails(tmp_path):
+    folder = results(tmp_path, [])
+    record = study(tmp_path, {STUDY_KEY: "kit median error 24.0% over the 10% bound"})
+    rows = listing(tmp_path, "ulhc:method:c  not built yet\n")
+    assert any("not listed" in problem for problem in pending.check(rows, folder, record))
+
+
+def test_study_row_that_passed_in_the_study_fails(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"{STUDY_KEY}  24.0%\n")
+    assert any("passed in the study" in problem for problem in pending.check(rows, folder, study(tmp_path, {})))
+
+
+def test_this_run_outranks_the_study_for_what_it_builds(tmp_path):
+    folder = results(tmp_path, [])
+    record = study(tmp_path, {MISS_KEY: "kit median error 31.0% over the 10% bound"},
+                   built=[f"b/tt_025C_1v80/{CELL}"])
+    rows = listing(tmp_path, f"{MISS_KEY}  31.0%\n")
+    assert any("passed in this run" in problem for problem in pending.check(rows, folder, record))
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"built": []}', '{"built": ["x"], "misses": {"k": 3}}'])
+def test_missing_or_garbled_study_record_fails(tmp_path, text):
+    folder = results(tmp_path, [])
+    path = tmp_path / "study.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(pending.PendingError):
+        pending.check(listing(tmp_path, "ulhc:method:c  x\n"), folder, path)

@@ -11,12 +11,12 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 PS = 1e-12
 
 
-def product_entry(tmp_path, method="b", timing="setup_rising", edge="rise_constraint"):
+def product_entry(tmp_path, method="b", kind="setup", edge="rise"):
     env = dict(os.environ, ULHC_BUILD=str(tmp_path / "build"))
     output = subprocess.run(
         [sys.executable, "-m", "ulholdcontour.cli", "entry", "--cell", CELL,
-         "--corner", "tt_025C_1v80", "--method", method, "--pin", "D", "--timing", timing,
-         "--edge", edge, "--data-slew", "10e-12", "--clock-slew", "10e-12"],
+         "--corner", "tt_025C_1v80", "--method", method, "--pin", "D", "--kind", kind,
+         "--edge", edge, "--data-slew", "0.01", "--clock-slew", "0.01"],
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
     assert output.returncode == 0, output.stderr[-2000:]
     return json.loads(output.stdout.strip().splitlines()[-1])
@@ -60,7 +60,7 @@ def test_setup_at_pushout_agrees_with_hand_written_deck(tmp_path):
 
 @pytest.mark.sim
 def test_pass_fail_hold_agrees_with_hand_written_deck(tmp_path):
-    entry = product_entry(tmp_path, "a", "hold_rising", "fall_constraint")
+    entry = product_entry(tmp_path, "a", "hold", "fall")
     value = entry["value"]
     assert -200 * PS < value < 0
 

@@ -254,7 +254,7 @@ def delay_groups(args, view, kit_cell, bench):
                    "timing_sense": "non_unate", **axes, **values("")}]
     elif args.arc == "clear":
         groups = [{"pin": output, "related_pin": bench.clear_pin, "timing_type": "clear",
-                   "timing_sense": bench.timing_sense(), **axes, **values("")}]
+                   "timing_sense": bench.timing_sense(), "when": bench.when, **axes, **values("")}]
     else:
         sense = states.polarity(storage, bench.data_pin, bench.inputs)
         groups = [{"pin": output, "related_pin": storage.clock, "timing_type": edge,
@@ -282,14 +282,24 @@ def delay_job(args):
     else:
         raise JobError(f"no delay arc {args.arc!r}")
     _, _, bench = _bench(kind, args.cell, args.corner, f"delay-{args.arc}", **extra)
-    groups, worst = delay_groups(args, view, kit_cell, bench)
-    result = {"delay": groups, "states": [str(state) for state in bench.delay_states],
-              "split_worst": {"ratio": worst[0], "at": list(worst[1]) if worst[1] else None},
+    # Q's fall slew under a clear differs by a third between clock levels while the
+    # delays cross, so each clock level gets its own arc (when) to keep the slew smooth.
+    levels = [1, 0] if args.arc == "clear" else [None]
+    every = list(bench.delay_states)
+    groups, splits = [], []
+    for level in levels:
+        if level is not None:
+            bench.delay_states = [state for state in every if state[storage.clock] == level]
+            bench.when = storage.clock if level else f"!{storage.clock}"
+        found, worst = delay_groups(args, view, kit_cell, bench)
+        groups += found
+        splits.append({"ratio": worst[0], "at": list(worst[1]) if worst[1] else None})
+    result = {"delay": groups, "states": [str(state) for state in every], "split_worst": splits,
               "simulations": bench.simulations}
     write_json(args.out, result)
-    first = groups[0]
-    print(f"{args.out}: {len(first['index_1'])}x{len(first['index_2'])} delay grid over "
-          f"{len(bench.delay_states)} state(s), worst centre {worst[0]:.2f} of its split bound")
+    grids = ", ".join(f"{len(group['index_1'])}x{len(group['index_2'])}" for group in groups)
+    centres = ", ".join(f"{split['ratio']:.2f}" for split in splits)
+    print(f"{args.out}: delay grids {grids}, worst centre {centres} of the split bound")
 
 
 def capacitance_job(args):

@@ -99,6 +99,7 @@ def check_results(results, where="results"):
     for group in _list(results, "delay", where):
         label = f"{where} delay {group.get('pin') if isinstance(group, dict) else group}"
         entry = {key: _text(group, key, label) for key in ("pin", "related_pin", "timing_type", "timing_sense")}
+        entry["when"] = _text(group, "when", label) if "when" in group else None
         index_1 = _vector(_need(group, "index_1", label), f"{label} index_1")
         index_2 = _vector(_need(group, "index_2", label), f"{label} index_2")
         entry["tables"] = {
@@ -211,7 +212,7 @@ def write_cell(results, corner, kit_cell, out_path):
         for name, axes in group["tables"].items():
             tables.append(_table(name, "constraint", axes, (time, time), time))
             templates[tables[-1]["template"]] = CONSTRAINT_AXES, axes
-        place({**group, "timing_sense": None}, tables)
+        place({**group, "timing_sense": None, "when": None}, tables)
 
     # Pins
     pins = []

@@ -1,4 +1,9 @@
-"""Guard over signoff/pending: every miss listed, no gate waived, no stale row."""
+"""Guard over signoff/pending: every miss listed, no gate waived, no stale row.
+
+Misses of items that this run builds are judged against this run. Misses of
+items that only the study builds (outside CI) are judged against the study's
+committed record, which `make study` writes.
+"""
 
 import json
 import re
@@ -32,6 +37,11 @@ def miss_key(results, item):
     return f"{MISS}{results['cell']}/{results['corner']}/{results['method']}/{item.replace(' ', '.')}"
 
 
+def unit(key):
+    cell, corner, method = key[len(MISS):].split("/")[:3]
+    return f"{method}/{corner}/{cell}"
+
+
 def misses(results_folder):
     found = {}
     paths = sorted(Path(results_folder).glob("*/*/*.json"))
@@ -41,40 +51,64 @@ def misses(results_folder):
         results = json.loads(path.read_text())
         for item in results["left_out"]:
             found[miss_key(results, item["item"])] = item["reason"]
-    return found, paths
+    built = {f"{p.parent.parent.name}/{p.parent.name}/{p.stem}" for p in paths}
+    return found, built
 
 
-def check(pending_path, results_folder):
+def study_record(path):
+    """(misses, built units) of the study's committed record."""
+    try:
+        record = json.loads(Path(path).read_text())
+        found, built = dict(record["misses"]), set(record["built"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise PendingError(f"study record {path} cannot be read: {error}") from None
+    if not built or not all(isinstance(reason, str) for reason in found.values()):
+        raise PendingError(f"study record {path} is empty or garbled")
+    return found, built
+
+
+def _judge(rows, key, reason, problems):
+    if key not in rows:
+        problems.append(f"{key}: left out ({reason}) but not listed")
+        return
+    figure = FIGURE.search(reason)
+    if figure and figure.group(0) not in rows[key]:
+        problems.append(f"{key}: the row must give the measured error {figure.group(0)}")
+
+
+def check(pending_path, results_folder, study_path=None):
     """Returns a list of problems; empty when the list is true."""
     rows = read_rows(pending_path)
-    found, paths = misses(results_folder)
-    built = {f"{p.parent.parent.name}/{p.parent.name}/{p.stem}" for p in paths}
+    found, built = misses(results_folder)
+    study_found, study_built = study_record(study_path) if study_path else ({}, set())
     problems = []
-    for key, reason in rows.items():
+    for key in rows:
         if GATES.search(key) and not key.startswith(MISS):
             problems.append(f"{key}: an accuracy gate can't stand on the pending list")
     for key, reason in found.items():
-        if key not in rows:
-            problems.append(f"{key}: left out ({reason}) but not listed")
-            continue
-        figure = FIGURE.search(reason)
-        if figure and figure.group(0) not in rows[key]:
-            problems.append(f"{key}: the row must give the measured error {figure.group(0)}")
+        _judge(rows, key, reason, problems)
+    for key, reason in study_found.items():
+        if unit(key) not in built:
+            _judge(rows, key, reason, problems)
     for key in rows:
         if not key.startswith(MISS):
             continue
-        cell, corner, method = key[len(MISS):].split("/")[:3]
-        if f"{method}/{corner}/{cell}" not in built:
-            problems.append(f"{key}: not built in this run, so it can't be judged")
-        elif key not in found:
-            problems.append(f"{key}: listed as a miss but it passed in this run")
+        if unit(key) in built:
+            if key not in found:
+                problems.append(f"{key}: listed as a miss but it passed in this run")
+        elif unit(key) in study_built:
+            if key not in study_found:
+                problems.append(f"{key}: listed as a miss but it passed in the study run")
+        else:
+            problems.append(f"{key}: built neither in this run nor in the study, so it can't be judged")
     return problems
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m ulholdcontour.pending PENDING RESULTS_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python -m ulholdcontour.pending PENDING RESULTS_FOLDER [STUDY_RECORD]",
+              file=sys.stderr)
         return 2
     try:
         problems = check(*argv)
@@ -83,7 +117,7 @@ def main(argv=None):
         return 1
     for problem in problems:
         print(f"pending guard: {problem}")
-    print("pending guard: " + ("FAIL" if problems else "the list is true of this run"))
+    print("pending guard: " + ("FAIL" if problems else "the list is true of this run and the study record"))
     return 1 if problems else 0
 
 

@@ -11,8 +11,10 @@ compare three definitions on one cell set and show what each costs in slack at -
 | b | as a, and clock-to-Q at most 1.10 times its value at far setup and hold | Illinois on the distance from the limit, bisection where an end does not settle |
 | c | the contour of (setup, hold) pairs at the same 10% push-out, Liberty pair at its knee | not built yet |
 
-The first slice is built: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, methods a and b. Every
-required part that is not built yet, and every measured miss, stands on `signoff/pending`.
+Methods a and b are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
+sdfxtp_2, edfxtp_1 and dlxtp_1. CI characterises dfxtp_1 afresh on every landing, and the other
+four cells are characterised in the study run (`make study`) outside CI. Every required part that
+is not built yet, and every measured miss, stands on `signoff/pending`.
 
 ## Set-up
 
@@ -22,11 +24,17 @@ Python 3.13, the sky130A PDK in `$PDK_ROOT` (default `/opt/pdk`) and the sign-of
 
 ```
 make            # the main job on its default: dfxtp_1 at tt_025C_1v80, libraries in build/lib/
-make test       # unit tests, the sample built afresh, signoff for methods a and b, the pending list
+make test       # unit and testbench tests, the sample built afresh, signoff, the pending list
 ```
 
 `make venv` builds `.venv` from `/usr/bin/python3.13` (InSpice 1.7 needs Python 3.12 or newer),
 and both commands call it first. `.ci/run` installs what is missing and runs `make test`.
+Spot checks of one table entry take slews in ns, as Liberty does:
+
+```
+.venv/bin/python -m ulholdcontour.cli entry --cell sky130_fd_sc_hd__edfxtp_1 --corner tt_025C_1v80 \
+    --method b --pin DE --kind setup --edge fall --data-slew 0.01 --clock-slew 0.01
+```
 
 ## How a table is made
 
@@ -41,12 +49,13 @@ deck, the netlist, the models, the ngspice version and the run options.
 
 | file | content |
 |---|---|
-| `decks/constraint.sp` | constraint testbench: a prior-state clock cycle, then the measured clock edge with a data pulse around it |
-| `decks/delay.sp` | clock-to-Q delay and slew: three clock edges that clear Q, raise it and lower it |
+| `decks/constraint.sp` | constraint testbench: a prior-state clock cycle (a latch: the gate opens), then the measured edge with a pulse on the constrained pin around it |
+| `decks/delay.sp` | delay and slew of the clock, clear and latch arcs |
 | `decks/capacitance.sp` | pin capacitance by charge over swing |
 | `config/cells.toml`, `config/corners.toml`, `config/grids.toml` | cells and side states, corners, grids and search limits |
 | `netlists/` | C-only extracted netlists, written by `make netlists` (`signoff extract`) |
 | `signoff/ci.toml` | the sign-off configuration of the CI sample |
+| `signoff/study.toml` | the sign-off configuration of the study run |
 | `signoff/pending` | every item not met or not built yet, with its reason |
 
 Slews, delay thresholds, units and operating conditions come from the kit's Liberty header of the
@@ -56,9 +65,35 @@ span between the slew thresholds (20% and 80%), with its mid point at the stated
 two ramps of a short data pulse overlap, the pulse follows the lower of them (the upper for a low
 pulse).
 
-The expected Q of every test follows from the kit's `next_state` for the side state. The
-reference delay is measured at far setup and hold, and the entry fails when it moves by 0.1 ps or
-more with both far values doubled. Searches work to a 0.1 ps bracket within 12 steps to find a
+## Side states and outcomes
+
+A side state is a level for every other input in which the constrained pin decides the stored
+value, derived from the kit's `next_state` (or `data_in` for the latch) with clear and preset held
+inactive. Where the pin selects or enables (SCE, DE), the prior Q is a side variable too, because
+the value kept may equal either input. Each written value is the greatest over the pin's states,
+and the table job records which state set each entry.
+
+| cell | pin | side states |
+|---|---|---|
+| dfxtp_1 | D | none |
+| dfrtp_4 | D | RESET_B=1 |
+| sdfxtp_2 | D | SCE=0 with SCD 0 and 1 |
+| sdfxtp_2 | SCD | SCE=1 with D 0 and 1 |
+| sdfxtp_2 | SCE | D and SCD differ, with Q 0 and 1 |
+| edfxtp_1 | D | DE=1 |
+| edfxtp_1 | DE | D and Q differ |
+| dlxtp_1 | D | none |
+
+The expected Q of every test follows from the function in its state. When Q changes, the outcome
+is an edge judged by its push-out. When Q must keep its value (DE falling in time, SCE where the
+new selection equals Q, the latch's hold after GATE falls), the outcome is a stay, and Q must not
+move by more than 10% of the swing. A flip-flop loads the prior Q on a first clock edge from an
+input vector that sets it whatever Q was, and the inputs then move to their test levels. The
+latch's setup is timed from the D edge (D to Q while GATE is high), with that edge at a fixed time
+after the gate opens and GATE's falling edge moved instead, because the D to Q delay drifts by
+about 0.15 ps for every ns that the gate has been open. The reference delay is measured at far
+setup and hold, and the entry fails when it moves by 0.1 ps or more with both far values doubled.
+A stay outcome must also hold at the far values. Searches work to a 0.1 ps bracket within 12 steps to find a
 bracket and 20 to close it, and a search that runs out of steps fails.
 
 Constraint grids start at 5 by 5 transitions, geometric over the kit's range for the corner
@@ -69,8 +104,18 @@ around it are split, at most twice. Method b's tables are also compared with the
 at the kit's index points, scored relative where the kit's value exceeds 20 ps in magnitude and as
 absolute error over 10 ps otherwise, with a median bound of 10% because the netlists are extracted.
 A table that misses either bound is left out of the library and listed on `signoff/pending` with
-its measured error. Delay tables are 8 by 8, and an interval is split where a cell centre is more
-than 4% or 1.5 ps off linear interpolation.
+its measured error. The unseen-point comparison uses the worst over states at each centre, and a
+state whose entry fails fails the whole table.
+
+Delay tables are 8 by 8, and an interval is split where a cell centre is more than 4% or 1.5 ps
+off linear interpolation. Each delay is that of the slowest side state.
+
+| arc | timing_type, timing_sense | testbench |
+|---|---|---|
+| CLK to Q | rising_edge, non_unate | clear Q, then Q rises and falls on three clock edges, in every state where one input sets Q either way |
+| RESET_B to Q (dfrtp_4) | clear, positive_unate | Q loaded high, then RESET_B falls, with CLK and D at each level |
+| GATE to Q (dlxtp_1) | rising_edge, non_unate | D moves while GATE is low, then GATE opens |
+| D to Q (dlxtp_1) | combinational, positive_unate | GATE held high, D rises and falls |
 
 ## Results
 
