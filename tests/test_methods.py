@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from ulholdcontour import methods
-from ulholdcontour.bench import Outcome
+from ulholdcontour.bench import BenchError, Outcome
 
 PS = 1e-12
 REFERENCE = 272 * PS
@@ -174,3 +174,15 @@ def test_stay_outcome_must_hold_at_the_far_values(excursion, passes):
     else:
         with pytest.raises(methods.EntryFailed):
             stay._far_delay(1e-11, 1e-11, 1e-9, None)
+
+
+class RefusingBench(StubBench):
+    def run(self, test, data_slew, clock_slew, setup, hold, cload, layout):
+        raise BenchError("setup -200.0 ps would close the gate before it opened")
+
+
+def test_a_run_the_bench_refuses_fails_the_entry():
+    job = methods.TableJob(RefusingBench(), "b", "D", ("setup_falling", "fall_constraint"), {},
+                           0.5e-15, methods.Settings())
+    with pytest.raises(methods.EntryFailed):
+        job._far_delay(1e-11, 1e-11, 1e-9, None)

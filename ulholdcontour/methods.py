@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass, field
 
 from . import search, states, unseen
-from .bench import NS, PS
+from .bench import NS, PS, BenchError
 from .lookup import Table
 
 
@@ -82,7 +82,7 @@ class TableJob:
         return delay, far, layout
 
     def _far_delay(self, data_slew, clock_slew, far, layout):
-        outcome = self.bench.run(self.test, data_slew, clock_slew, far, far, self.cload, layout)
+        outcome = self.run(data_slew, clock_slew, far, far, layout)
         if not outcome.run_ok:
             raise EntryFailed("far run did not converge: " + "; ".join(outcome.messages))
         if not outcome.settled(self.rail, 1.0, self.settings.settle_fraction):
@@ -92,6 +92,12 @@ class TableJob:
         if not self.edge and outcome.excursion > self.settings.settle_fraction:
             raise EntryFailed(f"far run moves Q by {outcome.excursion:.0%} of the swing where it must stay")
         return outcome.delay if self.edge else 0.0
+
+    def run(self, data_slew, clock_slew, setup, hold, layout):
+        try:
+            return self.bench.run(self.test, data_slew, clock_slew, setup, hold, self.cload, layout)
+        except BenchError as error:
+            raise EntryFailed(str(error)) from error
 
     def judge(self, outcome, reference):
         """(passes, signed distance from the limit) for this method."""
@@ -117,8 +123,7 @@ class TableJob:
 
         def probe(offset):
             setup, hold = (offset, far) if self.setup else (far, offset)
-            outcome = self.bench.run(self.test, data_slew, clock_slew, setup, hold,
-                                     self.cload, layout)
+            outcome = self.run(data_slew, clock_slew, setup, hold, layout)
             return self.judge(outcome, reference)
 
         if guess is None:
