@@ -41,8 +41,9 @@ def test_latch_setup_keeps_the_data_edge_and_moves_the_gate():
     assert layout.anchor is not None
     assert bench.edge_time(layout, 100 * PS) - 100 * PS == layout.anchor
     assert bench.edge_time(layout, 200 * PS) - 200 * PS == layout.anchor
+    assert bench.edge_time(layout, -1 * NS) < layout.anchor
     with pytest.raises(BenchError):
-        bench.edge_time(layout, layout.prior_done - layout.anchor - 1 * PS)
+        bench.edge_time(layout, layout.earliest - layout.anchor - 1 * PS)
 
 
 def test_flip_flop_edge_stays_put_and_a_preamble_makes_room():

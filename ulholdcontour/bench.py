@@ -49,6 +49,7 @@ class Layout:
     stop: float
     prior_done: float
     anchor: float | None
+    earliest: float
 
 
 @dataclass
@@ -84,10 +85,12 @@ class Bench:
     deck = "constraint.sp"
 
     # reltol 1e-6: at 1e-4 the clock-to-Q delay jumped by up to 0.8 ps between setup
-    # steps of 0.1 ps, more than the push-out search can bracket.
+    # steps of 0.1 ps, more than the push-out search can bracket. trtol 1: at the
+    # default of 7, edfxtp_1's clock-to-Q scattered by 0.1 ps as the far setup moved,
+    # which fails the reference self-check on noise alone.
 
     def __init__(self, cell, corner, netlist, models, cache, storage, output,
-                 options="reltol=1e-6", max_step=100 * PS):
+                 options="reltol=1e-6 trtol=1", max_step=100 * PS):
         self.cell = cell
         self.corner = corner
         self.netlist = Path(netlist)
@@ -197,7 +200,9 @@ class ConstraintBench(Bench):
 
         A latch's setup is measured from the D edge, whose delay drifts by about
         0.15 ps for each ns that the gate has been open. So the D edge stays at
-        `anchor` and the closing edge moves with the setup instead.
+        `anchor` and the closing edge moves with the setup instead. A slow gate
+        closes well after its 50% point, so the setup may be negative, and the
+        anchor leaves the closing edge room to come 1 ns before it.
         """
         th = self.corner.thresholds
         rc = th.ramp(clock_slew, True)
@@ -208,17 +213,20 @@ class ConstraintBench(Bench):
             prior_done += rc
         ready = prior_done + 0.1 * NS + rd + 0.1 * NS if test.preamble else prior_done
         anchor = ready + 0.1 * NS + rd
+        if test.reference == "data":
+            anchor += rc + 1 * NS
         t_c = anchor + max(setup_reach, 0.0)
         stop = t_c + max(hold_reach, 0.0) + rd + window
         return Layout(round(t_c / PS) * PS, round(stop / PS) * PS, prior_done,
-                      round(anchor / PS) * PS if test.reference == "data" else None)
+                      round(anchor / PS) * PS if test.reference == "data" else None,
+                      prior_done + rc / 2)
 
     def edge_time(self, layout, setup):
-        """The measured edge; after the gate has opened, for a latch."""
+        """The measured edge; for a latch, never before the gate has opened and settled."""
         if layout.anchor is None:
             return layout.t_c
         t_c = layout.anchor + setup
-        if t_c < layout.prior_done:
+        if t_c < layout.earliest:
             raise BenchError(f"setup {setup / PS:.1f} ps would close the gate before it opened")
         return t_c
 
