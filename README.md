@@ -45,14 +45,16 @@ transient by `alterparam`, `reset` and `tran`. A run counts only when ngspice re
 reached its stop time and produced every vector that the bench reads. A run that fails is tried at
 half the maximum step and then with `method=gear`; after that the table entry fails and the arc is
 left out. Runs are cached in `build/cache/CELL/CORNER/JOB.jsonl` under a SHA-256 of the expanded
-deck, the netlist, the models, the ngspice version and the run options.
+deck, the netlist, the models, the ngspice version and the run options. Every deck runs with
+`reltol=1e-6` and `trtol=1`. At the default `trtol` of 7, the clock-to-Q delay of edfxtp_1 scattered
+by about 0.1 ps from run to run, which is as large as the reference self-check's limit.
 
 | file | content |
 |---|---|
 | `decks/constraint.sp` | constraint testbench: a prior-state clock cycle (a latch: the gate opens), then the measured edge with a pulse on the constrained pin around it |
 | `decks/delay.sp` | delay and slew of the clock, clear and latch arcs |
 | `decks/capacitance.sp` | pin capacitance by charge over swing |
-| `config/cells.toml`, `config/corners.toml`, `config/grids.toml` | cells and side states, corners, grids and search limits |
+| `config/cells.toml`, `config/corners.toml`, `config/grids.toml` | cells with their constrained pins and delay arcs, corners, grids and search limits |
 | `netlists/` | C-only extracted netlists, written by `make netlists` (`signoff extract`) |
 | `signoff/ci.toml` | the sign-off configuration of the CI sample |
 | `signoff/study.toml` | the sign-off configuration of the study run |
@@ -108,12 +110,15 @@ its measured error. The unseen-point comparison uses the worst over states at ea
 state whose entry fails fails the whole table.
 
 Delay tables are 8 by 8, and an interval is split where a cell centre is more than 4% or 1.5 ps
-off linear interpolation. Each delay is that of the slowest side state.
+off linear interpolation. Each delay is that of the slowest side state, and its slew is that
+state's own. The clear arc is split by the level of CLK, because Q's fall slew is a third longer
+with CLK low while the two delays cross near 1.4 ns, so the slowest state's slew would jump
+between grid points.
 
 | arc | timing_type, timing_sense | testbench |
 |---|---|---|
 | CLK to Q | rising_edge, non_unate | clear Q, then Q rises and falls on three clock edges, in every state where one input sets Q either way |
-| RESET_B to Q (dfrtp_4) | clear, positive_unate | Q loaded high, then RESET_B falls, with CLK and D at each level |
+| RESET_B to Q (dfrtp_4) | clear, positive_unate, one arc for each CLK level (`when`) | Q loaded high, then RESET_B falls, with D at each level |
 | GATE to Q (dlxtp_1) | rising_edge, non_unate | D moves while GATE is low, then GATE opens |
 | D to Q (dlxtp_1) | combinational, positive_unate | GATE held high, D rises and falls |
 
