@@ -83,7 +83,7 @@ finding does not exist yet, the finding is listed on signoff/pending.
        The window is max(2 ns, 4 x delay). The sample is tt_025C_1v80 plus
        method b at ss_125C_1v60, timed on two cores.
      - The measured ``taskset -c 0,1 make test`` on a fresh clone, with its
-       wall time in reports/summary.md. Fault runs are not built yet.
+       wall time in reports/runs.md. Fault runs are not built yet.
    * - 7
      - A contour needs 13 root solves rather than 5, and the kit's 3 by 3
        tables miss the 5 ps bound at cell centres by 15 to 20 ps, so grids

@@ -47,7 +47,8 @@ half the maximum step and then with `method=gear`; after that the table entry fa
 left out. Runs are cached in `build/cache/CELL/CORNER/JOB.jsonl` under a SHA-256 of the expanded
 deck, the netlist, the models, the ngspice version and the run options. Every deck runs with
 `reltol=1e-6` and `trtol=1`. At the default `trtol` of 7, the clock-to-Q delay of edfxtp_1 scattered
-by about 0.1 ps from run to run, which is as large as the reference self-check's limit.
+by about 0.1 ps from run to run, which is as large as the reference self-check's limit (probes of
+2026-12-20 in `reports/runs.md`).
 
 | file | content |
 |---|---|
@@ -93,7 +94,7 @@ move by more than 10% of the swing. A flip-flop loads the prior Q on a first clo
 input vector that sets it whatever Q was, and the inputs then move to their test levels. The
 latch's setup is timed from the D edge (D to Q while GATE is high), with that edge at a fixed time
 after the gate opens and GATE's falling edge moved instead, because the D to Q delay drifts by
-about 0.15 ps for every ns that the gate has been open. The reference delay is measured at far
+about 0.15 ps for every ns that the gate has been open (probe of 2026-12-20). The reference delay is measured at far
 setup and hold, and the entry fails when it moves by 0.1 ps or more with both far values doubled.
 A stay outcome must also hold at the far values. Searches work to a 0.1 ps bracket within 12 steps to find a
 bracket and 20 to close it, and a search that runs out of steps fails.
@@ -112,8 +113,8 @@ state whose entry fails fails the whole table.
 Delay tables are 8 by 8, and an interval is split where a cell centre is more than 4% or 1.5 ps
 off linear interpolation. Each delay is that of the slowest side state, and its slew is that
 state's own. The clear arc is split by the level of CLK, because Q's fall slew is a third longer
-with CLK low while the two delays cross near 1.4 ns, so the slowest state's slew would jump
-between grid points.
+with CLK low while the two delays cross near 1.4 ns (probe of 2026-12-20), so the slowest state's
+slew would jump between grid points.
 
 | arc | timing_type, timing_sense | testbench |
 |---|---|---|
@@ -124,10 +125,19 @@ between grid points.
 
 ## Results
 
-`reports/summary.md` holds the figures of the last full run of the sample, written by
-`make summary`, and `reports/runs.md` lists the runs that the documents quote. In the run of
-2026-12-20 at 2b7e586 the delay and slew tables of dfxtp_1 were 5.35% from the kit's at the
-median (signoff's reference check), and every constraint table met the 5 ps unseen-point bound.
-Three of method b's four tables missed the 10% kit median (20.2%, 13.1% and 10.8%), so method b's
-library carries only hold_rising fall_constraint, and the three misses stand on
-`signoff/pending`.
+`reports/summary.md` holds the figures of the CI sample, written by `make summary`, and
+`reports/study.md` those of the study, written by `make study` together with
+`reports/study.json`, the record of its misses that the pending guard reads in CI.
+`reports/runs.md` lists the runs that the documents quote.
+
+The study run of 2026-12-20 at 9960a46 characterised all five cells at tt_025C_1v80 with methods a
+and b (64 constraint tables, 91,372 transients) in 151 minutes on eight cores. Both signoff runs of
+`signoff/study.toml` ended in SIGNOFF PASS, and the delay and slew tables were 4.77% from the kit's
+at the median (signoff's reference check). Of the 64 tables, 54 met the 5 ps unseen-point bound.
+The ten that missed are DE and SCE tables, where the greatest over side states creases along the
+line at which the state that sets it changes, and two rounds of axis splits do not follow the
+crease. Method b's tables were held to the kit at 10%, and 17 of its 27 tables that met the
+unseen-point bound missed that median, from 10.0% to 29.0%. Every table that missed is left out
+of its library and stands on `signoff/pending` with its figure. Methods a and b give the same
+table wherever every state of a table is a stay outcome (the latch's hold, DE's setup fall and
+hold rise), because Q flips as soon as either criterion fails.

@@ -5,7 +5,14 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
-| 2026-12-20 2b7e586 | `.ci/run` on a fresh clone with an empty HOME, as for 22a8bf7; `reports/summary.md` comes from this run | `taskset -c 2,3`, two cores | 15 min 18 s | green, both signoff runs SIGNOFF PASS |
+| 2026-12-20 2672e0d | `.ci/run` on a fresh clone with an empty HOME: 278 tests in 5 min 49 s (the ngspice testbench tests of the four study cells among them), dfxtp_1 built afresh with methods a and b, signoff, the pending guard; `reports/summary.md` comes from this run | `taskset -c 0,1`, two cores, nothing else running | 28 min 41 s | green, ci-a and ci-b SIGNOFF PASS, the pending list true of the run and of the study record |
+| 2026-12-20 9960a46 study | `make study JOBS=8` in a fresh clone: all five cells at tt_025C_1v80 with methods a and b (64 constraint tables, 91,372 transients and 23,584 cache hits), then `signoff/study.toml` for each method; `reports/study.md` and `reports/study.json` come from this run | eight cores, nothing else running | 151 min 40 s | study-a and study-b SIGNOFF PASS, delays and slews 4.77% from the kit at the median; 10 of 64 tables over the 5 ps unseen-point bound and 17 of method b's tables over the 10% kit median, all left out and listed |
+| 2026-12-20 probe | one method b entry of every table in every side state of the five cells, at data and clock slews of 1.5 and 1.5, 1.5 and 0.01, and 0.01 and 1.5 ns, on the work tree that became 9960a46 before its latch layout change | eight cores | 9 min | every entry converged but dlxtp_1 setup fall at 0.01 and 1.5 ns, whose search asked for the gate to close before it had opened; after the change that entry gave -374.7 ps (the kit's table gives -312.7 ps there) |
+| 2026-12-20 probe | edfxtp_1 D setup fall reference delay with the far setup and hold at 1 to 8 times their value, at 10 ps and at 120 ps slews | one core each | a minute | spread 0.057 and 0.091 ps at the default trtol, 0.054 and 0.090 ps with a 20 ps maximum step, 0.025 and 0.017 ps with trtol 1 at 8% more time a run |
+| 2026-12-20 probe | dfrtp_4 RESET_B to Q in its four side states (CLK and D at each level) at RESET_B slews of 1.31, 1.40 and 1.50 ns, after the stopped study's clear table had grown to 13 by 19 points | one core | seconds | Q's fall slew 92.6 to 102.0 ps with CLK low and 65.3 to 69.4 ps with CLK high, while the slowest delay passes from the CLK high states to the CLK low states near 1.4 ns |
+| 2026-12-20 670bb8a study, stopped | `make study` at 670bb8a, first on six cores beside a CI trial, then resumed from its cache on eight cores | six, then eight cores | stopped after 24 of 64 tables | four of edfxtp_1's method a tables failed the 0.1 ps reference self-check by 0.101 to 0.108 ps, which the probe above traced to time-step noise |
+| 2026-12-20 probe | dlxtp_1 setup rise reference delay (D to Q with GATE open) with the D edge 1.1 to about 7 ns after GATE opened | one core | seconds | 308.09 to 309.04 ps, growing by about 0.15 ps for each ns, so the D edge is held at a fixed time after the gate opens |
+| 2026-12-20 2b7e586 | `.ci/run` on a fresh clone with an empty HOME, as for 22a8bf7 | `taskset -c 2,3`, two cores | 15 min 18 s | green, both signoff runs SIGNOFF PASS |
 | 2026-12-20 22a8bf7 | `.ci/run` on a fresh clone with an empty HOME (pytest, the sample built afresh, signoff for methods a and b, the pending guard) | `taskset -c 0,1`, two cores | 15 min 28 s | green, both signoff runs SIGNOFF PASS |
 | 2026-12-20 probe | delay and slew tables of dfxtp_1 at ff_n40C_1v95, ff_n40C_1v76, ff_n40C_1v65 and ff_n40C_1v56, judged by signoff's reference check in a configuration that was not committed | eight cores | minutes | median errors 16.9%, 17.8%, 18.5% and 19.4%, all over the 10% bound |
 | 2026-12-20 probe | a method b entry of dfxtp_1's setup rise_constraint at tt_025C_1v80 with Q loaded by 0.5 fF and by 9 fF | eight cores | a minute | 73.2 and 67.2 ps at 10 ps slews, where the kit's table gives 50.8 ps |
