@@ -56,3 +56,19 @@ def test_clear_level_and_sense_follow_the_function(clear, level, sense):
 def test_clear_that_needs_another_pin_fails():
     with pytest.raises(BenchError):
         Clear("!RESET_B&D").active_level()
+
+
+def test_clear_states_split_by_clock_level():
+    bench = Clear("!RESET_B")
+    bench.clock = "CLK"
+    bench.delay_states = [{"CLK": 0, "D": 0}, {"CLK": 1, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 1}]
+    assert bench.by_clock_level() == [("CLK", [{"CLK": 1, "D": 0}, {"CLK": 1, "D": 1}]),
+                                      ("!CLK", [{"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}])]
+
+
+def test_clear_split_without_a_clock_level_fails():
+    bench = Clear("!RESET_B")
+    bench.clock = "CLK"
+    bench.delay_states = [{"CLK": 1, "D": 0}]
+    with pytest.raises(BenchError):
+        bench.by_clock_level()

@@ -282,15 +282,11 @@ def delay_job(args):
     else:
         raise JobError(f"no delay arc {args.arc!r}")
     _, _, bench = _bench(kind, args.cell, args.corner, f"delay-{args.arc}", **extra)
-    # Q's fall slew under a clear differs by a third between clock levels while the
-    # delays cross, so each clock level gets its own arc (when) to keep the slew smooth.
-    levels = [1, 0] if args.arc == "clear" else [None]
     every = list(bench.delay_states)
+    parts = bench.by_clock_level() if args.arc == "clear" else [(None, every)]
     groups, splits = [], []
-    for level in levels:
-        if level is not None:
-            bench.delay_states = [state for state in every if state[storage.clock] == level]
-            bench.when = storage.clock if level else f"!{storage.clock}"
+    for when, part in parts:
+        bench.delay_states, bench.when = part, when
         found, worst = delay_groups(args, view, kit_cell, bench)
         groups += found
         splits.append({"ratio": worst[0], "at": list(worst[1]) if worst[1] else None})

@@ -138,9 +138,24 @@ class ClearBench(EdgeBench):
         self.fixed_slew = fixed_slew
         self.active = self.active_level()
         self.delay_states = states.clear_states(self.storage, self.inputs, clear_pin)
+        self.when = None
         self.loader = states.prior_vector(self.storage, {}, 1, self.inputs)
         self.points = {port: 3 for port in self.inputs}
         self.points[self.clock] = 5
+
+    def by_clock_level(self):
+        """(when, states) for each clock level, high first.
+
+        Q's fall slew under a clear differs by a third between clock levels while
+        the delays cross, so each level gets its own arc to keep the slew smooth.
+        """
+        levels = []
+        for level in (1, 0):
+            found = [state for state in self.delay_states if state[self.clock] == level]
+            if not found:
+                raise BenchError(f"no clear state with {self.clock}={level}")
+            levels.append((self.clock if level else f"!{self.clock}", found))
+        return levels
 
     def active_level(self):
         for level in (0, 1):

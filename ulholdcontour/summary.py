@@ -6,6 +6,8 @@ import sys
 from datetime import date
 from pathlib import Path
 
+from .pending import miss_key
+
 PS = 1e-12
 
 
@@ -66,7 +68,6 @@ def signoff_rows(build):
 
 def study_record(build, revision_name):
     """The misses and built units of a study run, for the pending guard."""
-    from .pending import miss_key
     misses, built = {}, []
     for path in sorted(build.glob("results/*/*/*.json")):
         results = json.loads(path.read_text())
