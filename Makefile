@@ -7,10 +7,12 @@ PYTHON := .venv/bin/python
 ULHC := $(PYTHON) -m ulholdcontour.cli
 RUN ?=
 JOBS ?= $(shell nproc)
+# worker processes of each method c job; its two jobs of a pin run side by side
+C_WORKERS ?= $(shell n=$$(( $(JOBS) / 2 )); echo $$(( n > 0 ? n : 1 )))
 
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
 CORNERS ?= tt_025C_1v80
-METHODS ?= a b
+METHODS ?= a b c
 STUDY_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_2 \
                sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1
 TABLES := setup.rise setup.fall hold.rise hold.fall
@@ -21,7 +23,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs signoff samples summary test pending study clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary test pending study clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -44,14 +46,28 @@ extracted:
 netlists: extracted
 	cp build/netlists/*.spice netlists/
 
-# constraint tables
+# constraint tables: methods a and b one table a job, method c one contour (a setup
+# table and its paired hold table) a job, started from method b's pair
 define table_rule
 build/tables/$(1)/$(2)/$(3)/$(4).$(5).json: netlists/$(3).spice config/grids.toml config/cells.toml | venv
 	$$(RUN) $$(ULHC) table --cell $(3) --corner $(2) --method $(1) --pin $(4) \
 	  --kind $(basename $(5)) --edge $(subst .,,$(suffix $(5))) --out $$@
 endef
-$(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
+$(foreach m,a b,$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
   $(foreach t,$(TABLES),$(eval $(call table_rule,$(m),$(k),$(c),$(p),$(t))))))))
+
+other = $(if $(filter rise,$(1)),fall,rise)
+define contour_rule
+build/tables/c/$(1)/$(2)/$(3).contour.$(4).json: netlists/$(2).spice config/grids.toml config/cells.toml \
+    build/tables/b/$(1)/$(2)/$(3).setup.$(4).json build/tables/b/$(1)/$(2)/$(3).hold.$(call other,$(4)).json | venv
+	ULHC_WORKERS=$(C_WORKERS) $$(RUN) $$(ULHC) contour --cell $(2) --corner $(1) --pin $(3) --edge $(4) --out $$@
+endef
+$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
+  $(foreach e,rise fall,$(eval $(call contour_rule,$(k),$(c),$(p),$(e)))))))
+
+constraint_files = $(if $(filter c,$(1)),\
+  $(foreach p,$(PINS_$(3)),$(foreach e,rise fall,build/tables/c/$(2)/$(3)/$(p).contour.$(e).json)),\
+  $(foreach p,$(PINS_$(3)),$(foreach t,$(TABLES),build/tables/$(1)/$(2)/$(3)/$(p).$(t).json)))
 
 # delay and slew tables of each arc, and pin capacitance
 define delay_rule
@@ -68,8 +84,7 @@ $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(call capacitance_rule,$(k),
 # results, one-cell libraries and merged libraries
 define cell_rule
 build/results/$(1)/$(2)/$(3).json: $(foreach a,$(ARCS_$(3)),build/tables/delay/$(2)/$(3).$(a).json) \
-    build/tables/capacitance/$(2)/$(3).json \
-    $(foreach p,$(PINS_$(3)),$(foreach t,$(TABLES),build/tables/$(1)/$(2)/$(3)/$(p).$(t).json))
+    build/tables/capacitance/$(2)/$(3).json $(call constraint_files,$(1),$(2),$(3))
 	$$(ULHC) assemble --cell $(3) --corner $(2) --method $(1) --out $$@
 build/cells/$(1)/$(2)/$(3).lib: build/results/$(1)/$(2)/$(3).json templates/cell.lib.j2 templates/header.lib.j2
 	$$(ULHC) liberty --corner $(2) --results $$< --out $$@
@@ -85,11 +100,42 @@ $(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(eval $(call lib_rule,$(m),$(k)))
 LIBS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib))
 libs sample: $(LIBS)
 
+# the replay: every written grid value and contour point again in plain `ngspice -b`, on the
+# netlist that signoff extracts afresh; replay-check alone (no prerequisites) serves the planted faults
+replay: $(LIBS) extracted
+	$(MAKE) replay-check
+
+replay-check:
+	status=0; for m in $(METHODS); do for k in $(CORNERS); do \
+	  $(PYTHON) -m ulholdcontour.replay --lib build/lib/$$m/$$k.lib --method $$m --corner $$k \
+	    $(foreach c,$(CELLS),--cell $(c)) --jobs $(JOBS) $(foreach o,$(ONLY),--only $(o)) \
+	    --out build/replay/$$m/$$k/report.json || status=1; \
+	done; done; exit $$status
+
+# one method's libraries written again from its results, nothing characterised; planted faults use it
+relib:
+	for k in $(CORNERS); do for c in $(CELLS); do \
+	  $(ULHC) liberty --corner $$k --results build/results/$(METHOD)/$$k/$$c.json \
+	    --out build/cells/$(METHOD)/$$k/$$c.lib || exit 1; done; \
+	  $(PYTHON) -m ulholdcontour.liberty merge build/lib/$(METHOD)/$$k.lib \
+	    $(foreach c,$(CELLS),build/cells/$(METHOD)/$$k/$(c).lib) || exit 1; done
+
+# one grid entry of a written table characterised again (REENTER = pin kind edge data-slew
+# clock-slew, slews in ns), then the library rewritten; the feedback fault's build
+reenter:
+	set -- $(REENTER); for k in $(CORNERS); do for c in $(CELLS); do \
+	  $(ULHC) reenter --results build/results/$(METHOD)/$$k/$$c.json --method $(METHOD) \
+	    --pin $$1 --kind $$2 --edge $$3 --data-slew $$4 --clock-slew $$5 || exit 1; done; done
+	$(MAKE) relib
+
 signoff: $(LIBS) extracted
 	status=0; for m in $(METHODS); do \
-	  signoff run signoff/ci.toml -D method=$$m > build/signoff-$$m.txt 2>&1; rc=$$?; \
+	  if [ $$m = c ]; then config="signoff/ci-c.toml"; else config="signoff/ci.toml -D method=$$m"; fi; \
+	  signoff run $$config > build/signoff-$$m.txt 2>&1; rc=$$?; \
 	  tail -n 30 build/signoff-$$m.txt; [ $$rc -eq 0 ] || status=1; \
-	done; exit $$status
+	done; \
+	signoff run signoff/faults.toml > build/signoff-faults.txt 2>&1 || status=1; \
+	tail -n 30 build/signoff-faults.txt; exit $$status
 
 # committed Liberty samples, held to the build by signoff's rebuilt check
 samples: $(LIBS)
@@ -107,16 +153,20 @@ test: venv
 	rm -rf build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -j$$(nproc) sample
+	$(MAKE) replay
 	$(MAKE) signoff
 	$(MAKE) summary
 	$(MAKE) pending
 
-# the study at tt: every cell, methods a and b, outside CI
+# the study at tt: every cell and method, outside CI
+STUDY_METHODS ?= a b c
 study: venv
-	$(MAKE) -j$(JOBS) sample CELLS="$(STUDY_CELLS)" METHODS="a b"
+	$(MAKE) -j$(JOBS) sample CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)"
 	$(MAKE) extracted CELLS="$(STUDY_CELLS)"
-	status=0; for m in a b; do \
-	  signoff run signoff/study.toml -D method=$$m > build/signoff-study-$$m.txt 2>&1 || status=1; \
+	status=0; $(MAKE) replay-check CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" || status=1; \
+	for m in $(STUDY_METHODS); do \
+	  if [ $$m = c ]; then config="signoff/study-c.toml"; else config="signoff/study.toml -D method=$$m"; fi; \
+	  signoff run $$config > build/signoff-study-$$m.txt 2>&1 || status=1; \
 	  tail -n 30 build/signoff-study-$$m.txt; \
 	done; \
 	$(PYTHON) -m ulholdcontour.summary build reports/study.md reports/study.json; exit $$status

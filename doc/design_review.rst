@@ -64,8 +64,11 @@ finding does not exist yet, the finding is listed on signoff/pending.
      - serious
      - Optimism is the length of the 45 degree ray from (s_b, h_b) to the
        contour.
-     - Method c is not built yet. A report test on a synthetic contour is
-       planned (signoff/pending).
+     - ulholdcontour/contour.py. tests/test_contour.py checks the optimism
+       and knee on a hyperbolic contour against the hand figures (sqrt(2k)
+       and sqrt(k) on each axis), and picks the worst pair with unequal
+       values in both orders. The contour plots of the report are not built
+       yet (signoff/pending).
    * - 5
      - study.toml listed five corners and five cells while CI built two
        corners of dfxtp_1, so signoff failed on missing files in each run.
@@ -83,7 +86,9 @@ finding does not exist yet, the finding is listed on signoff/pending.
        The window is max(2 ns, 4 x delay). The sample is tt_025C_1v80 plus
        method b at ss_125C_1v60, timed on two cores.
      - The measured ``taskset -c 0,1 make test`` on a fresh clone, with its
-       wall time in reports/runs.md. Fault runs are not built yet.
+       wall time in reports/runs.md. signoff/faults.toml runs once in CI, and
+       each fault's build rewrites only method a's library (the feedback
+       fault characterises one setup entry again).
    * - 7
      - A contour needs 13 root solves rather than 5, and the kit's 3 by 3
        tables miss the 5 ps bound at cell centres by 15 to 20 ps, so grids
@@ -92,16 +97,20 @@ finding does not exist yet, the finding is listed on signoff/pending.
      - 5 by 5 start grid and a knee from a parabola over three rays. The full
        study is budgeted again at about 60 core-hours.
      - The 5 by 5 start grid is built. Simulations and runs per entry are
-       given in reports/summary.md. The method c budget stays open until
-       method c is built.
+       given in reports/summary.md, and method c's runs per contour with
+       them. A contour took 28.5 runs (capturing a 1) and 36.1 (capturing a
+       0) on dfxtp_1 in a trial of 2026-12-20, against the 60 of the plan,
+       and its tables grew to 9 by 7 and 9 by 8 points.
    * - 8
      - A refined table may sit 4.9 ps from the truth at a cell centre. A 1 ps
        replay there fails an arc that meets its 5 ps bound.
      - serious
      - Replay on grid and contour points only. Between points the
        unseen-point bound applies alone.
-     - Replay is not built yet (signoff/pending). Between grid points the
-       unseen-point gate (tests/test_unseen.py) is the bound.
+     - ulholdcontour/replay.py replays grid values and contour points only.
+       tests/test_replay.py runs a table whose values sit 3 ps off the
+       truth, and between grid points the unseen-point gate
+       (tests/test_unseen.py) is the bound.
    * - 9
      - At ss_n40C_1v60 the kit's constraint index runs to 5 ns. Against a
        1.5 ns grid, 8 of 9 kit comparison points would be extrapolated.
@@ -149,7 +158,10 @@ finding does not exist yet, the finding is listed on signoff/pending.
      - serious
      - The shift is measured on our testbench at tt_025C_1v80 before the
        fault is listed.
-     - The planted faults are not built yet (signoff/pending).
+     - Measured on our own bench at the 5 by 5 start grid (probe of
+       2026-12-20 at 2deba21): method a's setup fall moved by +3.8 to
+       +5.5 ps, its setup rise by under 1 ps, so the fault re-characterises
+       setup fall at (1.5, 1.5) ns. The fault run in CI catches it.
 
 Cases from the second review
 ----------------------------
@@ -202,9 +214,8 @@ We then ran the shortest simulation that shows each case where its part exists
        different side states. For the SCE arcs of sdfxtp_2 the knees are
        (120, -40) and (100, -10) ps, and the written pair (120, -10) lies on
        neither contour.
-     - Superseded by finding 16 below. Method c will trace the envelope
-       contour of the states and write its knee. Replay is not built yet and
-       is listed on signoff/pending.
+     - Superseded by finding 16 below. Method c traces the envelope contour
+       of the states and writes its knee.
    * - 5
      - The kit constraint check applied the plain-netlist bound (25%) to
        extracted netlists. With the kit at 100 ps and ours at 118 ps at each
@@ -251,9 +262,11 @@ The numbers follow the plan's own list.
      - Method c traces the envelope contour of the states and writes its
        knee. Replay requires a pass in every state 1 ps beyond and a miss in
        at least one state 1 ps short.
-     - Method c and replay are not built yet (signoff/pending). The worst
-       over states that methods a and b write is tested with unequal values
-       in both orders (tests/test_methods.py, tests/test_states.py).
+     - tests/test_contour.py traces these two contours in both orders of the
+       states. Every envelope root passes in both states and fails in one
+       just short, the greatest of each coordinate of the own knees passes
+       1 ps short in both, and the envelope's knee fails in one.
+       tests/test_replay.py holds the replay rule to the same case.
    * - 17
      - signoff forbids a missed median on its pending list, and a
        configuration that drops ff_n40C_1v95 measures nothing, so the row

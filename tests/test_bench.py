@@ -54,3 +54,21 @@ def test_flip_flop_edge_stays_put_and_a_preamble_makes_room():
     second = bench.layout(moved, 10 * PS, 10 * PS, 2 * NS, 2 * NS, 2 * NS)
     assert first.anchor is None and bench.edge_time(first, 100 * PS) == first.t_c
     assert second.t_c > first.t_c
+
+
+def test_falling_q_is_timed_at_the_fall_threshold_from_ground():
+    # thresholds count from ground on both edges, so a 40% fall threshold is 0.4 of the supply
+    bench = Stub(latch=False)
+    bench.corner = type("Corner", (), {"thresholds": Thresholds(0.5, 0.5, 0.5, 0.4, 0.2, 0.8, 0.2, 0.8, 1.0),
+                                       "vdd": 1.0})()
+    bench.output = "Q"
+    time = np.linspace(0.0, 2.0 * NS, 2001)
+    q = np.clip(1.0 - (time - 1.0 * NS) / (0.1 * NS), 0.0, 1.0)
+    test = states.Test("D", True, 0, 0, 1, {}, {}, "clock")
+    record = bench.measure({"time": time, "q": q}, 1.0 * NS, 1.0 * NS, test)
+    assert record["delay"] == pytest.approx(0.06 * NS, abs=0.002 * NS)
+    assert record["held"] <= 0.1
+
+    # a bump after Q reached its rail is what a latch's contour must see
+    q[(time > 1.5 * NS) & (time < 1.6 * NS)] = 0.3
+    assert bench.measure({"time": time, "q": q}, 1.0 * NS, 1.0 * NS, test)["held"] == pytest.approx(0.3)

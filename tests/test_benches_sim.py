@@ -36,11 +36,11 @@ def label(state):
     return " ".join(f"{'Q' if name == 'IQ' else name}={level}" for name, level in state.items()) or "none"
 
 
-def probe(cell, pin, folder):
+def probe(cell, pin, folder, method="b"):
     env = dict(os.environ, ULHC_BUILD=str(folder / f"{cell}.{pin}"))
     run = subprocess.run(
         [sys.executable, "-m", "ulholdcontour.cli", "probe", "--cell", HD + cell,
-         "--corner", "tt_025C_1v80", "--method", "b", "--pin", pin],
+         "--corner", "tt_025C_1v80", "--method", method, "--pin", pin],
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=1200)
     assert run.returncode == 0, run.stderr[-2000:]
     return [json.loads(line) for line in run.stdout.splitlines()]
@@ -72,3 +72,31 @@ def test_every_table_in_every_side_state(probes, key):
         assert -400 * PS < line["value"] < 500 * PS, where
         if expected[where] == "edge":
             assert 150 * PS < line["reference"] < 600 * PS, where
+
+
+@pytest.fixture(scope="module")
+def contours(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("contours")
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        futures = {key: pool.submit(probe, *key, folder, "c") for key in EXPECTED}
+        return {key: future.result() for key, future in futures.items()}
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("key", list(EXPECTED), ids=lambda key: f"{key[0]}-{key[1]}")
+def test_one_contour_in_every_side_state(contours, key):
+    lines = {label(line["state"]): line for line in contours[key]}
+    assert set(lines) == set(EXPECTED[key])
+    for state, line in lines.items():
+        assert "failed" not in line, (state, line.get("failed"))
+        assert line["outcome"] == EXPECTED[key][state][SETUP_RISE], state
+        corner, knee = line["corner"], line["knee"]
+        assert [corner] == line["limits"], state
+        if line["collapsed"]:
+            assert knee == corner and line["optimism"] == 0.0, state
+            continue
+        assert len(line["rays"]) in (5, 6), state
+        assert all(0 < ray["root"] < 500 * PS for ray in line["rays"]), state
+        assert knee[0] >= corner[0] and knee[1] >= corner[1], state
+        assert 0 < line["optimism"] < 500 * PS, state
+        assert sum(knee) <= sum(corner) + line["optimism"] * 2 ** 0.5 + 0.2 * PS, state

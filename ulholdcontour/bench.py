@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
 PS = 1e-12
 NS = 1e-9
+# share of the swing within which Q counts as having reached its rail, for `held`
+SETTLED = 0.10
 
 
 class BenchError(RuntimeError):
@@ -60,6 +62,7 @@ class Outcome:
     excursion: float
     run_ok: bool
     messages: list
+    held: float | None = None
 
     def settled(self, rail, swing, fraction):
         return abs(self.final - rail) <= fraction * swing
@@ -273,14 +276,15 @@ class ConstraintBench(Bench):
                                lambda vectors: self.measure(vectors, t_c, reference, test))
         if not record.get("converged"):
             return Outcome(math.nan, None, math.nan, False, record.get("messages", []))
-        return Outcome(record["final"], record["delay"], record["excursion"], True, [])
+        return Outcome(record["final"], record["delay"], record["excursion"], True, [],
+                       record.get("held"))
 
     def measure(self, vectors, t_c, reference, test):
         time = vectors["time"]
         q = vectors[self.output.lower()] / self.corner.vdd
         th = self.corner.thresholds
         rising = test.stored > test.prior
-        threshold = th.output_rise if rising else 1 - th.output_fall
+        threshold = th.output_rise if rising else th.output_fall
         delay = None
         if test.edge:
             crossings = crossing_times(time, q, threshold, rising)
@@ -289,7 +293,24 @@ class ConstraintBench(Bench):
                 delay = crossings[-1] - reference
         window = time >= t_c - 0.5 * NS
         excursion = 0.0 if test.edge else float(np.max(np.abs(q[window] - test.prior)))
-        return {"converged": True, "final": float(q[-1]), "delay": delay, "excursion": excursion}
+        record = {"converged": True, "final": float(q[-1]), "delay": delay, "excursion": excursion}
+        if test.edge:
+            record["held"] = held_after(time, q, reference, test.stored)
+        return record
+
+
+def held_after(time, q, reference, stored):
+    """Largest departure from the stored rail once Q first reached it after the reference event.
+
+    A latch's contour needs it: Q follows D while the gate is open and must then
+    keep that value after the gate closes. None where Q never reached the rail.
+    """
+    later = time >= reference
+    near = later & (np.abs(q - stored) <= SETTLED)
+    if not near.any():
+        return None
+    first = int(np.argmax(near))
+    return float(np.max(np.abs(q[first:] - stored)))
 
 
 def crossing_times(time, values, level, rising):

@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import kit, kitcompare, liberty, methods, states
+from . import contour, kit, kitcompare, liberty, methods, states
 from .bench import Corner, ConstraintBench, PS
 from .cache import Cache
 from .delay import FF, CapacitanceBench, ClearBench, DelayBench, LatchDelayBench, geometric, split_grid
@@ -170,12 +170,152 @@ def table_job(args):
     print(f"{args.out}: {summary(result)}")
 
 
+def opposite(edge):
+    return {"rise": "fall", "fall": "rise"}[edge]
+
+
+def b_tables(cell, corner, pin, edge, count):
+    """Method b's own tables per state for the pair, (setup, hold), None where not built."""
+    found = []
+    for kind, which in (("setup", edge), ("hold", opposite(edge))):
+        path = part_path(BUILD / "tables", "b", corner, cell, pin, kind, which)
+        part = json.loads(path.read_text()) if path.exists() else {}
+        if "per_state" in part and len(part["per_state"]) != count:
+            raise JobError(f"{path} has {len(part['per_state'])} states, the pin has {count}")
+        found.append([Table(part["index_1"], part["index_2"], values) for values in part["per_state"]]
+                     if "per_state" in part else [None] * count)
+    return list(zip(*found))
+
+
+def contour_tracer(spec, worker=None):
+    """Method c's tracer of one pin and captured value on a bench of its own."""
+    grids = config("grids")["constraint"]
+    job = f"c-{spec['pin']}-{spec['edge']}" + (f"-{worker}" if worker else "")
+    view, kit_cell, bench = _bench(ConstraintBench, spec["cell"], spec["corner"], job, moved=spec["pin"])
+    setup_names = table_names(bench.storage, "setup", spec["edge"])
+    hold_names = table_names(bench.storage, "hold", opposite(spec["edge"]))
+    output = cell_config(spec["cell"])["output"]
+    jobs = [contour.PairJob(bench, spec["pin"], setup_names, hold_names, state,
+                            least_load(kit_cell, output), search_settings())
+            for state in pin_states(kit_cell, spec["pin"])]
+    span = kit_cell.constraint_ranges[spec["pin"]]
+    start = (geometric(*span.constrained, grids["points"]), geometric(*span.related, grids["points"]))
+    tables = b_tables(spec["cell"], spec["corner"], spec["pin"], spec["edge"], len(jobs))
+    return contour.ContourTable(jobs, tables, start), start
+
+
+def worker_tracer(spec, number):
+    return contour_tracer(spec, number)[0]
+
+
+def contour_job(args):
+    """Method c for one captured value of one pin: setup EDGE paired with hold of the other edge.
+
+    ULHC_WORKERS worker processes, one session each, share the rows and
+    centres of each round.
+    """
+    grids = config("grids")["constraint"]
+    started = time.time()
+    spec = {"cell": args.cell, "corner": args.corner, "pin": args.pin, "edge": args.edge}
+    tracer, (data_slews, clock_slews) = contour_tracer(spec)
+    jobs = tracer.jobs
+    setup_names, hold_names = jobs[0].setup_job.table, jobs[0].hold_job.table
+    workers = int(os.environ.get("ULHC_WORKERS", "1"))
+    runner = contour.Runner(tracer, worker_tracer, spec, workers)
+    result = {"cell": args.cell, "corner": args.corner, "method": "c", "pin": args.pin,
+              "setup": {"timing_type": setup_names[0], "edge": setup_names[1]},
+              "hold": {"timing_type": hold_names[0], "edge": hold_names[1]},
+              "states": [job.state for job in jobs],
+              "labels": [states.label(job.state) for job in jobs],
+              "outcomes": ["edge" if job.setup_job.edge else "stay" for job in jobs]}
+    try:
+        setup, hold, records, verdicts, contours = contour.characterise(
+            runner, data_slews, clock_slews, grids["unseen_limit_ps"] * PS, grids["refine_rounds"])
+        grid = {(x, y) for x in setup.index_1 for y in setup.index_2}
+        ordered = sorted(contours, key=lambda key: (key not in grid, key))
+        written = [contours[key] for key in ordered]
+        on_grid = [contours[key] for key in ordered if key in grid]
+        at, state, optimism = contour.worst_pair(on_grid)
+        result.update({
+            "index_1": list(map(float, setup.index_1)), "index_2": list(map(float, setup.index_2)),
+            "setup_values": [list(map(float, row)) for row in setup.values],
+            "hold_values": [list(map(float, row)) for row in hold.values],
+            "unseen": {name: {"passed": verdict.passed, "worst_error": verdict.worst.error,
+                              "worst_at": [verdict.worst.x, verdict.worst.y],
+                              "limit": verdict.limit, "points": len(found)}
+                       for name, verdict, found in zip(("setup", "hold"), verdicts, records)},
+            "contours": [item.as_json(key in grid) for key, item in zip(ordered, written)],
+            "worst_pair": {"data_slew": on_grid[at].data_slew, "clock_slew": on_grid[at].clock_slew,
+                           "state": state, "label": result["labels"][state], "optimism": optimism},
+            "collapsed": sum(item.collapsed for item in written),
+            "runs_per_contour": sum(item.runs for item in written) / len(written),
+            "entries": len(written), "workers": workers,
+            "simulations": runner.simulations, "cache_hits": runner.hits})
+    except (methods.EntryFailed, contour.ContourError) as error:
+        result["failed"] = str(error)
+    finally:
+        runner.close()
+    result["seconds"] = round(time.time() - started, 1)
+    write_json(args.out, result)
+    if "failed" in result:
+        print(f"{args.out}: failed: {result['failed']}")
+    else:
+        worst = result["worst_pair"]
+        print(f"{args.out}: {len(result['index_1'])}x{len(result['index_2'])}, unseen worst setup "
+              f"{result['unseen']['setup']['worst_error'] / PS:+.2f} ps, hold "
+              f"{result['unseen']['hold']['worst_error'] / PS:+.2f} ps, "
+              f"{result['runs_per_contour']:.1f} runs per contour, greatest optimism "
+              f"{worst['optimism'] / PS:.1f} ps")
+
+
 def summary(result):
     if "failed" in result:
         return f"failed: {result['failed']}"
     worst = result["unseen"]["worst_error"] / PS
     return (f"{len(result['index_1'])}x{len(result['index_2'])} over {len(result['states'])} "
             f"state(s), unseen worst {worst:+.2f} ps, {result['runs_per_entry']:.1f} runs per entry")
+
+
+def reenter_job(args):
+    """Characterises one grid entry of a written table again and puts it in the results.
+
+    A planted netlist fault needs only the entry that its check reads, so the
+    fault build redoes that one and not the whole table.
+    """
+    if args.method not in ("a", "b"):
+        raise JobError(f"reenter serves methods a and b, not {args.method!r}")
+    path = Path(args.results)
+    results = json.loads(path.read_text())
+    view, _ = corner_view(results["corner"])
+    kit_cell = view.cell(results["cell"])
+    span = kit_cell.constraint_ranges.get(args.pin)
+    if span is None:
+        raise JobError(f"{results['cell']} has no setup or hold on {args.pin} in the kit")
+    data_slew = slew_in_range(args.data_slew, span.constrained, "data")
+    clock_slew = slew_in_range(args.clock_slew, span.related, "clock")
+    timing_type, which = table_names(storage_of(kit_cell), args.kind, args.edge)
+    groups = [group for group in results["constraints"]
+              if group["pin"] == args.pin and group["timing_type"] == timing_type and which in group]
+    if len(groups) != 1:
+        raise JobError(f"{path} has no written {args.pin} {timing_type} {which}")
+    table = groups[0][which]
+    rows = [i for i, x in enumerate(table["index_1"]) if abs(x - data_slew) <= 1e-9 * data_slew]
+    columns = [j for j, y in enumerate(table["index_2"]) if abs(y - clock_slew) <= 1e-9 * clock_slew]
+    if len(rows) != 1 or len(columns) != 1:
+        raise JobError(f"({args.data_slew}, {args.clock_slew}) ns is not a grid point of {timing_type} {which}")
+    i, j = rows[0], columns[0]
+    job = f"reenter-{args.method}-{args.pin}-{args.kind}-{args.edge}"
+    _, kit_cell, bench = _bench(ConstraintBench, results["cell"], results["corner"], job, moved=args.pin)
+    worst = methods.WorstOverStates(table_jobs(bench, kit_cell, args.method, args.pin, (timing_type, which)))
+    try:
+        found = worst.entry(table["index_1"][i], table["index_2"][j], table["values"][i][j], 2 * PS)
+    except methods.EntryFailed as error:
+        raise JobError(f"entry failed: {error}") from error
+    before = table["values"][i][j]
+    table["values"][i][j] = float(found.value)
+    write_json(path, results)
+    print(f"{path}: {args.pin} {timing_type} {which} at ({args.data_slew}, {args.clock_slew}) ns: "
+          f"{before / PS:.2f} ps, now {found.value / PS:.2f} ps")
 
 
 def slew_in_range(value, span, what):
@@ -214,6 +354,8 @@ def probe_job(args):
     job = f"probe-{args.method}-{args.pin}"
     view, kit_cell, bench = _bench(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
     span = kit_cell.constraint_ranges[args.pin]
+    if args.method == "c":
+        return probe_contours(bench, kit_cell, args.pin, span)
     for kind in KINDS:
         for edge in EDGES:
             names = table_names(bench.storage, kind, edge)
@@ -228,6 +370,24 @@ def probe_job(args):
                 except methods.EntryFailed as error:
                     line["failed"] = str(error)
                 print(json.dumps(line), flush=True)
+
+
+def probe_contours(bench, kit_cell, pin, span):
+    """Each state's own contour of the rising setup's pair at the kit's least slews."""
+    output = cell_config(kit_cell.name)["output"]
+    setup_names = table_names(bench.storage, "setup", "rise")
+    hold_names = table_names(bench.storage, "hold", "fall")
+    for state in pin_states(kit_cell, pin):
+        pair = contour.PairJob(bench, pin, setup_names, hold_names, state,
+                               least_load(kit_cell, output), search_settings())
+        line = {"pin": pin, "setup": setup_names, "hold": hold_names, "state": state,
+                "outcome": "edge" if pair.setup_job.edge else "stay"}
+        try:
+            found = contour.ContourTable([pair]).entry(span.constrained[0], span.related[0])
+            line.update(found.as_json(True))
+        except (methods.EntryFailed, contour.ContourError) as error:
+            line["failed"] = str(error)
+        print(json.dumps(line), flush=True)
 
 
 def delay_groups(args, view, kit_cell, bench):
@@ -337,6 +497,29 @@ def part_path(base, method, corner, cell, pin, kind, edge):
     return base / method / corner / cell / f"{pin}.{kind}.{edge}.json"
 
 
+def constraint_parts(base, method, corner, cell, pin):
+    """The pin's four tables; method c's come two to a contour file."""
+    if method != "c":
+        for kind in KINDS:
+            for edge in EDGES:
+                yield json.loads(part_path(base, method, corner, cell, pin, kind, edge).read_text())
+        return
+    for edge in EDGES:
+        path = base / "c" / corner / cell / f"{pin}.contour.{edge}.json"
+        found = json.loads(path.read_text())
+        for kind in KINDS:
+            part = {"timing_type": found[kind]["timing_type"], "edge": found[kind]["edge"],
+                    "labels": found["labels"]}
+            if "failed" in found:
+                part["failed"] = found["failed"]
+            else:
+                part.update({"index_1": found["index_1"], "index_2": found["index_2"],
+                             "values": found[f"{kind}_values"], "unseen": found["unseen"][kind],
+                             "runs_per_entry": found["runs_per_contour"],
+                             "worst_pair": found["worst_pair"]})
+            yield part
+
+
 def assemble(args):
     """Results file for one cell, corner and method, with the misses it found."""
     base = BUILD / "tables"
@@ -350,10 +533,7 @@ def assemble(args):
     constraints, left_out, figures = {}, [], []
     kit_bound = config("grids")["constraint"]["kit_median_pct"]
     for pin in settings["constrained"]:
-        for kind in KINDS:
-            for edge in EDGES:
-                path = part_path(base, args.method, args.corner, args.cell, pin, kind, edge)
-                part = json.loads(path.read_text())
+        for part in constraint_parts(base, args.method, args.corner, args.cell, pin):
                 timing_type, which = part["timing_type"], part["edge"]
                 name = f"{pin} {timing_type} {which}"
                 if "failed" in part:
@@ -361,8 +541,11 @@ def assemble(args):
                     continue
                 figure = {"item": name, "unseen_worst_ps": part["unseen"]["worst_error"] / PS,
                           "runs_per_entry": part["runs_per_entry"],
-                          "grid": [len(part["index_1"]), len(part["index_2"])],
-                          "states": part["labels"], "greatest_set_by": part["labels"][part["greatest_set_by"]]}
+                          "grid": [len(part["index_1"]), len(part["index_2"])], "states": part["labels"]}
+                if "greatest_set_by" in part:
+                    figure["greatest_set_by"] = part["labels"][part["greatest_set_by"]]
+                if "worst_pair" in part:
+                    figure["worst_pair"] = part["worst_pair"]
                 figures.append(figure)
                 if not part["unseen"]["passed"]:
                     left_out.append({"item": name, "reason": f"unseen-point error {figure['unseen_worst_ps']:+.2f} ps "
@@ -403,6 +586,8 @@ def main(argv=None):
         "entry": (entry_job, ("cell", "corner", "method", "pin", "kind", "edge",
                               "data-slew", "clock-slew")),
         "probe": (probe_job, ("cell", "corner", "method", "pin")),
+        "contour": (contour_job, ("cell", "corner", "pin", "edge", "out")),
+        "reenter": (reenter_job, ("results", "method", "pin", "kind", "edge", "data-slew", "clock-slew")),
         "delay": (delay_job, ("cell", "corner", "arc", "out")),
         "capacitance": (capacitance_job, ("cell", "corner", "out")),
         "assemble": (assemble, ("cell", "corner", "method", "out")),

@@ -54,12 +54,12 @@ class EdgeBench(Bench):
         for rising, start, end, delay_name, slew_name in events:
             span = (time > start - 0.2 * NS) & (time <= end)
             t, v = time[span], q[span]
-            level = th.output_rise if rising else 1 - th.output_fall
+            level = th.output_rise if rising else th.output_fall
             lower = th.slew_lower_rise if rising else th.slew_lower_fall
             upper = th.slew_upper_rise if rising else th.slew_upper_fall
             middle = crossing_times(t, v, level, rising)
-            low = crossing_times(t, v, lower if rising else 1 - lower, rising)
-            high = crossing_times(t, v, upper if rising else 1 - upper, rising)
+            low = crossing_times(t, v, lower, rising)
+            high = crossing_times(t, v, upper, rising)
             settled = abs(v[-1] - (1.0 if rising else 0.0)) < 0.01
             if len(middle) != 1 or len(low) != 1 or len(high) != 1 or not settled:
                 return {"error": f"{delay_name}: output did not make one clean edge"}

@@ -28,18 +28,49 @@ def ngspice_version():
                 "unknown")
 
 
+def part_file(build, results, pin, timing_type, edge):
+    """The job's file of one table; method c's holds a setup table and its paired hold table."""
+    folder = build / "tables" / results["method"] / results["corner"] / results["cell"]
+    kind, which = timing_type.split("_")[0], edge.split("_")[0]
+    if results["method"] != "c":
+        return folder / f"{pin}.{kind}.{which}.json"
+    if kind == "hold":
+        which = {"rise": "fall", "fall": "rise"}[which]
+    return folder / f"{pin}.contour.{which}.json"
+
+
+def contour_rows(build):
+    rows = []
+    for path in sorted(build.glob("tables/c/*/*/*.contour.*.json")):
+        part = json.loads(path.read_text())
+        pair = f"{part['pin']} {part['setup']['edge'].split('_')[0]} setup, {part['hold']['edge'].split('_')[0]} hold"
+        if "failed" in part:
+            rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair} | | | | | failed: {part['failed']} |")
+            continue
+        worst = part["worst_pair"]
+        state = f" {worst['label']}" if len(part["labels"]) > 1 else ""
+        rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair} "
+                    f"| {len(part['index_1'])}x{len(part['index_2'])} | {part['runs_per_contour']:.1f} "
+                    f"| {part['collapsed']} of {part['entries']} "
+                    f"| {worst['optimism'] / PS:.1f} at ({worst['data_slew'] * 1e9:.4g}, "
+                    f"{worst['clock_slew'] * 1e9:.4g}) ns{state} |")
+    return rows
+
+
 def table_rows(build):
-    rows, simulations, hits = [], 0, 0
+    rows, simulations, hits, counted = [], 0, 0, set()
     for path in sorted(build.glob("results/*/*/*.json")):
         results = json.loads(path.read_text())
         for figure in results["figures"]:
             left = next((item["reason"] for item in results["left_out"]
                          if item["item"] == figure["item"]), "written")
             pin, timing_type, edge = figure["item"].split()
-            part = json.loads((build / "tables" / results["method"] / results["corner"] / results["cell"]
-                               / f"{pin}.{timing_type.split('_')[0]}.{edge.split('_')[0]}.json").read_text())
-            simulations += part["simulations"]
-            hits += part["cache_hits"]
+            path = part_file(build, results, pin, timing_type, edge)
+            if path not in counted:
+                counted.add(path)
+                part = json.loads(path.read_text())
+                simulations += part["simulations"]
+                hits += part["cache_hits"]
             kit = figure.get("kit_median_pct")
             states = len(figure["states"])
             worst_state = figure["greatest_set_by"] if states > 1 else ""
@@ -53,6 +84,17 @@ def table_rows(build):
                 rows.append(f"| {results['cell'].split('__')[-1]} | {results['corner']} | {results['method']} "
                             f"| {item['item']} | | | | | | | {item['reason']} |")
     return rows, simulations, hits
+
+
+def replay_rows(build):
+    rows = []
+    for path in sorted(build.glob("replay/*/*/report.json")):
+        report = json.loads(path.read_text())
+        for table in report["tables"]:
+            rows.append(f"| {table['cell'].split('__')[-1]} | {report['corner']} | {report['method']} "
+                        f"| {table['table']} | {len(table['states'])} | {table['points']} | {table['passed']} "
+                        f"| {table['missed']} | {table['runs']} |")
+    return rows
 
 
 def signoff_rows(build):
@@ -91,6 +133,18 @@ def main(build="build", out=None, record=None):
             "| cell | corner | method | table | grid | states | state of the greatest entry "
             "| unseen worst (ps) | runs per entry | kit median (%) | library |",
             "|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
+    contours = contour_rows(build)
+    if contours:
+        text += ["Method c traces one contour per table entry and captured value. The optimism is the "
+                 "length of the 45 degree ray from method b's pair to the contour.", "",
+                 "| cell | corner | pair | grid | runs per contour | collapsed | greatest optimism (ps) |",
+                 "|---|---|---|---|---|---|---|", *contours, ""]
+    replays = replay_rows(build)
+    if replays:
+        text += ["The replay runs every written grid value, and each of method c's contour points, "
+                 "1 ps beyond and 1 ps short in plain ngspice on the netlist that signoff extracts.", "",
+                 "| cell | corner | method | table | states | points | passed | missed | transients |",
+                 "|---|---|---|---|---|---|---|---|---|", *replays, ""]
     signoff = signoff_rows(build)
     if signoff:
         text += ["| signoff run | verdict | figures |", "|---|---|---|", *signoff, ""]

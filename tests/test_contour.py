@@ -1,0 +1,310 @@
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ulholdcontour import contour, methods
+from ulholdcontour.bench import Outcome
+
+PS = 1e-12
+
+
+class Counter:
+    simulations = 0
+    hits = 0
+
+
+class HyperbolaPair:
+    """A state whose contour is (s - s_b)(h - h_b) = k, scaled by `stretch` along hold."""
+
+    def __init__(self, limits, k, bench, stretch=1.0):
+        self.pin = "D"
+        self.setup_job = SimpleNamespace(table=("setup_rising", "rise_constraint"))
+        self.hold_job = SimpleNamespace(table=("hold_rising", "fall_constraint"))
+        self.settings = methods.Settings()
+        self.bench = bench
+        self.limits = limits
+        self.k = k
+        self.stretch = stretch
+
+    def limit(self, which, data_slew, clock_slew, guess):
+        return self.limits[which]
+
+    def probe(self, data_slew, clock_slew, setup, hold):
+        self.bench.simulations += 1
+        across, up = setup - self.limits[0], (hold - self.limits[1]) / self.stretch
+        if across <= 0 or up <= 0:
+            return False, None
+        distance = 1 - across * up / self.k
+        return distance <= 0, distance
+
+
+def tracer(*pairs):
+    bench = Counter()
+    jobs = [HyperbolaPair(limits, k, bench, stretch) for limits, k, stretch in pairs]
+    return contour.ContourTable(jobs), bench
+
+
+def rays_of(root):
+    return [(angle, root(angle)) for angle in contour.ANGLES]
+
+
+def hyperbola_root(k):
+    return lambda angle: math.sqrt(k / (math.cos(math.radians(angle)) * math.sin(math.radians(angle))))
+
+
+def test_knee_of_a_symmetric_hyperbola_is_at_45_degrees():
+    assert contour.knee_angle(rays_of(hyperbola_root(100 * PS * PS))) == pytest.approx(45.0, abs=0.5)
+
+
+def test_knee_of_a_lopsided_contour_against_a_dense_search():
+    # u^2 v = k: the knee leans towards the setup axis
+    def root(angle):
+        theta = math.radians(angle)
+        return (1.0 / (math.cos(theta) ** 2 * math.sin(theta))) ** (1 / 3)
+
+    angles = np.linspace(1, 89, 8801)
+    sums = [root(angle) * (math.cos(math.radians(angle)) + math.sin(math.radians(angle))) for angle in angles]
+    truth = angles[int(np.argmin(sums))]
+    assert truth < 35
+    assert contour.knee_angle(rays_of(root)) == pytest.approx(truth, abs=3.0)
+
+
+def test_knee_beyond_the_last_ray_stops_half_a_step_out():
+    falling = [(15.0, 80.0), (30.0, 60.0), (45.0, 45.0), (60.0, 38.0), (75.0, 33.0)]
+    assert contour.knee_angle(falling) == contour.KNEE_RANGE[1]
+    rising = [(angle, root) for (angle, _), (_, root) in zip(falling, reversed(falling))]
+    assert contour.knee_angle(rising) == contour.KNEE_RANGE[0]
+
+
+def test_knee_angle_refuses_bad_rays():
+    with pytest.raises(contour.ContourError):
+        contour.knee_angle([(30.0, 1.0), (45.0, 1.0)])
+    with pytest.raises(contour.ContourError):
+        contour.knee_angle([(30.0, 1.0), (45.0, float("nan")), (60.0, 1.0)])
+    with pytest.raises(contour.ContourError):
+        contour.knee_angle([(30.0, 1.0), (45.0, -1.0), (60.0, 1.0)])
+
+
+def test_straight_contour_gives_no_vertex():
+    straight = [(angle, 10.0 / (math.cos(math.radians(angle)) + math.sin(math.radians(angle))))
+                for angle in contour.ANGLES]
+    assert contour.knee_angle(straight) is None
+
+
+def test_optimism_and_knee_of_a_hyperbola_by_hand():
+    # r45^2 cos45 sin45 = k, so r45 = sqrt(2k) and the knee is the corner plus sqrt(k) on each axis
+    k = (30 * PS) ** 2
+    table, _ = tracer(((70 * PS, -30 * PS), k, 1.0))
+    found = table.entry(0.01e-9, 0.01e-9)
+    assert not found.collapsed
+    assert found.optimism == pytest.approx(math.sqrt(2 * k), abs=0.15 * PS)
+    assert found.setup == pytest.approx(100 * PS, abs=0.5 * PS)
+    assert found.hold == pytest.approx(0 * PS, abs=0.5 * PS)
+    assert found.knee_angle == pytest.approx(45.0, abs=1.0)
+
+
+def test_every_root_passes_and_falls_short_within_the_resolution():
+    k = (20 * PS) ** 2
+    table, _ = tracer(((50 * PS, 10 * PS), k, 2.0))
+    found = table.entry(0.01e-9, 0.01e-9)
+    job = table.jobs[0]
+    for ray in found.rays:
+        assert job.probe(0, 0, *contour.point(found.corner, ray.angle, ray.root))[0]
+        assert not job.probe(0, 0, *contour.point(found.corner, ray.angle, ray.root - 0.1 * PS))[0]
+
+
+def test_warm_start_stays_within_thirty_runs():
+    k = (25 * PS) ** 2
+    table, bench = tracer(((60 * PS, -20 * PS), k, 1.5))
+    first = table.entry(0.01e-9, 0.01e-9)
+    table.jobs[0].k = k * 1.1
+    second = table.entry(0.02e-9, 0.01e-9, predict=lambda angle, state: (first.root(angle), 0.03))
+    assert second.runs <= 30
+    assert second.runs < first.runs
+
+
+def test_collapsed_pair_is_its_own_knee():
+    table, bench = tracer(((60 * PS, -20 * PS), 0.0, 1.0))
+    table.jobs[0].probe = lambda *args: (True, -1.0)
+    found = table.entry(0.01e-9, 0.01e-9)
+    assert found.collapsed and found.rays == []
+    assert found.knee == (60 * PS, -20 * PS)
+    assert found.optimism == 0.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_envelope_of_two_states_whose_knees_do_not_dominate(order):
+    # review finding 16: knees (150, -40) and (147, -36) ps on hyperbolas of equal k
+    k = (10 * PS) ** 2
+    states = [((140 * PS, -50 * PS), k, 1.0), ((137 * PS, -46 * PS), k, 1.0)]
+    table, _ = tracer(*(states[i] for i in order))
+    found = table.entry(0.01e-9, 0.01e-9, own=True)
+    assert found.corner == (140 * PS, -46 * PS)
+    for ray in found.rays:
+        passes = [job.probe(0, 0, *contour.point(found.corner, ray.angle, ray.root + 0.1 * PS))[0]
+                  for job in table.jobs]
+        short = [job.probe(0, 0, *contour.point(found.corner, ray.angle, ray.root - 0.1 * PS))[0]
+                 for job in table.jobs]
+        assert all(passes) and not all(short)
+    # the greatest of each coordinate of the own knees is no contour point: 1 ps short passes in both
+    own = [item.knee for item in found.own]
+    greatest = (max(knee[0] for knee in own), max(knee[1] for knee in own))
+    step = 1 * PS / math.sqrt(2)
+    assert all(job.probe(0, 0, greatest[0] - step, greatest[1] - step)[0] for job in table.jobs)
+    # the envelope's knee fails in one state 1 ps short
+    assert not all(job.probe(0, 0, found.setup - step, found.hold - step)[0] for job in table.jobs)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_envelope_root_names_the_state_that_set_it(order):
+    k = (10 * PS) ** 2
+    states = [((100 * PS, 0.0), k, 1.0), ((100 * PS, 0.0), 4 * k, 1.0)]
+    table, _ = tracer(*(states[i] for i in order))
+    found = table.entry(0.01e-9, 0.01e-9)
+    larger = order.index(1)
+    assert {ray.state for ray in found.rays} == {larger}
+    assert found.optimism == pytest.approx(math.sqrt(8 * k), abs=0.15 * PS)
+
+
+def test_a_state_that_passes_at_the_corner_sets_no_ray():
+    k = (10 * PS) ** 2
+    table, _ = tracer(((100 * PS, 0.0), k, 1.0), ((90 * PS, -10 * PS), 0.0, 1.0))
+    table.jobs[1].probe = lambda *args: (True, -1.0)
+    found = table.entry(0.01e-9, 0.01e-9)
+    assert {ray.state for ray in found.rays} == {0}
+
+
+@pytest.mark.parametrize("values", [(3.0, 7.0), (7.0, 3.0)])
+def test_worst_pair_in_both_orders(values):
+    contours = [SimpleNamespace(own=[], optimism=value * PS) for value in values]
+    at, state, optimism = contour.worst_pair(contours)
+    assert at == values.index(7.0) and state == 0 and optimism == 7.0 * PS
+
+
+@pytest.mark.parametrize("values", [(3.0, 7.0), (7.0, 3.0)])
+def test_worst_pair_looks_at_every_own_state(values):
+    own = [SimpleNamespace(optimism=value * PS) for value in values]
+    contours = [SimpleNamespace(own=[SimpleNamespace(optimism=5 * PS)] * 2, optimism=5 * PS),
+                SimpleNamespace(own=own, optimism=4 * PS)]
+    assert contour.worst_pair(contours) == (1, values.index(7.0), 7.0 * PS)
+
+
+def test_worst_pair_refuses_nothing_and_nan():
+    with pytest.raises(contour.ContourError):
+        contour.worst_pair([])
+    with pytest.raises(ValueError):
+        contour.worst_pair([SimpleNamespace(own=[], optimism=float("nan"))])
+
+
+class LatchStub:
+    def plan(self, pin, timing_type, which, state):
+        setup = timing_type.startswith("setup")
+        return SimpleNamespace(pulse=1, stored=1, prior=0 if setup else 1, levels={},
+                               edge=setup, reference="data" if setup else "clock")
+
+
+def latch_pair(held):
+    pair = contour.PairJob(LatchStub(), "D", ("setup_falling", "rise_constraint"),
+                           ("hold_falling", "fall_constraint"), {}, 0.5e-15, methods.Settings())
+    pair.prepare = lambda *args: (200 * PS, 1e-9, None)
+    pair.setup_job.run = lambda *args: Outcome(1.0, 200 * PS, 0.0, True, [], held)
+    return pair
+
+
+def test_latch_pair_must_keep_its_value_after_the_gate_closes():
+    assert latch_pair(0.099).latch
+    assert latch_pair(0.099).probe(0, 0, 50 * PS, 0.0)[0]
+    assert not latch_pair(0.101).probe(0, 0, 50 * PS, 0.0)[0]
+    with pytest.raises(methods.EntryFailed):
+        latch_pair(None).probe(0, 0, 50 * PS, 0.0)
+
+
+def test_pair_beyond_the_far_values_fails():
+    pair = latch_pair(0.0)
+    with pytest.raises(methods.EntryFailed):
+        pair.probe(0, 0, 2e-9, 0.0)
+
+
+def test_tables_that_pulse_differently_are_refused():
+    class Mixed(LatchStub):
+        def plan(self, pin, timing_type, which, state):
+            found = super().plan(pin, timing_type, which, state)
+            return SimpleNamespace(**{**vars(found), "pulse": int(timing_type.startswith("setup"))})
+
+    with pytest.raises(contour.ContourError):
+        contour.PairJob(Mixed(), "D", ("setup_falling", "rise_constraint"),
+                        ("hold_falling", "fall_constraint"), {}, 0.5e-15, methods.Settings())
+
+
+def test_grid_predictor_plane_and_lines():
+    rays = lambda root: SimpleNamespace(root=lambda angle: root, own=[])
+    xs, ys = [1.0, 2.0, 4.0], [1.0, 3.0, 9.0]
+    known = {(1.0, 1.0): rays(10.0), (1.0, 3.0): rays(14.0), (2.0, 1.0): rays(20.0)}
+    assert contour.GridPredictor(known, xs, ys, (2.0, 3.0))(45.0) == pytest.approx((24.0, 0.03))
+    # a line through the two entries before it in log slew, along the clock axis, then the data axis
+    assert contour.GridPredictor(known, xs, ys, (1.0, 9.0))(45.0) == pytest.approx((18.0, 0.1))
+    assert contour.GridPredictor(known, xs, ys, (4.0, 1.0))(45.0) == pytest.approx((30.0, 0.1))
+    # a line that would more than halve or double is held there
+    known[(1.0, 3.0)] = rays(2.0)
+    assert contour.GridPredictor(known, xs, ys, (1.0, 9.0))(45.0) == pytest.approx((1.0, 0.1))
+    assert contour.GridPredictor({(1.0, 1.0): rays(10.0)}, xs, ys, (1.0, 3.0))(45.0) == (10.0, 0.1)
+    assert contour.GridPredictor({}, xs, ys, (1.0, 1.0))(45.0) is None
+
+
+def test_table_predictor_needs_every_grid_root():
+    rays = lambda root: SimpleNamespace(root=lambda angle: root, own=[])
+    xs, ys = [1.0, 3.0], [1.0, 3.0]
+    known = {(x, y): rays(x * 10 + y) for x in xs for y in ys}
+    assert contour.TablePredictor(known, xs, ys).at(2.0, 2.0)(45.0) == pytest.approx((22.0, 0.03))
+    del known[(3.0, 3.0)]
+    assert contour.TablePredictor(known, xs, ys).at(2.0, 2.0)(45.0) is None
+
+
+class SlewPair(HyperbolaPair):
+    """Corner and size of the contour grow with both slews, as on a real cell."""
+
+    def __init__(self, bench):
+        super().__init__((0.0, 0.0), 0.0, bench)
+
+    def at(self, data_slew, clock_slew):
+        self.limits = (50 * PS + 0.05 * data_slew, -20 * PS + 0.02 * clock_slew)
+        self.k = (20 * PS + 0.01 * data_slew + 0.005 * clock_slew) ** 2
+
+    def limit(self, which, data_slew, clock_slew, guess):
+        self.at(data_slew, clock_slew)
+        return self.limits[which]
+
+    def probe(self, data_slew, clock_slew, setup, hold):
+        self.at(data_slew, clock_slew)
+        return super().probe(data_slew, clock_slew, setup, hold)
+
+
+def slew_tracer(spec=None, number=None):
+    bench = Counter()
+    return contour.ContourTable([SlewPair(bench)])
+
+
+SLEWS = [0.01e-9, 0.1e-9, 1.5e-9]
+
+
+def test_characterise_on_a_smooth_contour_passes_the_unseen_gate():
+    runner = contour.Runner(slew_tracer())
+    setup, hold, records, verdicts, known = contour.characterise(runner, SLEWS, SLEWS, 5 * PS, 2)
+    assert all(verdict.passed for verdict in verdicts)
+    assert len(known) == 9 + 4
+    assert runner.simulations == sum(item.runs + item.limit_runs for item in known.values())
+
+
+def test_a_pool_of_workers_gives_the_serial_tables():
+    serial = contour.characterise(contour.Runner(slew_tracer()), SLEWS, SLEWS, 5 * PS, 2)
+    runner = contour.Runner(slew_tracer(), slew_tracer, {}, workers=2)
+    try:
+        pooled = contour.characterise(runner, SLEWS, SLEWS, 5 * PS, 2)
+    finally:
+        runner.close()
+    # every task starts afresh, so the tables do not hang on how the work was shared
+    assert np.array_equal(pooled[0].values, serial[0].values)
+    assert np.array_equal(pooled[1].values, serial[1].values)
+    assert runner.simulations > 0

@@ -1,0 +1,638 @@
+"""Method c: setup and hold applied together, traced along rays to the contour's knee."""
+
+import math
+import sys
+from dataclasses import dataclass, field
+
+from . import search, states, unseen
+from .bench import PS
+from .lookup import Table
+from .methods import EntryFailed, TableJob
+
+# solving order: each ray's bracket starts from its neighbour's root
+ANGLES = (45.0, 30.0, 60.0, 15.0, 75.0)
+NEIGHBOUR = {30.0: 45.0, 60.0: 45.0, 15.0: 30.0, 75.0: 60.0}
+# the knee ray may lie half a ray step beyond the outer rays, no further
+KNEE_RANGE = (7.5, 82.5)
+SAME_ANGLE = 0.5
+
+
+class ContourError(ValueError):
+    pass
+
+
+def direction(angle):
+    theta = math.radians(angle)
+    return math.cos(theta), math.sin(theta)
+
+
+def point(corner, angle, distance):
+    across, up = direction(angle)
+    return corner[0] + distance * across, corner[1] + distance * up
+
+
+def knee_angle(rays):
+    """Angle of least s + h from a parabola through the three rays around the least.
+
+    rays holds (angle, root) pairs, at least three. None where those three do
+    not bend upwards, so the least ray itself is the knee.
+    """
+    ordered = sorted(rays)
+    if len(ordered) < 3:
+        raise ContourError("a knee needs three rays")
+    sums = []
+    for angle, root in ordered:
+        if root != root or root < 0:
+            raise ContourError(f"ray at {angle} degrees has root {root!r}")
+        sums.append(root * sum(direction(angle)))
+    least = min(range(len(sums)), key=lambda i: sums[i])
+    middle = min(max(least, 1), len(ordered) - 2)
+    (a0, _), (a1, _), (a2, _) = ordered[middle - 1:middle + 2]
+    f0, f1, f2 = sums[middle - 1:middle + 2]
+
+    # vertex of the parabola through the three points
+    denominator = (a0 - a1) * (a0 - a2) * (a1 - a2)
+    bend = (a2 * (f1 - f0) + a1 * (f0 - f2) + a0 * (f2 - f1)) / denominator
+    slope = (a2 * a2 * (f0 - f1) + a1 * a1 * (f2 - f0) + a0 * a0 * (f1 - f2)) / denominator
+    if bend <= 0:
+        return None
+    return min(max(-slope / (2 * bend), KNEE_RANGE[0]), KNEE_RANGE[1])
+
+
+def worst_pair(contours):
+    """(contour index, state index, optimism) where method b's pair is most optimistic.
+
+    Every state's own contour counts; the first wins a tie and a missing
+    figure fails.
+    """
+    candidates = []
+    for number, contour in enumerate(contours):
+        for state, own in enumerate(contour.own or [contour]):
+            candidates.append((number, state, own.optimism))
+    if not candidates:
+        raise ContourError("no contours")
+    index, value = states.worst(optimism for _, _, optimism in candidates)
+    return candidates[index]
+
+
+@dataclass
+class Ray:
+    angle: float
+    root: float
+    state: int
+
+
+@dataclass
+class Contour:
+    data_slew: float
+    clock_slew: float
+    corner: tuple
+    collapsed: bool
+    rays: list
+    knee: tuple
+    knee_angle: float | None
+    optimism: float
+    limits: list
+    runs: int
+    limit_runs: int = 0
+    own: list = field(default_factory=list)
+
+    @property
+    def setup(self):
+        return self.knee[0]
+
+    @property
+    def hold(self):
+        return self.knee[1]
+
+    def root(self, angle):
+        for ray in self.rays:
+            if abs(ray.angle - angle) < 1e-9:
+                return ray.root
+        return None
+
+    def as_json(self, grid):
+        data = {"data_slew": self.data_slew, "clock_slew": self.clock_slew, "grid": grid,
+                "corner": list(self.corner), "collapsed": self.collapsed,
+                "rays": [{"angle": ray.angle, "root": ray.root, "state": ray.state} for ray in self.rays],
+                "knee": list(self.knee), "knee_angle": self.knee_angle, "optimism": self.optimism,
+                "limits": [list(pair) for pair in self.limits], "runs": self.runs,
+                "limit_runs": self.limit_runs}
+        if self.own:
+            data["own"] = [own.as_json(grid) for own in self.own]
+        return data
+
+
+class PairJob:
+    """Setup and hold of one captured value in one side state, applied together.
+
+    The pass criterion is method b's. A latch's setup half is judged from the D
+    edge, and its hold half is a stay outcome, so Q must also keep its new
+    value once it reached it.
+    """
+
+    def __init__(self, bench, pin, setup_table, hold_table, state, cload, settings):
+        self.setup_job = TableJob(bench, "b", pin, setup_table, state, cload, settings)
+        self.hold_job = TableJob(bench, "b", pin, hold_table, state, cload, settings)
+        first, second = self.setup_job.test, self.hold_job.test
+        if (first.pulse, first.stored, first.levels) != (second.pulse, second.stored, second.levels):
+            raise ContourError(f"{setup_table} and {hold_table} do not pulse {pin} the same way")
+        self.bench = bench
+        self.pin = pin
+        self.state = self.setup_job.state
+        self.settings = settings
+        self.latch = first.reference == "data"
+        self.prepared = {}
+
+    def limit(self, which, data_slew, clock_slew, guess):
+        """Method b's setup (which 0) or hold (1) entry; guess is (value, step) or None."""
+        job = (self.setup_job, self.hold_job)[which]
+        return job.entry(data_slew, clock_slew, *(guess or (None, None))).value
+
+    def prepare(self, data_slew, clock_slew):
+        key = (data_slew, clock_slew)
+        if key not in self.prepared:
+            self.prepared[key] = self.setup_job.reference(data_slew, clock_slew)
+        return self.prepared[key]
+
+    def probe(self, data_slew, clock_slew, setup, hold):
+        reference, far, layout = self.prepare(data_slew, clock_slew)
+        if setup >= 2 * far or hold >= 2 * far:
+            raise EntryFailed("contour point lies beyond the far values")
+        outcome = self.setup_job.run(data_slew, clock_slew, setup, hold, layout)
+        passes, distance = self.setup_job.judge(outcome, reference)
+        if self.latch and passes:
+            if outcome.held is None:
+                raise EntryFailed("run has no record of Q after it settled")
+            if outcome.held > self.settings.settle_fraction:
+                return False, None
+        return passes, distance
+
+
+class ContourTable:
+    """Envelope contour over a pin's side states at each table entry.
+
+    The rays start from the greatest s_b and h_b over the states, and each
+    root is the greatest of the states' roots along that ray. Each state's own
+    contour is traced too where there are several, for the report.
+    """
+
+    method = "c"
+
+    def __init__(self, jobs, b_tables=None, start=None):
+        if not jobs:
+            raise ContourError("no side states")
+        self.jobs = list(jobs)
+        self.pin = jobs[0].pin
+        self.table = (jobs[0].setup_job.table[0], jobs[0].setup_job.table[1],
+                      jobs[0].hold_job.table[0], jobs[0].hold_job.table[1])
+        self.settings = jobs[0].settings
+        self.bench = jobs[0].bench
+        # method b's own tables per state: (setup, hold), each a Table or None
+        self.b_tables = list(b_tables or [(None, None)] * len(jobs))
+        # method b's job looked its unseen centres up in its start grid first, so the
+        # same guesses here find its runs in the cache
+        self.b_starts = [tuple(restrict(table, start) for table in pair) for pair in self.b_tables]
+        self.found_limits = {}
+        self.slope = None
+
+    def runs(self):
+        return self.bench.simulations + self.bench.hits
+
+    def limits(self, data_slew, clock_slew):
+        """(s_b, h_b) per state: from method b's table on its grid, else searched."""
+        pairs = []
+        for number, job in enumerate(self.jobs):
+            key = (number, data_slew, clock_slew)
+            if key not in self.found_limits:
+                values = []
+                for which, table in enumerate(self.b_tables[number]):
+                    if table is not None and data_slew in table.index_1 and clock_slew in table.index_2:
+                        values.append(table.lookup(data_slew, clock_slew))
+                        continue
+                    guess = None
+                    first = self.b_starts[number][which]
+                    if first is not None and first.inside(data_slew, clock_slew):
+                        guess = (first.lookup(data_slew, clock_slew), 3 * PS)
+                    elif table is not None and table.inside(data_slew, clock_slew):
+                        guess = (table.lookup(data_slew, clock_slew), 3 * PS)
+                    values.append(job.limit(which, data_slew, clock_slew, guess))
+                self.found_limits[key] = tuple(values)
+            pairs.append(self.found_limits[key])
+        return pairs
+
+    def ray_guess(self, angle, roots, predict):
+        """Start and first step of a ray's search.
+
+        predict(angle) gives the root that the neighbouring entries suggest and
+        how far off it may be, as a share, or None. Once this entry's 45 degree
+        root is known, the other rays are scaled by how far it lay from its own
+        prediction.
+        """
+        expected = predict(angle) if predict else None
+        if expected is not None and expected[0] > 0:
+            guess, spread = expected
+            if angle != 45.0 and 45.0 in roots:
+                base = predict(45.0)
+                if base and base[0] > 0:
+                    guess *= roots[45.0][0] / base[0]
+                    spread = 0.03
+            return guess, max(0.5 * PS, spread * guess)
+        if angle in NEIGHBOUR and NEIGHBOUR[angle] in roots:
+            base = NEIGHBOUR[angle]
+            # a hyperbolic contour: r^2 cos sin is the same on every ray
+            guess = roots[base][0] * math.sqrt(math.sin(math.radians(2 * base))
+                                               / math.sin(math.radians(2 * angle)))
+            return guess, max(1 * PS, 0.1 * guess)
+        return 20 * PS, 10 * PS
+
+    def envelope_root(self, data_slew, clock_slew, corner, angle, order, guess, step):
+        """Greatest of the states' least passing distances along one ray."""
+        best, setter = None, None
+        for number in order:
+            job = self.jobs[number]
+
+            def probe(distance, job=job):
+                return job.probe(data_slew, clock_slew, *point(corner, angle, distance))
+
+            if best is not None:
+                if probe(best)[0]:
+                    continue
+                guess = best + step
+            try:
+                value, slope = ray_root(probe, guess, step, self.slope, self.settings)
+            except search.SearchFailed as error:
+                raise EntryFailed(f"ray at {angle:g} degrees: {error}") from error
+            if slope is not None and slope < 0:
+                self.slope = slope
+            best, setter = value, number
+        return best, setter
+
+    def trace(self, data_slew, clock_slew, corner, members, predict):
+        """Rays and knee of the contour of the given states from one corner."""
+        failing = [number for number in members
+                   if not self.jobs[number].probe(data_slew, clock_slew, *corner)[0]]
+        if not failing:
+            return True, [], tuple(corner), None, 0.0
+
+        roots, order = {}, list(failing)
+        for angle in ANGLES:
+            guess, step = self.ray_guess(angle, roots, predict)
+            roots[angle] = self.envelope_root(data_slew, clock_slew, corner, angle, order, guess, step)
+            setter = roots[angle][1]
+            order = [setter] + [number for number in order if number != setter]
+
+        knee = knee_angle([(angle, root) for angle, (root, _) in roots.items()])
+        if knee is None:
+            knee = min(roots, key=lambda angle: roots[angle][0] * sum(direction(angle)))
+        solved = [angle for angle in roots if abs(knee - angle) <= SAME_ANGLE]
+        if solved:
+            knee = solved[0]
+        else:
+            below = max((angle for angle in roots if angle < knee), default=min(roots))
+            above = min((angle for angle in roots if angle > knee), default=max(roots))
+            if above == below:
+                guess = roots[below][0]
+            else:
+                share = (knee - below) / (above - below)
+                guess = roots[below][0] + share * (roots[above][0] - roots[below][0])
+            roots[knee] = self.envelope_root(data_slew, clock_slew, corner, knee, order,
+                                             guess, max(0.5 * PS, 0.02 * guess))
+
+        # the pair is the knee ray's point, even where a solved ray lies a hair lower,
+        # so that the written pair moves smoothly with the slews
+        rays = [Ray(angle, root, setter) for angle, (root, setter) in sorted(roots.items())]
+        return False, rays, point(corner, knee, roots[knee][0]), knee, roots[45.0][0]
+
+    def entry(self, data_slew, clock_slew, predict=None, own=False):
+        """Envelope contour at one entry; predict(angle, state) guesses a root, state None the envelope's."""
+        before = self.runs()
+        limits = self.limits(data_slew, clock_slew)
+        limit_runs = self.runs() - before
+        corner = (states.worst(pair[0] for pair in limits)[1], states.worst(pair[1] for pair in limits)[1])
+
+        before = self.runs()
+        envelope = (lambda angle: predict(angle, None)) if predict else None
+        collapsed, rays, knee, angle, optimism = self.trace(
+            data_slew, clock_slew, corner, range(len(self.jobs)), envelope)
+        contour = Contour(data_slew, clock_slew, corner, collapsed, rays, knee, angle, optimism,
+                          limits, self.runs() - before, limit_runs)
+        if own and len(self.jobs) > 1:
+            contour.own = [self.own_contour(data_slew, clock_slew, number, limits[number], predict)
+                           for number in range(len(self.jobs))]
+        print(f"c {self.pin} {self.table[1]}: ({data_slew * 1e9:.4g}, {clock_slew * 1e9:.4g}) ns, "
+              f"{'collapsed' if collapsed else f'optimism {optimism / PS:.1f} ps'}, "
+              f"{contour.runs} runs, {limit_runs} for the b pair", file=sys.stderr, flush=True)
+        return contour
+
+    def own_contour(self, data_slew, clock_slew, number, limits, predict):
+        before = self.runs()
+        own = (lambda angle: predict(angle, number)) if predict else None
+        collapsed, rays, knee, angle, optimism = self.trace(data_slew, clock_slew, limits, [number], own)
+        rays = [Ray(ray.angle, ray.root, number) for ray in rays]
+        return Contour(data_slew, clock_slew, tuple(limits), collapsed, rays, knee, angle, optimism,
+                       [limits], self.runs() - before)
+
+
+def ray_root(probe, guess, step, slope, settings):
+    """Least passing distance along a ray, and how fast the criterion's distance fell there.
+
+    Where the first run settles and the slope of the ray before is known, one
+    Newton step carried a fifth past its estimate usually lands across the
+    root, so the bracket forms in two runs instead of walking out by doubling.
+    Illinois then closes it as in method b.
+    """
+    trace = []
+
+    def run(x):
+        passes, distance = probe(x)
+        trace.append((x, passes, distance))
+        return passes, distance
+
+    passes, distance = run(guess)
+    ends = {passes: (guess, distance)}
+    x = guess
+    if distance is not None and slope is not None and slope < 0:
+        move = -distance / slope
+        move = 1.2 * move + math.copysign(settings.resolution, move)
+        # a flat stretch of the curve would send the step far out, past the far values
+        reach = max(4 * step, 0.25 * abs(guess))
+        move = min(max(move, -reach), reach)
+        if (move < 0) == passes:
+            x = guess + move
+            found = run(x)
+            ends[found[0]] = (x, found[1])
+            step = max(step, abs(move))
+    direction = -1.0 if passes else 1.0
+    for _ in range(settings.bracket_steps):
+        if True in ends and False in ends:
+            break
+        x += direction * step
+        step *= 2
+        found = run(x)
+        ends[found[0]] = (x, found[1])
+    if True not in ends or False not in ends:
+        raise search.SearchFailed(f"no bracket within {settings.bracket_steps} steps of {guess:.4g}")
+    value = search.narrow(run, ends[False], ends[True], settings.resolution, settings.narrow_steps, [])
+
+    settled = [(x, distance) for x, _, distance in trace if distance is not None]
+    spread = [(a, b) for a, b in zip(settled, settled[1:]) if abs(a[0] - b[0]) > 0.5 * settings.resolution]
+    found_slope = None
+    if spread:
+        (x0, d0), (x1, d1) = spread[0]
+        found_slope = (d1 - d0) / (x1 - x0)
+    return value, found_slope
+
+
+def restrict(table, start):
+    """The table's values at the start grid only, or None where it lacks a start point."""
+    if table is None or start is None:
+        return None
+    xs, ys = start
+    if not all(x in table.index_1 for x in xs) or not all(y in table.index_2 for y in ys):
+        return None
+    return Table(xs, ys, [[table.lookup(x, y) for y in ys] for x in xs])
+
+
+def root_of(contour, angle, state):
+    if contour is None:
+        return None
+    if state is not None and contour.own:
+        contour = contour.own[state]
+    return contour.root(angle)
+
+
+class GridPredictor:
+    """A root from the finished entries around one grid entry, with the share it may be off by.
+
+    A plane through the three entries before it where they are known, else a
+    line through the two before it along either axis (in log slew, as the grid
+    is geometric), else the nearest one.
+    """
+
+    def __init__(self, known, data_slews, clock_slews, key):
+        self.known = known
+        self.data_slews, self.clock_slews = list(data_slews), list(clock_slews)
+        self.i, self.j = self.data_slews.index(key[0]), self.clock_slews.index(key[1])
+
+    def at(self, i, j, angle, state):
+        if i < 0 or j < 0:
+            return None
+        return root_of(self.known.get((self.data_slews[i], self.clock_slews[j])), angle, state)
+
+    def __call__(self, angle, state=None):
+        i, j = self.i, self.j
+        left, up = self.at(i, j - 1, angle, state), self.at(i - 1, j, angle, state)
+        diagonal = self.at(i - 1, j - 1, angle, state)
+        if None not in (left, up, diagonal):
+            return left + up - diagonal, 0.03
+        for (first, second), axis, position in (
+                ((left, self.at(i, j - 2, angle, state)), self.clock_slews, j),
+                ((up, self.at(i - 2, j, angle, state)), self.data_slews, i)):
+            if None not in (first, second):
+                share = math.log(axis[position] / axis[position - 1]) / math.log(axis[position - 1] / axis[position - 2])
+                line = first + share * (first - second)
+                return min(max(line, first / 2), 2 * first), 0.1
+        nearest = left if left is not None else up
+        return None if nearest is None else (nearest, 0.1)
+
+
+class TablePredictor:
+    """Roots at unseen centres, looked up in the finished grid's table of roots at each angle."""
+
+    def __init__(self, known, data_slews, clock_slews):
+        self.known = known
+        self.data_slews, self.clock_slews = list(data_slews), list(clock_slews)
+        self.tables = {}
+
+    def table(self, angle, state):
+        if (angle, state) not in self.tables:
+            values = [[root_of(self.known.get((x, y)), angle, state) for y in self.clock_slews]
+                      for x in self.data_slews]
+            complete = all(value is not None for row in values for value in row)
+            self.tables[(angle, state)] = Table(self.data_slews, self.clock_slews, values) if complete else None
+        return self.tables[(angle, state)]
+
+    def at(self, x, y):
+        def predict(angle, state=None):
+            table = self.table(angle, state)
+            return None if table is None else (table.lookup(x, y), 0.03)
+        return predict
+
+
+def tables(data_slews, clock_slews, known):
+    setup = Table(data_slews, clock_slews, [[known[(x, y)].setup for y in clock_slews] for x in data_slews])
+    hold = Table(data_slews, clock_slews, [[known[(x, y)].hold for y in clock_slews] for x in data_slews])
+    return setup, hold
+
+
+class Hints:
+    """Roots that the parent worked out for one entry: (angle, state) to (guess, spread)."""
+
+    def __init__(self, hints):
+        self.hints = hints
+
+    def __call__(self, angle, state=None):
+        return self.hints.get((angle, state))
+
+
+def hints_at(lookup, x, y, states):
+    predict = lookup.at(x, y)
+    found = {(angle, state): predict(angle, state) for angle in ANGLES for state in states}
+    return {key: value for key, value in found.items() if value is not None}
+
+
+def run_task(tracer, task):
+    """Entries in order, each started from those before it or from the parent's hints.
+
+    Returns the contours found and the runs they took, counted on this
+    worker's bench.
+    """
+    points, axes, hints, context, own = task
+    before = (tracer.bench.simulations, tracer.bench.hits)
+    # each task starts afresh, so that its results never hang on which worker ran it
+    tracer.slope = None
+    known = dict(context)
+    found = {}
+    for x, y in points:
+        if hints.get((x, y)):
+            predict = Hints(hints[(x, y)])
+        else:
+            predict = GridPredictor(known, axes[0], axes[1], (x, y))
+        done = context.get((x, y))
+        if own and done is not None:
+            done.own = [tracer.own_contour(x, y, number, done.limits[number], predict)
+                        for number in range(len(tracer.jobs))]
+            found[(x, y)] = done
+        else:
+            known[(x, y)] = found[(x, y)] = tracer.entry(x, y, predict, own)
+    return found, tracer.bench.simulations - before[0], tracer.bench.hits - before[1]
+
+
+class Runner:
+    """Runs contour tasks here, or in a pool of worker processes with a session each.
+
+    libngspice holds one session per process, so workers are spawned, never
+    forked, and each builds its own bench from `factory(spec, number)`.
+    """
+
+    def __init__(self, tracer, factory=None, spec=None, workers=1):
+        self.tracer = tracer
+        self.factory, self.spec, self.workers = factory, spec, workers
+        self.pool = None
+        self.simulations = self.hits = 0
+
+    def map(self, tasks):
+        if self.workers <= 1 or len(tasks) <= 1:
+            results = [run_task(self.tracer, task) for task in tasks]
+        else:
+            if self.pool is None:
+                import multiprocessing
+                from concurrent.futures import ProcessPoolExecutor
+                context = multiprocessing.get_context("spawn")
+                counter = context.Value("i", 0)
+                self.pool = ProcessPoolExecutor(self.workers, mp_context=context, initializer=_start,
+                                                initargs=(self.factory, self.spec, counter))
+            results = list(self.pool.map(_run, tasks))
+        found = {}
+        for contours, simulations, hits in results:
+            found.update(contours)
+            self.simulations += simulations
+            self.hits += hits
+        return found
+
+    def close(self):
+        if self.pool is not None:
+            self.pool.shutdown()
+            self.pool = None
+
+
+_worker = None
+
+
+def _start(factory, spec, counter):
+    global _worker
+    with counter.get_lock():
+        counter.value += 1
+        number = counter.value
+    _worker = factory(spec, number)
+
+
+def _run(task):
+    return run_task(_worker, task)
+
+
+def grid_tasks(data_slews, clock_slews, known, previous, own, states):
+    """Row tasks for the grid entries not known yet, started from the last round's table.
+
+    Without a last round, each row starts from its first column, so that
+    column is returned as a task of its own to run first.
+    """
+    axes = (list(data_slews), list(clock_slews))
+    wanted = {x: [y for y in clock_slews if (x, y) not in known or (own and not known[(x, y)].own)]
+              for x in data_slews}
+    first = []
+    if previous is None:
+        first = [(x, clock_slews[0]) for x in data_slews if clock_slews[0] in wanted[x]]
+    tasks = []
+    for x in data_slews:
+        points = [(x, y) for y in wanted[x] if (x, y) not in first]
+        if not points:
+            continue
+        hints = {point: hints_at(previous, *point, states) for point in points} if previous else {}
+        context = {(x, y): known[(x, y)] for y in clock_slews if (x, y) in known}
+        tasks.append((points, axes, hints, context, own))
+    column = (first, axes, {}, {key: known[key] for key in first if key in known}, own) if first else None
+    return column, tasks
+
+
+def run_grid(runner, data_slews, clock_slews, known, previous, own, states):
+    column, tasks = grid_tasks(data_slews, clock_slews, known, previous, own, states)
+    if column is not None:
+        known.update(runner.map([column]))
+        for points, axes, hints, context, task_own in tasks:
+            context.update({(points[0][0], clock_slews[0]): known[(points[0][0], clock_slews[0])]})
+    known.update(runner.map(tasks))
+
+
+def characterise(runner, data_slews, clock_slews, limit, rounds):
+    """Grid of knees, unseen centres traced to their own knees, up to `rounds` refinements.
+
+    Returns (setup table, hold table, records, verdicts, contours), records
+    and verdicts as (setup, hold). The written tables are judged each on its own.
+    """
+    tracer = runner.tracer
+    envelope = [None]
+    data_slews, clock_slews = list(data_slews), list(clock_slews)
+    known, previous = {}, None
+    for round_number in range(rounds + 1):
+        run_grid(runner, data_slews, clock_slews, known, previous, False, envelope)
+        setup, hold = tables(data_slews, clock_slews, known)
+        lookup = TablePredictor(known, data_slews, clock_slews)
+        centres = unseen.centres(data_slews, clock_slews)
+        axes = (list(data_slews), list(clock_slews))
+        known.update(runner.map([([(x, y)], axes, {(x, y): hints_at(lookup, x, y, envelope)}, {}, False)
+                                 for x, y in centres if (x, y) not in known]))
+        measured = ([(x, y, known[(x, y)].setup) for x, y in centres],
+                    [(x, y, known[(x, y)].hold) for x, y in centres])
+        records = (unseen.errors(setup, measured[0]), unseen.errors(hold, measured[1]))
+        verdicts = tuple(unseen.judge(found, limit) for found in records)
+        print(f"c {tracer.pin} {' '.join(tracer.table)}: round {round_number}, "
+              f"{len(data_slews)}x{len(clock_slews)}, unseen worst setup "
+              f"{verdicts[0].worst.error / PS:+.2f} ps, hold {verdicts[1].worst.error / PS:+.2f} ps",
+              file=sys.stderr, flush=True)
+        if all(verdict.passed for verdict in verdicts) or round_number == rounds:
+            break
+        new_1, new_2 = set(data_slews), set(clock_slews)
+        for table, found, verdict in zip((setup, hold), records, verdicts):
+            if not verdict.passed:
+                more_1, more_2 = unseen.refine_grid(table, found, limit)
+                new_1 |= set(more_1)
+                new_2 |= set(more_2)
+        previous = lookup
+        data_slews, clock_slews = sorted(new_1), sorted(new_2)
+
+    # each state's own contour at the written grid, for the report, each row started cold
+    if len(tracer.jobs) > 1:
+        run_grid(runner, data_slews, clock_slews, known, None, True, envelope)
+    return setup, hold, records, verdicts, known

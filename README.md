@@ -9,12 +9,13 @@ compare three definitions on one cell set and show what each costs in slack at -
 |---|---|---|
 | a | pass/fail: Q ends within 10% of the swing of the stored rail | bisection of setup with hold far, and of hold with setup far |
 | b | as a, and clock-to-Q at most 1.10 times its value at far setup and hold | Illinois on the distance from the limit, bisection where an end does not settle |
-| c | the contour of (setup, hold) pairs at the same 10% push-out, Liberty pair at its knee | not built yet |
+| c | as b, with setup and hold applied together; the Liberty pair is the contour's knee | roots along rays from method b's pair, then one more ray at the knee |
 
-Methods a and b are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
-sdfxtp_2, edfxtp_1 and dlxtp_1. CI characterises dfxtp_1 afresh on every landing, and the other
-four cells are characterised in the study run (`make study`) outside CI. Every required part that
-is not built yet, and every measured miss, stands on `signoff/pending`.
+The three methods are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
+sdfxtp_2, edfxtp_1 and dlxtp_1. CI characterises dfxtp_1 afresh by all three on every landing,
+replays every written value in plain ngspice and runs the planted faults. The other four cells
+are characterised in the study run (`make study`) outside CI. Every required part that is not
+built yet, and every measured miss, stands on `signoff/pending`.
 
 ## Set-up
 
@@ -57,7 +58,9 @@ by about 0.1 ps from run to run, which is as large as the reference self-check's
 | `decks/capacitance.sp` | pin capacitance by charge over swing |
 | `config/cells.toml`, `config/corners.toml`, `config/grids.toml` | cells with their constrained pins and delay arcs, corners, grids and search limits |
 | `netlists/` | C-only extracted netlists, written by `make netlists` (`signoff extract`) |
+| `decks/replay.sp` | the replay's own deck, a `.control` loop over one table's points |
 | `signoff/ci.toml` | the sign-off configuration of the CI sample |
+| `signoff/faults.toml`, `tests/faults/` | the planted faults and their patches |
 | `signoff/study.toml` | the sign-off configuration of the study run |
 | `signoff/pending` | every item not met or not built yet, with its reason |
 
@@ -122,6 +125,63 @@ slew would jump between grid points.
 | RESET_B to Q (dfrtp_4) | clear, positive_unate, one arc for each CLK level (`when`) | Q loaded high, then RESET_B falls, with D at each level |
 | GATE to Q (dlxtp_1) | rising_edge, non_unate | D moves while GATE is low, then GATE opens |
 | D to Q (dlxtp_1) | combinational, positive_unate | GATE held high, D rises and falls |
+
+## Method c
+
+Method c starts from method b's pair (s_b, h_b) at each table entry and applies setup and hold
+together. A flip-flop capturing a 1 pairs setup rise_constraint with hold fall_constraint (a high
+pulse on D around the clock edge), and capturing a 0 pairs setup fall_constraint with hold
+rise_constraint. If the pair passes as it stands, the contour has collapsed onto it and the pair
+is written. Otherwise we solve for the least passing distance along rays from (s_b, h_b) at 15,
+30, 45, 60 and 75 degrees from the setup axis, each to 0.1 ps. The knee is the point of least
+s + h. A parabola through s + h at the three rays around the least gives its angle, held to 7.5 to
+82.5 degrees, and one more ray at that angle gives the written pair. The optimism of method b's
+pair is the length of the 45 degree ray, and the worst pair of a cell is the entry and state
+where it is greatest.
+
+Each ray's bracket starts from a prediction out of the finished entries around it (a plane
+through three neighbours, a line in log slew along a row, or the last round's table at a new grid
+point or centre), and from the ray before it, scaled by how far this entry's 45 degree root lay
+from its own prediction. One Newton step from the first run, with the slope of the ray before,
+usually lands across the root, and Illinois closes the bracket as in method b.
+
+For a pin with side states the rays start from the greatest s_b and the greatest h_b over the
+states, and each root is the greatest of the states' roots along that ray. The written pair is
+this envelope's knee, because the greatest setup and greatest hold of the states' own knees lie on
+no contour when neither knee dominates. Each state's own contour is traced too, at the written
+grid, for the report and the worst pair. The latch's pair is timed from the D edge, and Q must also
+keep its new value after GATE falls. Method c's two tables of a pair share one grid and go through
+the unseen-point gate each on its own, every centre traced to its own knee. A contour job runs
+`ULHC_WORKERS` worker processes, each with a session of its own, on the rows and centres of each
+round.
+
+## Replay
+
+`ulholdcontour/replay.py` checks every written constraint value in a separate `ngspice -b`
+process, from its own deck template (`decks/replay.sp`) and its own stimulus and measurement code,
+on the netlist that signoff extracts afresh (`build/extracted`). It reads the values back from the
+Liberty file. Each grid value must meet its method's criterion 1 ps beyond the value and miss it
+1 ps short of it. Method c's knee pair is replayed along its 45 degree ray and each contour point
+along its own ray. For a pin with side states a value must pass in every state 1 ps beyond and
+fail in at least one state 1 ps short. Values between grid points are judged by the unseen-point
+gate alone. A deck that can't run, or whose output lacks a point, fails the replay.
+
+## Planted faults
+
+`signoff/faults.toml` plants four faults in copies of the project, each a patch in `tests/faults`
+on method a's CI library of dfxtp_1, which writes all four constraint arcs at tt. Each build
+redoes only what its catching check reads.
+
+| fault | what it plants | caught by |
+|---|---|---|
+| swap_rise_fall | the writer trades rise_constraint and fall_constraint on the setup arc | replay of the setup arc |
+| flip_hold_sign | the writer negates every hold value | replay of the hold arc |
+| setup_falling | the writer names the setup arc setup_falling | signoff's arcs check |
+| feedback_length | the master latch's feedback nfet X6 at twice its length, with setup fall at (1.5, 1.5) ns characterised again | replay of the setup arc |
+
+On our own bench the lengthened nfet moved method a's setup fall by +3.8 to +5.5 ps over the start
+grid, most at (1.5, 1.5) ns, and its setup rise by under 1 ps (probe of 2026-12-20 at 2deba21), so
+the fault re-characterises that setup fall entry.
 
 ## Results
 
