@@ -120,6 +120,12 @@ def study_record(build, revision_name):
             "built": built, "misses": misses}
 
 
+def section(introduction, columns, rows):
+    if not rows:
+        return []
+    return [introduction, "", "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns), *rows, ""]
+
+
 def main(build="build", out=None, record=None):
     build = Path(build)
     rows, simulations, hits = table_rows(build)
@@ -133,18 +139,14 @@ def main(build="build", out=None, record=None):
             "| cell | corner | method | table | grid | states | state of the greatest entry "
             "| unseen worst (ps) | runs per entry | kit median (%) | library |",
             "|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
-    contours = contour_rows(build)
-    if contours:
-        text += ["Method c traces one contour per table entry and captured value. The optimism is the "
-                 "length of the 45 degree ray from method b's pair to the contour.", "",
-                 "| cell | corner | pair | grid | runs per contour | collapsed | greatest optimism (ps) |",
-                 "|---|---|---|---|---|---|---|", *contours, ""]
-    replays = replay_rows(build)
-    if replays:
-        text += ["The replay runs every written grid value, and each of method c's contour points, "
-                 "1 ps beyond and 1 ps short in plain ngspice on the netlist that signoff extracts.", "",
-                 "| cell | corner | method | table | states | points | passed | missed | transients |",
-                 "|---|---|---|---|---|---|---|---|---|", *replays, ""]
+    text += section("Method c traces one contour per table entry and captured value. The optimism is the "
+                    "length of the 45 degree ray from method b's pair to the contour.",
+                    ["cell", "corner", "pair", "grid", "runs per contour", "collapsed", "greatest optimism (ps)"],
+                    contour_rows(build))
+    text += section("The replay runs every written grid value, and each of method c's contour points, "
+                    "1 ps beyond and 1 ps short in plain ngspice on the netlist that signoff extracts.",
+                    ["cell", "corner", "method", "table", "states", "points", "passed", "missed", "transients"],
+                    replay_rows(build))
     signoff = signoff_rows(build)
     if signoff:
         text += ["| signoff run | verdict | figures |", "|---|---|---|", *signoff, ""]

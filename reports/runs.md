@@ -5,6 +5,9 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-20 probe | the feedback fault's shift on our own bench, at 2deba21 in a clone: method a and b entries of dfxtp_1's setup rise and fall tables at the 5 by 5 start grid, and method a's hold tables at the least slews, on the clean and the faulted netlist | two cores | 30 min | method a setup fall +3.81 to +5.47 ps (most at 1.5 and 1.5 ns), method a setup rise +0.29 to +0.88 ps, method b setup rise +2.47 to +8.07 ps (+7.60 ps at the least slews), method b setup fall +3.52 to +4.54 ps, method a hold rise -0.10 ps and hold fall -3.61 ps |
+| 2026-12-20 probe | the replay on the CI libraries of methods a and b built at 2deba21, and on three study tables at 9960a46 (dlxtp_1 setup fall rise and hold fall rise of method a, edfxtp_1 DE hold rise fall of method a, sdfxtp_2 SCD setup rise rise of method b) | two cores | 7 min | every point held: a 189 of 189 (567 transients), b 49 of 49 (147), the study tables 84, 54 and 49 of as many; the replay's reference delay was within 0.003 ps of the characteriser's at two entries |
+| 2026-12-20 probe | `signoff run signoff/faults.toml` on the work tree that became a729d31, with a CI build of methods a and b | eight cores | 6 min each | first 2 of 4 caught: the sign-flip patch broke the writer's build and setup_falling fails signoff's arcs check, not its liberty check; after both were mended, 4 of 4 caught in 316 s; the feedback fault moved setup fall at 1.5 and 1.5 ns from 460.98 to 466.17 ps |
 | 2026-12-20 2672e0d | `.ci/run` on a fresh clone with an empty HOME: 278 tests in 5 min 49 s (the ngspice testbench tests of the four study cells among them), dfxtp_1 built afresh with methods a and b, signoff, the pending guard; `reports/summary.md` comes from this run | `taskset -c 0,1`, two cores, nothing else running | 28 min 41 s | green, ci-a and ci-b SIGNOFF PASS, the pending list true of the run and of the study record |
 | 2026-12-20 9960a46 study | `make study JOBS=8` in a fresh clone: all five cells at tt_025C_1v80 with methods a and b (64 constraint tables, 91,372 transients and 23,584 cache hits), then `signoff/study.toml` for each method; `reports/study.md` and `reports/study.json` come from this run | eight cores, nothing else running | 151 min 40 s | study-a and study-b SIGNOFF PASS, delays and slews 4.77% from the kit at the median; 10 of 64 tables over the 5 ps unseen-point bound and 17 of method b's tables over the 10% kit median, all left out and listed |
 | 2026-12-20 probe | one method b entry of every table in every side state of the five cells, at data and clock slews of 1.5 and 1.5, 1.5 and 0.01, and 0.01 and 1.5 ns, on the work tree that became 9960a46 before its latch layout change | eight cores | 9 min | every entry converged but dlxtp_1 setup fall at 0.01 and 1.5 ns, whose search asked for the gate to close before it had opened; after the change that entry gave -374.7 ps (the kit's table gives -312.7 ps there) |
