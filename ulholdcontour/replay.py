@@ -29,6 +29,8 @@ PUSHOUT = 0.10
 LEAST_WINDOW = 2 * NS
 MAX_STEP = 100 * PS
 EPSILON = 1e-15
+# a deck's model load takes about 5 s, so each deck gets some 150 transients
+RUNS_PER_DECK = 150
 DIAGONAL = math.radians(45.0)
 THRESHOLDS = {
     "input_threshold_pct_rise": "input_rise", "input_threshold_pct_fall": "input_fall",
@@ -683,10 +685,25 @@ def plan_table(cell, table, edges, work):
     decks = []
     for number, state in enumerate(side_states(cell, table.pin)):
         test = plan_test(cell, table.pin, table.timing_type, table.which, state)
-        deck = Deck(cell, table.name, state, states.label(state), test, False,
-                    work / cell.name / table_key(table) / f"state{number}")
-        decks.append(build_deck(deck, edges, entries))
+        for part, chunk in enumerate(chunks(entries)):
+            deck = Deck(cell, table.name, state, states.label(state), test, False,
+                        work / cell.name / table_key(table) / f"state{number}" / f"part{part}")
+            decks.append(build_deck(deck, edges, chunk))
     return points, decks
+
+
+def chunks(entries, runs=RUNS_PER_DECK):
+    """Entries split into decks of about `runs` transients each, so that decks can run side by side."""
+    found, current, count = [], [], 0
+    for entry in entries:
+        current.append(entry)
+        count += 1 + 2 * len(entry[2])
+        if count >= runs:
+            found.append(current)
+            current, count = [], 0
+    if current:
+        found.append(current)
+    return found
 
 
 def side_states(cell, pin):
@@ -829,10 +846,11 @@ def plan_pair(cell, pin, edge, tables, contours_dir, corner_name, edges, work):
     decks = []
     for number, state in enumerate(state_list):
         test = plan_test(cell, pin, *setup_names, state)
-        # the hold half of a latch's pair is a stay after the gate closes
-        deck = Deck(cell, title, state, states.label(state), test, storage.latch,
-                    work / cell.name / f"{pin}.contour.{edge}" / f"state{number}")
-        decks.append(build_deck(deck, edges, entries))
+        for part, chunk in enumerate(chunks(entries)):
+            # the hold half of a latch's pair is a stay after the gate closes
+            deck = Deck(cell, title, state, states.label(state), test, storage.latch,
+                        work / cell.name / f"{pin}.contour.{edge}" / f"state{number}" / f"part{part}")
+            decks.append(build_deck(deck, edges, chunk))
     notes = [point.note for point in points if point.note]
     return title, points, decks, sorted(set(notes))
 
