@@ -11,8 +11,9 @@ compare three definitions on one cell set and show what each costs in slack at -
 | b | as a, and clock-to-Q at most 1.10 times its value at far setup and hold | Illinois on the distance from the limit, bisection where an end does not settle |
 | c | as b, with setup and hold applied together; the Liberty pair is the contour's knee | roots along rays from method b's pair, then one more ray at the knee |
 
-The three methods are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
-sdfxtp_2, edfxtp_1 and dlxtp_1. CI characterises dfxtp_1 afresh by all three on every landing,
+Methods a and b are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
+sdfxtp_2, edfxtp_1 and dlxtp_1, and method c for three of them so far (dfxtp_1, dfrtp_4 and
+dlxtp_1). CI characterises dfxtp_1 afresh by all three on every landing,
 replays every written value in plain ngspice and runs the planted faults. The other four cells
 are characterised in the study run (`make study`) outside CI. Every required part that is not
 built yet, and every measured miss, stands on `signoff/pending`.
@@ -201,3 +202,24 @@ unseen-point bound missed that median, from 10.0% to 29.0%. Every table that mis
 of its library and stands on `signoff/pending` with its figure. Methods a and b give the same
 table wherever every state of a table is a stay outcome (the latch's hold, DE's setup fall and
 hold rise), because Q flips as soon as either criterion fails.
+
+Method c was first built for dfxtp_1 in the two-core CI run of 2026-12-20 at 47b3ddd. Method b's
+pair is optimistic everywhere on the grid, and no contour collapsed onto it. The 45 degree ray
+from (s_b, h_b) to the contour is 45.6 ps long at the least slews when capturing a 1 and 71.4 ps
+when capturing a 0, and it grows with the data slew, to 375.9 ps at 1.5 ns (capturing a 1, clock
+slew 0.12 ns) and 457.1 ps (capturing a 0, both slews 1.5 ns). The knee lies far from the 45 degree
+ray when capturing a 1. At the least slews, method b gives (73.3, -33.6) ps and the knee is
+(79.8, 15.7) ps, at 82.5 degrees. Both pairs' tables met the 5 ps unseen-point bound in the second
+refinement round (9 by 7 and 9 by 8 points, worst +4.32 and +4.85 ps), and every replayed point
+held. A contour took 28.6 and 36.0 runs (32.1 and 42.6 transients with the method b pairs at new
+points), against a target of 30. That run took 107 min 40 s on two cores, against the 45 minutes
+set for CI, and method c's two jobs took 29.5 and 44.5 minutes of it.
+
+The study of method c ran on 2026-12-20 and 21 at a729d31, from method b's tables of the study run
+at 9960a46 (`reports/study.md`). It traced every pin of dfxtp_1, dfrtp_4 and dlxtp_1, and D of
+edfxtp_1, and stopped there for lack of time, so sdfxtp_2 and edfxtp_1's DE have no method c
+tables yet. dfrtp_4 behaves as dfxtp_1 does (its four tables met the unseen-point bound, with the
+greatest optimism 376.8 and 475.2 ps). The latch's tables missed. Capturing a 0 its contour is
+nearly straight, with s + h within 2% from 30 to 75 degrees, so the knee is hardly defined and
+jumps by up to 153 ps between entries. edfxtp_1's D tables missed by up to 8.39 ps. The replay held
+1,820 of 1,820 points of the written tables, and study-c ended in SIGNOFF PASS.
