@@ -60,9 +60,9 @@ by about 0.1 ps from run to run, which is as large as the reference self-check's
 | `config/cells.toml`, `config/corners.toml`, `config/grids.toml` | cells with their constrained pins and delay arcs, corners, grids and search limits |
 | `netlists/` | C-only extracted netlists, written by `make netlists` (`signoff extract`) |
 | `decks/replay.sp` | the replay's own deck, a `.control` loop over one table's points |
-| `signoff/ci.toml` | the sign-off configuration of the CI sample |
+| `signoff/ci.toml`, `signoff/ci-c.toml` | the sign-off configurations of the CI sample, methods a and b, and method c with `differs` for setup and hold |
 | `signoff/faults.toml`, `tests/faults/` | the planted faults and their patches |
-| `signoff/study.toml` | the sign-off configuration of the study run |
+| `signoff/study.toml`, `signoff/study-c.toml` | the same for the study run |
 | `signoff/pending` | every item not met or not built yet, with its reason |
 
 Slews, delay thresholds, units and operating conditions come from the kit's Liberty header of the
