@@ -5,6 +5,7 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 6e66f13 | `.ci/run` on a fresh clone with an empty HOME: 364 tests in 9 min 52 s, dfxtp_1 built afresh with methods a, b and c (method c with four workers a job), the replay (189, 56 and 940 points held), signoff, the planted faults (4 of 4 in 398 s), the pending guard | eight cores, nothing else running | 48 min 20 s | green, ci-a, ci-b, ci-c and faults SIGNOFF PASS; method c's tables as in the 47b3ddd run (+4.32 and +4.85 ps) |
 | 2026-12-20 probe | method c contours of dfxtp_1 at a data slew of 0.01 ns and nine clock slews from 0.01 to 1.5 ns, both captured values, on the work tree before a729d31 with method b's pairs searched afresh | two cores | 4 min | capturing a 1, the knee sat at the 82.5 degree limit up to 0.065 ns, then moved to 75, 70, 57 and 39 degrees and reached the 7.5 degree limit at 1.5 ns, where s + h varied by under 1 ps from 7.5 to 15 degrees; capturing a 0 it stayed between 41 and 48 degrees |
 | 2026-12-20 a729d31 study, stopped | method c in a clone whose build was copied from the 9960a46 study (methods a and b): contour jobs by make with two workers each, cheapest pins first, then `make replay-check` and `signoff run signoff/study-c.toml` for the three cells whose every pin was traced; dfxtp_1's contours copied from the 47b3ddd CI build; `reports/study.md` and `reports/study.json` come from this run | six cores, beside the 47b3ddd CI run, then eight | 143 min of contours, stopped; replay 16 min 30 s on two cores | 8 of 16 pair jobs done (dfxtp_1, dfrtp_4, dlxtp_1, edfxtp_1 D); dfxtp_1 and dfrtp_4 met the unseen-point bound, dlxtp_1 missed by up to 153.09 ps and edfxtp_1 D by up to 8.39 ps; replay 1,820 of 1,820 points; study-c SIGNOFF PASS |
 | 2026-12-20 47b3ddd | `.ci/run` on a fresh clone with an empty HOME: 364 tests in 15 min 23 s (the contour of every side state of the four study cells among them), dfxtp_1 built afresh with methods a, b and c (method c's two jobs 29.5 and 44.5 min, one worker each), the replay (a 189 of 189 points in 155 s, b 56 of 56 in 88 s, c 940 of 940 in 487 s), signoff, the planted faults (4 of 4 caught in 575 s), the pending guard; `reports/summary.md` comes from this run | `taskset -c 0,1`, two cores, with the method c study on the other six | 107 min 40 s | green, ci-a, ci-b, ci-c and faults SIGNOFF PASS, the pending list true of the run and of the study record |
