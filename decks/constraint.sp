@@ -19,5 +19,8 @@ v{{ source.net }} {{ source.net }} 0 pwl({% for i in range(source.points) %}{{ '
 * device under test
 x{{ cell }} {{ ports | join(" ") }} {{ cell }}
 cq {{ output }} 0 {cload}
+{% for node in initial %}
+.ic v({{ node }})={{ '{' }}ic{{ loop.index0 }}*vdd{{ '}' }}
+{%- endfor %}
 
 .end

@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from ulholdcontour import states
-from ulholdcontour.bench import BenchError, ConstraintBench, NS, PS, crossing_times, pad
+from ulholdcontour.bench import BenchError, ConstraintBench, NS, PS, crossing_times, internal_nodes, pad
 from ulholdcontour.waveform import Thresholds
 
 THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
@@ -29,9 +31,10 @@ def test_pad_refuses_a_sloped_start_or_too_many_points():
 
 
 class Stub(ConstraintBench):
-    def __init__(self, latch):
+    def __init__(self, latch, prior="cycle"):
         self.storage = states.Storage("latch" if latch else "ff", "G" if latch else "CLK", True, "D")
         self.corner = type("Corner", (), {"thresholds": THRESHOLDS})()
+        self.prior = prior
 
 
 def test_latch_setup_keeps_the_data_edge_and_moves_the_gate():
@@ -72,3 +75,45 @@ def test_falling_q_is_timed_at_the_fall_threshold_from_ground():
     # a bump after Q reached its rail is what a latch's contour must see
     q[(time > 1.5 * NS) & (time < 1.6 * NS)] = 0.3
     assert bench.measure({"time": time, "q": q}, 1.0 * NS, 1.0 * NS, test)["held"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("latch, preamble", [(False, []), (False, ["D"]), (True, [])])
+def test_state_mode_keeps_every_edge_at_its_distance_from_ready(latch, preamble):
+    # time 0 of a state-mode run stands for `ready` of the cycle mode
+    test = type("Test", (), {"preamble": preamble, "reference": "data" if latch else "clock"})()
+    cycle = Stub(latch, "cycle").layout(test, 30 * PS, 200 * PS, 2 * NS, 2 * NS, 2 * NS)
+    state = Stub(latch, "state").layout(test, 30 * PS, 200 * PS, 2 * NS, 2 * NS, 2 * NS)
+    assert cycle.ready > 1 * NS and state.ready == 0.0 and state.mode == "state"
+    assert state.t_c == pytest.approx(cycle.t_c - cycle.ready, abs=1e-15)
+    assert state.stop == pytest.approx(cycle.stop - cycle.ready, abs=1e-15)
+    assert state.earliest == pytest.approx(cycle.earliest - cycle.ready, abs=1e-15)
+    if latch:
+        assert state.anchor == pytest.approx(cycle.anchor - cycle.ready, abs=1e-15)
+
+
+def test_internal_nodes_leave_out_the_ports(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(
+        "* two devices and a capacitor\n"
+        ".subckt cell A Y VGND VPWR\n"
+        "X0 Y mid VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+        "X1 mid A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42\n"
+        "+ l=0.15\n"
+        "C0 mid VGND 0.5f\n"
+        "C1 Stack VGND 0.1f\n"
+        ".ends\n")
+    assert internal_nodes(netlist, "cell") == ["mid", "stack"]
+
+
+def test_internal_nodes_of_a_missing_cell_fail(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt other A Y\nX0 A Y n1 n1 model w=1\n.ends\n")
+    with pytest.raises(BenchError):
+        internal_nodes(netlist, "cell")
+
+
+def test_committed_flip_flop_has_its_storage_nodes_inside():
+    netlist = Path(__file__).resolve().parent.parent / "netlists" / "sky130_fd_sc_hd__dfxtp_1.spice"
+    nodes = internal_nodes(netlist, "sky130_fd_sc_hd__dfxtp_1")
+    assert len(nodes) == 11 and "q" not in nodes and "clk" not in nodes
+    assert "a_466_413" in nodes and "a_592_47" in nodes

@@ -54,9 +54,99 @@ def reenter(tmp_path, method, data, clock):
 @pytest.mark.parametrize("method, data, clock, says", [
     ("a", "0.02", "0.01", "not a grid point"),
     ("a", "0.01", "1.6", "outside the kit's range"),
-    ("c", "0.01", "0.01", "methods a and b")])
+    ("c", "0.01", "0.01", "invalid choice: 'c'")])
 def test_reenter_refuses_before_any_run(tmp_path, method, data, clock, says):
     run, after = reenter(tmp_path, method, data, clock)
     assert run.returncode == 2 and says in run.stderr
     assert after["constraints"][0]["fall_constraint"]["values"] == [[1e-10, 2e-10], [3e-10, 4e-10]]
     assert not (tmp_path / "build" / "cache").exists()
+
+
+# names outside the configuration, refused before any session or run
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "tt_025C_1v80"
+CONSTRAINT = {"cell": CELL, "corner": CORNER, "method": "a", "pin": "D", "kind": "setup", "edge": "rise"}
+SLEWS = {"data-slew": "0.01", "clock-slew": "0.01"}
+GOOD = {
+    "table": CONSTRAINT,
+    "entry": {**CONSTRAINT, **SLEWS},
+    "probe": {"cell": CELL, "corner": CORNER, "method": "a", "pin": "D"},
+    "contour": {"cell": CELL, "corner": CORNER, "pin": "D", "edge": "rise"},
+    "reenter": {"method": "a", "pin": "D", "kind": "setup", "edge": "fall", **SLEWS},
+    "delay": {"cell": CELL, "corner": CORNER, "arc": "clock"},
+    "capacitance": {"cell": CELL, "corner": CORNER},
+    "assemble": {"cell": CELL, "corner": CORNER, "method": "a"},
+    "liberty": {"corner": CORNER},
+}
+WRITES = ("table", "contour", "delay", "capacitance", "assemble", "liberty")
+
+
+def refused(tmp_path, command, bad, options=None, results=None):
+    options = dict(GOOD[command], **(options or {}))
+    out = tmp_path / "out.json"
+    if command in WRITES:
+        options["out"] = str(out)
+    if command in ("reenter", "liberty"):
+        path = tmp_path / "results.json"
+        path.write_text(json.dumps({"cell": CELL, "corner": CORNER, "method": "a", "constraints": [],
+                                    **(results or {})}))
+        options["results"] = str(path)
+    arguments = [part for name, value in options.items() for part in (f"--{name}", value)]
+    env = dict(os.environ, ULHC_BUILD=str(tmp_path / "build"))
+    run = subprocess.run([sys.executable, "-m", "ulholdcontour.cli", command, *arguments],
+                         cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+
+    lines = run.stderr.splitlines()
+    assert run.returncode == 2, run.stderr
+    assert len(lines) == 1 and lines[0].startswith(f"ulhc {command}: "), run.stderr
+    assert bad in lines[0]
+    assert "Traceback" not in run.stderr
+    assert not (tmp_path / "build").exists()
+    assert not out.exists()
+    return lines[0]
+
+
+@pytest.mark.parametrize("command, method", [("table", "z"), ("reenter", "c"), ("assemble", "z")])
+def test_unknown_method_is_refused(tmp_path, command, method):
+    refused(tmp_path, command, f"'{method}'", {"method": method})
+
+
+@pytest.mark.parametrize("command", ["table", "reenter"])
+def test_unknown_kind_is_refused(tmp_path, command):
+    refused(tmp_path, command, "'recovery'", {"kind": "recovery"})
+
+
+@pytest.mark.parametrize("command", ["entry", "contour"])
+def test_unknown_edge_is_refused(tmp_path, command):
+    refused(tmp_path, command, "'high'", {"edge": "high"})
+
+
+@pytest.mark.parametrize("command, pin", [("probe", "Q"), ("contour", "CLK")])
+def test_pin_without_constraint_in_the_cell_list_is_refused(tmp_path, command, pin):
+    line = refused(tmp_path, command, pin, {"pin": pin})
+    assert "config/cells.toml" in line
+
+
+@pytest.mark.parametrize("arc", ["clear", "nokit"])
+def test_arc_outside_the_cell_list_is_refused(tmp_path, arc):
+    line = refused(tmp_path, "delay", arc, {"arc": arc})
+    assert "delay arc" in line
+
+
+@pytest.mark.parametrize("command", ["table", "capacitance", "reenter"])
+def test_unknown_cell_is_refused(tmp_path, command):
+    if command == "reenter":
+        line = refused(tmp_path, command, "nokit", results={"cell": "nokit"})
+    else:
+        line = refused(tmp_path, command, "nokit", {"cell": "nokit"})
+    assert "config/cells.toml" in line
+
+
+@pytest.mark.parametrize("command", ["delay", "liberty", "reenter"])
+def test_unknown_corner_is_refused(tmp_path, command):
+    if command == "reenter":
+        line = refused(tmp_path, command, "nokit", results={"corner": "nokit"})
+    else:
+        line = refused(tmp_path, command, "nokit", {"corner": "nokit"})
+    assert "config/corners.toml" in line

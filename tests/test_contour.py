@@ -20,8 +20,8 @@ class HyperbolaPair:
 
     def __init__(self, limits, k, bench, stretch=1.0):
         self.pin = "D"
-        self.setup_job = SimpleNamespace(table=("setup_rising", "rise_constraint"))
-        self.hold_job = SimpleNamespace(table=("hold_rising", "fall_constraint"))
+        self.setup_job = SimpleNamespace(table=("setup_rising", "rise_constraint"), forget=lambda: None)
+        self.hold_job = SimpleNamespace(table=("hold_rising", "fall_constraint"), forget=lambda: None)
         self.settings = methods.Settings()
         self.bench = bench
         self.limits = limits

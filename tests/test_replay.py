@@ -1,6 +1,8 @@
 import json
 import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from ulholdcontour import replay, states
-from ulholdcontour.cli import corner_view
+from ulholdcontour.config import corner_view
 from ulholdcontour.replay import Measured, ReplayError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -305,6 +307,36 @@ def test_threshold_other_than_the_corner_fails(tmp_path, capsys):
         "slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;"))
     code, _ = command(tmp_path, lib=lib)
     assert code == 2 and "slew_derate_from_library" in last_line(capsys)
+
+
+# independence from the characteriser
+
+CHARACTERISER = ("session", "bench", "search", "methods", "contour", "delay", "cli")
+
+
+def test_replay_loads_nothing_of_the_characteriser():
+    run = subprocess.run([sys.executable, "-c", "import sys, ulholdcontour.replay; print(*sys.modules)"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    loaded = set(run.stdout.split())
+    assert {"ulholdcontour.replay", "ulholdcontour.config"} <= loaded
+    assert not loaded & {f"ulholdcontour.{name}" for name in CHARACTERISER}
+    assert not [name for name in loaded if name.split(".")[0] == "InSpice"]
+
+
+def test_deck_includes_the_netlist_of_the_extracted_folder(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copy(ROOT / "netlists" / f"{CELL}.spice", extracted)
+    view, corner = corner_view(CORNER)
+    edges = replay.Edges(corner.thresholds)
+    library = replay.read_library(FIXTURE, corner.thresholds)
+    cell = replay.load_cell(view, CELL, extracted)
+    _, decks = replay.plan_table(cell, library.cells[CELL][0], edges, tmp_path / "runs")
+    text = replay.render(decks[0], edges, corner, CORNER, tmp_path / "models.lib")
+    includes = re.findall(r'^\.include "(.*)"$', text, re.M)
+    assert includes == [str((extracted / f"{CELL}.spice").resolve())]
+    assert str(ROOT / "netlists") not in text
 
 
 # method c files

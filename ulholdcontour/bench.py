@@ -10,6 +10,7 @@ import numpy as np
 
 from . import states, waveform
 from .cache import deck_key
+from .config import Corner
 from .session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,17 +33,29 @@ def subckt_ports(netlist, cell):
     return match.group(1).split()
 
 
+def internal_nodes(netlist, cell):
+    """Nodes of the cell's subcircuit that are not its ports, in netlist order."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not match:
+        raise BenchError(f"{netlist}: no .subckt {cell}")
+    ports = {port.lower() for port in match.group(1).split()}
+    found = {}
+    for line in match.group(2).splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.":
+            continue
+        named = [i for i, token in enumerate(tokens) if "=" in token]
+        # the token before the first name=value is the model or the value
+        nodes = tokens[1:(named[0] if named else len(tokens)) - 1]
+        for node in nodes:
+            if node.lower() not in ports:
+                found.setdefault(node.lower(), None)
+    return list(found)
+
+
 def supply_net(port):
     return {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}.get(port.upper())
-
-
-@dataclass
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temperature: float
-    thresholds: waveform.Thresholds
 
 
 @dataclass(frozen=True)
@@ -52,6 +65,8 @@ class Layout:
     prior_done: float
     anchor: float | None
     earliest: float
+    mode: str = "cycle"
+    ready: float = 0.0
 
 
 @dataclass
@@ -113,6 +128,7 @@ class Bench:
         self.template = jinja2.Template((DECKS / self.deck).read_text(),
                                         undefined=jinja2.StrictUndefined)
         self.netlist_bytes = self.netlist.read_bytes()
+        self.initial = []
         self.session = Session()
         self.simulations = 0
         self.hits = 0
@@ -124,10 +140,12 @@ class Bench:
             cell=self.cell, corner=self.corner.name, models=self.models,
             section=self.corner.section, netlist=self.netlist, temperature=self.corner.temperature,
             options=self.options, vdd=self.corner.vdd, params=params, sources=sources,
-            ports=nets, output=self.output.lower())
+            ports=nets, output=self.output.lower(), initial=self.initial)
 
     def default_params(self):
         params = {"cload": 1e-15}
+        for k in range(len(self.initial)):
+            params[f"ic{k}"] = 0.5
         for port in self.inputs:
             for i in range(self.points[port]):
                 params[f"{port.lower()}_t{i}"] = f"{i * 1e-9:.4g}"
@@ -151,20 +169,23 @@ class Bench:
         return waveform.edge(self.corner.thresholds, time, slew, rising)
 
     def simulate(self, params, stop, names, measure):
-        """Cached run; measure turns the vectors into a small record."""
+        """Cached run; measure turns the vectors into a small record. A stop of None asks for the operating point."""
         deck = self.render({name: (f"{value:.9g}" if isinstance(value, float) else value)
                             for name, value in params.items()})
-        options = f"tran 1p {stop:.6g} max {self.max_step:.3g}"
+        options = "op" if stop is None else f"tran 1p {stop:.6g} max {self.max_step:.3g}"
         key = deck_key(deck, self.netlist_bytes, self.models, self.corner.section,
                        self.session.version, options)
         record = self.cache.get(key)
         if record is not None:
-            self.hits += 1
+            self.hits += stop is not None
             return record
 
         session = self._session()
-        result = session.transient(params, 1 * PS, stop, self.max_step, names)
-        self.simulations += 1
+        if stop is None:
+            result = session.operating_point(params, names)
+        else:
+            result = session.transient(params, 1 * PS, stop, self.max_step, names)
+            self.simulations += 1
         if result.converged:
             record = measure(result.vectors)
             record["converged"] = True
@@ -178,13 +199,14 @@ class Bench:
 class ConstraintBench(Bench):
     """Setup and hold tests of one constrained pin, in any of its side states.
 
-    The pins start at a vector that loads the prior Q on a first clock edge
-    (a flip-flop) or while the gate is open (a latch), move to their test
-    levels after it, and then the constrained pin pulses around the measured
-    edge at t_c.
+    A flip-flop starts from an operating point in which every pin is at its
+    start level and the storage nodes are steered by `.nodeset` to the state
+    that a prior clock cycle leaves. A latch still opens its gate on a first
+    edge to load Q, because its D to Q delay keeps drifting while the gate is
+    open. The constrained pin then pulses around the measured edge at t_c.
     """
 
-    def __init__(self, *args, moved, **kwargs):
+    def __init__(self, *args, moved, prior="state", **kwargs):
         super().__init__(*args, **kwargs)
         if moved not in self.inputs or moved == self.clock:
             raise BenchError(f"{moved} is not a data input of {self.cell}")
@@ -192,14 +214,24 @@ class ConstraintBench(Bench):
         self.points = {port: 3 for port in self.inputs}
         self.points[self.clock] = 7
         self.points[moved] = 7
+        if prior not in ("cycle", "state"):
+            raise BenchError(f"no prior-state mode {prior!r}")
+        self.prior = prior
+        if prior == "state":
+            self.initial = [f"x{self.cell}.{node}".lower() for node in internal_nodes(self.netlist, self.cell)]
+            self.initial.append(self.output.lower())
+        self.snapshots = {}
 
     def plan(self, pin, timing_type, which, state):
         if pin != self.moved:
             raise BenchError(f"this bench moves {self.moved}, not {pin}")
         return states.plan(self.storage, pin, timing_type, which, state, self.inputs)
 
-    def layout(self, test, data_slew, clock_slew, setup_reach, hold_reach, window):
+    def layout(self, test, data_slew, clock_slew, setup_reach, hold_reach, window, mode=None):
         """Edge times shared by the runs of one entry.
+
+        In state mode time 0 stands for the moment `ready` of the cycle mode,
+        so every edge after it keeps its distance from the prior cycle.
 
         A latch's setup is measured from the D edge, whose delay drifts by about
         0.15 ps for each ns that the gate has been open. So the D edge stays at
@@ -208,6 +240,7 @@ class ConstraintBench(Bench):
         anchor leaves the closing edge room to come 1 ns before it.
         """
         th = self.corner.thresholds
+        mode = mode or self.prior
         rc = th.ramp(clock_slew, True)
         rd = th.ramp(data_slew, True)
         # a latch stays open as long as a flip-flop's clock stays high, so Q settles first
@@ -215,6 +248,10 @@ class ConstraintBench(Bench):
         if not self.storage.latch:
             prior_done += rc
         ready = prior_done + 0.1 * NS + rd + 0.1 * NS if test.preamble else prior_done
+        ready = round(ready / PS) * PS
+        if mode == "state":
+            prior_done -= ready
+            ready = 0.0
         anchor = ready + 0.1 * NS + rd
         if test.reference == "data":
             anchor += rc + 1 * NS
@@ -222,7 +259,7 @@ class ConstraintBench(Bench):
         stop = t_c + max(hold_reach, 0.0) + rd + window
         return Layout(round(t_c / PS) * PS, round(stop / PS) * PS, prior_done,
                       round(anchor / PS) * PS if test.reference == "data" else None,
-                      prior_done + rc / 2)
+                      prior_done + rc / 2, mode, ready)
 
     def edge_time(self, layout, setup):
         """The measured edge; for a latch, never before the gate has opened and settled."""
@@ -234,6 +271,10 @@ class ConstraintBench(Bench):
         return t_c
 
     def stimulus(self, test, data_slew, clock_slew, setup, hold, cload, layout):
+        if layout.mode == "state":
+            params = self.state_stimulus(test, data_slew, clock_slew, setup, hold, cload, layout)
+            params.update(self.snapshot(test, data_slew, clock_slew))
+            return params
         th = self.corner.thresholds
         t_c, prior_done = self.edge_time(layout, setup), layout.prior_done
         params = {"cload": cload}
@@ -254,7 +295,7 @@ class ConstraintBench(Bench):
         for pin in self.inputs:
             if pin == self.clock:
                 continue
-            start = test.start if pin == test.pin else test.levels.get(pin, 0)
+            start = self.start_level(test, pin)
             before = test.loader.get(pin, start)
             if before != start:
                 crossing = prior_done + 0.1 * NS + th.ramp(data_slew, True) * th.input_rise
@@ -267,6 +308,61 @@ class ConstraintBench(Bench):
                                          high=bool(test.pulse))
             self._put(params, pin, points)
         return params
+
+    @staticmethod
+    def start_level(test, pin):
+        return test.start if pin == test.pin else test.levels.get(pin, 0)
+
+    def state_stimulus(self, test, data_slew, clock_slew, setup, hold, cload, layout):
+        """Every pin at its start level from time 0, then the measured edge and the pulse."""
+        th = self.corner.thresholds
+        t_c = self.edge_time(layout, setup)
+        params = {"cload": cload}
+        idle = 0.0 if self.storage.clock_high else 1.0
+        level = 1.0 - idle if self.storage.latch else idle
+        self._put(params, self.clock, [(0.0, level)] + self.clock_edge(t_c, clock_slew, not self.storage.latch))
+        for pin in self.inputs:
+            if pin == self.clock:
+                continue
+            start = float(self.start_level(test, pin))
+            points = [(0.0, start), (0.05 * NS, start)]
+            if pin == test.pin:
+                points = [(0.0, start)] + waveform.pulse(th, t_c - setup, t_c + hold, data_slew, data_slew,
+                                                         high=bool(test.pulse))
+            self._put(params, pin, points)
+        return params
+
+    def snapshot(self, test, data_slew, clock_slew):
+        """The cycle mode's node voltages at `ready`, as .ic parameters for state-mode runs.
+
+        The cycle run starts from the DC solution, as it did before the nodes
+        had .ic values, and stops at `ready`. Floating nodes in the stacks keep
+        the charge that the prior cycle left for nanoseconds, and a DC solution
+        alone moved clock-to-Q by 0.4 ps, so their voltages are carried over.
+        """
+        key = (repr(test), data_slew, clock_slew)
+        if key not in self.snapshots:
+            layout = self.layout(test, data_slew, clock_slew, 2 * NS, 1 * NS, 1 * NS, mode="cycle")
+            params = self.stimulus(test, data_slew, clock_slew, 1 * NS, 1 * NS, 1e-15, layout)
+            params.update({f"ic{k}": 0.5 for k in range(len(self.initial))})
+            start = self.simulate(params, None, self.initial, self.levels)
+            if not start.get("converged"):
+                raise BenchError("operating point failed: " + "; ".join(start.get("messages", [])))
+            params.update({f"ic{k}": level for k, level in enumerate(start["levels"])})
+            record = self.simulate(params, layout.ready, self.initial, self.levels)
+            if not record.get("converged"):
+                raise BenchError("prior-state run did not converge: " + "; ".join(record.get("messages", [])))
+            q = record["levels"][-1]
+            if abs(q - test.prior) > SETTLED:
+                raise BenchError(f"prior-state run left Q at {q:.2f} of the supply, not {test.prior}")
+            self.snapshots[key] = {f"ic{k}": level for k, level in enumerate(record["levels"])}
+        return self.snapshots[key]
+
+    def levels(self, vectors):
+        """Each initial node at the end of the run (or at the operating point), in supply fractions."""
+        found = [vectors[name] for name in self.initial]
+        return {"converged": True,
+                "levels": [float(value if np.isscalar(value) else value[-1]) / self.corner.vdd for value in found]}
 
     def run(self, test, data_slew, clock_slew, setup, hold, cload, layout):
         t_c = self.edge_time(layout, setup)

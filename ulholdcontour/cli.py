@@ -5,90 +5,36 @@ import json
 import os
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from . import contour, kit, kitcompare, liberty, methods, states
-from .bench import Corner, ConstraintBench, PS
+from .bench import ConstraintBench, PS
 from .cache import Cache
+from .config import (BUILD, ROOT, ConfigError, cell_config, config, corner_view, kit_inputs,
+                     least_load, models, netlist, storage_of)
 from .delay import FF, CapacitanceBench, ClearBench, DelayBench, LatchDelayBench, geometric, split_grid
 from .lookup import Table
-from .waveform import Thresholds
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "config"
-BUILD = Path(os.environ.get("ULHC_BUILD", ROOT / "build"))
+NETLISTS = ROOT / "netlists"
 NS = 1e-9
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
+METHODS = {"table": ("a", "b"), "entry": ("a", "b"), "probe": ("a", "b", "c"),
+           "reenter": ("a", "b"), "assemble": ("a", "b", "c")}
 
 
 class JobError(RuntimeError):
     pass
 
 
-def config(name):
-    with open(CONFIG / f"{name}.toml", "rb") as stream:
-        return tomllib.load(stream)
-
-
-def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise kit.KitError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.exists():
-        raise kit.KitError(f"{path} is missing")
-    return path
-
-
-def corner_view(name):
-    view = kit.load_corner(name)
-    header = view.header
-    t = header.thresholds
-    thresholds = Thresholds(
-        t["input_threshold_pct_rise"] / 100, t["input_threshold_pct_fall"] / 100,
-        t["output_threshold_pct_rise"] / 100, t["output_threshold_pct_fall"] / 100,
-        t["slew_lower_threshold_pct_rise"] / 100, t["slew_upper_threshold_pct_rise"] / 100,
-        t["slew_lower_threshold_pct_fall"] / 100, t["slew_upper_threshold_pct_fall"] / 100,
-        header.slew_derate_from_library)
-    conditions = header.operating_conditions
-    return view, Corner(name, view.models, conditions.voltage, conditions.temperature, thresholds)
-
-
-def netlist(cell):
-    path = ROOT / "netlists" / f"{cell}.spice"
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing (make netlists)")
-    return path
-
-
-def cell_config(cell):
-    cells = config("cells")
-    if cell not in cells:
-        raise KeyError(f"{cell} is not in config/cells.toml")
-    return cells[cell]
-
-
-def storage_of(kit_cell):
-    return states.Storage.from_kit(kit_cell.storage)
-
-
-def kit_inputs(kit_cell):
-    return [pin.name for pin in kit_cell.pins.values() if pin.direction == "input"]
-
-
 def _bench(kind, cell, corner_name, job, **extra):
     view, corner = corner_view(corner_name)
     kit_cell = view.cell(cell)
+    source = netlist(cell, NETLISTS)
     cache = Cache(BUILD / "cache" / cell / corner_name, job)
-    bench = kind(cell, corner, netlist(cell), models(), cache, storage_of(kit_cell),
+    bench = kind(cell, corner, source, models(), cache, storage_of(kit_cell),
                  cell_config(cell)["output"], **extra)
     return view, kit_cell, bench
-
-
-def least_load(kit_cell, output):
-    return kit_cell.delay_ranges[output].load[0]
 
 
 def search_settings():
@@ -155,6 +101,8 @@ def table_job(args):
             "set_by": [[entry.state for entry in row] for row in grid],
             "per_state": [[[float(entry.entries[k].value) for entry in row] for row in grid]
                           for k in range(len(jobs))],
+            "measured": [[[float(x), float(y), float(entry.entries[k].value)]
+                          for (x, y), entry in sorted(entries.items())] for k in range(len(jobs))],
             "greatest_set_by": entries[max(keys, key=lambda key: entries[key].value)].state,
             "unseen": {"passed": verdict.passed, "worst_error": verdict.worst.error,
                        "worst_at": [verdict.worst.x, verdict.worst.y],
@@ -175,8 +123,9 @@ def opposite(edge):
 
 
 def b_tables(cell, corner, pin, edge, count):
-    """Method b's own tables per state for the pair, (setup, hold), None where not built."""
-    found = []
+    """Method b's own tables per state for the pair, (setup, hold), None where not built,
+    and every value that its job measured, grid and unseen centres, as (setup, hold) dicts."""
+    found, measured = [], []
     for kind, which in (("setup", edge), ("hold", opposite(edge))):
         path = part_path(BUILD / "tables", "b", corner, cell, pin, kind, which)
         part = json.loads(path.read_text()) if path.exists() else {}
@@ -184,7 +133,9 @@ def b_tables(cell, corner, pin, edge, count):
             raise JobError(f"{path} has {len(part['per_state'])} states, the pin has {count}")
         found.append([Table(part["index_1"], part["index_2"], values) for values in part["per_state"]]
                      if "per_state" in part else [None] * count)
-    return list(zip(*found))
+        measured.append([{(x, y): value for x, y, value in points} for points in part["measured"]]
+                        if "measured" in part else [{}] * count)
+    return list(zip(*found)), list(zip(*measured))
 
 
 def contour_tracer(spec, worker=None):
@@ -200,8 +151,8 @@ def contour_tracer(spec, worker=None):
             for state in pin_states(kit_cell, spec["pin"])]
     span = kit_cell.constraint_ranges[spec["pin"]]
     start = (geometric(*span.constrained, grids["points"]), geometric(*span.related, grids["points"]))
-    tables = b_tables(spec["cell"], spec["corner"], spec["pin"], spec["edge"], len(jobs))
-    return contour.ContourTable(jobs, tables, start), start
+    tables, measured = b_tables(spec["cell"], spec["corner"], spec["pin"], spec["edge"], len(jobs))
+    return contour.ContourTable(jobs, tables, measured), start
 
 
 def worker_tracer(spec, number):
@@ -282,10 +233,8 @@ def reenter_job(args):
     A planted netlist fault needs only the entry that its check reads, so the
     fault build redoes that one and not the whole table.
     """
-    if args.method not in ("a", "b"):
-        raise JobError(f"reenter serves methods a and b, not {args.method!r}")
     path = Path(args.results)
-    results = json.loads(path.read_text())
+    results = read_results(path)
     view, _ = corner_view(results["corner"])
     kit_cell = view.cell(results["cell"])
     span = kit_cell.constraint_ranges.get(args.pin)
@@ -308,7 +257,7 @@ def reenter_job(args):
     _, kit_cell, bench = _bench(ConstraintBench, results["cell"], results["corner"], job, moved=args.pin)
     worst = methods.WorstOverStates(table_jobs(bench, kit_cell, args.method, args.pin, (timing_type, which)))
     try:
-        found = worst.entry(table["index_1"][i], table["index_2"][j], table["values"][i][j], 2 * PS)
+        found = worst.entry(table["index_1"][i], table["index_2"][j], table["values"][i][j], "plane")
     except methods.EntryFailed as error:
         raise JobError(f"entry failed: {error}") from error
     before = table["values"][i][j]
@@ -575,9 +524,52 @@ def assemble(args):
 
 def liberty_job(args):
     view, corner = corner_view(args.corner)
-    results = json.loads(Path(args.results).read_text())
+    results = read_results(args.results)
     results.pop("figures", None)
     liberty.write_cell(results, view, view.cell(results["cell"]), args.out)
+
+
+def read_results(path):
+    try:
+        results = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise JobError(f"{path} cannot be read: {error}") from None
+    if not isinstance(results, dict) or "cell" not in results or "corner" not in results:
+        raise JobError(f"{path} names no cell and corner")
+    return results
+
+
+def check_names(args):
+    """Refuses a cell, corner, pin or delay arc that the configuration lacks, before any run."""
+    named = vars(args)
+    if "results" in named:
+        results = read_results(args.results)
+        named = {"cell": results["cell"], "corner": results["corner"], **named}
+
+    if "corner" in named and named["corner"] not in config("corners"):
+        raise JobError(f"no corner {named['corner']} in config/corners.toml")
+    if "cell" not in named:
+        return
+    cell = named["cell"]
+    cells = config("cells")
+    if cell not in cells:
+        raise JobError(f"{cell} is not in config/cells.toml")
+
+    settings = cells[cell]
+    if "pin" in named and named["pin"] not in settings["constrained"]:
+        raise JobError(f"{cell} has no setup or hold on {named['pin']} in config/cells.toml, "
+                       f"which constrains {', '.join(settings['constrained'])}")
+    arcs = settings.get("delay", ["clock"])
+    if "arc" in named and named["arc"] not in arcs:
+        raise JobError(f"{cell} has no delay arc {named['arc']} in config/cells.toml, "
+                       f"which lists {', '.join(arcs)}")
+
+
+class Parser(argparse.ArgumentParser):
+    """Refuses a bad command line in one line on stderr, as the jobs refuse theirs."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
 
 
 def main(argv=None):
@@ -593,17 +585,20 @@ def main(argv=None):
         "assemble": (assemble, ("cell", "corner", "method", "out")),
         "liberty": (liberty_job, ("corner", "results", "out")),
     }
-    parser = argparse.ArgumentParser(prog="ulhc")
+    parser = Parser(prog="ulhc")
     subparsers = parser.add_subparsers(dest="command", required=True)
     for command, (_, options) in commands.items():
         subparser = subparsers.add_parser(command)
+        fixed = {"method": METHODS.get(command), "kind": KINDS, "edge": EDGES}
         for option in options:
             help_text = "ns" if option.endswith("slew") else None
-            subparser.add_argument(f"--{option}", required=True, help=help_text)
+            subparser.add_argument(f"--{option}", required=True, choices=fixed.get(option),
+                                   help=help_text)
     args = parser.parse_args(argv)
     try:
+        check_names(args)
         commands[args.command][0](args)
-    except (JobError, states.StateError, kit.KitError) as error:
+    except (JobError, ConfigError, states.StateError, kit.KitError) as error:
         print(f"ulhc {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

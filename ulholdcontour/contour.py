@@ -145,9 +145,9 @@ class PairJob:
         self.prepared = {}
 
     def limit(self, which, data_slew, clock_slew, guess):
-        """Method b's setup (which 0) or hold (1) entry; guess is (value, step) or None."""
+        """Method b's setup (which 0) or hold (1) entry, from a guess looked up in a table or None."""
         job = (self.setup_job, self.hold_job)[which]
-        return job.entry(data_slew, clock_slew, *(guess or (None, None))).value
+        return job.entry(data_slew, clock_slew, guess, "lookup").value
 
     def prepare(self, data_slew, clock_slew):
         key = (data_slew, clock_slew)
@@ -179,7 +179,7 @@ class ContourTable:
 
     method = "c"
 
-    def __init__(self, jobs, b_tables=None, start=None):
+    def __init__(self, jobs, b_tables=None, b_measured=None):
         if not jobs:
             raise ContourError("no side states")
         self.jobs = list(jobs)
@@ -190,14 +190,20 @@ class ContourTable:
         self.bench = jobs[0].bench
         # method b's own tables per state: (setup, hold), each a Table or None
         self.b_tables = list(b_tables or [(None, None)] * len(jobs))
-        # method b's job looked its unseen centres up in its start grid first, so the
-        # same guesses here find its runs in the cache
-        self.b_starts = [tuple(restrict(table, start) for table in pair) for pair in self.b_tables]
+        # every value that method b's job measured, on its grid or at its unseen centres
+        self.b_measured = list(b_measured or [({}, {})] * len(jobs))
         self.found_limits = {}
         self.slope = None
 
     def runs(self):
         return self.bench.simulations + self.bench.hits
+
+    def forget(self):
+        """Drops the slopes and misses learnt so far."""
+        self.slope = None
+        for job in self.jobs:
+            for table_job in (job.setup_job, job.hold_job):
+                table_job.forget()
 
     def limits(self, data_slew, clock_slew):
         """(s_b, h_b) per state: from method b's table on its grid, else searched."""
@@ -210,12 +216,12 @@ class ContourTable:
                     if table is not None and data_slew in table.index_1 and clock_slew in table.index_2:
                         values.append(table.lookup(data_slew, clock_slew))
                         continue
+                    if (data_slew, clock_slew) in self.b_measured[number][which]:
+                        values.append(self.b_measured[number][which][(data_slew, clock_slew)])
+                        continue
                     guess = None
-                    first = self.b_starts[number][which]
-                    if first is not None and first.inside(data_slew, clock_slew):
-                        guess = (first.lookup(data_slew, clock_slew), 3 * PS)
-                    elif table is not None and table.inside(data_slew, clock_slew):
-                        guess = (table.lookup(data_slew, clock_slew), 3 * PS)
+                    if table is not None and table.inside(data_slew, clock_slew):
+                        guess = table.lookup(data_slew, clock_slew)
                     values.append(job.limit(which, data_slew, clock_slew, guess))
                 self.found_limits[key] = tuple(values)
             pairs.append(self.found_limits[key])
@@ -335,63 +341,10 @@ class ContourTable:
 
 
 def ray_root(probe, guess, step, slope, settings):
-    """Least passing distance along a ray, and how fast the criterion's distance fell there.
-
-    Where the first run settles and the slope of the ray before is known, one
-    Newton step carried a fifth past its estimate usually lands across the
-    root, so the bracket forms in two runs instead of walking out by doubling.
-    Illinois then closes it as in method b.
-    """
-    trace = []
-
-    def run(x):
-        passes, distance = probe(x)
-        trace.append((x, passes, distance))
-        return passes, distance
-
-    passes, distance = run(guess)
-    ends = {passes: (guess, distance)}
-    x = guess
-    if distance is not None and slope is not None and slope < 0:
-        move = -distance / slope
-        move = 1.2 * move + math.copysign(settings.resolution, move)
-        # a flat stretch of the curve would send the step far out, past the far values
-        reach = max(4 * step, 0.25 * abs(guess))
-        move = min(max(move, -reach), reach)
-        if (move < 0) == passes:
-            x = guess + move
-            found = run(x)
-            ends[found[0]] = (x, found[1])
-            step = max(step, abs(move))
-    direction = -1.0 if passes else 1.0
-    for _ in range(settings.bracket_steps):
-        if True in ends and False in ends:
-            break
-        x += direction * step
-        step *= 2
-        found = run(x)
-        ends[found[0]] = (x, found[1])
-    if True not in ends or False not in ends:
-        raise search.SearchFailed(f"no bracket within {settings.bracket_steps} steps of {guess:.4g}")
-    value = search.narrow(run, ends[False], ends[True], settings.resolution, settings.narrow_steps, [])
-
-    settled = [(x, distance) for x, _, distance in trace if distance is not None]
-    spread = [(a, b) for a, b in zip(settled, settled[1:]) if abs(a[0] - b[0]) > 0.5 * settings.resolution]
-    found_slope = None
-    if spread:
-        (x0, d0), (x1, d1) = spread[0]
-        found_slope = (d1 - d0) / (x1 - x0)
-    return value, found_slope
-
-
-def restrict(table, start):
-    """The table's values at the start grid only, or None where it lacks a start point."""
-    if table is None or start is None:
-        return None
-    xs, ys = start
-    if not all(x in table.index_1 for x in xs) or not all(y in table.index_2 for y in ys):
-        return None
-    return Table(xs, ys, [[table.lookup(x, y) for y in ys] for x in xs])
+    """Least passing distance along a ray, and how fast the criterion's distance fell there."""
+    result = search.least_passing(probe, guess, step, settings.resolution, settings.bracket_steps,
+                                  settings.narrow_steps, illinois=True, slope=slope)
+    return result.value, result.slope
 
 
 def root_of(contour, angle, state):
@@ -491,7 +444,7 @@ def run_task(tracer, task):
     points, axes, hints, context, own = task
     before = (tracer.bench.simulations, tracer.bench.hits)
     # each task starts afresh, so that its results never hang on which worker ran it
-    tracer.slope = None
+    tracer.forget()
     known = dict(context)
     found = {}
     for x, y in points:

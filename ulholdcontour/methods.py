@@ -1,5 +1,6 @@
 """Methods a (pass/fail) and b (10% push-out) on one constraint table."""
 
+import math
 import sys
 from dataclasses import dataclass, field
 
@@ -10,6 +11,11 @@ from .lookup import Table
 
 class EntryFailed(RuntimeError):
     pass
+
+
+# first bracket step by where the guess came from, before any miss is known:
+# a plane through three neighbours, one neighbour, the last round's table, none
+FIRST_STEPS = {"plane": 1.6 * PS, "near": 6.4 * PS, "lookup": 3.2 * PS, None: 51.2 * PS}
 
 
 @dataclass
@@ -50,6 +56,12 @@ class TableJob:
         self.rail = float(self.test.stored)
         self.edge = self.test.edge
         self.references = {}
+        self.forget()
+
+    def forget(self):
+        """Drops the misses and slope learnt from earlier entries."""
+        self.misses = {kind: [] for kind in FIRST_STEPS}
+        self.slope = None
 
     def far(self, data_slew, clock_slew):
         th = self.bench.corner.thresholds
@@ -117,7 +129,21 @@ class TableJob:
             distance = outcome.excursion - fraction
         return distance <= 0, distance
 
-    def entry(self, data_slew, clock_slew, guess=None, step=None):
+    def first_step(self, kind):
+        """First bracket step for a guess of this kind, from how far such guesses missed lately.
+
+        Steps are the resolution times a power of two, so that bisection ends
+        exactly at the resolution and no run is spent on a sliver.
+        """
+        resolution = self.settings.resolution
+        recent = self.misses[kind][-6:]
+        if len(recent) < 2:
+            return FIRST_STEPS[kind]
+        wanted = max(1.25 * max(recent), 2 * resolution)
+        step = resolution * 2 ** math.ceil(math.log2(wanted / resolution) - 1e-9)
+        return min(step, FIRST_STEPS[kind])
+
+    def entry(self, data_slew, clock_slew, guess=None, kind="near"):
         reference, far, layout = self.reference(data_slew, clock_slew)
         runs_before = self.bench.simulations + self.bench.hits
 
@@ -127,16 +153,21 @@ class TableJob:
             return self.judge(outcome, reference)
 
         if guess is None:
-            guess, step = 0.0, 50 * PS
+            guess, kind = 0.0, None
+        step = self.first_step(kind)
         try:
             result = search.least_passing(
-                probe, guess, step or 10 * PS, self.settings.resolution,
+                probe, guess, step, self.settings.resolution,
                 self.settings.bracket_steps, self.settings.narrow_steps,
-                illinois=True if self.method == "b" else None)
+                illinois=True if self.method == "b" else None, slope=self.slope)
         except search.SearchFailed as error:
             raise EntryFailed(str(error)) from error
         if result.value >= 2 * far:
             raise EntryFailed("limit lies beyond the far value")
+        if kind is not None:
+            self.misses[kind].append(abs(result.value - guess))
+        if result.slope is not None and result.slope < 0:
+            self.slope = result.slope
         runs = self.bench.simulations + self.bench.hits - runs_before
         return Entry(data_slew, clock_slew, result.value, reference, runs, result.trace)
 
@@ -149,8 +180,8 @@ class TableJob:
             for j, clock_slew in enumerate(clock_slews):
                 key = (data_slew, clock_slew)
                 if key not in known:
-                    guess, step = self.predict(values, row, j)
-                    known[key] = self.entry(data_slew, clock_slew, guess, step)
+                    guess, kind = self.predict(values, row, j)
+                    known[key] = self.entry(data_slew, clock_slew, guess, kind)
                 row.append(known[key].value)
             values.append(row)
         return values, known
@@ -159,11 +190,11 @@ class TableJob:
     def predict(values, row, column):
         """Start of the search from finished neighbours: a plane through three where it can."""
         if values and row:
-            return row[-1] + values[-1][column] - values[-1][column - 1], 2 * PS
+            return row[-1] + values[-1][column] - values[-1][column - 1], "plane"
         if row:
-            return row[-1], 10 * PS
+            return row[-1], "near"
         if values:
-            return values[-1][column], 10 * PS
+            return values[-1][column], "near"
         return None, None
 
 
@@ -210,12 +241,12 @@ class WorstOverStates:
         values = [[known[(x, y)].value for y in clock_slews] for x in data_slews]
         return values, known
 
-    def entry(self, data_slew, clock_slew, guess=None, step=None):
+    def entry(self, data_slew, clock_slew, guess=None, kind="near"):
         entries = []
         for number, job in enumerate(self.jobs):
             table = self.own_tables[number]
             own_guess = table.lookup(data_slew, clock_slew) if table is not None else guess
-            entries.append(job.entry(data_slew, clock_slew, own_guess, step))
+            entries.append(job.entry(data_slew, clock_slew, own_guess, kind))
         return self.combine(entries)
 
 
@@ -233,7 +264,7 @@ def characterise(job, data_slews, clock_slews, limit, rounds):
         measured = []
         for x, y in unseen.centres(data_slews, clock_slews):
             if (x, y) not in known:
-                known[(x, y)] = job.entry(x, y, table.lookup(x, y), 3 * PS)
+                known[(x, y)] = job.entry(x, y, table.lookup(x, y), "lookup")
             measured.append((x, y, known[(x, y)].value))
         records = unseen.errors(table, measured)
         verdict = unseen.judge(records, limit)

@@ -17,9 +17,8 @@ import jinja2
 from liberty.parser import parse_liberty
 
 from . import kit, states
-from .cli import corner_view, least_load, models, storage_of
+from .config import ROOT, ConfigError, corner_view, kit_inputs, least_load, models, netlist, storage_of
 
-ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "decks" / "replay.sp"
 PS = 1e-12
 NS = 1e-9
@@ -180,12 +179,10 @@ def subckt_ports(netlist, name):
 
 
 def load_cell(view, name, extracted):
-    netlist = Path(extracted) / f"{name}.spice"
-    if not netlist.is_file():
-        raise ReplayError(f"{netlist}: netlist is missing")
     try:
+        source = netlist(name, extracted)
         kit_cell = view.cell(name)
-    except kit.KitError as error:
+    except (ConfigError, kit.KitError) as error:
         raise ReplayError(str(error)) from None
     storage = storage_of(kit_cell)
     variable = kit_cell.storage.variables[0] if kit_cell.storage.variables else None
@@ -193,13 +190,13 @@ def load_cell(view, name, extracted):
                if pin.direction == "output" and pin.function == variable]
     if len(outputs) != 1:
         raise ReplayError(f"{name}: {len(outputs)} outputs carry {variable}")
-    kit_inputs = [pin.name for pin in kit_cell.pins.values() if pin.direction == "input"]
-    ports = subckt_ports(netlist, name)
+    pins = kit_inputs(kit_cell)
+    ports = subckt_ports(source, name)
     inputs = [port for port in ports if port.upper() not in SUPPLIES and port != outputs[0]]
-    if sorted(inputs) != sorted(kit_inputs) or outputs[0] not in ports:
-        raise ReplayError(f"{netlist}: ports {ports} do not match the kit's pins")
-    return Cell(name, storage, kit_inputs, inputs, ports, outputs[0],
-                least_load(kit_cell, outputs[0]), netlist)
+    if sorted(inputs) != sorted(pins) or outputs[0] not in ports:
+        raise ReplayError(f"{source}: ports {ports} do not match the kit's pins")
+    return Cell(name, storage, pins, inputs, ports, outputs[0],
+                least_load(kit_cell, outputs[0]), source)
 
 
 # Edges and stimulus

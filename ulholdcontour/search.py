@@ -5,6 +5,7 @@ method's limit (negative passes) where Q settled on both sides of the test,
 else None. Bigger offsets pass.
 """
 
+import math
 from dataclasses import dataclass, field
 
 
@@ -18,25 +19,41 @@ class Result:
     bracket: tuple
     steps: int
     trace: list = field(default_factory=list)
+    slope: float | None = None
 
 
-def find_bracket(probe, guess, step, steps, trace):
-    """Walks out from guess by doubling steps until a pass and a fail are known."""
+def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
+    """Walks out from guess by doubling steps until a pass and a fail are known.
+
+    Where the first run settles and a negative slope of the distance is known,
+    one Newton step carried a fifth past its estimate usually lands across the
+    limit, so the bracket forms in two runs.
+    """
     passes, distance = probe(guess)
     trace.append((guess, passes, distance))
     ends = {passes: (guess, distance)}
-    direction = -1.0 if passes else 1.0
     x = guess
+    if distance is not None and slope is not None and slope < 0 and resolution:
+        move = -distance / slope
+        move = 1.2 * move + math.copysign(resolution, move)
+        # a flat stretch of the curve would send the step far out, past the far values
+        reach = max(4 * step, 0.25 * abs(guess))
+        move = min(max(move, -reach), reach)
+        if (move < 0) == passes:
+            x = guess + move
+            found = probe(x)
+            trace.append((x, *found))
+            ends[found[0]] = (x, found[1])
+            step = max(step, abs(move))
+    direction = -1.0 if passes else 1.0
     for _ in range(steps):
         if True in ends and False in ends:
             break
         x = x + direction * step
         step *= 2
-        passes, distance = probe(x)
-        trace.append((x, passes, distance))
-        ends[passes] = (x, distance)
-        if passes != (direction < 0):
-            break
+        found = probe(x)
+        trace.append((x, *found))
+        ends[found[0]] = (x, found[1])
     if True not in ends or False not in ends:
         raise SearchFailed(f"no bracket within {steps} steps of {guess:.4g}")
     return ends[False], ends[True]
@@ -46,7 +63,9 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True):
     """Closes the bracket to resolution; Illinois where both ends settle.
 
     illinois=None bisects throughout (method a); False is plain regula falsi,
-    kept only to show in tests why it is not used.
+    kept only to show in tests why it is not used. Illinois aims each run
+    four tenths of the resolution past its estimate, away from the end that
+    moved last, so that a good estimate closes the bracket in two runs.
     """
     (a, fa), (b, fb) = failing, passing
     kept = None
@@ -56,7 +75,9 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True):
         if illinois is not None and fa is not None and fb is not None and fa != fb:
             x = (a * fb - b * fa) / (fb - fa)
             if illinois:
-                # keep the estimate off the ends so that one step can close the bracket
+                toward = {"failing": a, "passing": b}.get(kept)
+                if toward is not None:
+                    x += math.copysign(0.4 * resolution, toward - x)
                 low, high = min(a, b), max(a, b)
                 x = min(max(x, low + resolution / 2), high - resolution / 2)
         else:
@@ -78,8 +99,18 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True):
     raise SearchFailed(f"bracket {a:.6g}..{b:.6g} still open after {steps} steps")
 
 
-def least_passing(probe, guess, step, resolution, bracket_steps, narrow_steps, illinois=True):
+def slope_of(trace, resolution):
+    """How fast the distance fell between the first two settled runs that lie apart, or None."""
+    settled = [(x, distance) for x, _, distance in trace if distance is not None]
+    for (x0, d0), (x1, d1) in zip(settled, settled[1:]):
+        if abs(x1 - x0) > 0.5 * resolution:
+            return (d1 - d0) / (x1 - x0)
+    return None
+
+
+def least_passing(probe, guess, step, resolution, bracket_steps, narrow_steps, illinois=True, slope=None):
     trace = []
-    failing, passing = find_bracket(probe, guess, step, bracket_steps, trace)
+    failing, passing = find_bracket(probe, guess, step, bracket_steps, trace,
+                                    slope if illinois else None, resolution)
     value = narrow(probe, failing, passing, resolution, narrow_steps, trace, illinois)
-    return Result(value, (failing[0], passing[0]), len(trace), trace)
+    return Result(value, (failing[0], passing[0]), len(trace), trace, slope_of(trace, resolution))

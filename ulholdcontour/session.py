@@ -80,6 +80,29 @@ class Session:
                 return run
         return Run({}, False, "gave up", messages)
 
+    def operating_point(self, params, names):
+        """Node voltages of the DC solution, with any .ic values taken as its first guess."""
+        self.spice.clear_output()
+        for name, value in params.items():
+            self._command(f"alterparam {name}={value:.9g}")
+        self._command("reset")
+        self.spice.clear_output()
+        try:
+            self.spice.exec_command("op")
+        except Exception as error:
+            return Run({}, False, messages=[str(error)])
+        messages = [line for line in self.spice._stderr if not BENIGN.match(line)]
+        if messages:
+            return Run({}, False, messages=messages)
+        plot = self.spice.plot(None, self.spice.last_plot)
+        missing = [name for name in names if name not in plot]
+        if missing:
+            return Run({}, False, messages=[f"vector {missing[0]} missing"])
+        vectors = {name: float(np.real(np.asarray(plot[name].to_waveform(), dtype=complex))[0])
+                   for name in names}
+        self.spice.destroy(self.spice.last_plot)
+        return Run(vectors, True)
+
     def _attempt(self, params, step, stop, max_step, method, names):
         self.spice.clear_output()
         for name, value in params.items():

@@ -1,0 +1,80 @@
+"""Project settings, kit corners and netlists, shared by the characteriser and the replay."""
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, states, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "config"
+BUILD = Path(os.environ.get("ULHC_BUILD", ROOT / "build"))
+
+
+class ConfigError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temperature: float
+    thresholds: waveform.Thresholds
+
+
+def config(name):
+    with open(CONFIG / f"{name}.toml", "rb") as stream:
+        return tomllib.load(stream)
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise kit.KitError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.exists():
+        raise kit.KitError(f"{path} is missing")
+    return path
+
+
+def corner_view(name):
+    view = kit.load_corner(name)
+    header = view.header
+    t = header.thresholds
+    thresholds = waveform.Thresholds(
+        t["input_threshold_pct_rise"] / 100, t["input_threshold_pct_fall"] / 100,
+        t["output_threshold_pct_rise"] / 100, t["output_threshold_pct_fall"] / 100,
+        t["slew_lower_threshold_pct_rise"] / 100, t["slew_upper_threshold_pct_rise"] / 100,
+        t["slew_lower_threshold_pct_fall"] / 100, t["slew_upper_threshold_pct_fall"] / 100,
+        header.slew_derate_from_library)
+    conditions = header.operating_conditions
+    return view, Corner(name, view.models, conditions.voltage, conditions.temperature, thresholds)
+
+
+def netlist(cell, source):
+    path = Path(source) / f"{cell}.spice"
+    if not path.is_file():
+        raise ConfigError(f"{path}: netlist is missing")
+    return path
+
+
+def cell_config(cell):
+    cells = config("cells")
+    if cell not in cells:
+        raise ConfigError(f"{cell} is not in config/cells.toml")
+    return cells[cell]
+
+
+def storage_of(kit_cell):
+    return states.Storage.from_kit(kit_cell.storage)
+
+
+def kit_inputs(kit_cell):
+    return [pin.name for pin in kit_cell.pins.values() if pin.direction == "input"]
+
+
+def least_load(kit_cell, output):
+    return kit_cell.delay_ranges[output].load[0]

@@ -166,6 +166,9 @@ Liberty file. Each grid value must meet its method's criterion 1 ps beyond the v
 along its own ray. For a pin with side states a value must pass in every state 1 ps beyond and
 fail in at least one state 1 ps short. Values between grid points are judged by the unseen-point
 gate alone. A deck that can't run, or whose output lacks a point, fails the replay.
+With the characteriser it shares only `ulholdcontour/config.py` (the project settings, the kit
+corner and the netlist lookup), and loading it brings in none of the characteriser's modules or
+InSpice; `tests/test_replay.py` checks this in a fresh interpreter.
 
 ## Planted faults
 
