@@ -7,8 +7,10 @@ PYTHON := .venv/bin/python
 ULHC := $(PYTHON) -m ulholdcontour.cli
 RUN ?=
 JOBS ?= $(shell nproc)
-# worker processes of each method c job; its two jobs of a pin run side by side
-C_WORKERS ?= $(shell n=$$(( $(JOBS) / 2 )); echo $$(( n > 0 ? n : 1 )))
+# worker processes of each method c job. Its two jobs of a pin run side by side and
+# seldom end together, so each may use every core once the other is done (four at most,
+# to keep the study's memory in bounds).
+C_WORKERS ?= $(shell echo $$(( $(JOBS) < 4 ? $(JOBS) : 4 )))
 
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
 CORNERS ?= tt_025C_1v80
@@ -23,7 +25,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary test pending study clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary test pending study speed clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -151,7 +153,7 @@ pending:
 
 test: venv
 	rm -rf build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadscope tests
 	$(MAKE) -j$$(nproc) sample
 	$(MAKE) replay
 	$(MAKE) signoff
@@ -170,6 +172,11 @@ study: venv
 	  tail -n 30 build/signoff-study-$$m.txt; \
 	done; \
 	$(PYTHON) -m ulholdcontour.summary build reports/study.md reports/study.json; exit $$status
+
+# the speed list from an empty cache of its own, in both prior-state modes
+speed: venv
+	$(ULHC) speed --prior state
+	$(ULHC) speed --prior cycle
 
 clean:
 	rm -rf build

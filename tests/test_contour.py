@@ -1,3 +1,4 @@
+import contextlib
 import math
 from types import SimpleNamespace
 
@@ -13,6 +14,10 @@ PS = 1e-12
 class Counter:
     simulations = 0
     hits = 0
+    time_points = 0
+
+    def __init__(self):
+        self.ledger = {}
 
 
 class HyperbolaPair:
@@ -199,6 +204,9 @@ def test_worst_pair_refuses_nothing_and_nan():
 
 
 class LatchStub:
+    def charged(self, purpose):
+        return contextlib.nullcontext()
+
     def plan(self, pin, timing_type, which, state):
         setup = timing_type.startswith("setup")
         return SimpleNamespace(pulse=1, stored=1, prior=0 if setup else 1, levels={},

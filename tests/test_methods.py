@@ -1,3 +1,4 @@
+import contextlib
 import math
 from types import SimpleNamespace
 
@@ -75,8 +76,8 @@ def test_unknown_method_fails():
 def test_prediction_from_neighbours():
     values = [[10 * PS, 20 * PS, 40 * PS]]
     row = [15 * PS]
-    guess, step = methods.TableJob.predict(values, row, 1)
-    assert guess == pytest.approx(25 * PS)
+    guess, kind = methods.TableJob.predict(values, row, 1)
+    assert guess == pytest.approx(25 * PS) and kind == "plane"
     assert methods.TableJob.predict([], [], 0) == (None, None)
     assert methods.TableJob.predict(values, [], 2)[0] == 40 * PS
 
@@ -88,8 +89,9 @@ class FixedJob:
         self.method, self.pin, self.table = "b", "D", ("setup_rising", "rise_constraint")
         self.value, self.fail_at = value, fail_at
         self.calls = []
+        self.bench = SimpleNamespace(charged=lambda purpose: contextlib.nullcontext())
 
-    def entry(self, x, y, guess=None, step=None):
+    def entry(self, x, y, guess=None, kind="near"):
         self.calls.append((x, y, guess))
         if (x, y) == self.fail_at:
             raise methods.EntryFailed("run did not converge")
@@ -186,3 +188,31 @@ def test_a_run_the_bench_refuses_fails_the_entry():
                            0.5e-15, methods.Settings())
     with pytest.raises(methods.EntryFailed):
         job._far_delay(1e-11, 1e-11, 1e-9, None)
+
+
+def test_first_step_before_any_miss_is_the_default_of_its_kind():
+    j = job("a")
+    assert j.first_step("plane") == methods.FIRST_STEPS["plane"]
+    j.misses["plane"].append(0.2 * PS)
+    assert j.first_step("plane") == methods.FIRST_STEPS["plane"]
+
+
+@pytest.mark.parametrize("miss, step", [
+    (0.32 * PS, 0.4 * PS),      # 1.25 x 0.32 = 0.40 ps, exactly the resolution times 4
+    (0.33 * PS, 0.8 * PS),      # just past it, the next power of two
+    (0.05 * PS, 0.2 * PS),      # never under twice the resolution
+    (40 * PS, 1.6 * PS)])       # never over the kind's default
+def test_first_step_is_a_power_of_two_of_the_resolution_over_the_worst_recent_miss(miss, step):
+    j = job("b")
+    j.misses["plane"] += [0.01 * PS, miss]
+    assert j.first_step("plane") == pytest.approx(step)
+    j.misses["plane"] = [miss, 0.01 * PS]
+    assert j.first_step("plane") == pytest.approx(step)
+
+
+def test_first_step_reads_only_the_last_six_misses():
+    j = job("a")
+    j.misses["lookup"] = [3.0 * PS] + [0.1 * PS] * 6
+    assert j.first_step("lookup") == pytest.approx(0.2 * PS)
+    j.forget()
+    assert j.misses["lookup"] == [] and j.slope is None

@@ -91,3 +91,44 @@ def test_bisection_step_count_for_method_a():
     result = search.least_passing(probe, 50 * PS, 10 * PS, 0.1 * PS, 12, 20, illinois=None)
     assert ROOT <= result.value <= ROOT + 0.1 * PS
     assert len(calls) <= 14
+
+
+def test_newton_step_from_a_known_slope_brackets_in_two_runs():
+    calls = []
+    slope = (shifted(ROOT + 0.5 * PS) - shifted(ROOT - 0.5 * PS)) / (1 * PS)
+    result = search.least_passing(probe_for(shifted, calls), ROOT - 3 * PS, 1.6 * PS, 0.1 * PS, 12, 20,
+                                  slope=slope)
+    assert ROOT <= result.value <= ROOT + 0.1 * PS
+    first, second = calls[:2]
+    assert first < ROOT < second
+    assert len(calls) <= 5
+    assert result.slope < 0
+
+
+def test_newton_step_is_skipped_without_a_slope_or_for_method_a():
+    for illinois, slope in ((True, None), (None, -1.0)):
+        calls = []
+        search.least_passing(probe_for(shifted, calls), ROOT - 3 * PS, 1.6 * PS, 0.1 * PS, 12, 20,
+                             illinois=illinois, slope=slope)
+        assert calls[1] == pytest.approx(ROOT - 3 * PS + 1.6 * PS)
+
+
+def test_aimed_illinois_closes_a_straight_line_in_two_runs_after_the_bracket():
+    # a straight line lets the secant land on the root, so the two aimed runs straddle it
+    calls = []
+
+    def probe(x):
+        calls.append(x)
+        return x >= ROOT, (ROOT - x) * 1e3
+
+    value = search.narrow(probe, (60 * PS, (ROOT - 60 * PS) * 1e3), (80 * PS, (ROOT - 80 * PS) * 1e3),
+                          0.1 * PS, 20, [])
+    assert ROOT <= value <= ROOT + 0.1 * PS
+    assert len(calls) == 2
+
+
+def test_slope_of_needs_two_settled_runs_apart():
+    assert search.slope_of([(1.0, False, None), (2.0, True, -1.0)], 0.1) is None
+    assert search.slope_of([(1.0, False, 1.0), (1.01, True, -1.0)], 0.1) is None
+    assert search.slope_of([(1.0, False, 1.0), (3.0, True, -1.0)], 0.1) == pytest.approx(-1.0)
+    assert search.slope_of([(3.0, True, -1.0), (1.0, False, 1.0)], 0.1) == pytest.approx(-1.0)

@@ -2,6 +2,8 @@
 
 import math
 import re
+from collections import Counter
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -132,6 +134,10 @@ class Bench:
         self.session = Session()
         self.simulations = 0
         self.hits = 0
+        self.time_points = 0
+        # transients by what they were run for, such as "b pair/search"
+        self.ledger = Counter()
+        self.purposes = []
 
     def render(self, params):
         sources = [{"net": port.lower(), "points": self.points[port]} for port in self.inputs]
@@ -168,6 +174,15 @@ class Bench:
         rising = active == self.storage.clock_high
         return waveform.edge(self.corner.thresholds, time, slew, rising)
 
+    @contextmanager
+    def charged(self, purpose):
+        """Books the transients run inside to purpose, under any purpose already open."""
+        self.purposes.append(purpose)
+        try:
+            yield
+        finally:
+            self.purposes.pop()
+
     def simulate(self, params, stop, names, measure):
         """Cached run; measure turns the vectors into a small record. A stop of None asks for the operating point."""
         deck = self.render({name: (f"{value:.9g}" if isinstance(value, float) else value)
@@ -186,6 +201,8 @@ class Bench:
         else:
             result = session.transient(params, 1 * PS, stop, self.max_step, names)
             self.simulations += 1
+            self.ledger["/".join(self.purposes) or "other"] += 1
+            self.time_points += len(result.vectors.get("time", ()))
         if result.converged:
             record = measure(result.vectors)
             record["converged"] = True
@@ -349,7 +366,8 @@ class ConstraintBench(Bench):
             if not start.get("converged"):
                 raise BenchError("operating point failed: " + "; ".join(start.get("messages", [])))
             params.update({f"ic{k}": level for k, level in enumerate(start["levels"])})
-            record = self.simulate(params, layout.ready, self.initial, self.levels)
+            with self.charged("prior state"):
+                record = self.simulate(params, layout.ready, self.initial, self.levels)
             if not record.get("converged"):
                 raise BenchError("prior-state run did not converge: " + "; ".join(record.get("messages", [])))
             q = record["levels"][-1]

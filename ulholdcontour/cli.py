@@ -110,7 +110,8 @@ def table_job(args):
             "entries": len(entries),
             "runs_per_entry": runs / (len(entries) * len(jobs)),
             "transients_per_entry": bench.simulations / (len(entries) * len(jobs)),
-            "simulations": bench.simulations, "cache_hits": bench.hits})
+            "simulations": bench.simulations, "cache_hits": bench.hits,
+            "time_points": bench.time_points, "transients_by": dict(bench.ledger)})
     except methods.EntryFailed as error:
         result["failed"] = str(error)
     result["seconds"] = round(time.time() - started, 1)
@@ -201,7 +202,8 @@ def contour_job(args):
             "collapsed": sum(item.collapsed for item in written),
             "runs_per_contour": sum(item.runs for item in written) / len(written),
             "entries": len(written), "workers": workers,
-            "simulations": runner.simulations, "cache_hits": runner.hits})
+            "simulations": runner.simulations, "cache_hits": runner.hits,
+            "time_points": runner.time_points, "transients_by": dict(runner.ledger)})
     except (methods.EntryFailed, contour.ContourError) as error:
         result["failed"] = str(error)
     finally:
@@ -573,6 +575,10 @@ class Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv[:1] == ["speed"]:
+        from . import speed
+        return speed.main(argv[1:])
     commands = {
         "table": (table_job, ("cell", "corner", "method", "pin", "kind", "edge", "out")),
         "entry": (entry_job, ("cell", "corner", "method", "pin", "kind", "edge",

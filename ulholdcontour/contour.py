@@ -2,6 +2,7 @@
 
 import math
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 
 from . import search, states, unseen
@@ -147,7 +148,8 @@ class PairJob:
     def limit(self, which, data_slew, clock_slew, guess):
         """Method b's setup (which 0) or hold (1) entry, from a guess looked up in a table or None."""
         job = (self.setup_job, self.hold_job)[which]
-        return job.entry(data_slew, clock_slew, guess, "lookup").value
+        with self.bench.charged("b pair"):
+            return job.entry(data_slew, clock_slew, guess, "lookup").value
 
     def prepare(self, data_slew, clock_slew):
         key = (data_slew, clock_slew)
@@ -159,7 +161,8 @@ class PairJob:
         reference, far, layout = self.prepare(data_slew, clock_slew)
         if setup >= 2 * far or hold >= 2 * far:
             raise EntryFailed("contour point lies beyond the far values")
-        outcome = self.setup_job.run(data_slew, clock_slew, setup, hold, layout)
+        with self.bench.charged("contour"):
+            outcome = self.setup_job.run(data_slew, clock_slew, setup, hold, layout)
         passes, distance = self.setup_job.judge(outcome, reference)
         if self.latch and passes:
             if outcome.held is None:
@@ -442,7 +445,8 @@ def run_task(tracer, task):
     worker's bench.
     """
     points, axes, hints, context, own = task
-    before = (tracer.bench.simulations, tracer.bench.hits)
+    bench = tracer.bench
+    before = (bench.simulations, bench.hits, bench.time_points, Counter(bench.ledger))
     # each task starts afresh, so that its results never hang on which worker ran it
     tracer.forget()
     known = dict(context)
@@ -459,7 +463,10 @@ def run_task(tracer, task):
             found[(x, y)] = done
         else:
             known[(x, y)] = found[(x, y)] = tracer.entry(x, y, predict, own)
-    return found, tracer.bench.simulations - before[0], tracer.bench.hits - before[1]
+    ledger = Counter(bench.ledger)
+    ledger.subtract(before[3])
+    return (found, bench.simulations - before[0], bench.hits - before[1],
+            bench.time_points - before[2], +ledger)
 
 
 class Runner:
@@ -473,7 +480,8 @@ class Runner:
         self.tracer = tracer
         self.factory, self.spec, self.workers = factory, spec, workers
         self.pool = None
-        self.simulations = self.hits = 0
+        self.simulations = self.hits = self.time_points = 0
+        self.ledger = Counter()
 
     def map(self, tasks):
         if self.workers <= 1 or len(tasks) <= 1:
@@ -488,10 +496,12 @@ class Runner:
                                                 initargs=(self.factory, self.spec, counter))
             results = list(self.pool.map(_run, tasks))
         found = {}
-        for contours, simulations, hits in results:
+        for contours, simulations, hits, points, ledger in results:
             found.update(contours)
             self.simulations += simulations
             self.hits += hits
+            self.time_points += points
+            self.ledger.update(ledger)
         return found
 
     def close(self):

@@ -76,18 +76,20 @@ class TableJob:
         th = self.bench.corner.thresholds
         far = self.far(data_slew, clock_slew)
         estimate = self.references.get(clock_slew)
-        if estimate is None:
-            first = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far,
-                                      2 * NS + 4 * th.ramp(clock_slew, True))
-            estimate = self._far_delay(data_slew, clock_slew, far, first)
-        window = max(2 * NS, 4 * estimate)
-        layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, window)
-        delay = self._far_delay(data_slew, clock_slew, far, layout)
-        if 4 * delay > window * (1 + 1e-6):
-            layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, 4 * delay)
+        with self.bench.charged("reference"):
+            if estimate is None:
+                first = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far,
+                                          2 * NS + 4 * th.ramp(clock_slew, True))
+                estimate = self._far_delay(data_slew, clock_slew, far, first)
+            window = max(2 * NS, 4 * estimate)
+            layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, window)
             delay = self._far_delay(data_slew, clock_slew, far, layout)
+            if 4 * delay > window * (1 + 1e-6):
+                layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, 4 * delay)
+                delay = self._far_delay(data_slew, clock_slew, far, layout)
         self.references.setdefault(clock_slew, delay)
-        doubled = self._far_delay(data_slew, clock_slew, 2 * far, layout)
+        with self.bench.charged("self-check"):
+            doubled = self._far_delay(data_slew, clock_slew, 2 * far, layout)
         if abs(doubled - delay) >= self.settings.self_check:
             raise EntryFailed(f"reference delay moved {abs(doubled - delay) / PS:.3f} ps "
                               f"with far values doubled")
@@ -156,10 +158,11 @@ class TableJob:
             guess, kind = 0.0, None
         step = self.first_step(kind)
         try:
-            result = search.least_passing(
-                probe, guess, step, self.settings.resolution,
-                self.settings.bracket_steps, self.settings.narrow_steps,
-                illinois=True if self.method == "b" else None, slope=self.slope)
+            with self.bench.charged("search"):
+                result = search.least_passing(
+                    probe, guess, step, self.settings.resolution,
+                    self.settings.bracket_steps, self.settings.narrow_steps,
+                    illinois=True if self.method == "b" else None, slope=self.slope)
         except search.SearchFailed as error:
             raise EntryFailed(str(error)) from error
         if result.value >= 2 * far:
@@ -221,6 +224,7 @@ class WorstOverStates:
             raise ValueError("side states of different tables")
         self.jobs = list(jobs)
         self.method, self.pin, self.table = first.method, first.pin, first.table
+        self.bench = first.bench
         self.own_tables = [None] * len(jobs)
 
     def combine(self, entries):
@@ -257,15 +261,18 @@ def characterise(job, data_slews, clock_slews, limit, rounds):
     misses after the last round is returned with passed False.
     """
     data_slews, clock_slews = list(data_slews), list(clock_slews)
+    bench = job.bench
     known = {}
     for round_number in range(rounds + 1):
-        values, known = job.grid(data_slews, clock_slews, known)
+        with bench.charged(f"round {round_number} grid"):
+            values, known = job.grid(data_slews, clock_slews, known)
         table = Table(data_slews, clock_slews, values)
         measured = []
-        for x, y in unseen.centres(data_slews, clock_slews):
-            if (x, y) not in known:
-                known[(x, y)] = job.entry(x, y, table.lookup(x, y), "lookup")
-            measured.append((x, y, known[(x, y)].value))
+        with bench.charged(f"round {round_number} centres"):
+            for x, y in unseen.centres(data_slews, clock_slews):
+                if (x, y) not in known:
+                    known[(x, y)] = job.entry(x, y, table.lookup(x, y), "lookup")
+                measured.append((x, y, known[(x, y)].value))
         records = unseen.errors(table, measured)
         verdict = unseen.judge(records, limit)
         print(f"{job.method} {job.pin} {' '.join(job.table)}: round {round_number}, "
