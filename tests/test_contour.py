@@ -120,14 +120,14 @@ def test_every_root_passes_and_falls_short_within_the_resolution():
         assert not job.probe(0, 0, *contour.point(found.corner, ray.angle, ray.root - 0.1 * PS))[0]
 
 
-def test_warm_start_stays_within_thirty_runs():
+def test_warm_start_stays_within_twenty_runs():
     k = (25 * PS) ** 2
     table, bench = tracer(((60 * PS, -20 * PS), k, 1.5))
     first = table.entry(0.01e-9, 0.01e-9)
     table.jobs[0].k = k * 1.1
     second = table.entry(0.02e-9, 0.01e-9, predict=lambda angle, state: (first.root(angle), 0.03))
-    assert second.runs <= 30
-    assert second.runs < first.runs
+    assert first.runs <= 30
+    assert second.runs <= 20
 
 
 def test_collapsed_pair_is_its_own_knee():
@@ -316,3 +316,30 @@ def test_a_pool_of_workers_gives_the_serial_tables():
     assert np.array_equal(pooled[0].values, serial[0].values)
     assert np.array_equal(pooled[1].values, serial[1].values)
     assert runner.simulations > 0
+
+
+def test_knee_ray_guess_from_the_three_nearest_rays():
+    # a parabola in the angle is met exactly, inside and just past the outer ray
+    rays = [(angle, (100 + 0.02 * (angle - 40) ** 2) * PS) for angle in contour.ANGLES]
+    for angle in (37.0, 52.5, 80.0):
+        assert contour.through_nearest(angle, rays) == pytest.approx((100 + 0.02 * (angle - 40) ** 2) * PS)
+    assert contour.through_nearest(80.0, list(reversed(rays))) == contour.through_nearest(80.0, rays)
+
+
+def test_knee_ray_guess_stays_within_a_factor_of_two_of_the_nearest_root():
+    # the parabola through these would give -18.75 ps at 82.5 and 20.6 ps at 100 degrees
+    falling = [(45.0, 200 * PS), (60.0, 90 * PS), (75.0, 10 * PS)]
+    assert contour.through_nearest(82.5, falling) == pytest.approx(5 * PS)
+    rising = [(45.0, 1 * PS), (60.0, 1 * PS), (75.0, 5 * PS)]
+    assert contour.through_nearest(100.0, rising) == pytest.approx(10 * PS)
+    assert contour.through_nearest(50.0, [(45.0, 30 * PS)]) == 30 * PS
+
+
+def test_slope_comes_from_the_nearest_solved_ray():
+    table, _ = tracer(((60 * PS, -20 * PS), (25 * PS) ** 2, 1.0))
+    assert table.slope_at(45.0) is None
+    table.slopes = {30.0: -1.0, 60.0: -2.0}
+    assert table.slope_at(20.0) == -1.0 and table.slope_at(70.0) == -2.0
+    assert table.slope_at(45.0) == -1.0
+    table.forget()
+    assert table.slope_at(45.0) is None

@@ -357,6 +357,9 @@ class ConstraintBench(Bench):
         the charge that the prior cycle left for nanoseconds, and a DC solution
         alone moved clock-to-Q by 0.4 ps, so their voltages are carried over.
         """
+        # up to `ready` only a preamble moves a pin at the data slew, so most entries share one run
+        if not test.preamble:
+            data_slew = 10 * PS
         key = (repr(test), data_slew, clock_slew)
         if key not in self.snapshots:
             layout = self.layout(test, data_slew, clock_slew, 2 * NS, 1 * NS, 1 * NS, mode="cycle")
@@ -370,9 +373,12 @@ class ConstraintBench(Bench):
                 record = self.simulate(params, layout.ready, self.initial, self.levels)
             if not record.get("converged"):
                 raise BenchError("prior-state run did not converge: " + "; ".join(record.get("messages", [])))
+            # an open latch follows the pin's start level, a flip-flop holds the prior Q
+            expected = (self.storage.next_value({**test.levels, test.pin: test.start})
+                        if self.storage.latch else test.prior)
             q = record["levels"][-1]
-            if abs(q - test.prior) > SETTLED:
-                raise BenchError(f"prior-state run left Q at {q:.2f} of the supply, not {test.prior}")
+            if abs(q - expected) > SETTLED:
+                raise BenchError(f"prior-state run left Q at {q:.2f} of the supply, not {expected}")
             self.snapshots[key] = {f"ic{k}": level for k, level in enumerate(record["levels"])}
         return self.snapshots[key]
 

@@ -60,6 +60,21 @@ def knee_angle(rays):
     return min(max(-slope / (2 * bend), KNEE_RANGE[0]), KNEE_RANGE[1])
 
 
+def through_nearest(angle, rays):
+    """Root at angle from a parabola through the three solved rays nearest it, a line through two."""
+    nearest = sorted(rays, key=lambda ray: (abs(ray[0] - angle), ray[0]))[:3]
+    total = 0.0
+    for i, (a_i, r_i) in enumerate(nearest):
+        weight = 1.0
+        for j, (a_j, _) in enumerate(nearest):
+            if j != i:
+                weight *= (angle - a_j) / (a_i - a_j)
+        total += weight * r_i
+    # a parabola carried past the outer rays may swing wide, so stay near the nearest root
+    closest = nearest[0][1]
+    return min(max(total, 0.5 * closest), 2.0 * closest)
+
+
 def worst_pair(contours):
     """(contour index, state index, optimism) where method b's pair is most optimistic.
 
@@ -196,14 +211,20 @@ class ContourTable:
         # every value that method b's job measured, on its grid or at its unseen centres
         self.b_measured = list(b_measured or [({}, {})] * len(jobs))
         self.found_limits = {}
-        self.slope = None
+        self.slopes = {}
 
     def runs(self):
         return self.bench.simulations + self.bench.hits
 
+    def slope_at(self, angle):
+        """The last slope found on the ray nearest this angle, or None."""
+        if not self.slopes:
+            return None
+        return self.slopes[min(self.slopes, key=lambda known: (abs(known - angle), known))]
+
     def forget(self):
         """Drops the slopes and misses learnt so far."""
-        self.slope = None
+        self.slopes = {}
         for job in self.jobs:
             for table_job in (job.setup_job, job.hold_job):
                 table_job.forget()
@@ -269,11 +290,11 @@ class ContourTable:
                     continue
                 guess = best + step
             try:
-                value, slope = ray_root(probe, guess, step, self.slope, self.settings)
+                value, slope = ray_root(probe, guess, step, self.slope_at(angle), self.settings)
             except search.SearchFailed as error:
                 raise EntryFailed(f"ray at {angle:g} degrees: {error}") from error
             if slope is not None and slope < 0:
-                self.slope = slope
+                self.slopes[angle] = slope
             best, setter = value, number
         return best, setter
 
@@ -303,8 +324,7 @@ class ContourTable:
             if above == below:
                 guess = roots[below][0]
             else:
-                share = (knee - below) / (above - below)
-                guess = roots[below][0] + share * (roots[above][0] - roots[below][0])
+                guess = through_nearest(knee, [(angle, root) for angle, (root, _) in roots.items()])
             roots[knee] = self.envelope_root(data_slew, clock_slew, corner, knee, order,
                                              guess, max(0.5 * PS, 0.02 * guess))
 

@@ -26,8 +26,9 @@ def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
     """Walks out from guess by doubling steps until a pass and a fail are known.
 
     Where the first run settles and a negative slope of the distance is known,
-    one Newton step carried a fifth past its estimate usually lands across the
-    limit, so the bracket forms in two runs.
+    one Newton step aimed just past its estimate (a tenth of the step, or four
+    tenths of the resolution) usually lands across the limit and close to it,
+    so the bracket forms in two runs and one more can close it.
     """
     passes, distance = probe(guess)
     trace.append((guess, passes, distance))
@@ -35,7 +36,7 @@ def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
     x = guess
     if distance is not None and slope is not None and slope < 0 and resolution:
         move = -distance / slope
-        move = 1.2 * move + math.copysign(resolution, move)
+        move = move + math.copysign(max(0.4 * resolution, 0.1 * abs(move)), move)
         # a flat stretch of the curve would send the step far out, past the far values
         reach = max(4 * step, 0.25 * abs(guess))
         move = min(max(move, -reach), reach)
@@ -59,13 +60,14 @@ def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
     return ends[False], ends[True]
 
 
-def narrow(probe, failing, passing, resolution, steps, trace, illinois=True):
+def narrow(probe, failing, passing, resolution, steps, trace, illinois=True, moved=None):
     """Closes the bracket to resolution; Illinois where both ends settle.
 
     illinois=None bisects throughout (method a); False is plain regula falsi,
     kept only to show in tests why it is not used. Illinois aims each run
     four tenths of the resolution past its estimate, away from the end that
-    moved last, so that a good estimate closes the bracket in two runs.
+    moved last ("failing" or "passing", moved names it for the first run), so
+    that a good estimate closes the bracket in two runs.
     """
     (a, fa), (b, fb) = failing, passing
     kept = None
@@ -75,7 +77,7 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True):
         if illinois is not None and fa is not None and fb is not None and fa != fb:
             x = (a * fb - b * fa) / (fb - fa)
             if illinois:
-                toward = {"failing": a, "passing": b}.get(kept)
+                toward = {"passing": a, "failing": b}.get(moved)
                 if toward is not None:
                     x += math.copysign(0.4 * resolution, toward - x)
                 low, high = min(a, b), max(a, b)
@@ -88,12 +90,12 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True):
             b, fb = x, fx
             if kept == "failing" and illinois and fa is not None:
                 fa /= 2
-            kept = "failing"
+            kept, moved = "failing", "passing"
         else:
             a, fa = x, fx
             if kept == "passing" and illinois and fb is not None:
                 fb /= 2
-            kept = "passing"
+            kept, moved = "passing", "failing"
     if abs(b - a) <= resolution:
         return b
     raise SearchFailed(f"bracket {a:.6g}..{b:.6g} still open after {steps} steps")
@@ -112,5 +114,6 @@ def least_passing(probe, guess, step, resolution, bracket_steps, narrow_steps, i
     trace = []
     failing, passing = find_bracket(probe, guess, step, bracket_steps, trace,
                                     slope if illinois else None, resolution)
-    value = narrow(probe, failing, passing, resolution, narrow_steps, trace, illinois)
+    moved = "passing" if trace[-1][1] else "failing"
+    value = narrow(probe, failing, passing, resolution, narrow_steps, trace, illinois, moved)
     return Result(value, (failing[0], passing[0]), len(trace), trace, slope_of(trace, resolution))
