@@ -183,16 +183,15 @@ def test_a_state_that_passes_at_the_corner_sets_no_ray():
 
 @pytest.mark.parametrize("values", [(3.0, 7.0), (7.0, 3.0)])
 def test_worst_pair_in_both_orders(values):
-    contours = [SimpleNamespace(own=[], optimism=value * PS) for value in values]
+    contours = [SimpleNamespace(state_optimism=[], optimism=value * PS) for value in values]
     at, state, optimism = contour.worst_pair(contours)
     assert at == values.index(7.0) and state == 0 and optimism == 7.0 * PS
 
 
 @pytest.mark.parametrize("values", [(3.0, 7.0), (7.0, 3.0)])
-def test_worst_pair_looks_at_every_own_state(values):
-    own = [SimpleNamespace(optimism=value * PS) for value in values]
-    contours = [SimpleNamespace(own=[SimpleNamespace(optimism=5 * PS)] * 2, optimism=5 * PS),
-                SimpleNamespace(own=own, optimism=4 * PS)]
+def test_worst_pair_looks_at_every_state(values):
+    contours = [SimpleNamespace(state_optimism=[5 * PS, 5 * PS], optimism=5 * PS),
+                SimpleNamespace(state_optimism=[value * PS for value in values], optimism=7 * PS)]
     assert contour.worst_pair(contours) == (1, values.index(7.0), 7.0 * PS)
 
 
@@ -200,7 +199,31 @@ def test_worst_pair_refuses_nothing_and_nan():
     with pytest.raises(contour.ContourError):
         contour.worst_pair([])
     with pytest.raises(ValueError):
-        contour.worst_pair([SimpleNamespace(own=[], optimism=float("nan"))])
+        contour.worst_pair([SimpleNamespace(state_optimism=[], optimism=float("nan"))])
+
+
+def root_from(written, own, k):
+    """45 degree distance from the written pair to the hyperbola (s - s0)(h - h0) = k, by hand."""
+    dx, dy = written[0] - own[0], written[1] - own[1]
+    u = (-(dx + dy) + math.sqrt((dx + dy) ** 2 - 4 * (dx * dy - k))) / 2
+    return u * math.sqrt(2)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_state_optimism_is_taken_from_the_written_pair(order):
+    # review finding 21: corners (130, -60) and (120, -55) ps; the written pair is (130, -55)
+    k = (25 * PS) ** 2 / 2
+    states = [((130 * PS, -60 * PS), k, 1.0), ((120 * PS, -55 * PS), k, 1.0)]
+    table, _ = tracer(*(states[i] for i in order))
+    found = table.entry(0.01e-9, 0.01e-9)
+    assert found.corner == (130 * PS, -55 * PS)
+    expected = [root_from(found.corner, states[i][0], k) for i in order]
+    assert found.state_optimism == pytest.approx(expected, abs=0.15 * PS)
+    assert found.optimism == pytest.approx(max(expected), abs=0.15 * PS)
+    # from each state's own corner both would read 25 ps, which no written pair gives up
+    assert max(expected) < 22 * PS
+    at, state, optimism = contour.worst_pair([found])
+    assert state == order.index(0) and optimism == max(found.state_optimism)
 
 
 class LatchStub:
@@ -343,3 +366,24 @@ def test_slope_comes_from_the_nearest_solved_ray():
     assert table.slope_at(45.0) == -1.0
     table.forget()
     assert table.slope_at(45.0) is None
+
+
+class GrowingPair(SlewPair):
+    """A second state whose contour outgrows the first at large data slews."""
+
+    def at(self, data_slew, clock_slew):
+        self.limits = (40 * PS + 0.06 * data_slew, -25 * PS + 0.02 * clock_slew)
+        self.k = (15 * PS + 0.02 * data_slew) ** 2
+
+
+def test_own_contours_only_where_the_report_plots():
+    bench = Counter()
+    runner = contour.Runner(contour.ContourTable([SlewPair(bench), GrowingPair(bench)]))
+    setup, hold, records, verdicts, known = contour.characterise(runner, SLEWS, SLEWS, 5 * PS, 0)
+    grid = [(x, y) for x in SLEWS for y in SLEWS]
+    at, state, optimism = contour.worst_pair([known[key] for key in grid])
+    assert grid[at] != grid[0]
+    assert {key for key, found in known.items() if found.own} == {grid[0], grid[at]}
+    for key in grid:
+        assert len(known[key].state_optimism) == 2
+        assert known[key].optimism == pytest.approx(max(known[key].state_optimism), abs=0.15 * PS)

@@ -78,13 +78,13 @@ def through_nearest(angle, rays):
 def worst_pair(contours):
     """(contour index, state index, optimism) where method b's pair is most optimistic.
 
-    Every state's own contour counts; the first wins a tie and a missing
-    figure fails.
+    Each state's figure is the 45 degree ray from the written pair to its own
+    contour; the first wins a tie and a missing figure fails.
     """
     candidates = []
     for number, contour in enumerate(contours):
-        for state, own in enumerate(contour.own or [contour]):
-            candidates.append((number, state, own.optimism))
+        for state, optimism in enumerate(contour.state_optimism or [contour.optimism]):
+            candidates.append((number, state, optimism))
     if not candidates:
         raise ContourError("no contours")
     index, value = states.worst(optimism for _, _, optimism in candidates)
@@ -112,6 +112,8 @@ class Contour:
     runs: int
     limit_runs: int = 0
     own: list = field(default_factory=list)
+    # each state's 45 degree root from the written pair's corner, where there are several
+    state_optimism: list = field(default_factory=list)
 
     @property
     def setup(self):
@@ -136,6 +138,8 @@ class Contour:
                 "limit_runs": self.limit_runs}
         if self.own:
             data["own"] = [own.as_json(grid) for own in self.own]
+        if self.state_optimism:
+            data["state_optimism"] = list(self.state_optimism)
         return data
 
 
@@ -276,9 +280,13 @@ class ContourTable:
             return guess, max(1 * PS, 0.1 * guess)
         return 20 * PS, 10 * PS
 
-    def envelope_root(self, data_slew, clock_slew, corner, angle, order, guess, step):
-        """Greatest of the states' least passing distances along one ray."""
-        best, setter = None, None
+    def envelope_root(self, data_slew, clock_slew, corner, angle, order, guess, step, every=False):
+        """Greatest of the states' least passing distances along one ray, and the state that set it.
+
+        With every, each state's own root is solved too and returned by state;
+        otherwise a state that passes at the greatest so far is only probed there.
+        """
+        best, setter, found = None, None, {}
         for number in order:
             job = self.jobs[number]
 
@@ -286,29 +294,36 @@ class ContourTable:
                 return job.probe(data_slew, clock_slew, *point(corner, angle, distance))
 
             if best is not None:
-                if probe(best)[0]:
+                if not every and probe(best)[0]:
                     continue
-                guess = best + step
+                guess = best if every else best + step
             try:
                 value, slope = ray_root(probe, guess, step, self.slope_at(angle), self.settings)
             except search.SearchFailed as error:
                 raise EntryFailed(f"ray at {angle:g} degrees: {error}") from error
             if slope is not None and slope < 0:
                 self.slopes[angle] = slope
-            best, setter = value, number
-        return best, setter
+            found[number] = value
+            if best is None or value > best:
+                best, setter = value, number
+        return best, setter, found
 
     def trace(self, data_slew, clock_slew, corner, members, predict):
         """Rays and knee of the contour of the given states from one corner."""
         failing = [number for number in members
                    if not self.jobs[number].probe(data_slew, clock_slew, *corner)[0]]
+        # a state that passes at the corner gives up nothing along the 45 degree ray
+        state_roots = {number: 0.0 for number in members}
         if not failing:
-            return True, [], tuple(corner), None, 0.0
+            return True, [], tuple(corner), None, 0.0, state_roots
 
         roots, order = {}, list(failing)
         for angle in ANGLES:
             guess, step = self.ray_guess(angle, roots, predict)
-            roots[angle] = self.envelope_root(data_slew, clock_slew, corner, angle, order, guess, step)
+            *roots[angle], found = self.envelope_root(data_slew, clock_slew, corner, angle, order, guess, step,
+                                                      every=angle == 45.0 and len(order) > 1)
+            if angle == 45.0:
+                state_roots.update(found)
             setter = roots[angle][1]
             order = [setter] + [number for number in order if number != setter]
 
@@ -326,12 +341,12 @@ class ContourTable:
             else:
                 guess = through_nearest(knee, [(angle, root) for angle, (root, _) in roots.items()])
             roots[knee] = self.envelope_root(data_slew, clock_slew, corner, knee, order,
-                                             guess, max(0.5 * PS, 0.02 * guess))
+                                             guess, max(0.5 * PS, 0.02 * guess))[:2]
 
         # the pair is the knee ray's point, even where a solved ray lies a hair lower,
         # so that the written pair moves smoothly with the slews
         rays = [Ray(angle, root, setter) for angle, (root, setter) in sorted(roots.items())]
-        return False, rays, point(corner, knee, roots[knee][0]), knee, roots[45.0][0]
+        return False, rays, point(corner, knee, roots[knee][0]), knee, roots[45.0][0], state_roots
 
     def entry(self, data_slew, clock_slew, predict=None, own=False):
         """Envelope contour at one entry; predict(angle, state) guesses a root, state None the envelope's."""
@@ -342,10 +357,12 @@ class ContourTable:
 
         before = self.runs()
         envelope = (lambda angle: predict(angle, None)) if predict else None
-        collapsed, rays, knee, angle, optimism = self.trace(
+        collapsed, rays, knee, angle, optimism, state_roots = self.trace(
             data_slew, clock_slew, corner, range(len(self.jobs)), envelope)
         contour = Contour(data_slew, clock_slew, corner, collapsed, rays, knee, angle, optimism,
                           limits, self.runs() - before, limit_runs)
+        if len(self.jobs) > 1:
+            contour.state_optimism = [state_roots[number] for number in range(len(self.jobs))]
         if own and len(self.jobs) > 1:
             contour.own = [self.own_contour(data_slew, clock_slew, number, limits[number], predict)
                            for number in range(len(self.jobs))]
@@ -357,7 +374,7 @@ class ContourTable:
     def own_contour(self, data_slew, clock_slew, number, limits, predict):
         before = self.runs()
         own = (lambda angle: predict(angle, number)) if predict else None
-        collapsed, rays, knee, angle, optimism = self.trace(data_slew, clock_slew, limits, [number], own)
+        collapsed, rays, knee, angle, optimism, _ = self.trace(data_slew, clock_slew, limits, [number], own)
         rays = [Ray(ray.angle, ray.root, number) for ray in rays]
         return Contour(data_slew, clock_slew, tuple(limits), collapsed, rays, knee, angle, optimism,
                        [limits], self.runs() - before)
@@ -615,7 +632,11 @@ def characterise(runner, data_slews, clock_slews, limit, rounds):
         previous = lookup
         data_slews, clock_slews = sorted(new_1), sorted(new_2)
 
-    # each state's own contour at the written grid, for the report, each row started cold
+    # each state's own contour, for the report's plots only: the least slews and the worst pair
     if len(tracer.jobs) > 1:
-        run_grid(runner, data_slews, clock_slews, known, None, True, envelope)
+        grid = [(x, y) for x in data_slews for y in clock_slews]
+        at = worst_pair([known[key] for key in grid])[0]
+        axes = (list(data_slews), list(clock_slews))
+        plotted = sorted({grid[0], grid[at]})
+        known.update(runner.map([([key], axes, {}, {key: known[key]}, True) for key in plotted]))
     return setup, hold, records, verdicts, known
