@@ -294,3 +294,77 @@ The numbers follow the plan's own list.
        the five cells at tt_025C_1v80. Each names only what its build writes,
        so CI and the study run cover it.
 
+
+Findings of the review after the study at tt
+--------------------------------------------
+
+One reviewer read the requirements, the whole plan and its change after the
+study of methods a, b and c at tt, by reading only. The figures in findings 20
+to 22 are the reviewer's arithmetic on model contours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - sdfxtp_2 SCE has four side states. An envelope root must pass in all
+       four and fail in one, so a contour needs at least 34 runs against one
+       target of 20.
+     - serious
+     - Target of 20 runs per contour for one state and 6 more for each
+       further state (26 for two, 38 for four).
+     - The runs per contour of the CI build and of the speed list in
+       reports/runs.md; for four states, a probe of sdfxtp_2 SCE.
+   * - 21
+     - edfxtp_1 DE on model hyperbolas with corners (130, -60) and
+       (120, -55) ps. From each state's own corner the worst optimism reads
+       25.0 ps, but no library writes either corner; the written pair is
+       (130, -55).
+     - serious
+     - Each state's optimism is the 45 degree ray from method b's written
+       pair to its own contour, and the envelope's 45 degree root is the
+       greatest of them. Own contours are traced only where the report plots
+       them.
+     - tests/test_contour.py checks both states' figures against the hand
+       solution in both orders, and that own contours appear only at the
+       least slews and the worst pair's entry.
+   * - 22
+     - dlxtp_1 capturing a 0, s + h at 15 to 60 degrees of (F+30, F, F+0.05,
+       F+1) and (F+30, F, F-0.05, F+1) ps. Parabolas through different rays
+       put the pair at 41.3 and 45 degrees, about 8 ps apart.
+     - serious
+     - One spline through s + h at all five rays, the stated point in a tie
+       band of 1 ps nearest 45 degrees.
+     - Not built yet; it stands on signoff/pending with the latch's misses.
+   * - 23
+     - dfxtp_1 capturing a 1: setup rise misses at a centre while hold fall
+       passes, so only one table would gain the new point and the replay
+       would find no hold partner.
+     - serious
+     - The two tables of a contour share one grid, and a split that either
+       asks for is made in both.
+     - contour.characterise splits both tables of a pair together, and
+       tests/test_replay.py checks that a pair whose partner is missing
+       fails the replay.
+   * - 24
+     - If the netlist helper gave the replay the committed netlist, the
+       feedback fault would move both the value and its replay and go
+       uncaught.
+     - minor
+     - The helper in config.py takes the netlist's folder as a required
+       argument. The replay imports nothing of the characteriser.
+     - tests/test_config.py (no default folder), tests/test_replay.py (the
+       deck includes the extracted folder; importing the replay loads no
+       characteriser module), and the feedback fault in CI.
+   * - 25
+     - A second speed run, or one after `make test`, counts cache hits, and
+       a change of the prior-state start changes every key.
+     - minor
+     - The speed list runs from an empty cache folder of its own.
+     - tests/test_speed.py fills that folder first and finds it empty when
+       the list starts.

@@ -134,19 +134,14 @@ def test_arc_outside_the_cell_list_is_refused(tmp_path, arc):
     assert "delay arc" in line
 
 
-@pytest.mark.parametrize("command", ["table", "capacitance", "reenter"])
-def test_unknown_cell_is_refused(tmp_path, command):
+@pytest.mark.parametrize("field, listing, command", [
+    ("cell", "config/cells.toml", "table"), ("cell", "config/cells.toml", "capacitance"),
+    ("cell", "config/cells.toml", "reenter"), ("corner", "config/corners.toml", "delay"),
+    ("corner", "config/corners.toml", "liberty"), ("corner", "config/corners.toml", "reenter")])
+def test_unknown_cell_or_corner_is_refused(tmp_path, field, listing, command):
+    # reenter reads its cell and corner from the results file
     if command == "reenter":
-        line = refused(tmp_path, command, "nokit", results={"cell": "nokit"})
+        line = refused(tmp_path, command, "nokit", results={field: "nokit"})
     else:
-        line = refused(tmp_path, command, "nokit", {"cell": "nokit"})
-    assert "config/cells.toml" in line
-
-
-@pytest.mark.parametrize("command", ["delay", "liberty", "reenter"])
-def test_unknown_corner_is_refused(tmp_path, command):
-    if command == "reenter":
-        line = refused(tmp_path, command, "nokit", results={"corner": "nokit"})
-    else:
-        line = refused(tmp_path, command, "nokit", {"corner": "nokit"})
-    assert "config/corners.toml" in line
+        line = refused(tmp_path, command, "nokit", {field: "nokit"})
+    assert listing in line

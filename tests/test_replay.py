@@ -481,3 +481,11 @@ def test_replay_holds_our_own_values_and_catches_moved_ones(tmp_path):
     assert moved_run.stdout.strip().splitlines()[-1] == "replay: 2 points, 0 passed, 2 missed"
     assert "passes short in every state" in moved_run.stdout
     assert "fails beyond" in moved_run.stdout
+
+
+def test_pair_whose_partner_is_missing_fails(tmp_path):
+    # the library holds setup at (0.01, 0.01) and (0.01, 0.1225) ns; the contour file only the first
+    contours = tmp_path / "contours"
+    contour_file(contours, index_2=[1e-11], setup_values=[[60e-12]], hold_values=[[-20e-12]])
+    with pytest.raises(ReplayError, match="no value at"):
+        plan_c(tmp_path, contours)

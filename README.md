@@ -30,7 +30,8 @@ make test       # unit and testbench tests, the sample built afresh, signoff, th
 ```
 
 `make venv` builds `.venv` from `/usr/bin/python3.13` (InSpice 1.7 needs Python 3.12 or newer),
-and both commands call it first. `.ci/run` installs what is missing and runs `make test`.
+and both commands call it first. `.ci/run` installs what is missing and runs `make test`, whose
+pytest runs on every core through pytest-xdist, one test file to a worker.
 Spot checks of one table entry take slews in ns, as Liberty does:
 
 ```
@@ -50,11 +51,30 @@ left out. Runs are cached in `build/cache/CELL/CORNER/JOB.jsonl` under a SHA-256
 deck, the netlist, the models, the ngspice version and the run options. Every deck runs with
 `reltol=1e-6` and `trtol=1`. At the default `trtol` of 7, the clock-to-Q delay of edfxtp_1 scattered
 by about 0.1 ps from run to run, which is as large as the reference self-check's limit (probes of
-2026-12-20 in `reports/runs.md`).
+2026-12-20 in `reports/runs.md`). At `reltol=1e-5` the speed list ran faster, but a hold value moved
+by 0.35 ps (probe of 2026-12-21), so the tolerance stays.
+
+The prior state is loaded once for each side state and clock slew, not in every run. One short
+run plays the prior-state clock cycle (a latch: the gate opens) from the DC solution and stops at
+the moment `ready`, when every pin has reached its start level. Every other run of the table then
+starts from those node voltages, given to ngspice as `.ic` on each node inside the cell, with time 0
+standing for `ready`. The `.ic` must hold every node, not only the latches. The stacks of the
+master and slave latches have floating nodes that keep the charge of the prior cycle for
+nanoseconds, and a DC solution steered only by `.nodeset` moved clock-to-Q by 0.4 ps and method b's
+setup by 0.85 ps. With the `.ic` start, the values of the speed list stayed within 0.042 ps of the
+clock-cycle runs, and an edfxtp_1 stay outcome and dlxtp_1's setup and hold within 0.004 ps (probes
+of 2026-12-21). A transient now has about 540 time points instead of 830.
+
+A search starts from its neighbours. Method a bisects from a first step that is the resolution
+times a power of two, sized by how far the last six guesses of the same kind missed (a plane
+through three neighbours, one neighbour, or the last round's table). Method b takes one Newton
+step from its first run, with the slope of the entry before, aimed just past the estimate, and
+then closes the bracket by Illinois, aiming each run 0.04 ps past its estimate away from the end
+that moved last, so that two runs can close a good bracket.
 
 | file | content |
 |---|---|
-| `decks/constraint.sp` | constraint testbench: a prior-state clock cycle (a latch: the gate opens), then the measured edge with a pulse on the constrained pin around it |
+| `decks/constraint.sp` | constraint testbench: every pin at its start level with the cell's nodes from the prior-state run (`.ic`), then the measured edge with a pulse on the constrained pin around it; the prior-state run itself plays a clock cycle (a latch: the gate opens) |
 | `decks/delay.sp` | delay and slew of the clock, clear and latch arcs |
 | `decks/capacitance.sp` | pin capacitance by charge over swing |
 | `config/cells.toml`, `config/corners.toml`, `config/grids.toml` | cells with their constrained pins and delay arcs, corners, grids and search limits |
@@ -143,18 +163,36 @@ where it is greatest.
 Each ray's bracket starts from a prediction out of the finished entries around it (a plane
 through three neighbours, a line in log slew along a row, or the last round's table at a new grid
 point or centre), and from the ray before it, scaled by how far this entry's 45 degree root lay
-from its own prediction. One Newton step from the first run, with the slope of the ray before,
-usually lands across the root, and Illinois closes the bracket as in method b.
+from its own prediction. The knee ray starts from a parabola through the three solved rays
+nearest its angle. One Newton step from the first run, with the slope last found on the nearest
+ray, usually lands just across the root, and Illinois closes the bracket as in method b. Method
+b's values at its own grid points and unseen centres are read from its table job, so a contour
+searches for (s_b, h_b) only where method b never ran.
 
 For a pin with side states the rays start from the greatest s_b and the greatest h_b over the
 states, and each root is the greatest of the states' roots along that ray. The written pair is
 this envelope's knee, because the greatest setup and greatest hold of the states' own knees lie on
-no contour when neither knee dominates. Each state's own contour is traced too, at the written
-grid, for the report and the worst pair. The latch's pair is timed from the D edge, and Q must also
+no contour when neither knee dominates. Each state's optimism is the 45 degree ray from that
+written pair to its own contour, so every state's root is solved along the 45 degree ray, and the
+envelope's root there is the greatest of them. A state's full contour (all rays and its knee) is
+traced only where the report plots it, at the least slews and at the worst pair's entry. The
+latch's pair is timed from the D edge, and Q must also
 keep its new value after GATE falls. Method c's two tables of a pair share one grid and go through
 the unseen-point gate each on its own, every centre traced to its own knee. A contour job runs
 `ULHC_WORKERS` worker processes, each with a session of its own, on the rows and centres of each
 round.
+
+## Speed list
+
+`make speed` (or `.venv/bin/python -m ulholdcontour.cli speed --prior state|cycle`) runs a fixed
+list on dfxtp_1 at tt_025C_1v80 from an empty cache folder of its own (`build/speed/MODE`): the
+least, middle and greatest entry of the start grid for methods a and b on all four tables, and
+method c's two contours at the least slews. It prints the value, search runs, transients, time
+points and seconds per transient of each item, the transients by purpose (prior state, reference,
+self-check, search), and how one run's time points split between the prior state, the lead-in,
+the measured edge and the window after it. The counts are exact. The seconds depend on what else
+the machine is doing, so a change in them is quoted only as a ratio of two lists measured in one
+run. Each table job also writes its transients by purpose and round into its JSON file.
 
 ## Replay
 

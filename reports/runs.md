@@ -5,6 +5,9 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 probe | methods a and b on all four dfxtp_1 tables at tt_025C_1v80, at data and clock slews of (0.01, 0.01), (0.1, 0.3) and (1.5, 1.5) ns, cold searches, three ways: the prior-state clock cycle in every run at reltol 1e-6, the operating point from the cycle's end state (`.ic`) at reltol 1e-6, and the same at reltol 1e-5; on the work tree that became c84cdc7, whose searches were still those of 296a814 | four cores, beside the base build below | 6 min | `.ic` start at 1e-6: every value within 0.042 ps and every reference delay within 0.0053 ps of the clock cycle (48 values); reltol 1e-5: values up to 0.346 ps and reference delays up to 0.0525 ps away, so the tolerance stays at 1e-6 |
+| 2026-12-21 probe | as above for edfxtp_1 DE setup fall (a stay outcome with a preamble, both side states) and dlxtp_1 D setup rise and hold fall (the latch), method b, clock cycle against `.ic` start | one core | 5 min | every value equal to within 0.004 ps and every reference within 0.0012 ps |
+| 2026-12-21 probe | dfxtp_1 method b setup rise at the three points above, prior state by a DC solution steered with `.nodeset` to the cycle's end state | one core | a minute | 0.85 ps from the clock cycle at the least slews (73.302 against 72.457 ps); two floating stack nodes (a_592_47 and a_975_413) held 0.44 and 0.48 of the supply after the cycle and 0.007 and 0.28 in the DC solution, so `.nodeset` was dropped for `.ic` |
 | 2026-12-21 6e66f13 | `.ci/run` on a fresh clone with an empty HOME: 364 tests in 9 min 52 s, dfxtp_1 built afresh with methods a, b and c (method c with four workers a job), the replay (189, 56 and 940 points held), signoff, the planted faults (4 of 4 in 398 s), the pending guard | eight cores, nothing else running | 48 min 20 s | green, ci-a, ci-b, ci-c and faults SIGNOFF PASS; method c's tables as in the 47b3ddd run (+4.32 and +4.85 ps) |
 | 2026-12-20 probe | method c contours of dfxtp_1 at a data slew of 0.01 ns and nine clock slews from 0.01 to 1.5 ns, both captured values, on the work tree before a729d31 with method b's pairs searched afresh | two cores | 4 min | capturing a 1, the knee sat at the 82.5 degree limit up to 0.065 ns, then moved to 75, 70, 57 and 39 degrees and reached the 7.5 degree limit at 1.5 ns, where s + h varied by under 1 ps from 7.5 to 15 degrees; capturing a 0 it stayed between 41 and 48 degrees |
 | 2026-12-20 a729d31 study, stopped | method c in a clone whose build was copied from the 9960a46 study (methods a and b): contour jobs by make with two workers each, cheapest pins first, then `make replay-check` and `signoff run signoff/study-c.toml` for the three cells whose every pin was traced; dfxtp_1's contours copied from the 47b3ddd CI build; `reports/study.md` and `reports/study.json` come from this run | six cores, beside the 47b3ddd CI run, then eight | 143 min of contours, stopped; replay 16 min 30 s on two cores | 8 of 16 pair jobs done (dfxtp_1, dfrtp_4, dlxtp_1, edfxtp_1 D); dfxtp_1 and dfrtp_4 met the unseen-point bound, dlxtp_1 missed by up to 153.09 ps and edfxtp_1 D by up to 8.39 ps; replay 1,820 of 1,820 points; study-c SIGNOFF PASS |
