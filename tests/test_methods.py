@@ -216,3 +216,15 @@ def test_first_step_reads_only_the_last_six_misses():
     assert j.first_step("lookup") == pytest.approx(0.2 * PS)
     j.forget()
     assert j.misses["lookup"] == [] and j.slope is None
+
+
+def test_line_along_the_first_row_and_column_in_log_slew():
+    slews = [0.01e-9, 0.1e-9, 1.0e-9]
+    # equal steps in log slew carry the line on by one step; the row and the column agree
+    assert methods.TableJob.predict([], [10 * PS, 20 * PS], 2, slews[:1], slews)[0] == pytest.approx(30 * PS)
+    assert methods.TableJob.predict([[10 * PS], [20 * PS]], [], 0, slews, slews[:1]) == (pytest.approx(30 * PS), "line")
+    # a step twice as long in log slew carries it twice as far
+    uneven = [0.01e-9, 0.1e-9, 10e-9]
+    assert methods.TableJob.predict([], [10 * PS, 20 * PS], 2, uneven[:1], uneven)[0] == pytest.approx(40 * PS)
+    # without the slews a lone neighbour is all there is
+    assert methods.TableJob.predict([], [10 * PS, 20 * PS], 2) == (20 * PS, "near")

@@ -132,3 +132,19 @@ def test_slope_of_needs_two_settled_runs_apart():
     assert search.slope_of([(1.0, False, 1.0), (1.01, True, -1.0)], 0.1) is None
     assert search.slope_of([(1.0, False, 1.0), (3.0, True, -1.0)], 0.1) == pytest.approx(-1.0)
     assert search.slope_of([(3.0, True, -1.0), (1.0, False, 1.0)], 0.1) == pytest.approx(-1.0)
+
+
+def test_a_bracket_of_the_resolution_closes_despite_rounding_and_one_just_past_does_not():
+    calls = []
+
+    def probe(x):
+        calls.append(x)
+        return x >= ROOT, None
+
+    resolution = 0.1 * PS
+    low = ROOT - 0.05 * PS
+    assert search.narrow(probe, (low, None), (low + resolution * (1 + 1e-9), None), resolution, 20, [],
+                         illinois=None) == low + resolution * (1 + 1e-9)
+    assert calls == []
+    search.narrow(probe, (low, None), (low + resolution * (1 + 1e-5), None), resolution, 20, [], illinois=None)
+    assert len(calls) == 1

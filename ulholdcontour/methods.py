@@ -14,8 +14,9 @@ class EntryFailed(RuntimeError):
 
 
 # first bracket step by where the guess came from, before any miss is known:
-# a plane through three neighbours, one neighbour, the last round's table, none
-FIRST_STEPS = {"plane": 1.6 * PS, "near": 6.4 * PS, "lookup": 3.2 * PS, None: 51.2 * PS}
+# a plane through three neighbours, a line through two, one neighbour, the last
+# round's table, none
+FIRST_STEPS = {"plane": 1.6 * PS, "line": 6.4 * PS, "near": 6.4 * PS, "lookup": 3.2 * PS, None: 51.2 * PS}
 
 
 @dataclass
@@ -183,22 +184,33 @@ class TableJob:
             for j, clock_slew in enumerate(clock_slews):
                 key = (data_slew, clock_slew)
                 if key not in known:
-                    guess, kind = self.predict(values, row, j)
+                    guess, kind = self.predict(values, row, j, data_slews[:i + 1], clock_slews[:j + 1])
                     known[key] = self.entry(data_slew, clock_slew, guess, kind)
                 row.append(known[key].value)
             values.append(row)
         return values, known
 
     @staticmethod
-    def predict(values, row, column):
-        """Start of the search from finished neighbours: a plane through three where it can."""
+    def predict(values, row, column, data_slews=None, clock_slews=None):
+        """Start of the search from finished neighbours: a plane through three where it can,
+        else a line through two along the row or column, in log slew as the grid is geometric."""
         if values and row:
             return row[-1] + values[-1][column] - values[-1][column - 1], "plane"
+        if len(row) >= 2 and clock_slews:
+            return extend(row[-2], row[-1], clock_slews[-3:]), "line"
+        if len(values) >= 2 and data_slews:
+            return extend(values[-2][column], values[-1][column], data_slews[-3:]), "line"
         if row:
             return row[-1], "near"
         if values:
             return values[-1][column], "near"
         return None, None
+
+
+def extend(first, second, slews):
+    """The value at slews[2] on the line through the values at slews[0] and slews[1], in log slew."""
+    share = math.log(slews[2] / slews[1]) / math.log(slews[1] / slews[0])
+    return second + share * (second - first)
 
 
 @dataclass

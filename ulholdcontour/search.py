@@ -70,9 +70,11 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True, mov
     that a good estimate closes the bracket in two runs.
     """
     (a, fa), (b, fb) = failing, passing
+    # halving a bracket of the resolution times a power of two ends a rounding error above it
+    closed = resolution * (1 + 1e-6)
     kept = None
     for _ in range(steps):
-        if abs(b - a) <= resolution:
+        if abs(b - a) <= closed:
             return b
         if illinois is not None and fa is not None and fb is not None and fa != fb:
             x = (a * fb - b * fa) / (fb - fa)
@@ -96,7 +98,7 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True, mov
             if kept == "passing" and illinois and fb is not None:
                 fb /= 2
             kept, moved = "passing", "failing"
-    if abs(b - a) <= resolution:
+    if abs(b - a) <= closed:
         return b
     raise SearchFailed(f"bracket {a:.6g}..{b:.6g} still open after {steps} steps")
 
