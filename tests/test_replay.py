@@ -276,7 +276,7 @@ def test_missing_liberty_fails(tmp_path, capsys):
 
 
 def test_garbled_liberty_fails(tmp_path, capsys):
-    lib = write(tmp_path / "garbled.lib", FIXTURE.read_text().replace('values ("0.04111328125, ', 'values ("'))
+    lib = write(tmp_path / "garbled.lib", FIXTURE.read_text().replace('values ("0.0411, ', 'values ("'))
     code, _ = command(tmp_path, lib=lib)
     assert code == 2 and "1 values for a 1x2 table" in last_line(capsys)
 
@@ -369,7 +369,7 @@ def contour_file(folder, **changes):
 
 
 def method_c_library(tmp_path):
-    text = FIXTURE.read_text().replace("0.04111328125, 0.01416015625", "0.06, 0.03")
+    text = FIXTURE.read_text().replace("0.0411, 0.0142", "0.06, 0.03")
     return write(tmp_path / "c.lib", text)
 
 
@@ -461,7 +461,7 @@ def replayed(folder, lib):
 @pytest.mark.sim
 def test_replay_holds_our_own_values_and_catches_moved_ones(tmp_path):
     moved = write(tmp_path / "moved.lib", FIXTURE.read_text().replace(
-        "0.04111328125, 0.01416015625", "0.04411328125, 0.01116015625"))
+        "0.0411, 0.0142", "0.0441, 0.0112"))
     for name in ("own", "moved"):
         (tmp_path / name).mkdir()
     with ThreadPoolExecutor(max_workers=2) as pool:

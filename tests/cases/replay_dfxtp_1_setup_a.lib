@@ -34,7 +34,7 @@ library ("replay_case_a_tt_025C_1v80") {
         rise_constraint ("constraint_1x2") {
           index_1 ("0.01");
           index_2 ("0.01, 0.12247449");
-          values ("0.04111328125, 0.01416015625");
+          values ("0.0411, 0.0142");
         }
       }
     }
