@@ -45,6 +45,8 @@ class Session:
         self.spice = NgSpiceShared.new_instance()
         self.version = str(self.spice.ngspice_version)
         self.loaded = False
+        # parameter values as the circuit holds them, so that a run alters only what changed
+        self.values = {}
 
     def load(self, deck_text):
         self._command("set ngbehavior=hsa")
@@ -58,6 +60,7 @@ class Session:
         errors = [line for line in self.spice._stderr if not BENIGN.match(line)]
         if errors:
             raise SimulationError("deck did not load:\n" + "\n".join(errors))
+        self.values = {}
         self.loaded = True
 
     def _command(self, text):
@@ -80,11 +83,17 @@ class Session:
                 return run
         return Run({}, False, "gave up", messages)
 
+    def _alter(self, params):
+        for name, value in params.items():
+            text = f"{value:.9g}"
+            if self.values.get(name) != text:
+                self._command(f"alterparam {name}={text}")
+                self.values[name] = text
+
     def operating_point(self, params, names):
         """Node voltages of the DC solution, with any .ic values taken as its first guess."""
         self.spice.clear_output()
-        for name, value in params.items():
-            self._command(f"alterparam {name}={value:.9g}")
+        self._alter(params)
         self._command("reset")
         self.spice.clear_output()
         try:
@@ -105,8 +114,7 @@ class Session:
 
     def _attempt(self, params, step, stop, max_step, method, names):
         self.spice.clear_output()
-        for name, value in params.items():
-            self._command(f"alterparam {name}={value:.9g}")
+        self._alter(params)
         self._command(f"option method={method}")
         self._command("reset")
         self.spice.clear_output()
