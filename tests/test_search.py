@@ -148,3 +148,29 @@ def test_a_bracket_of_the_resolution_closes_despite_rounding_and_one_just_past_d
     assert calls == []
     search.narrow(probe, (low, None), (low + resolution * (1 + 1e-5), None), resolution, 20, [], illinois=None)
     assert len(calls) == 1
+
+
+def test_walk_takes_the_secant_of_two_settled_runs_once_they_are_known():
+    # a stale slope three times too steep leaves the Newton step short; the secant then crosses
+    calls = []
+    slope = 3 * (shifted(ROOT + 0.5 * PS) - shifted(ROOT - 0.5 * PS)) / (1 * PS)
+    result = search.least_passing(probe_for(shifted, calls), ROOT + 6 * PS, 1.6 * PS, 0.1 * PS, 12, 20,
+                                  slope=slope)
+    assert ROOT <= result.value <= ROOT + 0.1 * PS
+    assert calls[0] > calls[1] > ROOT > calls[2]
+    assert len(calls) <= 7
+
+
+def test_newton_from_the_settled_end_where_the_other_did_not_settle():
+    calls = []
+
+    def probe(setup):
+        calls.append(setup)
+        if setup < ROOT:
+            return False, None
+        return True, (ROOT - setup) * 1e3
+
+    value = search.narrow(probe, (ROOT - 4 * PS, None), (ROOT + 3 * PS, -3 * PS * 1e3), 0.1 * PS, 20,
+                          [(ROOT + 5 * PS, True, -5 * PS * 1e3), (ROOT + 3 * PS, True, -3 * PS * 1e3)])
+    assert ROOT <= value <= ROOT + 0.1 * PS
+    assert len(calls) == 2

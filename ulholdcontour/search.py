@@ -23,41 +23,51 @@ class Result:
 
 
 def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
-    """Walks out from guess by doubling steps until a pass and a fail are known.
+    """Walks out from guess until a pass and a fail are known.
 
-    Where the first run settles and a negative slope of the distance is known,
-    one Newton step aimed just past its estimate (a tenth of the step, or four
-    tenths of the resolution) usually lands across the limit and close to it,
-    so the bracket forms in two runs and one more can close it.
+    Where the last run settled and a falling slope of the distance is known
+    (the secant through the last two settled runs, else the slope given), the
+    next run is a Newton step aimed just past its estimate, by a tenth of the
+    move or four tenths of the resolution. It usually lands across the limit
+    and close to it. Elsewhere the walk doubles its step.
     """
     passes, distance = probe(guess)
     trace.append((guess, passes, distance))
     ends = {passes: (guess, distance)}
-    x = guess
-    if distance is not None and slope is not None and slope < 0 and resolution:
-        move = -distance / slope
-        move = move + math.copysign(max(0.4 * resolution, 0.1 * abs(move)), move)
-        # a flat stretch of the curve would send the step far out, past the far values
-        reach = max(4 * step, 0.25 * abs(guess))
-        move = min(max(move, -reach), reach)
-        if (move < 0) == passes:
-            x = guess + move
-            found = probe(x)
-            trace.append((x, *found))
-            ends[found[0]] = (x, found[1])
-            step = max(step, abs(move))
     direction = -1.0 if passes else 1.0
+    # a flat stretch of the curve would send a Newton step far out, past the far values
+    reach = max(4 * step, 0.25 * abs(guess))
+    x, last = guess, distance
     for _ in range(steps):
         if True in ends and False in ends:
             break
-        x = x + direction * step
-        step *= 2
+        move = newton_move(trace, slope, resolution, reach) if last is not None and resolution else None
+        if move is None or (move < 0) != (direction < 0):
+            move = direction * step
+            step *= 2
+        else:
+            step = max(step, abs(move))
+        x = x + move
         found = probe(x)
         trace.append((x, *found))
         ends[found[0]] = (x, found[1])
+        last = found[1]
     if True not in ends or False not in ends:
         raise SearchFailed(f"no bracket within {steps} steps of {guess:.4g}")
     return ends[False], ends[True]
+
+
+def newton_move(trace, slope, resolution, reach):
+    """Move from the last run to just past where the distance reaches zero, or None."""
+    x, _, distance = trace[-1]
+    falling = slope_of(trace[::-1], resolution)
+    if falling is None or falling >= 0:
+        falling = slope
+    if falling is None or falling >= 0:
+        return None
+    move = -distance / falling
+    move += math.copysign(max(0.4 * resolution, 0.1 * abs(move)), move)
+    return min(max(move, -reach), reach)
 
 
 def narrow(probe, failing, passing, resolution, steps, trace, illinois=True, moved=None):
@@ -76,16 +86,23 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True, mov
     for _ in range(steps):
         if abs(b - a) <= closed:
             return b
+        low, high = min(a, b), max(a, b)
+        x = None
         if illinois is not None and fa is not None and fb is not None and fa != fb:
             x = (a * fb - b * fa) / (fb - fa)
-            if illinois:
-                toward = {"passing": a, "failing": b}.get(moved)
-                if toward is not None:
-                    x += math.copysign(0.4 * resolution, toward - x)
-                low, high = min(a, b), max(a, b)
-                x = min(max(x, low + resolution / 2), high - resolution / 2)
-        else:
+        elif illinois and (fa is None) != (fb is None):
+            # one end did not settle: Newton from the other along the settled runs' secant
+            end, distance = (b, fb) if fb is not None else (a, fa)
+            falling = slope_of(trace[::-1], resolution)
+            if falling is not None and falling < 0:
+                x = end - distance / falling
+        if x is None:
             x = (a + b) / 2
+        elif illinois:
+            toward = {"passing": a, "failing": b}.get(moved)
+            if toward is not None:
+                x += math.copysign(0.4 * resolution, toward - x)
+            x = min(max(x, low + resolution / 2), high - resolution / 2)
         passes, fx = probe(x)
         trace.append((x, passes, fx))
         if passes:
