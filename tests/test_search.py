@@ -174,3 +174,39 @@ def test_newton_from_the_settled_end_where_the_other_did_not_settle():
                           [(ROOT + 5 * PS, True, -5 * PS * 1e3), (ROOT + 3 * PS, True, -3 * PS * 1e3)])
     assert ROOT <= value <= ROOT + 0.1 * PS
     assert len(calls) == 2
+
+
+def test_newton_from_the_settled_end_that_lands_outside_the_bracket_bisects():
+    calls = []
+
+    def probe(setup):
+        calls.append(setup)
+        if setup < ROOT:
+            return False, None
+        return True, -0.1 + 0.099 * math.exp(-(setup - ROOT) / (0.05 * PS))
+
+    # the settled runs' secant puts the limit 100 ps below the passing end, past the failing end
+    trace = [(ROOT + 31 * PS, True, -0.1), (ROOT + 30 * PS, True, -0.099)]
+    value = search.narrow(probe, (ROOT - 20 * PS, None), (ROOT + 30 * PS, -0.099), 0.1 * PS, 20, trace)
+    assert ROOT <= value <= ROOT + 0.1 * PS
+    assert calls[0] == pytest.approx(ROOT + 5 * PS)
+
+
+def test_once_three_runs_do_not_halve_the_bracket_the_rest_bisect():
+    # a huge distance on the failing side pins every secant to the passing end, which then
+    # creeps by half the resolution a run
+    calls = []
+
+    def probe(setup):
+        calls.append(setup)
+        if setup < ROOT:
+            return False, 1e6
+        return True, -1e-9 * (setup - ROOT) / PS - 1e-12
+
+    value = search.narrow(probe, (ROOT - 20 * PS, 1e6), (ROOT + 10 * PS, probe(ROOT + 10 * PS)[1]),
+                          0.1 * PS, 20, [])
+    calls = calls[1:]
+    assert ROOT <= value <= ROOT + 0.1 * PS
+    assert calls[:3] == pytest.approx([ROOT + 9.95 * PS, ROOT + 9.9 * PS, ROOT + 9.85 * PS], abs=0.011 * PS)
+    assert calls[3] == pytest.approx((ROOT - 20 * PS + ROOT + 9.85 * PS) / 2, abs=0.011 * PS)
+    assert len(calls) <= 12

@@ -77,12 +77,14 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True, mov
     kept only to show in tests why it is not used. Illinois aims each run
     four tenths of the resolution past its estimate, away from the end that
     moved last ("failing" or "passing", moved names it for the first run), so
-    that a good estimate closes the bracket in two runs.
+    that a good estimate closes the bracket in two runs. Once three runs have
+    not halved the bracket, the rest bisect it.
     """
     (a, fa), (b, fb) = failing, passing
     # halving a bracket of the resolution times a power of two ends a rounding error above it
     closed = resolution * (1 + 1e-6)
     kept = None
+    widths, stalled = [abs(b - a)], False
     for _ in range(steps):
         if abs(b - a) <= closed:
             return b
@@ -91,11 +93,16 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True, mov
         if illinois is not None and fa is not None and fb is not None and fa != fb:
             x = (a * fb - b * fa) / (fb - fa)
         elif illinois and (fa is None) != (fb is None):
-            # one end did not settle: Newton from the other along the settled runs' secant
+            # one end did not settle: Newton from the other along the settled runs' secant,
+            # where it lands inside the bracket
             end, distance = (b, fb) if fb is not None else (a, fa)
             falling = slope_of(trace[::-1], resolution)
-            if falling is not None and falling < 0:
+            if falling is not None and falling < 0 and low < end - distance / falling < high:
                 x = end - distance / falling
+        # three runs that did not halve the bracket between them: bisect from then on, so that it closes
+        stalled = stalled or (illinois and len(widths) >= 4 and widths[-1] > 0.5 * widths[-4])
+        if stalled:
+            x = None
         if x is None:
             x = (a + b) / 2
         elif illinois:
@@ -115,6 +122,7 @@ def narrow(probe, failing, passing, resolution, steps, trace, illinois=True, mov
             if kept == "passing" and illinois and fb is not None:
                 fb /= 2
             kept, moved = "passing", "failing"
+        widths.append(abs(b - a))
     if abs(b - a) <= closed:
         return b
     raise SearchFailed(f"bracket {a:.6g}..{b:.6g} still open after {steps} steps")
