@@ -210,3 +210,20 @@ def test_once_three_runs_do_not_halve_the_bracket_the_rest_bisect():
     assert calls[:3] == pytest.approx([ROOT + 9.95 * PS, ROOT + 9.9 * PS, ROOT + 9.85 * PS], abs=0.011 * PS)
     assert calls[3] == pytest.approx((ROOT - 20 * PS + ROOT + 9.85 * PS) / 2, abs=0.011 * PS)
     assert len(calls) <= 12
+
+
+def test_walk_doubles_after_two_newton_runs_that_fall_short():
+    # a limit behind a cliff: the settled side is nearly flat, so Newton creeps and then the walk takes over
+    calls = []
+
+    def probe(setup):
+        calls.append(setup)
+        if setup < ROOT:
+            return False, None
+        return True, -1.0 - 1e-3 * (setup - ROOT) / PS
+
+    result = search.least_passing(probe, ROOT + 40 * PS, 1.6 * PS, 0.1 * PS, 12, 20, slope=-1e15)
+    assert ROOT <= result.value <= ROOT + 0.1 * PS
+    moves = [b - a for a, b in zip(calls, calls[1:])]
+    assert abs(moves[0]) < 0.1 * PS and abs(moves[1]) < 0.1 * PS
+    assert moves[2] == pytest.approx(-1.6 * PS) and moves[3] == pytest.approx(-3.2 * PS)

@@ -29,7 +29,8 @@ def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
     (the secant through the last two settled runs, else the slope given), the
     next run is a Newton step aimed just past its estimate, by a tenth of the
     move or four tenths of the resolution. It usually lands across the limit
-    and close to it. Elsewhere the walk doubles its step.
+    and close to it. Elsewhere, and after two Newton runs, the walk doubles
+    its step.
     """
     passes, distance = probe(guess)
     trace.append((guess, passes, distance))
@@ -38,10 +39,12 @@ def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
     # a flat stretch of the curve would send a Newton step far out, past the far values
     reach = max(4 * step, 0.25 * abs(guess))
     x, last = guess, distance
-    for _ in range(steps):
+    for number in range(steps):
         if True in ends and False in ends:
             break
-        move = newton_move(trace, slope, resolution, reach) if last is not None and resolution else None
+        # two Newton runs at most, so that a curve steeper than its secant can't hold the walk back
+        newton = last is not None and resolution and number < 2
+        move = newton_move(trace, slope, resolution, reach) if newton else None
         if move is None or (move < 0) != (direction < 0):
             move = direction * step
             step *= 2
