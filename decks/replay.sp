@@ -7,6 +7,9 @@
 .param vdd={{ vdd }} cload={{ cload }}
 {% for name, value in first.items() -%}
 .param {{ name }}={{ value }}
+{% endfor -%}
+{% for node in initial -%}
+.param ic_{{ loop.index0 }}=0.5
 {% endfor %}
 * supplies
 vpwr vpwr 0 {vdd}
@@ -20,6 +23,10 @@ v{{ source.net }} {{ source.net }} 0 pwl({% for i in range(source.points) %} {t_
 x{{ cell }} {{ ports | join(" ") }} {{ cell }}
 cq {{ output }} 0 {cload}
 
+* start of the state runs: each inner node where the reference left it at `ready`
+{% for node in initial -%}
+.ic v({{ node }})={ic_{{ loop.index0 }}*vdd}
+{% endfor %}
 .control
 set num_threads=1
 set wr_vecnames
@@ -30,6 +37,24 @@ destroy all
 {% for name, value in run.params.items() -%}
 alterparam {{ name }}={{ value }}
 {% endfor -%}
+{% if run.role == "reference" and initial -%}
+* the cycle starts from the DC solution, which .ic then holds
+{% for node in initial -%}
+alterparam ic_{{ loop.index0 }}=0.5
+{% endfor -%}
+reset
+op
+{% for node in initial -%}
+let value = v({{ node }})/{{ vdd }}
+set start_{{ loop.index0 }} = "$&value"
+alterparam ic_{{ loop.index0 }}=$start_{{ loop.index0 }}
+{% endfor -%}
+destroy all
+{% elif run.mode == "state" -%}
+{% for node in initial -%}
+alterparam ic_{{ loop.index0 }}=$ready_{{ loop.index0 }}
+{% endfor -%}
+{% endif -%}
 reset
 {% if run.stop is none -%}
 let stop = {{ run.base }} + ${{ run.entry_window }}
@@ -39,6 +64,13 @@ set stop_run = "{{ run.stop }}"
 {% endif -%}
 tran 1p $stop_run 0 {{ max_step }}
 wrdata {{ run.name }}.txt v({{ output }})
+{% if run.role == "reference" and initial -%}
+{% for node in initial -%}
+meas tran node_{{ loop.index0 }} find v({{ node }}) at={{ run.ready }}
+let value = node_{{ loop.index0 }}/{{ vdd }}
+set ready_{{ loop.index0 }} = "$&value"
+{% endfor -%}
+{% endif -%}
 echo "replay-run {{ run.name }} $stop_run"
 {% if run.measure -%}
 meas tran crossing when v({{ output }})={{ run.measure.level }} {{ run.measure.direction }}=last

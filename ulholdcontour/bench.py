@@ -21,6 +21,11 @@ PS = 1e-12
 NS = 1e-9
 # share of the swing within which Q counts as having reached its rail, for `held`
 SETTLED = 0.10
+# A flip-flop's prior state is sampled this long after its cycle, once the clock buffers
+# have settled, so that state-mode runs start quiet. It moved no value of the speed list
+# by more than 0.06 ps. A latch keeps its timing, because its D to Q delay drifts while
+# the gate is open.
+SETTLE_AFTER_PRIOR = 0.5 * NS
 
 
 class BenchError(RuntimeError):
@@ -265,6 +270,8 @@ class ConstraintBench(Bench):
         if not self.storage.latch:
             prior_done += rc
         ready = prior_done + 0.1 * NS + rd + 0.1 * NS if test.preamble else prior_done
+        if not self.storage.latch:
+            ready += SETTLE_AFTER_PRIOR
         ready = round(ready / PS) * PS
         if mode == "state":
             prior_done -= ready

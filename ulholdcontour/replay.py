@@ -168,6 +168,7 @@ class Cell:
     output: str
     cload: float
     netlist: Path
+    inner: list = field(default_factory=list)
 
 
 def subckt_ports(netlist, name):
@@ -176,6 +177,26 @@ def subckt_ports(netlist, name):
     if not match:
         raise ReplayError(f"{netlist}: no .subckt {name}")
     return match.group(1).replace("\n+", " ").split()
+
+
+def inner_nodes(netlist, name):
+    """Nodes of the subcircuit that are none of its ports, lower case, in netlist order."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not match:
+        raise ReplayError(f"{netlist}: no .subckt {name} ending in .ends")
+    ports = {port.lower() for port in match.group(1).split()}
+    found = []
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        # element name, nodes, then the model or value, then name=value pairs
+        end = next((k for k, word in enumerate(words) if "=" in word), len(words)) - 1
+        for node in words[1:end]:
+            if node.lower() not in ports and node.lower() not in found:
+                found.append(node.lower())
+    return found
 
 
 def load_cell(view, name, extracted):
@@ -196,7 +217,7 @@ def load_cell(view, name, extracted):
     if sorted(inputs) != sorted(pins) or outputs[0] not in ports:
         raise ReplayError(f"{source}: ports {ports} do not match the kit's pins")
     return Cell(name, storage, pins, inputs, ports, outputs[0],
-                least_load(kit_cell, outputs[0]), source)
+                least_load(kit_cell, outputs[0]), source, inner_nodes(source, name))
 
 
 # Edges and stimulus
@@ -262,14 +283,20 @@ def increasing(points, what):
 
 @dataclass(frozen=True)
 class Layout:
-    """Fixed times of one entry: the prior-state cycle, the preamble and the room for setup."""
+    """Fixed times of one entry: the prior-state cycle, the preamble and the room for setup.
+
+    In state mode time 0 stands for `ready` of the cycle, when every pin has
+    reached its start level, and the cell's nodes start where the cycle left them.
+    """
     prior_done: float
     anchor: float
     reach: float
     earliest: float
+    ready: float = 0.0
+    mode: str = "cycle"
 
 
-def layout(edges, cell, test, data_slew, clock_slew, reach):
+def layout(edges, cell, test, data_slew, clock_slew, reach, mode="cycle"):
     rc = edges.ramp(clock_slew, True)
     rd = edges.ramp(data_slew, True)
     opened = 0.1 * NS + rc
@@ -277,11 +304,14 @@ def layout(edges, cell, test, data_slew, clock_slew, reach):
     if not cell.storage.latch:
         prior_done += rc
     ready = prior_done + 0.1 * NS + rd + 0.1 * NS if test.preamble else prior_done
+    ready = round(ready / PS) * PS
     anchor = ready + 0.1 * NS + rd
     if test.reference == "data":
         # the latch's D edge stays here and the closing edge moves with the setup
         anchor += rc + 1 * NS
-    return Layout(prior_done, anchor, reach, prior_done + rc / 2)
+    if mode == "state":
+        return Layout(prior_done - ready, anchor - ready, reach, prior_done + rc / 2 - ready, 0.0, "state")
+    return Layout(prior_done, anchor, reach, prior_done + rc / 2, ready)
 
 
 def edge_time(times, test, setup):
@@ -294,6 +324,8 @@ def stimulus(edges, cell, test, times, data_slew, clock_slew, setup, hold):
     t_c = edge_time(times, test, setup)
     if t_c < times.earliest:
         raise ReplayError(f"setup {setup / PS:.1f} ps closes the gate before it has opened")
+    if times.mode == "state":
+        return state_stimulus(edges, cell, test, times, data_slew, clock_slew, setup, hold, t_c)
 
     rc = edges.ramp(clock_slew, True)
     active = storage.clock_high
@@ -324,6 +356,45 @@ def stimulus(edges, cell, test, times, data_slew, clock_slew, setup, hold):
     return {pin: increasing(points, f"{cell.name} {pin}") for pin, points in sources.items()}
 
 
+def state_stimulus(edges, cell, test, times, data_slew, clock_slew, setup, hold, t_c):
+    """Every pin at its start level from time 0 (an open latch's gate open), then the
+    measured edge and the pulse, each padded to the cycle's point count."""
+    storage = cell.storage
+    active = storage.clock_high
+    # point counts of the cycle's waveforms, which the deck's sources hold
+    counts = {pin: 3 + (4 if pin == test.pin else 0) for pin in cell.inputs}
+    counts[storage.clock] = 5 if storage.latch else 7
+    if storage.latch:
+        clock = [(0.0, float(active))] + edges.crossing(t_c, clock_slew, not active)
+    else:
+        clock = [(0.0, float(not active))] + edges.crossing(t_c, clock_slew, active)
+    sources = {storage.clock: clock}
+    for pin in cell.inputs:
+        if pin == storage.clock:
+            continue
+        start = float(test.start if pin == test.pin else test.levels.get(pin, 0))
+        points = [(0.0, start)]
+        if pin == test.pin:
+            points += edges.pulse(t_c - setup, t_c + hold, data_slew, bool(test.pulse))
+        sources[pin] = points
+    return {pin: increasing(flat_start(points, counts[pin]), f"{cell.name} {pin}")
+            for pin, points in sources.items()}
+
+
+def flat_start(points, count):
+    """Points filled up to count inside the first interval, which must be flat."""
+    if len(points) > count:
+        raise ReplayError(f"{len(points)} points where the deck holds {count}")
+    if len(points) == 1:
+        points = points + [(1 * NS, points[0][1])]
+    (t0, level), (t1, next_level) = points[0], points[1]
+    if level != next_level or t1 <= t0:
+        raise ReplayError("a padded waveform must start flat")
+    missing = count - len(points)
+    extra = [(t0 + (t1 - t0) * k / (missing + 1), level) for k in range(1, missing + 1)]
+    return [points[0]] + extra + points[1:]
+
+
 # Runs, decks and points
 
 @dataclass
@@ -339,6 +410,8 @@ class Run:
     params: dict
     window_name: str
     stop: float | None = None
+    mode: str = "cycle"
+    ready: float = 0.0
 
 
 @dataclass
@@ -399,24 +472,27 @@ def build_deck(deck, edges, entries):
         far = edges.far(data_slew, clock_slew)
         setups = [far] + [pair[0] for _, beyond, short in points for pair in (beyond, short)]
         reach = max(2 * far, max(setups) if test.reference == "clock" else 0.0)
-        times = layout(edges, cell, test, data_slew, clock_slew, reach)
+        cycle = layout(edges, cell, test, data_slew, clock_slew, reach)
+        state = layout(edges, cell, test, data_slew, clock_slew, reach, "state")
         window = f"window_{number}"
 
-        def run(name, role, setup, hold):
+        def run(name, role, setup, hold, times):
             t_c = edge_time(times, test, setup)
             origin = t_c - setup if test.reference == "data" else t_c
             sources = stimulus(edges, cell, test, times, data_slew, clock_slew, setup, hold)
             item = Run(name, role, number, setup, hold, t_c, origin, max(t_c, t_c + hold),
-                       parameters(sources), window)
+                       parameters(sources), window, mode=times.mode, ready=times.ready)
             deck.runs.append(item)
             return item
 
-        reference = run(f"e{number:03d}_reference", "reference", far, far)
+        # the reference plays the prior cycle and leaves its node voltages at `ready` for the
+        # points, which start there; without inner nodes every run plays the cycle
+        reference = run(f"e{number:03d}_reference", "reference", far, far, cycle)
         reference.stop = reference.base + generous_window(edges, data_slew, clock_slew)
         for point, beyond, short in points:
             for side, (setup, hold) in (("beyond", beyond), ("short", short)):
                 name = f"e{number:03d}_p{len(deck.runs):04d}_{side}"
-                run(name, side, setup, hold)
+                run(name, side, setup, hold, state if cell.inner else cycle)
                 point.runs[(deck.label, side)] = (deck, name)
     return deck
 
@@ -434,7 +510,8 @@ def render(deck, edges, corner, corner_name, model_path):
     for run in deck.runs:
         item = {"name": run.name, "role": run.role, "params": run.params,
                 "setup_text": f"{run.setup / PS:.3f} ps", "hold_text": f"{run.hold / PS:.3f} ps",
-                "entry_window": run.window_name, "base": fmt(run.base), "stop": None, "measure": None}
+                "entry_window": run.window_name, "base": fmt(run.base), "stop": None, "measure": None,
+                "mode": run.mode, "ready": fmt(run.ready)}
         if run.role == "reference":
             item["stop"] = fmt(run.stop)
             if test.edge:
@@ -446,6 +523,7 @@ def render(deck, edges, corner, corner_name, model_path):
         cell=cell.name, corner=corner_name, title=deck.title, models=model_path,
         section=corner.section, netlist=cell.netlist.resolve(), temperature=corner.temperature,
         vdd=corner.vdd, cload=fmt(cell.cload), first=deck.runs[0].params, sources=sources,
+        initial=[f"x{cell.name}.{node}".lower() for node in cell.inner],
         ports=ports, output=net(cell.output), runs=runs, max_step=fmt(MAX_STEP),
         least_window=fmt(LEAST_WINDOW))
 
