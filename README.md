@@ -56,14 +56,17 @@ by 0.35 ps (probe of 2026-12-21), so the tolerance stays.
 
 The prior state is loaded once for each side state and clock slew, not in every run. One short
 run plays the prior-state clock cycle (a latch: the gate opens) from the DC solution and stops at
-the moment `ready`, when every pin has reached its start level. Every other run of the table then
-starts from those node voltages, given to ngspice as `.ic` on each node inside the cell, with time 0
-standing for `ready`. The `.ic` must hold every node, not only the latches. The stacks of the
-master and slave latches have floating nodes that keep the charge of the prior cycle for
-nanoseconds, and a DC solution steered only by `.nodeset` moved clock-to-Q by 0.4 ps and method b's
-setup by 0.85 ps. With the `.ic` start, the values of the speed list stayed within 0.042 ps of the
-clock-cycle runs, and an edfxtp_1 stay outcome and dlxtp_1's setup and hold within 0.004 ps (probes
-of 2026-12-21). A transient now has about 540 time points instead of 830.
+the moment `ready`, when every pin has reached its start level. For a flip-flop `ready` lies
+0.5 ns after the cycle's last edge, once the clock buffers have settled, so that the runs after it
+start quiet. A latch keeps its old timing, because its D to Q delay drifts while the gate is open.
+Every other run of the table then starts from those node voltages, given to ngspice as `.ic` on
+each node inside the cell, with time 0 standing for `ready`. The `.ic` must hold every node, not
+only the latches. The stacks of the master and slave latches have floating nodes that keep the
+charge of the prior cycle for nanoseconds, and a DC solution steered only by `.nodeset` moved
+clock-to-Q by 0.4 ps and method b's setup by 0.85 ps. With the `.ic` start, the values of the speed
+list stayed within 0.042 ps of the clock-cycle runs (0.058 ps with the 0.5 ns settling), and an
+edfxtp_1 stay outcome and dlxtp_1's setup and hold within 0.004 ps (probes of 2026-12-21). A
+transient has about 500 time points instead of 830.
 
 A search starts from its neighbours. Method a bisects from a first step that is the resolution
 times a power of two, sized by how far the last six guesses of the same kind missed (a plane
@@ -204,6 +207,12 @@ Liberty file. Each grid value must meet its method's criterion 1 ps beyond the v
 along its own ray. For a pin with side states a value must pass in every state 1 ps beyond and
 fail in at least one state 1 ps short. Values between grid points are judged by the unseen-point
 gate alone. A deck that can't run, or whose output lacks a point, fails the replay.
+Each entry's far reference run plays the prior-state cycle from the DC solution, and the deck keeps
+the cell's inner node voltages at the moment `ready` (by `meas ... find ... at`). The runs of that
+entry's points then start from those voltages as `.ic`, with time 0 standing for `ready`, the
+same idea as the characteriser's, written again in the replay's own deck and code. On the CI
+build of 2026-12-21 at ed3f9d4 this took the replay of all three methods from 763 s to 416 s on
+two cores, with every one of its 1,136 points held both ways.
 With the characteriser it shares only `ulholdcontour/config.py` (the project settings, the kit
 corner and the netlist lookup), and loading it brings in none of the characteriser's modules or
 InSpice; `tests/test_replay.py` checks this in a fresh interpreter.

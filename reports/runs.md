@@ -5,6 +5,13 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 1e50ab0 | `.ci/run` on a fresh clone with an empty HOME, the new parallel `make test` | `taskset -c 0,1`, two cores, beside probes on other cores | 18 min, stopped | red: pytest's testbench tests failed three stay-outcome searches (edfxtp_1 DE, sdfxtp_2 SCE, dlxtp_1 hold), whose Newton step from the settled end of a bracket stalled against the other end; mended in the next two commits, with tests of both stalls |
+| 2026-12-21 probe | the replay of the CI libraries of ed3f9d4 (a 189 points, b 56, c 891), before and after its points started from the reference run's node voltages | `taskset -c 0,1`, beside the testbench tests on six other cores | 763 s, then 416 s | every point held both times |
+| 2026-12-21 probe | `signoff run` of ci-a, ci-b and ci-c side by side, then of faults.toml, on the build of ed3f9d4 | two cores each | 8 to 11 s each; faults 455 s | all four SIGNOFF PASS, 4 of 4 faults caught; the faults' replays (each also run on the clean copy) took most of the 455 s |
+| 2026-12-21 ed3f9d4 sample | `make -j8 sample` in a fresh clone: dfxtp_1 at tt_025C_1v80 by methods a, b and c | eight cores, nothing else running | 15 min 49 s | 14,915 constraint transients (16,740 at 296a814); the grids of a and b as at 296a814 and every common value within 0.096 ps; method c's capture-1 grid 8x7 (9x7 before), values within 0.56 ps (see the closing note of issue 11 for the cause) |
+| 2026-12-21 296a814 sample | `make -j4 sample` of the base revision in a fresh clone, kept as the reference for the value comparison | four cores (`taskset -c 4-7`) | 35 min | the tables of the 47b3ddd CI run again: a 7x6, 7x7, 7x6, 7x8; b 8x7, 7x7, 7x6, 7x8; c 9x7 and 9x8; 16,740 constraint transients |
+| 2026-12-21 probe | the speed list's a and b entries of dfxtp_1 with the flip-flop's prior state sampled 0.5 ns after its cycle, against the clock-cycle values of the first probe below | eight cores | 5 min | every value within 0.058 ps; 430 to 575 time points a transient |
+| 2026-12-21 probe | method c on sdfxtp_2 SCE (four side states), both captured values, at the least data slew and the first two clock slews of the start grid, each state's 45 degree root from the written pair, method b's pairs searched afresh | one core each | 20 min | 108 and 101 runs a contour capturing a 1, 91 and 69 capturing a 0, against the target of 38 for four states; 134 to 139 more runs a contour for the four states' method b pairs |
 | 2026-12-21 probe | methods a and b on all four dfxtp_1 tables at tt_025C_1v80, at data and clock slews of (0.01, 0.01), (0.1, 0.3) and (1.5, 1.5) ns, cold searches, three ways: the prior-state clock cycle in every run at reltol 1e-6, the operating point from the cycle's end state (`.ic`) at reltol 1e-6, and the same at reltol 1e-5; on the work tree that became c84cdc7, whose searches were still those of 296a814 | four cores, beside the base build below | 6 min | `.ic` start at 1e-6: every value within 0.042 ps and every reference delay within 0.0053 ps of the clock cycle (48 values); reltol 1e-5: values up to 0.346 ps and reference delays up to 0.0525 ps away, so the tolerance stays at 1e-6 |
 | 2026-12-21 probe | as above for edfxtp_1 DE setup fall (a stay outcome with a preamble, both side states) and dlxtp_1 D setup rise and hold fall (the latch), method b, clock cycle against `.ic` start | one core | 5 min | every value equal to within 0.004 ps and every reference within 0.0012 ps |
 | 2026-12-21 probe | dfxtp_1 method b setup rise at the three points above, prior state by a DC solution steered with `.nodeset` to the cycle's end state | one core | a minute | 0.85 ps from the clock cycle at the least slews (73.302 against 72.457 ps); two floating stack nodes (a_592_47 and a_975_413) held 0.44 and 0.48 of the supply after the cycle and 0.007 and 0.28 in the DC solution, so `.nodeset` was dropped for `.ic` |
