@@ -52,8 +52,12 @@ netlists: extracted
 
 # constraint tables: methods a and b one table a job, method c one contour (a setup
 # table and its paired hold table) a job, started from method b's pair
+# Where method c is built, a method a table waits for method b's table, so that make starts
+# the contours, the longest chain, as soon as method b's pairs exist and before method a.
+after_b = $(if $(and $(filter a,$(1)),$(filter c,$(METHODS))),build/tables/b/$(2)/$(3)/$(4).$(5).json)
 define table_rule
-build/tables/$(1)/$(2)/$(3)/$(4).$(5).json: netlists/$(3).spice config/grids.toml config/cells.toml | venv
+build/tables/$(1)/$(2)/$(3)/$(4).$(5).json: netlists/$(3).spice config/grids.toml config/cells.toml \
+    | venv $(call after_b,$(1),$(2),$(3),$(4),$(5))
 	$$(RUN) $$(ULHC) table --cell $(3) --corner $(2) --method $(1) --pin $(4) \
 	  --kind $(basename $(5)) --edge $(subst .,,$(suffix $(5))) --out $$@
 endef

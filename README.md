@@ -273,3 +273,13 @@ greatest optimism 376.8 and 475.2 ps). The latch's tables missed. Capturing a 0 
 nearly straight, with s + h within 2% from 30 to 75 degrees, so the knee is hardly defined and
 jumps by up to 153 ps between entries. edfxtp_1's D tables missed by up to 8.39 ps. The replay held
 1,820 of 1,820 points of the written tables, and study-c ended in SIGNOFF PASS.
+
+The speed work of 2026-12-21 (runs in `reports/runs.md`) changed no value of methods a and b by
+more than 0.1 ps at any common grid point of the CI sample, and kept their grids. A transient of
+the speed list took 0.56 of the time it took at 296a814, measured side by side, with 488 time
+points instead of 837. The CI sample took 14,959 constraint transients, 16,740 before. Method c's
+pair capturing a 1 moved by up to 1.06 ps at (0.035, 1.5) ns, where s + h is nearly flat along the
+contour. Every ray root there stayed within 0.05 ps, but the knee's angle went from 12.44 to 10.56
+degrees, so the pair slid along the contour while its s + h changed by 0.065 ps. The plan's
+search targets (6 runs an entry for method a, 4 for b, 20 a contour for one state, 38 for four)
+are still missed, and `signoff/pending` lists them with their figures.

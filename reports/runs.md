@@ -5,6 +5,8 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 2b717d6 speed | the speed list three ways side by side from empty caches: `ulhc speed --prior state`, `ulhc speed --prior cycle`, and the same entries on the code of 296a814 (a probe script, as 296a814 has no speed command) | one core each (2, 3 and 4), beside the two-core CI run on cores 0 and 1 | 2 to 3 min | seconds per transient 0.205 (state), 0.348 (cycle), 0.367 (296a814), so 0.56 of the base; time points per transient 488, 842 and 837; one method b setup run at the least slews: 491 points in 0.182 s (lead-in 53, measured edge 317, window after it 121) against 837 in 0.475 s with the cycle (prior state 384, lead-in 22, measured edge 311, window 120); search runs on this cold list a 12.7 and b 10.3 an entry (296a814: 12.7 and 9.7), method c 45 and 50 runs a contour (296a814: 37 and 49) |
+| 2026-12-21 7ffbffc sample | `make -j8 sample` in a fresh clone; its libraries are the committed samples | eight cores, nothing else running | 11 min 25 s | 14,959 constraint transients; 501 time points a transient in methods a and b, 453 and 467 in method c; a and b grids as at 296a814, every common value within 0.096 ps; method c capturing a 0 within 0.224 ps on the same 9x8 grid, capturing a 1 on 8x7 (9x7 before) within 1.06 ps; of the a and b transients 75% searched, 24% were reference and self-check runs and 1.4% prior-state runs, 52% went to unseen centres |
 | 2026-12-21 1e50ab0 | `.ci/run` on a fresh clone with an empty HOME, the new parallel `make test` | `taskset -c 0,1`, two cores, beside probes on other cores | 18 min, stopped | red: pytest's testbench tests failed three stay-outcome searches (edfxtp_1 DE, sdfxtp_2 SCE, dlxtp_1 hold), whose Newton step from the settled end of a bracket stalled against the other end; mended in the next two commits, with tests of both stalls |
 | 2026-12-21 probe | the replay of the CI libraries of ed3f9d4 (a 189 points, b 56, c 891), before and after its points started from the reference run's node voltages | `taskset -c 0,1`, beside the testbench tests on six other cores | 763 s, then 416 s | every point held both times |
 | 2026-12-21 probe | `signoff run` of ci-a, ci-b and ci-c side by side, then of faults.toml, on the build of ed3f9d4 | two cores each | 8 to 11 s each; faults 455 s | all four SIGNOFF PASS, 4 of 4 faults caught; the faults' replays (each also run on the clean copy) took most of the 455 s |
