@@ -52,8 +52,8 @@ netlists: extracted
 
 # constraint tables: methods a and b one table a job, method c one contour (a setup
 # table and its paired hold table) a job, started from method b's pair
-# Where method c is built, a method a table waits for method b's table, so that make starts
-# the contours, the longest chain, as soon as method b's pairs exist and before method a.
+# Where method c is built, a method a table waits for method b's table of the same name, so
+# that its reference, self-check and prior-state runs are found in method b's cache.
 after_b = $(if $(and $(filter a,$(1)),$(filter c,$(METHODS))),build/tables/b/$(2)/$(3)/$(4).$(5).json)
 define table_rule
 build/tables/$(1)/$(2)/$(3)/$(4).$(5).json: netlists/$(3).spice config/grids.toml config/cells.toml \
@@ -106,7 +106,7 @@ endef
 $(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(eval $(call lib_rule,$(m),$(k)))))
 
 LIBS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib))
-# method c waits for method b's tables and runs longest, so its chain is started first
+# method c waits for method b's tables and runs longest, so method b's tables are started first
 LIBS_FIRST := $(foreach m,$(filter c,$(METHODS)) $(filter b,$(METHODS)) $(filter a,$(METHODS)),\
   $(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib))
 libs sample: $(LIBS)
@@ -171,8 +171,8 @@ pending:
 	@grep -v '^#' signoff/pending
 	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results reports/study.json
 
-# pytest, the sample, the replay and every signoff run in one graph, so that each starts as
-# soon as what it reads is there and no core waits for the slowest job of a stage
+# pytest, the sample, the replay and every signoff run in one graph, so that no stage waits
+# for the slowest job of the stage before it
 build/pytest.ok: | venv
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadscope tests
 	mkdir -p build && touch $@
