@@ -5,6 +5,7 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 8607b21 | `.ci/run` on a fresh clone with an empty HOME | all eight cores; its first 11 minutes beside the end of the dcec4d3 run on cores 2 and 3 | 22 min 28 s | green, ci-a, ci-b, ci-c and faults SIGNOFF PASS, the pending list true |
 | 2026-12-21 dcec4d3 | `.ci/run` on a fresh clone with an empty HOME, as for 2b717d6, with method a's tables waiting for method b's; `reports/summary.md` comes from this run | `taskset -c 2,3`, two cores; its first 31 minutes beside the 2b717d6 run on cores 0 and 1, its last 11 beside the eight-core run below | 64 min 35 s | green, every signoff run SIGNOFF PASS, 4 of 4 faults caught; make still started method a's tables before the contours, so the capture-0 contour again ended late (53.6 min); the time is not a clean two-core figure |
 | 2026-12-21 2b717d6 | `.ci/run` on a fresh clone with an empty HOME: 425 tests, dfxtp_1 built afresh by methods a, b and c, the replay of all three, ci-a, ci-b, ci-c and the planted faults, the summary and the pending guard, all as one parallel make graph | `taskset -c 0,1`, two cores; from its 27th minute the next run below shared the machine on cores 2 and 3 | 55 min 2 s | green, every signoff run SIGNOFF PASS, 4 of 4 faults caught, the replay held 189, 56 and 891 points; pytest ended at 14.9 min, method b's tables at 18.1, method a's at 25.1, the capture-1 contour at 32.2 and the capture-0 contour at 47.4 min (started after method a, 22 min long), the faults at 48.5 and the last replay (method c) at 55.0 min |
 | 2026-12-21 2b717d6 speed | the speed list three ways side by side from empty caches: `ulhc speed --prior state`, `ulhc speed --prior cycle`, and the same entries on the code of 296a814 (a probe script, as 296a814 has no speed command) | one core each (2, 3 and 4), beside the two-core CI run on cores 0 and 1 | 2 to 3 min | seconds per transient 0.205 (state), 0.348 (cycle), 0.367 (296a814), so 0.56 of the base; time points per transient 488, 842 and 837; one method b setup run at the least slews: 491 points in 0.182 s (lead-in 53, measured edge 317, window after it 121) against 837 in 0.475 s with the cycle (prior state 384, lead-in 22, measured edge 311, window 120); search runs on this cold list a 12.7 and b 10.3 an entry (296a814: 12.7 and 9.7), method c 45 and 50 runs a contour (296a814: 37 and 49) |
