@@ -7,9 +7,8 @@ PYTHON := .venv/bin/python
 ULHC := $(PYTHON) -m ulholdcontour.cli
 RUN ?=
 JOBS ?= $(shell nproc)
-# worker processes of each method c job. Its two jobs of a pin run side by side and
-# seldom end together, so each may use every core once the other is done (four at most,
-# to keep the study's memory in bounds).
+# most worker processes of each method c job; each one beyond the first runs on a slot
+# taken from make's jobserver (four at most, to keep the study's memory in bounds)
 C_WORKERS ?= $(shell echo $$(( $(JOBS) < 4 ? $(JOBS) : 4 )))
 
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
@@ -25,7 +24,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary test pending study speed clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest test pending study speed clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -171,15 +170,37 @@ pending:
 	@grep -v '^#' signoff/pending
 	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results reports/study.json
 
-# pytest, the sample, the replay and every signoff run in one graph, so that no stage waits
-# for the slowest job of the stage before it
-build/pytest.ok: | venv
-	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadscope tests
-	mkdir -p build && touch $@
+# pytest, one test file a job with its own temporary folder; a file's pools take their
+# slots from make like every other job's
+TESTS := $(sort $(wildcard tests/test_*.py))
+PYTESTS := $(patsubst tests/%.py,build/pytest/%.ok,$(TESTS))
+build/pytest/%.ok: tests/%.py | venv
+	@mkdir -p build/pytest
+	$(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/pytest/$*.tmp \
+	  --junitxml=build/pytest/$*.xml $< > build/pytest/$*.txt 2>&1; rc=$$?; \
+	  tail -n 1 build/pytest/$*.txt; [ $$rc -eq 0 ] || { cat build/pytest/$*.txt; exit 1; }
+	touch $@
 
+pytest: $(PYTESTS)
+	@$(PYTHON) -c 'import sys, xml.etree.ElementTree as tree; \
+	  suites = [tree.parse(path).getroot().find("testsuite") for path in sys.argv[1:]]; \
+	  count = lambda key: sum(int(suite.get(key)) for suite in suites); \
+	  failed = count("failures") + count("errors"); \
+	  print(f"pytest: {count(\"tests\") - failed - count(\"skipped\")} passed, {failed} failed")' \
+	  $(PYTESTS:.ok=.xml)
+
+# The contours' method b tables come first, the longer contour (capturing a 0) before the
+# other, because the contours are the longest chain of the graph. Their pools then take
+# whatever slots the other jobs leave.
+CONTOURS := $(if $(filter c,$(METHODS)),$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
+  $(foreach e,fall rise,build/tables/c/$(k)/$(c)/$(p).contour.$(e).json)))))
+
+# the tests, the sample, the replay and every signoff run in one graph, so that no stage
+# waits for the slowest job of the stage before it
 test: venv
 	rm -rf build
-	$(MAKE) -j$(JOBS) build/pytest.ok $(LIBS_FIRST) $(REPLAYS) $(SIGNOFFS)
+	$(MAKE) -j$(JOBS) $(CONTOURS) $(LIBS_FIRST) $(REPLAYS) $(SIGNOFFS) $(PYTESTS)
+	$(MAKE) pytest
 	$(MAKE) summary
 	$(MAKE) pending
 

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -89,6 +90,30 @@ def test_state_mode_keeps_every_edge_at_its_distance_from_ready(latch, preamble)
     assert state.earliest == pytest.approx(cycle.earliest - cycle.ready, abs=1e-15)
     if latch:
         assert state.anchor == pytest.approx(cycle.anchor - cycle.ready, abs=1e-15)
+
+
+def test_a_run_ends_a_window_after_its_last_near_edge():
+    # THRESHOLDS put the ramp at 1/0.6 of the slew, so 30 ps of data slew is a 50 ps ramp
+    bench = Stub(latch=False)
+    test = type("Test", (), {"preamble": [], "reference": "clock"})()
+    far, window = 1 * NS, 2 * NS
+    layout = bench.layout(test, 30 * PS, 10 * PS, 2 * far, 2 * far, window, far=far)
+    t_c, ramp = layout.t_c, 50 * PS
+    assert layout.data_ramp == pytest.approx(ramp)
+
+    # a hold edge just short of far is in the run, one at far is not
+    assert layout.stop_after(t_c, far - 1 * PS) == pytest.approx(t_c + far - 1 * PS + ramp + window, abs=1e-15)
+    assert layout.stop_after(t_c, far) == pytest.approx(t_c + window, abs=1e-15)
+    assert layout.stop_after(t_c, 2 * far) == pytest.approx(t_c + window, abs=1e-15)
+    assert layout.stop_after(t_c, -100 * PS) == pytest.approx(t_c + ramp + window, abs=1e-15)
+    assert layout.stop_after(t_c, 300 * PS) > layout.stop_after(t_c, 200 * PS)
+
+    # never past the layout's own end; without a far value every edge counts
+    assert layout.stop_after(layout.stop, far - 1 * PS) == layout.stop
+    plain = bench.layout(test, 30 * PS, 10 * PS, 2 * far, 2 * far, window)
+    assert plain.stop_after(t_c, 2 * far) == plain.stop
+    assert plain.stop_after(t_c, far) == pytest.approx(t_c + far + ramp + window, abs=1e-15)
+    assert replace(plain, window=None).stop_after(t_c, 0.0) == plain.stop
 
 
 def test_internal_nodes_leave_out_the_ports(tmp_path):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from ulholdcontour.slots import Slots, run_all
+
 ROOT = Path(__file__).resolve().parent.parent
 HD = "sky130_fd_sc_hd__"
 PS = 1e-12
@@ -46,12 +48,17 @@ def probe(cell, pin, folder, method="b"):
     return [json.loads(line) for line in run.stdout.splitlines()]
 
 
+def probe_all(folder, method):
+    """One probe process per pin, each one beyond the first on a slot of make's (all cores outside make)."""
+    cores = len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=cores) as pool, Slots.from_environment(cores) as slots:
+        found = run_all(lambda key: pool.submit(probe, *key, folder, method), EXPECTED, slots, cores)
+    return dict(zip(EXPECTED, found))
+
+
 @pytest.fixture(scope="module")
 def probes(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("probes")
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        futures = {key: pool.submit(probe, *key, folder) for key in EXPECTED}
-        return {key: future.result() for key, future in futures.items()}
+    return probe_all(tmp_path_factory.mktemp("probes"), "b")
 
 
 @pytest.mark.sim
@@ -76,10 +83,7 @@ def test_every_table_in_every_side_state(probes, key):
 
 @pytest.fixture(scope="module")
 def contours(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("contours")
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        futures = {key: pool.submit(probe, *key, folder, "c") for key in EXPECTED}
-        return {key: future.result() for key, future in futures.items()}
+    return probe_all(tmp_path_factory.mktemp("contours"), "c")
 
 
 @pytest.mark.sim

@@ -82,7 +82,7 @@ GOOD = {
 WRITES = ("table", "contour", "delay", "capacitance", "assemble", "liberty")
 
 
-def refused(tmp_path, command, bad, options=None, results=None):
+def refused(tmp_path, command, bad, options=None, results=None, environment=None):
     options = dict(GOOD[command], **(options or {}))
     out = tmp_path / "out.json"
     if command in WRITES:
@@ -93,7 +93,7 @@ def refused(tmp_path, command, bad, options=None, results=None):
                                     **(results or {})}))
         options["results"] = str(path)
     arguments = [part for name, value in options.items() for part in (f"--{name}", value)]
-    env = dict(os.environ, ULHC_BUILD=str(tmp_path / "build"))
+    env = dict(os.environ, ULHC_BUILD=str(tmp_path / "build"), **(environment or {}))
     run = subprocess.run([sys.executable, "-m", "ulholdcontour.cli", command, *arguments],
                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
 
@@ -145,3 +145,32 @@ def test_unknown_cell_or_corner_is_refused(tmp_path, field, listing, command):
     else:
         line = refused(tmp_path, command, "nokit", {field: "nokit"})
     assert listing in line
+
+
+@pytest.mark.parametrize("environment, says", [
+    ({"ULHC_WORKERS": "0"}, "ULHC_WORKERS 0 must be at least 1"),
+    ({"ULHC_WORKERS": "two"}, "ULHC_WORKERS 'two' is not a whole number"),
+    ({"ULHC_WORKERS": "2", "MAKEFLAGS": " -j2 --jobserver-auth=3,x"}, "can't be read")])
+def test_contour_worker_count_and_jobserver_are_checked_first(tmp_path, environment, says):
+    refused(tmp_path, "contour", says, environment=environment)
+
+
+# refusals come before the simulator is loaded
+
+LOADED = "import sys\nfrom ulholdcontour import cli\nprint(cli.main(sys.argv[1:]), *sys.modules)"
+
+
+@pytest.mark.parametrize("corner, data, says, absent", [
+    ("nokit", "0.01", "no corner nokit", {"InSpice", "ulholdcontour.bench", "liberty", "sympy"}),
+    (CORNER, "1.6", "outside the kit's range", {"InSpice", "ulholdcontour.bench"})])
+def test_refusal_loads_no_simulator(tmp_path, corner, data, says, absent):
+    options = dict(GOOD["entry"], corner=corner, **{"data-slew": data})
+    arguments = [part for name, value in options.items() for part in (f"--{name}", value)]
+    env = dict(os.environ, ULHC_BUILD=str(tmp_path / "build"))
+    run = subprocess.run([sys.executable, "-c", LOADED, "entry", *arguments],
+                         cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+
+    code, *modules = run.stdout.split()
+    assert code == "2" and says in run.stderr, run.stderr
+    packages = {name.split(".")[0] for name in modules}
+    assert not absent & (packages | set(modules))

@@ -7,6 +7,7 @@ import pytest
 
 from ulholdcontour import contour, methods
 from ulholdcontour.bench import Outcome
+from ulholdcontour.slots import Slots
 
 PS = 1e-12
 
@@ -330,7 +331,7 @@ def test_characterise_on_a_smooth_contour_passes_the_unseen_gate():
 
 def test_a_pool_of_workers_gives_the_serial_tables():
     serial = contour.characterise(contour.Runner(slew_tracer()), SLEWS, SLEWS, 5 * PS, 2)
-    runner = contour.Runner(slew_tracer(), slew_tracer, {}, workers=2)
+    runner = contour.Runner(slew_tracer(), slew_tracer, {}, workers=2, slots=Slots(fallback=2))
     try:
         pooled = contour.characterise(runner, SLEWS, SLEWS, 5 * PS, 2)
     finally:

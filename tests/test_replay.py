@@ -13,6 +13,7 @@ import pytest
 from ulholdcontour import replay, states
 from ulholdcontour.config import corner_view
 from ulholdcontour.replay import Measured, ReplayError
+from ulholdcontour.slots import Slots, run_all
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -296,6 +297,15 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert code == 2 and "netlist is missing" in last_line(capsys)
 
 
+@pytest.mark.parametrize("jobs, makeflags, says", [
+    ("0", "", "--jobs must be at least 1"),
+    ("2", " -j2 --jobserver-auth=fifo:", "jobserver fifo without a path")])
+def test_job_count_and_jobserver_are_checked(tmp_path, monkeypatch, capsys, jobs, makeflags, says):
+    monkeypatch.setenv("MAKEFLAGS", makeflags)
+    code, _ = command(tmp_path, "--jobs", jobs)
+    assert code == 2 and says in last_line(capsys)
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     code, _ = command(tmp_path)
@@ -464,11 +474,10 @@ def test_replay_holds_our_own_values_and_catches_moved_ones(tmp_path):
         "0.0411, 0.0142", "0.0441, 0.0112"))
     for name in ("own", "moved"):
         (tmp_path / name).mkdir()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        entry = pool.submit(characterised_entry, tmp_path)
-        (run, report) = replayed(tmp_path / "own", FIXTURE)
-        (moved_run, moved_report) = replayed(tmp_path / "moved", moved)
-        entry = entry.result()
+    work = [lambda: characterised_entry(tmp_path), lambda: replayed(tmp_path / "own", FIXTURE),
+            lambda: replayed(tmp_path / "moved", moved)]
+    with ThreadPoolExecutor(max_workers=2) as pool, Slots.from_environment(2) as slots:
+        entry, (run, report), (moved_run, moved_report) = run_all(pool.submit, work, slots, 2)
 
     assert run.returncode == 0, run.stdout + run.stderr
     assert run.stdout.strip().splitlines()[-1] == "replay: 2 points, 2 passed, 0 missed"

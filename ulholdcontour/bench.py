@@ -74,6 +74,23 @@ class Layout:
     earliest: float
     mode: str = "cycle"
     ready: float = 0.0
+    window: float | None = None
+    far: float | None = None
+    data_ramp: float = 0.0
+
+    def stop_after(self, t_c, hold):
+        """End of one run: a window after the later of t_c and the pin's last edge.
+
+        An edge at the far hold or beyond is left out of that rule, because the
+        reference self-check shows it can't move Q. Where it lies past the
+        window the run ends before it, which is an even farther hold.
+        """
+        if self.window is None:
+            return self.stop
+        last = t_c
+        if self.far is None or hold < self.far:
+            last = t_c + max(hold, 0.0) + self.data_ramp
+        return min(self.stop, round((last + self.window) / PS) * PS)
 
 
 @dataclass
@@ -249,7 +266,7 @@ class ConstraintBench(Bench):
             raise BenchError(f"this bench moves {self.moved}, not {pin}")
         return states.plan(self.storage, pin, timing_type, which, state, self.inputs)
 
-    def layout(self, test, data_slew, clock_slew, setup_reach, hold_reach, window, mode=None):
+    def layout(self, test, data_slew, clock_slew, setup_reach, hold_reach, window, mode=None, far=None):
         """Edge times shared by the runs of one entry.
 
         In state mode time 0 stands for the moment `ready` of the cycle mode,
@@ -283,7 +300,7 @@ class ConstraintBench(Bench):
         stop = t_c + max(hold_reach, 0.0) + rd + window
         return Layout(round(t_c / PS) * PS, round(stop / PS) * PS, prior_done,
                       round(anchor / PS) * PS if test.reference == "data" else None,
-                      prior_done + rc / 2, mode, ready)
+                      prior_done + rc / 2, mode, ready, window, far, rd)
 
     def edge_time(self, layout, setup):
         """The measured edge; for a latch, never before the gate has opened and settled."""
@@ -399,7 +416,7 @@ class ConstraintBench(Bench):
         t_c = self.edge_time(layout, setup)
         params = self.stimulus(test, data_slew, clock_slew, setup, hold, cload, layout)
         reference = t_c if test.reference == "clock" else t_c - setup
-        record = self.simulate(params, layout.stop, [self.output.lower()],
+        record = self.simulate(params, layout.stop_after(t_c, hold), [self.output.lower()],
                                lambda vectors: self.measure(vectors, t_c, reference, test))
         if not record.get("converged"):
             return Outcome(math.nan, None, math.nan, False, record.get("messages", []))

@@ -7,16 +7,19 @@ import sys
 import time
 from pathlib import Path
 
-from . import contour, kit, kitcompare, liberty, methods, states
-from .bench import ConstraintBench, PS
+# The simulator side and the Liberty writer are imported inside the jobs that
+# use them, because InSpice brings in matplotlib and the Liberty parser brings
+# in sympy. A refused command line would otherwise wait over a second for them.
+from . import kit, kitcompare, states
 from .cache import Cache
 from .config import (BUILD, ROOT, ConfigError, cell_config, config, corner_view, kit_inputs,
                      least_load, models, netlist, storage_of)
-from .delay import FF, CapacitanceBench, ClearBench, DelayBench, LatchDelayBench, geometric, split_grid
 from .lookup import Table
+from .slots import SlotError, Slots, job_count
 
 NETLISTS = ROOT / "netlists"
 NS = 1e-9
+PS = 1e-12
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
 METHODS = {"table": ("a", "b"), "entry": ("a", "b"), "probe": ("a", "b", "c"),
@@ -38,6 +41,8 @@ def _bench(kind, cell, corner_name, job, **extra):
 
 
 def search_settings():
+    from . import methods
+
     grid = config("grids")["search"]
     return methods.Settings(resolution=grid["resolution_ps"] * PS,
                             bracket_steps=grid["bracket_steps"],
@@ -66,6 +71,8 @@ def pin_states(kit_cell, pin):
 
 
 def table_jobs(bench, kit_cell, method, pin, names):
+    from . import methods
+
     output = cell_config(kit_cell.name)["output"]
     return [methods.TableJob(bench, method, pin, names, state, least_load(kit_cell, output),
                              search_settings())
@@ -74,6 +81,10 @@ def table_jobs(bench, kit_cell, method, pin, names):
 
 def table_job(args):
     """One constraint table by one method, the worst over the pin's side states."""
+    from . import methods
+    from .bench import ConstraintBench
+    from .delay import geometric
+
     grids = config("grids")["constraint"]
     started = time.time()
     job = f"{args.method}-{args.pin}-{args.kind}-{args.edge}"
@@ -141,6 +152,10 @@ def b_tables(cell, corner, pin, edge, count):
 
 def contour_tracer(spec, worker=None):
     """Method c's tracer of one pin and captured value on a bench of its own."""
+    from . import contour
+    from .bench import ConstraintBench
+    from .delay import geometric
+
     grids = config("grids")["constraint"]
     job = f"c-{spec['pin']}-{spec['edge']}" + (f"-{worker}" if worker else "")
     view, kit_cell, bench = _bench(ConstraintBench, spec["cell"], spec["corner"], job, moved=spec["pin"])
@@ -163,17 +178,20 @@ def worker_tracer(spec, number):
 def contour_job(args):
     """Method c for one captured value of one pin: setup EDGE paired with hold of the other edge.
 
-    ULHC_WORKERS worker processes, one session each, share the rows and
-    centres of each round.
+    Up to ULHC_WORKERS worker processes, one session each, share the rows
+    and centres of each round, every one beyond the first on a slot of make's.
     """
+    from . import contour, methods
+
+    workers = job_count(os.environ.get("ULHC_WORKERS", "1"), "ULHC_WORKERS")
+    held = Slots.from_environment(workers)
     grids = config("grids")["constraint"]
     started = time.time()
     spec = {"cell": args.cell, "corner": args.corner, "pin": args.pin, "edge": args.edge}
     tracer, (data_slews, clock_slews) = contour_tracer(spec)
     jobs = tracer.jobs
     setup_names, hold_names = jobs[0].setup_job.table, jobs[0].hold_job.table
-    workers = int(os.environ.get("ULHC_WORKERS", "1"))
-    runner = contour.Runner(tracer, worker_tracer, spec, workers)
+    runner = contour.Runner(tracer, worker_tracer, spec, workers, held)
     result = {"cell": args.cell, "corner": args.corner, "method": "c", "pin": args.pin,
               "setup": {"timing_type": setup_names[0], "edge": setup_names[1]},
               "hold": {"timing_type": hold_names[0], "edge": hold_names[1]},
@@ -208,6 +226,7 @@ def contour_job(args):
         result["failed"] = str(error)
     finally:
         runner.close()
+        held.close()
     result["seconds"] = round(time.time() - started, 1)
     write_json(args.out, result)
     if "failed" in result:
@@ -255,6 +274,10 @@ def reenter_job(args):
     if len(rows) != 1 or len(columns) != 1:
         raise JobError(f"({args.data_slew}, {args.clock_slew}) ns is not a grid point of {timing_type} {which}")
     i, j = rows[0], columns[0]
+
+    from . import methods
+    from .bench import ConstraintBench
+
     job = f"reenter-{args.method}-{args.pin}-{args.kind}-{args.edge}"
     _, kit_cell, bench = _bench(ConstraintBench, results["cell"], results["corner"], job, moved=args.pin)
     worst = methods.WorstOverStates(table_jobs(bench, kit_cell, args.method, args.pin, (timing_type, which)))
@@ -291,6 +314,9 @@ def entry_job(args):
         raise JobError(f"{args.cell} has no setup or hold on {args.pin} in the kit")
     data_slew = slew_in_range(args.data_slew, span.constrained, "data")
     clock_slew = slew_in_range(args.clock_slew, span.related, "clock")
+
+    from .bench import ConstraintBench
+
     job = f"{args.method}-{args.pin}-{args.kind}-{args.edge}"
     _, kit_cell, bench = _bench(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
     names = table_names(bench.storage, args.kind, args.edge)
@@ -302,6 +328,9 @@ def entry_job(args):
 
 def probe_job(args):
     """Every table of one pin in every side state, at the kit's least slews; bench tests."""
+    from . import methods
+    from .bench import ConstraintBench
+
     job = f"probe-{args.method}-{args.pin}"
     view, kit_cell, bench = _bench(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
     span = kit_cell.constraint_ranges[args.pin]
@@ -325,6 +354,8 @@ def probe_job(args):
 
 def probe_contours(bench, kit_cell, pin, span):
     """Each state's own contour of the rising setup's pair at the kit's least slews."""
+    from . import contour, methods
+
     output = cell_config(kit_cell.name)["output"]
     setup_names = table_names(bench.storage, "setup", "rise")
     hold_names = table_names(bench.storage, "hold", "fall")
@@ -343,6 +374,8 @@ def probe_contours(bench, kit_cell, pin, span):
 
 def delay_groups(args, view, kit_cell, bench):
     """Liberty timing groups of one arc kind, from the bench's split grid."""
+    from .delay import FF, geometric, split_grid
+
     grids = config("grids")["delay"]
     output = cell_config(args.cell)["output"]
     span = kit_cell.delay_ranges[output]
@@ -381,17 +414,21 @@ def delay_job(args):
     storage = storage_of(kit_cell)
     output = cell_config(args.cell)["output"]
     least = kit_cell.delay_ranges[output].transition[0]
-    if args.arc == "clock":
-        kind, extra = DelayBench, {"data_slew": least}
-    elif args.arc == "clear":
+    if args.arc == "clear":
         pins = states.names(storage.clear)
         if len(pins) != 1:
             raise JobError(f"{args.cell}: clear {storage.clear!r} is not one pin")
-        kind, extra = ClearBench, {"clear_pin": pins[0], "fixed_slew": least}
-    elif args.arc == "latch":
-        kind, extra = LatchDelayBench, {"data_pin": states.names(storage.function)[0]}
-    else:
+    elif args.arc not in ("clock", "latch"):
         raise JobError(f"no delay arc {args.arc!r}")
+
+    from .delay import ClearBench, DelayBench, LatchDelayBench
+
+    if args.arc == "clock":
+        kind, extra = DelayBench, {"data_slew": least}
+    elif args.arc == "clear":
+        kind, extra = ClearBench, {"clear_pin": pins[0], "fixed_slew": least}
+    else:
+        kind, extra = LatchDelayBench, {"data_pin": states.names(storage.function)[0]}
     _, _, bench = _bench(kind, args.cell, args.corner, f"delay-{args.arc}", **extra)
     every = list(bench.delay_states)
     parts = bench.by_clock_level() if args.arc == "clear" else [(None, every)]
@@ -418,6 +455,9 @@ def capacitance_job(args):
     side = pin_states(kit_cell, settings["constrained"][0])[0]
     side = {pin: level for pin, level in side.items() if pin != states.STORED}
     span = kit_cell.delay_ranges[settings["output"]]
+
+    from .delay import CapacitanceBench, geometric
+
     slew = geometric(*span.transition, grids["transitions"])[2]
     _, _, bench = _bench(CapacitanceBench, args.cell, args.corner, "capacitance",
                          slew=slew, side_levels=side)
@@ -525,6 +565,8 @@ def assemble(args):
 
 
 def liberty_job(args):
+    from . import liberty
+
     view, corner = corner_view(args.corner)
     results = read_results(args.results)
     results.pop("figures", None)
@@ -604,7 +646,7 @@ def main(argv=None):
     try:
         check_names(args)
         commands[args.command][0](args)
-    except (JobError, ConfigError, states.StateError, kit.KitError) as error:
+    except (JobError, ConfigError, states.StateError, kit.KitError, SlotError) as error:
         print(f"ulhc {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

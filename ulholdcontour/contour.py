@@ -9,6 +9,7 @@ from . import search, states, unseen
 from .bench import PS
 from .lookup import Table
 from .methods import EntryFailed, TableJob
+from .slots import run_all
 
 # solving order: each ray's bracket starts from its neighbour's root
 ANGLES = (45.0, 30.0, 60.0, 15.0, 75.0)
@@ -510,18 +511,22 @@ class Runner:
     """Runs contour tasks here, or in a pool of worker processes with a session each.
 
     libngspice holds one session per process, so workers are spawned, never
-    forked, and each builds its own bench from `factory(spec, number)`.
+    forked, and each builds its own bench from `factory(spec, number)`. At most
+    `workers` tasks run at once, and every one beyond the first holds a slot
+    of `slots` (make's jobserver under make), so that a job never runs more
+    sessions than make has slots.
     """
 
-    def __init__(self, tracer, factory=None, spec=None, workers=1):
+    def __init__(self, tracer, factory=None, spec=None, workers=1, slots=None):
         self.tracer = tracer
         self.factory, self.spec, self.workers = factory, spec, workers
+        self.slots = slots
         self.pool = None
         self.simulations = self.hits = self.time_points = 0
         self.ledger = Counter()
 
     def map(self, tasks):
-        if self.workers <= 1 or len(tasks) <= 1:
+        if self.workers <= 1 or len(tasks) <= 1 or self.slots is None:
             results = [run_task(self.tracer, task) for task in tasks]
         else:
             if self.pool is None:
@@ -529,9 +534,10 @@ class Runner:
                 from concurrent.futures import ProcessPoolExecutor
                 context = multiprocessing.get_context("spawn")
                 counter = context.Value("i", 0)
+                # spawned processes start as tasks need them, so the pool grows only with the slots held
                 self.pool = ProcessPoolExecutor(self.workers, mp_context=context, initializer=_start,
                                                 initargs=(self.factory, self.spec, counter))
-            results = list(self.pool.map(_run, tasks))
+            results = run_all(lambda task: self.pool.submit(_run, task), tasks, self.slots, self.workers)
         found = {}
         for contours, simulations, hits, points, ledger in results:
             found.update(contours)

@@ -9,7 +9,6 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 LIBRARY = "sky130_fd_sc_hd"
 CONFIG = Path(__file__).resolve().parent.parent / "config" / "corners.toml"
@@ -180,6 +179,10 @@ def _text(path):
 
 
 def _parse(text, path):
+    # The parser pulls in sympy, which costs half a second, so it is loaded
+    # on the first parse to keep the command-line refusals quick.
+    from liberty.parser import parse_liberty
+
     try:
         return parse_liberty(text)
     except Exception as error:

@@ -80,13 +80,14 @@ class TableJob:
         with self.bench.charged("reference"):
             if estimate is None:
                 first = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far,
-                                          2 * NS + 4 * th.ramp(clock_slew, True))
+                                          2 * NS + 4 * th.ramp(clock_slew, True), far=far)
                 estimate = self._far_delay(data_slew, clock_slew, far, first)
             window = max(2 * NS, 4 * estimate)
-            layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, window)
+            layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, window, far=far)
             delay = self._far_delay(data_slew, clock_slew, far, layout)
             if 4 * delay > window * (1 + 1e-6):
-                layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, 4 * delay)
+                layout = self.bench.layout(self.test, data_slew, clock_slew, 2 * far, 2 * far, 4 * delay,
+                                           far=far)
                 delay = self._far_delay(data_slew, clock_slew, far, layout)
         self.references.setdefault(clock_slew, delay)
         with self.bench.charged("self-check"):

@@ -18,6 +18,7 @@ from liberty.parser import parse_liberty
 
 from . import kit, states
 from .config import ROOT, ConfigError, corner_view, kit_inputs, least_load, models, netlist, storage_of
+from .slots import SlotError, Slots, run_all
 
 DECK = ROOT / "decks" / "replay.sp"
 PS = 1e-12
@@ -1039,7 +1040,8 @@ def plan_cell(args, cell, tables, edges, only, work):
     return groups, used
 
 
-def run_decks(decks, texts, edges, vdd, method, jobs):
+def run_decks(decks, texts, edges, vdd, method, jobs, slots=None):
+    """Every deck in its own ngspice process, at most `jobs` at once, each one beyond the first on a slot."""
     results, errors = {}, {}
 
     def one(deck):
@@ -1049,7 +1051,8 @@ def run_decks(decks, texts, edges, vdd, method, jobs):
             errors[id(deck)] = str(error)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, decks))
+        with slots or Slots.from_environment(jobs) as held:
+            run_all(lambda deck: pool.submit(one, deck), decks, held, jobs)
     return results, errors
 
 
@@ -1153,7 +1156,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         report, lines, passed, missed, failed = replay(args)
-    except (ReplayError, states.StateError, kit.KitError) as error:
+    except (ReplayError, states.StateError, kit.KitError, SlotError) as error:
         write_report(args.out, {"failed": [str(error)]})
         print(f"replay: failed: {error}")
         return 2

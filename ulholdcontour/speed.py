@@ -127,7 +127,8 @@ def profile(bench, kit_cell, state, cload, point):
     params = bench.stimulus(job.test, data_slew, clock_slew, setup, far, cload, layout)
     session = bench._session()
     started = time.perf_counter()
-    run = session.transient(params, 1 * PS, layout.stop, bench.max_step, [bench.output.lower()])
+    stop = layout.stop_after(layout.t_c, far)
+    run = session.transient(params, 1 * PS, stop, bench.max_step, [bench.output.lower()])
     seconds = time.perf_counter() - started
     if not run.converged:
         raise SpeedError("profile run did not converge: " + "; ".join(run.messages))
@@ -136,7 +137,7 @@ def profile(bench, kit_cell, state, cload, point):
     edges = {"prior state": (0.0, layout.ready),
              "lead-in": (layout.ready, t_c - setup - 0.1 * NS),
              "measured edge": (t_c - setup - 0.1 * NS, t_c + 2 * reference),
-             "window after it": (t_c + 2 * reference, layout.stop + 1 * PS)}
+             "window after it": (t_c + 2 * reference, stop + 1 * PS)}
     parts = {name: int(((time_axis >= low) & (time_axis < high)).sum()) for name, (low, high) in edges.items()}
     if sum(parts.values()) != len(time_axis):
         raise SpeedError(f"profile parts hold {sum(parts.values())} of {len(time_axis)} time points")

@@ -30,8 +30,8 @@ make test       # unit and testbench tests, the sample built afresh, signoff, th
 ```
 
 `make venv` builds `.venv` from `/usr/bin/python3.13` (InSpice 1.7 needs Python 3.12 or newer),
-and both commands call it first. `.ci/run` installs what is missing and runs `make test`, whose
-pytest runs on every core through pytest-xdist, one test file to a worker.
+and both commands call it first. `.ci/run` installs what is missing and runs `make test`.
+`JOBS` (default: the cores that `nproc` reports) sets make's job slots.
 Spot checks of one table entry take slews in ns, as Liberty does:
 
 ```
@@ -181,9 +181,28 @@ envelope's root there is the greatest of them. A state's full contour (all rays 
 traced only where the report plots it, at the least slews and at the worst pair's entry. The
 latch's pair is timed from the D edge, and Q must also
 keep its new value after GATE falls. Method c's two tables of a pair share one grid and go through
-the unseen-point gate each on its own, every centre traced to its own knee. A contour job runs
-`ULHC_WORKERS` worker processes, each with a session of its own, on the rows and centres of each
-round.
+the unseen-point gate each on its own, every centre traced to its own knee. A contour job shares
+the rows and centres of each round among up to `ULHC_WORKERS` worker processes, each with a
+session of its own (see Job slots below).
+
+## Job slots
+
+make's job slots are the one measure of parallelism, so that `make -j2` never runs more than two
+ngspice processes at once. A job runs its first task on the slot that make gave it. A pool inside
+the job (a contour job's worker processes, the replay's `ngspice -b` processes, the testbench
+tests' probe processes) reads one token from make's jobserver for every further task that it runs
+at once, keeps it while tasks wait, and writes it back as soon as fewer tasks run
+(`ulholdcontour/slots.py`). Outside make, or under a make without a jobserver, a pool is as large
+as the setting that it is given: `ULHC_WORKERS` for a contour job, `--jobs` for the replay, and the
+cores of the affinity mask for the tests. A count of zero, a garbled count and a jobserver that
+MAKEFLAGS names but that can't be read or opened all fail the job before any run.
+
+`make test` is one make graph. Every test file is a job of its own, with its own temporary
+folder, and `make pytest` adds up their results. The method b tables that the contours start from
+come first (capturing a 0 before capturing a 1, because that contour is longer), so that the
+contours, the longest chain of the graph, start within minutes. The contour pools then take the
+slots that the other jobs leave. The signoff runs are the tool's own processes, and our slots do
+not count them.
 
 ## Speed list
 
