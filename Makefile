@@ -24,7 +24,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest test pending study speed clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph test pending study speed clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -189,17 +189,23 @@ pytest: $(PYTESTS)
 	  print(f"pytest: {count(\"tests\") - failed - count(\"skipped\")} passed, {failed} failed")' \
 	  $(PYTESTS:.ok=.xml)
 
-# The contours' method b tables come first, the longer contour (capturing a 0) before the
-# other, because the contours are the longest chain of the graph. Their pools then take
-# whatever slots the other jobs leave.
-CONTOURS := $(if $(filter c,$(METHODS)),$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
-  $(foreach e,fall rise,build/tables/c/$(k)/$(c)/$(p).contour.$(e).json)))))
+# The tests, the sample, the replay and every signoff run in one graph, so that no stage
+# waits for the slowest job of the stage before it. The contours are its longest chain, so
+# their method b tables run first and the contours start next, capturing a 0 (the longer)
+# first. The barrier is needed because make comes back to a goal whose prerequisites it
+# started only after it has started every other goal that it can.
+CONTOUR_PAIRS := $(if $(filter c,$(METHODS)),$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
+  $(foreach e,fall rise,$(k)/$(c)/$(p).$(e))))))
+CONTOURS := $(foreach x,$(CONTOUR_PAIRS),build/tables/c/$(basename $(x)).contour$(suffix $(x)).json)
+CONTOUR_INPUTS := $(foreach x,$(CONTOUR_PAIRS),build/tables/b/$(basename $(x)).setup$(suffix $(x)).json \
+  build/tables/b/$(basename $(x)).hold.$(call other,$(subst .,,$(suffix $(x)))).json)
+PYTESTS_FIRST := $(filter %_sim.ok,$(PYTESTS)) $(filter-out %_sim.ok,$(PYTESTS))
 
-# the tests, the sample, the replay and every signoff run in one graph, so that no stage
-# waits for the slowest job of the stage before it
+graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(PYTESTS_FIRST) $(REPLAYS) $(SIGNOFFS)
+
 test: venv
 	rm -rf build
-	$(MAKE) -j$(JOBS) $(CONTOURS) $(LIBS_FIRST) $(REPLAYS) $(SIGNOFFS) $(PYTESTS)
+	$(MAKE) -j$(JOBS) graph
 	$(MAKE) pytest
 	$(MAKE) summary
 	$(MAKE) pending

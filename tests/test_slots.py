@@ -151,6 +151,23 @@ def test_pool_is_never_larger_than_its_slots_or_its_limit(tmp_path, tokens, limi
     os.close(holder)
 
 
+def test_pool_takes_a_slot_that_is_freed_while_it_runs(tmp_path):
+    path, holder = make_fifo(tmp_path, b"")
+    log, lock = [], threading.Lock()
+    task = sleeper(log, lock, 0.1)
+    freed = threading.Timer(0.15, os.write, (holder, b"+"))
+    freed.start()
+    with ThreadPoolExecutor(max_workers=4) as pool, Slots(("fifo", str(path))) as slots:
+        run_all(lambda item: pool.submit(task, item), range(8), slots, 4)
+    freed.join()
+    starts = sorted(when for kind, _, when in log if kind == "start")
+    # one at a time until the token came, then two at a time
+    assert starts[1] - starts[0] > 0.08
+    assert most_at_once(log) == 2
+    assert drain(holder) == b"+"
+    os.close(holder)
+
+
 def test_pool_raises_a_task_error_after_the_running_tasks_end(tmp_path):
     path, holder = make_fifo(tmp_path, b"+")
     log, lock = [], threading.Lock()

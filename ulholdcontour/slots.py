@@ -2,7 +2,7 @@
 
 import os
 import re
-import sys
+import select
 import threading
 from concurrent.futures import FIRST_COMPLETED, wait
 
@@ -156,8 +156,15 @@ def run_all(submit, items, slots, limit, poll=0.05):
                 slots.give()
             if not running:
                 break
-            done, _ = wait(running, timeout=poll if waiting and failure is None else None,
-                           return_when=FIRST_COMPLETED)
+            wanting = bool(waiting) and failure is None and len(running) < limit
+            if wanting and slots.reader is not None:
+                # Watch the jobserver as well as the tasks. make writes a job's token back
+                # before it reads one for its next job, so a running job that waits here gets
+                # the freed slot first and its long chain is not held up by new jobs.
+                select.select([slots.reader], [], [], poll)
+                done = [future for future in running if future.done()]
+            else:
+                done, _ = wait(running, timeout=poll if wanting else None, return_when=FIRST_COMPLETED)
             for future in done:
                 index = running.pop(future)
                 try:

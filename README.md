@@ -54,6 +54,15 @@ by about 0.1 ps from run to run, which is as large as the reference self-check's
 2026-12-20 in `reports/runs.md`). At `reltol=1e-5` the speed list ran faster, but a hold value moved
 by 0.35 ps (probe of 2026-12-21), so the tolerance stays.
 
+A run ends a window of max(2 ns, 4 times the reference delay) after the later of the measured edge
+and the end of the constrained pin's last edge. A data edge at the far value or beyond (a setup
+run's return to the old level) is left out of that rule, because the reference self-check shows
+that it can't move Q. At small slews it still falls inside the window, and at large slews the run
+ends before it, which is an even farther value. Before eb21338 every run of an entry ended a window
+after twice the far hold, whatever its own hold. Up to its new end a trimmed run takes the same
+time points as before, so every value of the CI sample came out exactly as it did at 834b09b, with
+0.90 of the time points (sample builds of 2026-12-21 in `reports/runs.md`).
+
 The prior state is loaded once for each side state and clock slew, not in every run. One short
 run plays the prior-state clock cycle (a latch: the gate opens) from the DC solution and stops at
 the moment `ready`, when every pin has reached its start level. For a flip-flop `ready` lies
