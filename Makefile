@@ -182,23 +182,23 @@ build/pytest/%.ok: tests/%.py | venv
 	touch $@
 
 pytest: $(PYTESTS)
-	@$(PYTHON) -c 'import sys, xml.etree.ElementTree as tree; \
-	  suites = [tree.parse(path).getroot().find("testsuite") for path in sys.argv[1:]]; \
-	  count = lambda key: sum(int(suite.get(key)) for suite in suites); \
-	  failed = count("failures") + count("errors"); \
-	  print(f"pytest: {count(\"tests\") - failed - count(\"skipped\")} passed, {failed} failed")' \
-	  $(PYTESTS:.ok=.xml)
+	@grep -ho '<testsuite [^>]*>' $(PYTESTS:.ok=.xml) | awk '{ for (i = 2; i <= NF; i++) \
+	  if (split($$i, pair, "=") == 2) { gsub(/[">]/, "", pair[2]); total[pair[1]] += pair[2] } } \
+	  END { failed = total["failures"] + total["errors"]; \
+	  printf "pytest: %d passed, %d failed\n", total["tests"] - failed - total["skipped"], failed; exit failed > 0 }'
 
 # The tests, the sample, the replay and every signoff run in one graph, so that no stage
 # waits for the slowest job of the stage before it. The contours are its longest chain, so
 # their method b tables run first and the contours start next, capturing a 0 (the longer)
 # first. The barrier is needed because make comes back to a goal whose prerequisites it
-# started only after it has started every other goal that it can.
+# started only after it has started every other goal that it can. The setup tables come
+# before the hold tables, so that on few cores a hold table finds the far reference runs
+# of its pair's setup table in the cache.
 CONTOUR_PAIRS := $(if $(filter c,$(METHODS)),$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
   $(foreach e,fall rise,$(k)/$(c)/$(p).$(e))))))
 CONTOURS := $(foreach x,$(CONTOUR_PAIRS),build/tables/c/$(basename $(x)).contour$(suffix $(x)).json)
-CONTOUR_INPUTS := $(foreach x,$(CONTOUR_PAIRS),build/tables/b/$(basename $(x)).setup$(suffix $(x)).json \
-  build/tables/b/$(basename $(x)).hold.$(call other,$(subst .,,$(suffix $(x)))).json)
+CONTOUR_INPUTS := $(foreach x,$(CONTOUR_PAIRS),build/tables/b/$(basename $(x)).setup$(suffix $(x)).json) \
+  $(foreach x,$(CONTOUR_PAIRS),build/tables/b/$(basename $(x)).hold.$(call other,$(subst .,,$(suffix $(x)))).json)
 PYTESTS_FIRST := $(filter %_sim.ok,$(PYTESTS)) $(filter-out %_sim.ok,$(PYTESTS))
 
 graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(PYTESTS_FIRST) $(REPLAYS) $(SIGNOFFS)

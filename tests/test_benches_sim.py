@@ -57,8 +57,15 @@ def probe_all(folder, method):
 
 
 @pytest.fixture(scope="module")
-def probes(tmp_path_factory):
-    return probe_all(tmp_path_factory.mktemp("probes"), "b")
+def folder(tmp_path_factory):
+    # one build folder a pin for both methods, so that method c finds method b's runs of its
+    # pair in the cache
+    return tmp_path_factory.mktemp("probes")
+
+
+@pytest.fixture(scope="module")
+def probes(folder):
+    return probe_all(folder, "b")
 
 
 @pytest.mark.sim
@@ -82,8 +89,8 @@ def test_every_table_in_every_side_state(probes, key):
 
 
 @pytest.fixture(scope="module")
-def contours(tmp_path_factory):
-    return probe_all(tmp_path_factory.mktemp("contours"), "c")
+def contours(folder, probes):
+    return probe_all(folder, "c")
 
 
 @pytest.mark.sim

@@ -29,8 +29,9 @@ PUSHOUT = 0.10
 LEAST_WINDOW = 2 * NS
 MAX_STEP = 100 * PS
 EPSILON = 1e-15
-# a deck's model load takes about 5 s, so each deck gets some 150 transients
-RUNS_PER_DECK = 150
+# a deck's model load takes about 6 s, so each deck gets some 300 transients, and the load
+# stays under a tenth of its time
+RUNS_PER_DECK = 300
 DIAGONAL = math.radians(45.0)
 THRESHOLDS = {
     "input_threshold_pct_rise": "input_rise", "input_threshold_pct_fall": "input_fall",

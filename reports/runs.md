@@ -5,6 +5,12 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 eb21338, stopped | `.ci/run` on a fresh clone with an empty HOME, the first with every test file a make job | `taskset -c 0,1`, two cores | 9 min, stopped | after method b's four tables, make started the delay, capacitance and method a jobs but neither contour, because make comes back to a goal whose prerequisites it started only after it has started every other goal it can; mended in 7dab7de by a barrier behind the contours' method b tables |
+| 2026-12-21 probe | method b on dfxtp_1 at ss_125C_1v60 (`make -j4 libs METHODS=b CORNERS=ss_125C_1v60` in the clone of the eb21338 sample below), to size the hot corner's place in CI | `taskset -c 4-7`, four cores, beside the eb21338 CI trial on cores 0 and 1 | 6 min 12 s | 1,348 s of CPU (22.5 core-minutes) for the four constraint tables, the delay and the capacitance jobs; 1,293 to 1,556 transients a table at 445 to 510 time points a transient; after the last refinement round the tables were 10x11, 9x10, 10x8 and 9x10 and missed the 5 ps unseen-point bound by -7.47 (setup rise), -11.26 (setup fall), +6.08 (hold rise) and +10.36 ps (hold fall) |
+| 2026-12-21 eb21338 speed | the speed list (`ulhc speed --prior state`) of 834b09b and of the work tree that became eb21338, side by side from empty caches | one core each (4 and 5), beside the eb21338 CI trial on cores 0 and 1 | 2 min each | every value the same; 436 time points a transient against 488, 0.231 s a transient against 0.248 (a ratio of 0.93); one method b setup run at the least slews: 471 points (window after the edge 101) against 491 (121) |
+| 2026-12-21 eb21338 sample | `make -j4 libs` of the work tree that became eb21338, with method c's pools on make's jobserver and every run ending a window after its last near edge; compared with the 834b09b sample below | `taskset -c 4-7`, four cores | 11 min 41 s | every grid and every value of all ten tables exactly the same; 14,062 constraint transients (14,072 before), 431 time points a transient (476 before, a ratio of 0.90); the Liberty files equal the committed samples |
+| 2026-12-21 834b09b sample | `make -j4 libs` in a fresh clone of 834b09b, the reference for the comparison above | `taskset -c 4-7`, four cores | 10 min 2 s | grids a 7x6, 7x7, 7x6, 7x8; b 8x7, 7x7, 7x6, 7x8; c 8x7 and 9x8; 14,072 constraint transients at 476 time points a transient; 2,298 s of CPU. Its replay (`make -j2 JOBS=2 replay`, cores 4 and 5) took 359 s and 679 s of CPU, and its four signoff runs 294 s and 469 s of CPU |
+| 2026-12-21 834b09b pytest | `pytest -n 2 --dist loadscope` at 834b09b | `taskset -c 0,1`, beside the build above | 6 min 56 s | 425 passed; 788 s of CPU; the slowest were the testbench fixtures of tests/test_benches_sim.py (263 and 126 s), the hand-written decks of tests/test_second_simulation.py (85 and 64 s) and tests/test_delay_sim.py (30 and 28 s), and 40 command-line refusals at 1.5 to 3.3 s each |
 | 2026-12-21 8607b21 | `.ci/run` on a fresh clone with an empty HOME | all eight cores; its first 11 minutes beside the end of the dcec4d3 run on cores 2 and 3 | 22 min 28 s | green, ci-a, ci-b, ci-c and faults SIGNOFF PASS, the pending list true |
 | 2026-12-21 dcec4d3 | `.ci/run` on a fresh clone with an empty HOME, as for 2b717d6, with method a's tables waiting for method b's; `reports/summary.md` comes from this run | `taskset -c 2,3`, two cores; its first 31 minutes beside the 2b717d6 run on cores 0 and 1, its last 11 beside the eight-core run below | 64 min 35 s | green, every signoff run SIGNOFF PASS, 4 of 4 faults caught; make still started method a's tables before the contours, so the capture-0 contour again ended late (53.6 min); the time is not a clean two-core figure |
 | 2026-12-21 2b717d6 | `.ci/run` on a fresh clone with an empty HOME: 425 tests, dfxtp_1 built afresh by methods a, b and c, the replay of all three, ci-a, ci-b, ci-c and the planted faults, the summary and the pending guard, all as one parallel make graph | `taskset -c 0,1`, two cores; from its 27th minute the next run below shared the machine on cores 2 and 3 | 55 min 2 s | green, every signoff run SIGNOFF PASS, 4 of 4 faults caught, the replay held 189, 56 and 891 points; pytest ended at 14.9 min, method b's tables at 18.1, method a's at 25.1, the capture-1 contour at 32.2 and the capture-0 contour at 47.4 min (started after method a, 22 min long), the faults at 48.5 and the last replay (method c) at 55.0 min |
