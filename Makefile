@@ -182,10 +182,14 @@ build/pytest/%.ok: tests/%.py | venv
 	touch $@
 
 pytest: $(PYTESTS)
-	@grep -ho '<testsuite [^>]*>' $(PYTESTS:.ok=.xml) | awk '{ for (i = 2; i <= NF; i++) \
-	  if (split($$i, pair, "=") == 2) { gsub(/[">]/, "", pair[2]); total[pair[1]] += pair[2] } } \
-	  END { failed = total["failures"] + total["errors"]; \
-	  printf "pytest: %d passed, %d failed\n", total["tests"] - failed - total["skipped"], failed; exit failed > 0 }'
+	@awk -v files=$(words $(PYTESTS)) 'match($$0, /<testsuite [^>]*>/) { suites++; \
+	  tag = substr($$0, RSTART, RLENGTH); while (match(tag, /[a-z]+="[^"]*"/)) { \
+	  split(substr(tag, RSTART, RLENGTH), pair, "="); gsub(/"/, "", pair[2]); total[pair[1]] += pair[2]; \
+	  tag = substr(tag, RSTART + RLENGTH) } } \
+	  END { if (suites != files) { printf "pytest: %d of %d result files read\n", suites, files; exit 1 } \
+	  failed = total["failures"] + total["errors"]; \
+	  printf "pytest: %d passed, %d failed\n", total["tests"] - failed - total["skipped"], failed; exit failed > 0 }' \
+	  $(PYTESTS:.ok=.xml)
 
 # The tests, the sample, the replay and every signoff run in one graph, so that no stage
 # waits for the slowest job of the stage before it. The contours are its longest chain, so
@@ -199,9 +203,12 @@ CONTOUR_PAIRS := $(if $(filter c,$(METHODS)),$(foreach k,$(CORNERS),$(foreach c,
 CONTOURS := $(foreach x,$(CONTOUR_PAIRS),build/tables/c/$(basename $(x)).contour$(suffix $(x)).json)
 CONTOUR_INPUTS := $(foreach x,$(CONTOUR_PAIRS),build/tables/b/$(basename $(x)).setup$(suffix $(x)).json) \
   $(foreach x,$(CONTOUR_PAIRS),build/tables/b/$(basename $(x)).hold.$(call other,$(subst .,,$(suffix $(x)))).json)
+# signoff sizes its own parallel work and not by make's slots (on two cores it ran two fault
+# commands at once beside the other jobs), so each signoff run comes last and alone.
 PYTESTS_FIRST := $(filter %_sim.ok,$(PYTESTS)) $(filter-out %_sim.ok,$(PYTESTS))
+SIGNOFFS_ALONE := $(foreach s,$(filter %faults.ok,$(SIGNOFFS)) $(filter-out %faults.ok,$(SIGNOFFS)),.WAIT $(s))
 
-graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(PYTESTS_FIRST) $(REPLAYS) $(SIGNOFFS)
+graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(PYTESTS_FIRST) $(REPLAYS) $(SIGNOFFS_ALONE)
 
 test: venv
 	rm -rf build

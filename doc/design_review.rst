@@ -85,10 +85,13 @@ finding does not exist yet, the finding is listed on signoff/pending.
      - Each fault rebuilds only the item that catches it and faults run once.
        The window is max(2 ns, 4 x delay). The sample is tt_025C_1v80 plus
        method b at ss_125C_1v60, timed on two cores.
-     - The measured ``taskset -c 0,1 make test`` on a fresh clone, with its
-       wall time in reports/runs.md. signoff/faults.toml runs once in CI, and
-       each fault's build rewrites only method a's library (the feedback
-       fault characterises one setup entry again).
+     - The measured ``taskset -c 0,1 .ci/run`` on a fresh clone, with its
+       wall time and timeline in reports/runs.md. signoff/faults.toml runs
+       once in CI, and each fault's build rewrites only method a's library
+       (the feedback fault characterises one setup entry again). Every pool
+       inside a job takes its slots from make's jobserver
+       (tests/test_slots.py). Method b at ss_125C_1v60 is not in the sample
+       yet, and signoff/pending says why.
    * - 7
      - A contour needs 13 root solves rather than 5, and the kit's 3 by 3
        tables miss the 5 ps bound at cell centres by 15 to 20 ps, so grids

@@ -158,13 +158,12 @@ def run_all(submit, items, slots, limit, poll=0.05):
                 break
             wanting = bool(waiting) and failure is None and len(running) < limit
             if wanting and slots.reader is not None:
-                # Watch the jobserver as well as the tasks. make writes a job's token back
-                # before it reads one for its next job, so a running job that waits here gets
-                # the freed slot first and its long chain is not held up by new jobs.
+                # Watch the jobserver as well as the tasks, so that a token that make gets
+                # back from an ended job reaches a waiting task here as soon as it is free.
                 select.select([slots.reader], [], [], poll)
                 done = [future for future in running if future.done()]
             else:
-                done, _ = wait(running, timeout=poll if wanting else None, return_when=FIRST_COMPLETED)
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in done:
                 index = running.pop(future)
                 try:

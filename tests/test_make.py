@@ -1,0 +1,57 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SUITE = ('<?xml version="1.0" encoding="utf-8"?><testsuites name="pytest tests">'
+         '<testsuite name="pytest" errors="{errors}" failures="{failures}" skipped="{skipped}" '
+         'tests="{tests}" time="0.5" hostname="here"><testcase classname="x" name="y" time="0.1" />'
+         '</testsuite></testsuites>')
+
+
+def tally(folder, suites):
+    """`make pytest` on made-up result files, one per test file."""
+    (folder / "tests").mkdir()
+    (folder / "build" / "pytest").mkdir(parents=True)
+    # the Makefile reads the cell list when it starts, and each test file's job wants the venv
+    (folder / "config").mkdir()
+    (folder / "config" / "cells.toml").write_text((ROOT / "config" / "cells.toml").read_text())
+    (folder / "pyproject.toml").write_text("")
+    (folder / ".venv").mkdir()
+    (folder / ".venv" / ".installed").write_text("")
+    names = []
+    for name, counts in suites.items():
+        (folder / "tests" / f"{name}.py").write_text("")
+        if counts is not None:
+            (folder / "build" / "pytest" / f"{name}.xml").write_text(SUITE.format(**counts))
+        names.append(f"build/pytest/{name}.ok")
+    for name in names:
+        (folder / name).write_text("")
+    env = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
+    return subprocess.run(["make", "-s", "-f", str(ROOT / "Makefile"), "pytest", f"PYTESTS={' '.join(names)}"],
+                          cwd=folder, env=env, capture_output=True, text=True, timeout=60)
+
+
+def counts(tests, failures=0, errors=0, skipped=0):
+    return {"tests": tests, "failures": failures, "errors": errors, "skipped": skipped}
+
+
+def test_results_of_every_file_are_added_up(tmp_path):
+    run = tally(tmp_path, {"test_one": counts(16, skipped=1), "test_two": counts(4)})
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip().splitlines()[-1] == "pytest: 19 passed, 0 failed"
+
+
+@pytest.mark.parametrize("failures, errors", [(1, 0), (0, 1)])
+def test_a_failure_or_an_error_fails(tmp_path, failures, errors):
+    run = tally(tmp_path, {"test_one": counts(16), "test_two": counts(4, failures, errors)})
+    assert run.returncode != 0
+    assert "pytest: 19 passed, 1 failed" in run.stdout
+
+
+def test_a_missing_result_file_fails(tmp_path):
+    run = tally(tmp_path, {"test_one": counts(16), "test_two": None})
+    assert run.returncode != 0
+    assert "passed" not in run.stdout

@@ -206,12 +206,17 @@ as the setting that it is given: `ULHC_WORKERS` for a contour job, `--jobs` for 
 cores of the affinity mask for the tests. A count of zero, a garbled count and a jobserver that
 MAKEFLAGS names but that can't be read or opened all fail the job before any run.
 
+A pool that waits for a slot watches the jobserver as well as its running tasks, so it takes a
+token as soon as an ended job or pool gives one back.
+
 `make test` is one make graph. Every test file is a job of its own, with its own temporary
-folder, and `make pytest` adds up their results. The method b tables that the contours start from
-come first (capturing a 0 before capturing a 1, because that contour is longer), so that the
-contours, the longest chain of the graph, start within minutes. The contour pools then take the
-slots that the other jobs leave. The signoff runs are the tool's own processes, and our slots do
-not count them.
+folder, and `make pytest` adds up their results. The contours are the longest chain of the
+graph, so the method b tables that they start from run first, behind a barrier, and the contours
+start as soon as those are done (capturing a 0 first, because that contour is longer). The barrier
+is needed because make queues a job whose prerequisites it had to build behind every job that was
+ready before it. The setup tables run before the hold tables, so that on two cores a hold table
+finds the far reference runs of its pair's setup table in the cache. The signoff runs are the
+tool's own processes, and our slots do not count them.
 
 ## Speed list
 

@@ -5,6 +5,7 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 7dab7de | `.ci/run` on a fresh clone with an empty HOME, the contours behind their method b tables and every pool on make's jobserver | `taskset -c 0,1`, two cores, nothing else running but short probes | 40 min 32 s | red at its last step only: 450 tests passed, the replay held 189, 56 and 891 points, and ci-a, ci-b, ci-c and faults ended in SIGNOFF PASS, but the line that adds up the test files' results had a quoting fault (mended in 015bcfa). Timeline from the start: venv 0.6 min, method b's tables 2.9 (capture 0) and 5.9 (capture 1), capture-1 contour 14.3, capture-0 contour 19.8, method a's tables 24.6, test files 25.5 to 31.6, libraries 30.2, replay c and ci-a, ci-b, ci-c 34.8, replay a 39.4, faults 40.5. Sampled every 5 s, two processes were running on the two cores in 403 of 483 samples, one in 22 (venv, the barrier and the end) and three in 57 |
 | 2026-12-21 eb21338, stopped | `.ci/run` on a fresh clone with an empty HOME, the first with every test file a make job | `taskset -c 0,1`, two cores | 9 min, stopped | after method b's four tables, make started the delay, capacitance and method a jobs but neither contour, because make comes back to a goal whose prerequisites it started only after it has started every other goal it can; mended in 7dab7de by a barrier behind the contours' method b tables |
 | 2026-12-21 probe | method b on dfxtp_1 at ss_125C_1v60 (`make -j4 libs METHODS=b CORNERS=ss_125C_1v60` in the clone of the eb21338 sample below), to size the hot corner's place in CI | `taskset -c 4-7`, four cores, beside the eb21338 CI trial on cores 0 and 1 | 6 min 12 s | 1,348 s of CPU (22.5 core-minutes) for the four constraint tables, the delay and the capacitance jobs; 1,293 to 1,556 transients a table at 445 to 510 time points a transient; after the last refinement round the tables were 10x11, 9x10, 10x8 and 9x10 and missed the 5 ps unseen-point bound by -7.47 (setup rise), -11.26 (setup fall), +6.08 (hold rise) and +10.36 ps (hold fall) |
 | 2026-12-21 eb21338 speed | the speed list (`ulhc speed --prior state`) of 834b09b and of the work tree that became eb21338, side by side from empty caches | one core each (4 and 5), beside the eb21338 CI trial on cores 0 and 1 | 2 min each | every value the same; 436 time points a transient against 488, 0.231 s a transient against 0.248 (a ratio of 0.93); one method b setup run at the least slews: 471 points (window after the edge 101) against 491 (121) |
