@@ -215,8 +215,9 @@ graph, so the method b tables that they start from run first, behind a barrier, 
 start as soon as those are done (capturing a 0 first, because that contour is longer). The barrier
 is needed because make queues a job whose prerequisites it had to build behind every job that was
 ready before it. The setup tables run before the hold tables, so that on two cores a hold table
-finds the far reference runs of its pair's setup table in the cache. The signoff runs are the
-tool's own processes, and our slots do not count them.
+finds the far reference runs of its pair's setup table in the cache. signoff sizes its own
+parallel work and not by make's slots (on two cores it ran two fault commands at once beside the
+other jobs), so every signoff run comes last in the graph and runs alone.
 
 ## Speed list
 
@@ -316,3 +317,17 @@ contour. Every ray root there stayed within 0.05 ps, but the knee's angle went f
 degrees, so the pair slid along the contour while its s + h changed by 0.065 ps. The plan's
 search targets (6 runs an entry for method a, 4 for b, 20 a contour for one state, 38 for four)
 are still missed, and `signoff/pending` lists them with their figures.
+
+Two-core CI came within the 45 minutes on 2026-12-21. `.ci/run` on a fresh clone with an empty
+HOME took 35 min 39 s under `taskset -c 0,1` at fc80d8f (15 min 51 s on all eight cores), where
+it had taken 55 to over 60 minutes before, and no sample of its running processes (every 5 s) found more simulations than
+cores. Four changes did it.
+Every pool takes its slots from make, so no job runs more processes than it has slots. The contours
+start right behind their method b tables instead of after every other job. Runs end a window after
+their last near edge, which gave exactly the values of 834b09b with 0.90 of the time points. And
+the testbench tests, the replay decks and the hold tables share or load less (probes and CI runs
+in `reports/runs.md`). Method b at ss_125C_1v60, which the plan also puts in the CI sample, stays
+out for now. In a probe its four tables, delay and capacitance took 22.5 core-minutes (about 11
+more minutes on two cores), and all four tables missed the unseen-point bound. The chain through
+the capture-0 contour is still longer than a third of the run (19.7 of 35.7 minutes on two cores,
+12.6 of 15.9 on eight), and `signoff/pending` says so.

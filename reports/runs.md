@@ -5,6 +5,9 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 fc80d8f, eight cores | `.ci/run` on a fresh clone with an empty HOME, as the two-core run below | all eight cores, nothing else running | 15 min 51 s | green, every signoff run SIGNOFF PASS, 454 tests, 4 of 4 faults caught, the replay held 189, 56 and 891 points. Timeline from the start: venv 0.6 min, method b's tables 3.3, method a's tables 6.4, test files 5.1 to 7.8, replays a and b 8.8, capture-1 contour 8.6, capture-0 contour 11.3 (its job 8.0 min with up to four workers), replay c 12.6, faults 15.6, ci-a, ci-b and ci-c 15.9. The chain through the capture-0 contour took 12.6 of the 15.9 min and set the run's length |
+| 2026-12-21 fc80d8f | `.ci/run` on a fresh clone with an empty HOME: 454 tests, dfxtp_1 built afresh by methods a, b and c (13,754 constraint transients, 2,079 cache hits), the replay, then ci-a, ci-b, ci-c and the planted faults each last and alone, the summary and the pending guard; `reports/summary.md` comes from this run | `taskset -c 0,1`, two cores, nothing else running | 35 min 39 s | green, every signoff run SIGNOFF PASS, 4 of 4 faults caught, the replay held 189, 56 and 891 points in 4, 1 and 7 decks. Timeline from the start: venv 0.5 min, method b's setup tables 2.7 and hold tables 4.5, capture-1 contour 11.6, capture-0 contour 16.4, method a's tables 21.4, test files 22.4 to 25.5, libraries 25.6, replay c 28.9, replay b 29.4, replay a 30.6, faults 35.4, ci-a, ci-b and ci-c 35.6. Two processes were running on the two cores in 384 of 426 samples (every 5 s), one in 39 (venv, the barrier, signoff's own serial steps) and three in one (a kernel worker beside two ngspice). The chain through the capture-0 contour took 19.7 min: method b's tables to 4.5 min, the contour 11.9 min, replay c 3.3 min |
+| 2026-12-21 015bcfa | `.ci/run` on a fresh clone with an empty HOME: 450 tests, dfxtp_1 built afresh by methods a, b and c (13,749 constraint transients, 2,074 cache hits), the replay, ci-a, ci-b, ci-c and the planted faults, the summary and the pending guard | `taskset -c 0,1`, two cores, nothing else running but short probes | 37 min 44 s | green, every signoff run SIGNOFF PASS, 4 of 4 faults caught, the replay held 189, 56 and 891 points. Timeline from the start: venv 0.5 min, method b's setup tables 3.0 and hold tables 5.1, capture-1 contour 12.9, capture-0 contour 20.1, method a's tables 22.7, test files 23.5 to 26.9, libraries 27.0, replay c 30.3, replay a 34.4, replay b 35.9, faults 37.7. Two processes were running on the two cores in 352 of 447 samples (every 5 s) and one in 28 (venv, the barrier, the end); three ran in 67, almost all from 30 to 35 min, when signoff ran two fault commands at once beside the replays, which fc80d8f mends by running each signoff run last and alone |
 | 2026-12-21 7dab7de | `.ci/run` on a fresh clone with an empty HOME, the contours behind their method b tables and every pool on make's jobserver | `taskset -c 0,1`, two cores, nothing else running but short probes | 40 min 32 s | red at its last step only: 450 tests passed, the replay held 189, 56 and 891 points, and ci-a, ci-b, ci-c and faults ended in SIGNOFF PASS, but the line that adds up the test files' results had a quoting fault (mended in 015bcfa). Timeline from the start: venv 0.6 min, method b's tables 2.9 (capture 0) and 5.9 (capture 1), capture-1 contour 14.3, capture-0 contour 19.8, method a's tables 24.6, test files 25.5 to 31.6, libraries 30.2, replay c and ci-a, ci-b, ci-c 34.8, replay a 39.4, faults 40.5. Sampled every 5 s, two processes were running on the two cores in 403 of 483 samples, one in 22 (venv, the barrier and the end) and three in 57 |
 | 2026-12-21 eb21338, stopped | `.ci/run` on a fresh clone with an empty HOME, the first with every test file a make job | `taskset -c 0,1`, two cores | 9 min, stopped | after method b's four tables, make started the delay, capacitance and method a jobs but neither contour, because make comes back to a goal whose prerequisites it started only after it has started every other goal it can; mended in 7dab7de by a barrier behind the contours' method b tables |
 | 2026-12-21 probe | method b on dfxtp_1 at ss_125C_1v60 (`make -j4 libs METHODS=b CORNERS=ss_125C_1v60` in the clone of the eb21338 sample below), to size the hot corner's place in CI | `taskset -c 4-7`, four cores, beside the eb21338 CI trial on cores 0 and 1 | 6 min 12 s | 1,348 s of CPU (22.5 core-minutes) for the four constraint tables, the delay and the capacitance jobs; 1,293 to 1,556 transients a table at 445 to 510 time points a transient; after the last refinement round the tables were 10x11, 9x10, 10x8 and 9x10 and missed the 5 ps unseen-point bound by -7.47 (setup rise), -11.26 (setup fall), +6.08 (hold rise) and +10.36 ps (hold fall) |
