@@ -14,8 +14,9 @@ C_WORKERS ?= $(shell echo $$(( $(JOBS) < 4 ? $(JOBS) : 4 )))
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
 CORNERS ?= tt_025C_1v80
 METHODS ?= a b c
-STUDY_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_2 \
-               sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1
+# the study's cells, those with the most side states first, so that their long jobs start first
+STUDY_CELLS := sky130_fd_sc_hd__sdfxtp_2 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 \
+               sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxtp_1
 TABLES := setup.rise setup.fall hold.rise hold.fall
 
 # constrained pins and delay arcs of each cell, from config/cells.toml
@@ -24,7 +25,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph test pending study speed clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study speed clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -210,6 +211,9 @@ SIGNOFFS_ALONE := $(foreach s,$(filter %faults.ok,$(SIGNOFFS)) $(filter-out %fau
 
 graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(PYTESTS_FIRST) $(REPLAYS) $(SIGNOFFS_ALONE)
 
+# the libraries in the same order: the contours' method b tables, then the contours
+ordered: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST)
+
 test: venv
 	rm -rf build
 	$(MAKE) -j$(JOBS) graph
@@ -220,7 +224,7 @@ test: venv
 # the study at tt: every cell and method, outside CI
 STUDY_METHODS ?= a b c
 study: venv
-	$(MAKE) -j$(JOBS) sample CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)"
+	$(MAKE) -j$(JOBS) ordered CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)"
 	rm -f build/extracted.ok
 	$(MAKE) extracted CELLS="$(STUDY_CELLS)"
 	status=0; $(MAKE) replay-check CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" || status=1; \

@@ -101,13 +101,13 @@ def test_one_contour_in_every_side_state(contours, key):
     for state, line in lines.items():
         assert "failed" not in line, (state, line.get("failed"))
         assert line["outcome"] == EXPECTED[key][state][SETUP_RISE], state
-        corner, knee = line["corner"], line["knee"]
+        corner, pair = line["corner"], line["pair"]
         assert [corner] == line["limits"], state
         if line["collapsed"]:
-            assert knee == corner and line["optimism"] == 0.0, state
+            assert pair == corner and line["optimism"] == 0.0, state
             continue
         assert len(line["rays"]) in (5, 6), state
         assert all(0 < ray["root"] < 500 * PS for ray in line["rays"]), state
-        assert knee[0] >= corner[0] and knee[1] >= corner[1], state
+        assert pair[0] >= corner[0] and pair[1] >= corner[1], state
         assert 0 < line["optimism"] < 500 * PS, state
-        assert sum(knee) <= sum(corner) + line["optimism"] * 2 ** 0.5 + 0.2 * PS, state
+        assert sum(pair) <= sum(corner) + line["optimism"] * 2 ** 0.5 + 0.2 * PS, state

@@ -109,6 +109,7 @@ def test_optimism_and_knee_of_a_hyperbola_by_hand():
     assert found.setup == pytest.approx(100 * PS, abs=0.5 * PS)
     assert found.hold == pytest.approx(0 * PS, abs=0.5 * PS)
     assert found.knee_angle == pytest.approx(45.0, abs=1.0)
+    assert found.pair_angle == 45.0
 
 
 def test_every_root_passes_and_falls_short_within_the_resolution():
@@ -136,7 +137,8 @@ def test_collapsed_pair_is_its_own_knee():
     table.jobs[0].probe = lambda *args: (True, -1.0)
     found = table.entry(0.01e-9, 0.01e-9)
     assert found.collapsed and found.rays == []
-    assert found.knee == (60 * PS, -20 * PS)
+    assert found.pair == (60 * PS, -20 * PS) and found.pair_angle is None
+    assert table.solve_knee(found).knee == (60 * PS, -20 * PS)
     assert found.optimism == 0.0
 
 
@@ -155,7 +157,7 @@ def test_envelope_of_two_states_whose_knees_do_not_dominate(order):
                  for job in table.jobs]
         assert all(passes) and not all(short)
     # the greatest of each coordinate of the own knees is no contour point: 1 ps short passes in both
-    own = [item.knee for item in found.own]
+    own = [item.pair for item in found.own]
     greatest = (max(knee[0] for knee in own), max(knee[1] for knee in own))
     step = 1 * PS / math.sqrt(2)
     assert all(job.probe(0, 0, greatest[0] - step, greatest[1] - step)[0] for job in table.jobs)
@@ -171,6 +173,7 @@ def test_envelope_root_names_the_state_that_set_it(order):
     found = table.entry(0.01e-9, 0.01e-9)
     larger = order.index(1)
     assert {ray.state for ray in found.rays} == {larger}
+    assert found.setters == (larger, larger)
     assert found.optimism == pytest.approx(math.sqrt(8 * k), abs=0.15 * PS)
 
 
@@ -388,3 +391,143 @@ def test_own_contours_only_where_the_report_plots():
     for key in grid:
         assert len(known[key].state_optimism) == 2
         assert known[key].optimism == pytest.approx(max(known[key].state_optimism), abs=0.15 * PS)
+
+
+# The stated point: the tie band of the spline through s + h at every ray
+
+def sums_of(values):
+    """Rays whose s + h beyond the corner takes the given values (ps) at 15 to 75 degrees."""
+    return [(angle, value * PS / sum(contour.direction(angle))) for angle, value in zip(contour.ANGLES_UP, values)]
+
+
+contour.ANGLES_UP = (15.0, 30.0, 45.0, 60.0, 75.0)
+
+
+class ModelPair(HyperbolaPair):
+    """A state whose contour lies at root(angle) from its corner along every ray."""
+
+    def __init__(self, bench, root, limits=(100 * PS, -40 * PS)):
+        super().__init__(limits, 0.0, bench)
+        self.root_at = root
+
+    def probe(self, data_slew, clock_slew, setup, hold):
+        self.bench.simulations += 1
+        across, up = setup - self.limits[0], hold - self.limits[1]
+        if across <= 0 or up <= 0:
+            return False, None
+        angle = math.degrees(math.atan2(up, across))
+        needed = self.root_at(angle)
+        distance = math.hypot(across, up)
+        return distance >= needed, (needed - distance) / needed
+
+
+def model_root(sums):
+    """root(angle) of a contour whose s + h beyond the corner is sums(angle), in ps."""
+    return lambda angle: sums(angle) * PS / sum(contour.direction(angle))
+
+
+def traced_pair(sums):
+    bench = Counter()
+    found = contour.ContourTable([ModelPair(bench, model_root(sums))]).entry(0.01e-9, 0.01e-9)
+    return found
+
+
+@pytest.mark.parametrize("tail", [30.0, 5.0])
+def test_the_two_entries_of_review_finding_22_give_pairs_within_a_fifth_of_a_ps(tail):
+    # s + h at 15, 30, 45 and 60 degrees of (F+30, F, F+0.05, F+1) and (F+30, F, F-0.05, F+1) ps;
+    # the least ray is 30 degrees in the first and 45 in the second
+    F = 40.0
+    entries = [sums_of([F + 30, F, middle, F + 1, F + tail]) for middle in (F + 0.05, F - 0.05)]
+    angles = [contour.stated_angle(rays) for rays in entries]
+    pairs = [contour.point((0.0, 0.0), angle, model_root(contour.SumCurve(rays))(angle) / PS)
+             for angle, rays in zip(angles, entries)]
+    assert abs(angles[0] - angles[1]) < 0.5
+    assert math.dist(*pairs) < 0.2 * PS
+
+
+def test_the_two_entries_of_review_finding_22_traced_on_model_contours():
+    F = 40.0
+    found = []
+    for middle in (F + 0.05, F - 0.05):
+        table = dict(zip(contour.ANGLES_UP, (F + 30, F, middle, F + 1, F + 30)))
+        curve = lambda angle, table=table: float(np.interp(angle, list(table), list(table.values())))
+        found.append(traced_pair(curve))
+    assert math.dist(found[0].pair, found[1].pair) < 0.2 * PS
+
+
+@pytest.mark.parametrize("rise, expected", [(0.99, 45.0), (1.01, 15.0 + 30.0 / 1.01)])
+def test_band_edge_just_inside_and_just_outside_one_ps(rise, expected):
+    # a straight s + h rising by `rise` ps from 15 to 45 degrees: the spline is that line,
+    # its least is at 15 degrees, and the band ends where the line is 1 ps above it
+    rays = sums_of([rise * (angle - 15.0) / 30.0 for angle in contour.ANGLES_UP])
+    assert contour.stated_angle(rays) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_the_band_edge_nearest_45_degrees_wins_in_both_orders(mirror):
+    # two dips whose band edges lie 5 and 7 degrees from 45: the nearer is taken either way round
+    def value(angle):
+        angle = 90.0 - angle if mirror else angle
+        return 0.0 if angle <= 40.0 else (angle - 40.0) / 2.0 if angle < 45.0 else 5.0
+    curve = contour.SumCurve(sums_of([value(angle) for angle in contour.ANGLES_UP]))
+    angle = contour.stated_angle(sums_of([value(angle) for angle in contour.ANGLES_UP]))
+    assert curve(angle) == pytest.approx(float(min(curve(np.linspace(15, 75, 6001)))) + 1 * PS, abs=1e-6 * PS)
+    assert (angle < 45.0) != mirror
+
+
+def test_stated_angle_refuses_garbled_rays():
+    good = sums_of([30, 10, 12, 20, 40])
+    with pytest.raises(contour.ContourError):
+        contour.stated_angle(good[:2])
+    with pytest.raises(contour.ContourError):
+        contour.stated_angle(good[1:])
+    with pytest.raises(contour.ContourError):
+        contour.stated_angle([(15.0, 1 * PS), (30.0, float("nan")), (45.0, 1 * PS), (60.0, 1 * PS), (75.0, 1 * PS)])
+    with pytest.raises(contour.ContourError):
+        contour.stated_angle(good[:2] + good[1:])
+    with pytest.raises(contour.ContourError):
+        contour.stated_angle(good, band=0.0)
+
+
+def test_sum_curve_passes_through_every_ray_and_a_line_exactly():
+    rays = sums_of([30, 10, 12, 20, 40])
+    curve = contour.SumCurve(rays)
+    for angle, root in rays:
+        assert curve(angle) == pytest.approx(root * sum(contour.direction(angle)))
+    line = contour.SumCurve(sums_of([2 * angle for angle in contour.ANGLES_UP]))
+    assert line(37.3) == pytest.approx(74.6 * PS)
+    with pytest.raises(contour.ContourError):
+        curve(80.0)
+
+
+def straightening(count=21):
+    """s + h of contours that straighten step by step, with a slight tilt towards 75 degrees."""
+    return [lambda angle, bend=10.0 * (1 - k / (count - 1)):
+            60.0 + bend * abs((angle - 32.0) / 15.0) ** 1.3 - 0.3 * (angle - 32.0) / 15.0
+            for k in range(count)]
+
+
+def test_a_straightening_family_moves_the_stated_pair_by_under_2_ps():
+    found = [traced_pair(sums) for sums in straightening()]
+    steps = [math.dist(a.pair, b.pair) for a, b in zip(found, found[1:])]
+    assert max(steps) < 2 * PS
+    # the plain knee of the same rays jumps: its least ray moves from 30 to 75 degrees
+    plain = []
+    for item in found:
+        rays = [(ray.angle, ray.root) for ray in item.rays if ray.angle in contour.ANGLES_UP]
+        plain.append(contour.point(item.corner, contour.knee_angle(rays) or 75.0,
+                                   model_root(straightening()[found.index(item)])(contour.knee_angle(rays) or 75.0)))
+    assert max(math.dist(a, b) for a, b in zip(plain, plain[1:])) > 20 * PS
+
+
+def two_dips(depth):
+    """s + h with dips at 22 and 68 degrees; the one at 68 is `depth` ps deeper."""
+    return lambda angle: 50.0 + min(((angle - 22.0) / 8.0) ** 2, ((angle - 68.0) / 8.0) ** 2 - depth)
+
+
+def test_a_curve_with_two_dips_can_still_step():
+    # a known weakness, kept as a case: where one dip leaves the band, the stated pair
+    # jumps to the other dip's edge, and the unseen-point gate is left to catch it
+    found = [traced_pair(two_dips(depth)) for depth in (-0.1, 0.1)]
+    assert found[0].pair_angle < 45.0 < found[1].pair_angle
+    assert math.dist(found[0].pair, found[1].pair) > 20 * PS

@@ -228,3 +228,39 @@ def test_line_along_the_first_row_and_column_in_log_slew():
     assert methods.TableJob.predict([], [10 * PS, 20 * PS], 2, uneven[:1], uneven)[0] == pytest.approx(40 * PS)
     # without the slews a lone neighbour is all there is
     assert methods.TableJob.predict([], [10 * PS, 20 * PS], 2) == (20 * PS, "near")
+
+
+# the greatest of two smooth tables creases along a diagonal, where the state that sets it changes
+
+CREASE_SLEWS = [0.01e-9 * (150 ** (k / 4)) for k in range(5)]
+
+
+def bowl(x, y):
+    return (100 + 80 * (y * 1e9) ** 2) * PS
+
+
+def slope(x, y):
+    return (100 + 80 * (x * 1e9) + 20 * (y * 1e9)) * PS
+
+
+@pytest.mark.parametrize("order", [(bowl, slope), (slope, bowl)])
+def test_a_crease_between_side_states_passes_within_three_rounds(order):
+    wrapper = methods.WorstOverStates([FixedJob(value) for value in order])
+    table, records, verdict, known = methods.characterise(wrapper, CREASE_SLEWS, CREASE_SLEWS, 5 * PS, 3)
+    assert verdict.passed
+    assert {entry.state for entry in known.values()} == {0, 1}
+
+
+def test_the_same_table_split_along_one_axis_misses_after_three_rounds():
+    # one state whose values are the same greatest: no setters differ, so each failing
+    # cell is split only along the axis that bends more
+    single = FixedJob(lambda x, y: max(bowl(x, y), slope(x, y)))
+    table, records, verdict, known = methods.characterise(single, CREASE_SLEWS, CREASE_SLEWS, 5 * PS, 3)
+    assert not verdict.passed
+    assert abs(verdict.worst.error) > 6 * PS
+
+
+def test_a_crease_table_takes_no_fourth_round():
+    wrapper = methods.WorstOverStates([FixedJob(bowl), FixedJob(slope)])
+    _, _, two_rounds, _ = methods.characterise(wrapper, CREASE_SLEWS, CREASE_SLEWS, 5 * PS, 2)
+    assert not two_rounds.passed

@@ -116,7 +116,7 @@ def passes_on(contour, setup, hold):
 
 
 def replay_pair(contours, setup, hold):
-    beyond, short = replay.knee_sides(setup, hold)
+    beyond, short = replay.pair_sides(setup, hold)
     return replay.holds([passes_on(c, *beyond) for c in contours],
                         [passes_on(c, *short) for c in contours])
 
@@ -151,7 +151,7 @@ def test_ray_sides_lie_on_the_ray():
                                     corner[1] + 13 * PS * 0.5), abs=1e-18)
     assert short == pytest.approx((corner[0] + 11 * PS * math.cos(math.pi / 6),
                                    corner[1] + 11 * PS * 0.5), abs=1e-18)
-    beyond, short = replay.knee_sides(50 * PS, -10 * PS)
+    beyond, short = replay.pair_sides(50 * PS, -10 * PS)
     step = PS / math.sqrt(2)
     assert beyond == pytest.approx((50 * PS + step, -10 * PS + step), abs=1e-18)
     assert short == pytest.approx((50 * PS - step, -10 * PS - step), abs=1e-18)
@@ -361,14 +361,14 @@ def contour_file(folder, **changes):
         "setup_values": [[60e-12, 30e-12]], "hold_values": [[-20e-12, -10e-12]],
         "contours": [
             {"data_slew": 1e-11, "clock_slew": 1e-11, "grid": True, "corner": [50e-12, -30e-12],
-             "collapsed": False, "knee": [60e-12, -20e-12], "knee_angle": 44.0, "optimism": 14e-12,
+             "collapsed": False, "pair": [60e-12, -20e-12], "pair_angle": 44.0, "knee_angle": 44.0, "optimism": 14e-12,
              "rays": [{"angle": 15.0, "root": 30e-12, "state": 0},
                       {"angle": 45.0, "root": 14e-12, "state": 0},
                       {"angle": 75.0, "root": 31e-12, "state": 0}]},
             {"data_slew": 1e-11, "clock_slew": 1.2247449e-10, "grid": True, "corner": [30e-12, -10e-12],
-             "collapsed": True, "knee": [30e-12, -10e-12], "rays": []},
+             "collapsed": True, "pair": [30e-12, -10e-12], "rays": []},
             {"data_slew": 2e-11, "clock_slew": 3e-11, "grid": False, "corner": [40e-12, -20e-12],
-             "collapsed": False, "knee": [45e-12, -15e-12],
+             "collapsed": False, "pair": [45e-12, -15e-12],
              "rays": [{"angle": 45.0, "root": 7e-12, "state": 0}]}],
     }
     data.update(changes)
@@ -397,7 +397,7 @@ def test_method_c_plans_knee_pairs_and_every_grid_ray(tmp_path):
     contour_file(contours)
     title, points, decks, notes = plan_c(tmp_path, contours)
     assert title == "D setup_rising rise_constraint + hold_rising fall_constraint"
-    knees = [p for p in points if p.kind == "knee"]
+    knees = [p for p in points if p.kind == "pair"]
     rays = [p for p in points if p.kind == "contour"]
     assert [p.value["setup"] for p in knees] == pytest.approx([60e-12, 30e-12])
     assert [p.value["hold"] for p in knees] == pytest.approx([-20e-12, -10e-12])

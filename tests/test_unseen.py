@@ -146,3 +146,34 @@ def test_refine_grid_rejects_a_point_outside_the_table():
     table = Table([0.0, 1.0], [0.0, 1.0], [[0.0, 1e-12], [2e-12, 4e-12]])
     with pytest.raises(ValueError):
         refine_grid(table, [Record(2.0, 0.5, 0.0, 1e-11, -1e-11)], 1e-12)
+
+
+def crease_table():
+    # values set by state 0 in the first row and by state 1 in the second
+    return Table([0.0, 1.0], [0.0, 1.0], [[0.0, 0.0], [0.0, 10e-12]])
+
+
+def failing_centre():
+    return [Record(0.5, 0.5, 2.5e-12, -5e-12, 7.5e-12)]
+
+
+def test_refine_grid_splits_both_axes_of_a_cell_set_by_two_states():
+    table = crease_table()
+    assert refine_grid(table, failing_centre(), 5e-12, [[0, 0], [1, 1]]) == ([0.0, 0.5, 1.0], [0.0, 0.5, 1.0])
+
+
+def test_refine_grid_with_one_setting_state_splits_as_without():
+    table = Table([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0], [40e-12, 40e-12, 40e-12]])
+    records = [Record(1.5, 0.5, 0.0, -6e-12, 6e-12)]
+    same = [[0, 0, 0]] * 3
+    assert refine_grid(table, records, 5e-12, same) == refine_grid(table, records, 5e-12)
+    assert refine_grid(table, records, 5e-12, same) == ([0.0, 1.0, 1.5, 2.0], [0.0, 1.0, 2.0])
+    # a state change at corners of a cell that passes splits nothing
+    passing = [Record(1.5, 0.5, 0.0, -4.9e-12, 4.9e-12)]
+    assert refine_grid(table, passing, 5e-12, [[0, 1, 0]] * 3) == ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0])
+
+
+@pytest.mark.parametrize("setters", [[[0, 0]], [[0, 0], [0]], [[0, None], [1, 1]]])
+def test_refine_grid_refuses_setters_that_do_not_fit(setters):
+    with pytest.raises(ValueError):
+        refine_grid(crease_table(), failing_centre(), 5e-12, setters)

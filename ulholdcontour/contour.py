@@ -1,9 +1,16 @@
-"""Method c: setup and hold applied together, traced along rays to the contour's knee."""
+"""Method c: setup and hold applied together, traced along rays to the contour's stated point.
+
+The stated point is the knee (the point of least s + h) with a tie band: of the
+angles whose fitted s + h lies within 1 ps of its least value, the one nearest
+45 degrees.
+"""
 
 import math
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
+
+import numpy as np
 
 from . import search, states, unseen
 from .bench import PS
@@ -16,7 +23,11 @@ ANGLES = (45.0, 30.0, 60.0, 15.0, 75.0)
 NEIGHBOUR = {30.0: 45.0, 60.0: 45.0, 15.0: 30.0, 75.0: 60.0}
 # the knee ray may lie half a ray step beyond the outer rays, no further
 KNEE_RANGE = (7.5, 82.5)
-SAME_ANGLE = 0.5
+# the stated point: angles from 15 to 75 degrees whose fitted s + h lies within
+# TIE_BAND of the curve's least value, and of those the one nearest 45 degrees
+BAND_RANGE = (15.0, 75.0)
+TIE_BAND = 1 * PS
+BAND_STEP = 0.01
 
 
 class ContourError(ValueError):
@@ -76,6 +87,88 @@ def through_nearest(angle, rays):
     return min(max(total, 0.5 * closest), 2.0 * closest)
 
 
+class SumCurve:
+    """Natural cubic spline through s + h (less the corner's) at every ray, in the angle.
+
+    One curve through all the rays, so that it moves continuously with every
+    root and never hangs on which three rays lie around the least.
+    """
+
+    def __init__(self, rays):
+        ordered = sorted(rays)
+        if len(ordered) < 3:
+            raise ContourError("the tie band needs three rays")
+        angles = np.array([angle for angle, _ in ordered], dtype=float)
+        if np.any(np.diff(angles) <= 0):
+            raise ContourError("the tie band needs distinct ray angles")
+        sums = []
+        for angle, root in ordered:
+            if root != root or root < 0:
+                raise ContourError(f"ray at {angle} degrees has root {root!r}")
+            sums.append(root * sum(direction(angle)))
+        self.angles, self.sums = angles, np.array(sums)
+        steps = np.diff(angles)
+        count = len(angles)
+        # second derivatives, zero at both ends
+        matrix = np.zeros((count, count))
+        right = np.zeros(count)
+        matrix[0, 0] = matrix[-1, -1] = 1.0
+        for i in range(1, count - 1):
+            matrix[i, i - 1] = steps[i - 1]
+            matrix[i, i] = 2 * (steps[i - 1] + steps[i])
+            matrix[i, i + 1] = steps[i]
+            right[i] = 6 * ((self.sums[i + 1] - self.sums[i]) / steps[i]
+                            - (self.sums[i] - self.sums[i - 1]) / steps[i - 1])
+        self.bends = np.linalg.solve(matrix, right)
+
+    def __call__(self, angle):
+        angle = np.asarray(angle, dtype=float)
+        if np.any(angle < self.angles[0] - 1e-9) or np.any(angle > self.angles[-1] + 1e-9):
+            raise ContourError(f"angle outside the rays from {self.angles[0]:g} to {self.angles[-1]:g} degrees")
+        i = np.clip(np.searchsorted(self.angles, angle, side="right") - 1, 0, len(self.angles) - 2)
+        a0, a1 = self.angles[i], self.angles[i + 1]
+        step = a1 - a0
+        t0, t1 = a1 - angle, angle - a0
+        m0, m1 = self.bends[i], self.bends[i + 1]
+        return (m0 * t0 ** 3 / (6 * step) + m1 * t1 ** 3 / (6 * step)
+                + (self.sums[i] / step - m0 * step / 6) * t0 + (self.sums[i + 1] / step - m1 * step / 6) * t1)
+
+
+def stated_angle(rays, band=TIE_BAND):
+    """The angle of the stated point: of the band's angles, the one nearest 45 degrees.
+
+    rays holds (angle, root) pairs that reach from 15 to 75 degrees. The band
+    holds the angles from 15 to 75 degrees where the spline through s + h lies
+    within `band` of its own least value there. Where 45 degrees is outside the
+    band, the nearest band edge is found by bisection, so that it moves
+    continuously with the roots; on a tie the lower angle is taken.
+    """
+    if band <= 0 or band != band:
+        raise ContourError(f"tie band must be positive, got {band!r}")
+    curve = SumCurve(rays)
+    if curve.angles[0] > BAND_RANGE[0] + 1e-9 or curve.angles[-1] < BAND_RANGE[1] - 1e-9:
+        raise ContourError(f"the rays do not reach from {BAND_RANGE[0]:g} to {BAND_RANGE[1]:g} degrees")
+    count = int(round((BAND_RANGE[1] - BAND_RANGE[0]) / BAND_STEP)) + 1
+    angles = np.linspace(BAND_RANGE[0], BAND_RANGE[1], count)
+    values = curve(angles)
+    ceiling = float(values.min()) + band
+    if curve(45.0) <= ceiling:
+        return 45.0
+    inside = np.flatnonzero(values <= ceiling)
+    distance = np.abs(angles[inside] - 45.0)
+    nearest = inside[int(np.argmin(distance))]
+    # the band's edge lies between the nearest inside sample and its outside neighbour towards 45
+    towards = nearest + (1 if angles[nearest] < 45.0 else -1)
+    inner, outer = float(angles[nearest]), float(angles[towards])
+    for _ in range(40):
+        middle = (inner + outer) / 2
+        if curve(middle) <= ceiling:
+            inner = middle
+        else:
+            outer = middle
+    return inner
+
+
 def worst_pair(contours):
     """(contour index, state index, optimism) where method b's pair is most optimistic.
 
@@ -106,7 +199,10 @@ class Contour:
     corner: tuple
     collapsed: bool
     rays: list
-    knee: tuple
+    # the stated point, which the library writes, and its angle
+    pair: tuple
+    pair_angle: float | None
+    # the plain knee: a parabola through s + h at the three rays around the least
     knee_angle: float | None
     optimism: float
     limits: list
@@ -115,14 +211,18 @@ class Contour:
     own: list = field(default_factory=list)
     # each state's 45 degree root from the written pair's corner, where there are several
     state_optimism: list = field(default_factory=list)
+    # the states that set the written setup and hold values
+    setters: tuple = (0, 0)
+    # the knee's own point, solved only where the report plots
+    knee: tuple | None = None
 
     @property
     def setup(self):
-        return self.knee[0]
+        return self.pair[0]
 
     @property
     def hold(self):
-        return self.knee[1]
+        return self.pair[1]
 
     def root(self, angle):
         for ray in self.rays:
@@ -134,9 +234,10 @@ class Contour:
         data = {"data_slew": self.data_slew, "clock_slew": self.clock_slew, "grid": grid,
                 "corner": list(self.corner), "collapsed": self.collapsed,
                 "rays": [{"angle": ray.angle, "root": ray.root, "state": ray.state} for ray in self.rays],
-                "knee": list(self.knee), "knee_angle": self.knee_angle, "optimism": self.optimism,
+                "pair": list(self.pair), "pair_angle": self.pair_angle, "knee_angle": self.knee_angle,
+                "knee": None if self.knee is None else list(self.knee), "optimism": self.optimism,
                 "limits": [list(pair) for pair in self.limits], "runs": self.runs,
-                "limit_runs": self.limit_runs}
+                "limit_runs": self.limit_runs, "setters": list(self.setters)}
         if self.own:
             data["own"] = [own.as_json(grid) for own in self.own]
         if self.state_optimism:
@@ -310,13 +411,16 @@ class ContourTable:
         return best, setter, found
 
     def trace(self, data_slew, clock_slew, corner, members, predict):
-        """Rays and knee of the contour of the given states from one corner."""
+        """Rays, stated point and plain knee angle of the contour of the given states from one corner.
+
+        Returns (collapsed, rays, pair, pair angle, knee angle, optimism, state roots).
+        """
         failing = [number for number in members
                    if not self.jobs[number].probe(data_slew, clock_slew, *corner)[0]]
         # a state that passes at the corner gives up nothing along the 45 degree ray
         state_roots = {number: 0.0 for number in members}
         if not failing:
-            return True, [], tuple(corner), None, 0.0, state_roots
+            return True, [], tuple(corner), None, None, 0.0, state_roots
 
         roots, order = {}, list(failing)
         for angle in ANGLES:
@@ -328,57 +432,79 @@ class ContourTable:
             setter = roots[angle][1]
             order = [setter] + [number for number in order if number != setter]
 
-        knee = knee_angle([(angle, root) for angle, (root, _) in roots.items()])
+        solved = [(angle, root) for angle, (root, _) in roots.items()]
+        knee = knee_angle(solved)
         if knee is None:
             knee = min(roots, key=lambda angle: roots[angle][0] * sum(direction(angle)))
-        solved = [angle for angle in roots if abs(knee - angle) <= SAME_ANGLE]
-        if solved:
-            knee = solved[0]
-        else:
-            below = max((angle for angle in roots if angle < knee), default=min(roots))
-            above = min((angle for angle in roots if angle > knee), default=max(roots))
-            if above == below:
-                guess = roots[below][0]
-            else:
-                guess = through_nearest(knee, [(angle, root) for angle, (root, _) in roots.items()])
-            roots[knee] = self.envelope_root(data_slew, clock_slew, corner, knee, order,
-                                             guess, max(0.5 * PS, 0.02 * guess))[:2]
-
-        # the pair is the knee ray's point, even where a solved ray lies a hair lower,
-        # so that the written pair moves smoothly with the slews
+        stated = stated_angle(solved)
+        stated = next((angle for angle in roots if abs(angle - stated) < 1e-9), stated)
+        if stated not in roots:
+            guess = through_nearest(stated, solved)
+            roots[stated] = self.envelope_root(data_slew, clock_slew, corner, stated, order,
+                                               guess, max(0.5 * PS, 0.02 * guess))[:2]
         rays = [Ray(angle, root, setter) for angle, (root, setter) in sorted(roots.items())]
-        return False, rays, point(corner, knee, roots[knee][0]), knee, roots[45.0][0], state_roots
+        return (False, rays, point(corner, stated, roots[stated][0]), stated, knee, roots[45.0][0],
+                state_roots)
 
     def entry(self, data_slew, clock_slew, predict=None, own=False):
         """Envelope contour at one entry; predict(angle, state) guesses a root, state None the envelope's."""
         before = self.runs()
         limits = self.limits(data_slew, clock_slew)
         limit_runs = self.runs() - before
-        corner = (states.worst(pair[0] for pair in limits)[1], states.worst(pair[1] for pair in limits)[1])
+        (setup_state, setup_limit), (hold_state, hold_limit) = (
+            states.worst(pair[0] for pair in limits), states.worst(pair[1] for pair in limits))
+        corner = (setup_limit, hold_limit)
 
         before = self.runs()
         envelope = (lambda angle: predict(angle, None)) if predict else None
-        collapsed, rays, knee, angle, optimism, state_roots = self.trace(
+        collapsed, rays, pair, pair_angle, knee, optimism, state_roots = self.trace(
             data_slew, clock_slew, corner, range(len(self.jobs)), envelope)
-        contour = Contour(data_slew, clock_slew, corner, collapsed, rays, knee, angle, optimism,
-                          limits, self.runs() - before, limit_runs)
+        if collapsed:
+            setters = (setup_state, hold_state)
+        else:
+            setter = next(ray.state for ray in rays if ray.angle == pair_angle)
+            setters = (setter, setter)
+        contour = Contour(data_slew, clock_slew, corner, collapsed, rays, pair, pair_angle, knee, optimism,
+                          limits, self.runs() - before, limit_runs, setters=setters)
         if len(self.jobs) > 1:
             contour.state_optimism = [state_roots[number] for number in range(len(self.jobs))]
         if own and len(self.jobs) > 1:
             contour.own = [self.own_contour(data_slew, clock_slew, number, limits[number], predict)
                            for number in range(len(self.jobs))]
         print(f"c {self.pin} {self.table[1]}: ({data_slew * 1e9:.4g}, {clock_slew * 1e9:.4g}) ns, "
-              f"{'collapsed' if collapsed else f'optimism {optimism / PS:.1f} ps'}, "
+              f"{'collapsed' if collapsed else f'optimism {optimism / PS:.1f} ps, pair at {pair_angle:.1f} degrees'}, "
               f"{contour.runs} runs, {limit_runs} for the b pair", file=sys.stderr, flush=True)
         return contour
 
     def own_contour(self, data_slew, clock_slew, number, limits, predict):
         before = self.runs()
         own = (lambda angle: predict(angle, number)) if predict else None
-        collapsed, rays, knee, angle, optimism, _ = self.trace(data_slew, clock_slew, limits, [number], own)
+        collapsed, rays, pair, pair_angle, knee, optimism, _ = self.trace(
+            data_slew, clock_slew, limits, [number], own)
         rays = [Ray(ray.angle, ray.root, number) for ray in rays]
-        return Contour(data_slew, clock_slew, tuple(limits), collapsed, rays, knee, angle, optimism,
-                       [limits], self.runs() - before)
+        return Contour(data_slew, clock_slew, tuple(limits), collapsed, rays, pair, pair_angle, knee, optimism,
+                       [limits], self.runs() - before, setters=(number, number))
+
+    def solve_knee(self, contour):
+        """The plain knee's own point on the envelope, one more ray where no ray lies at its angle."""
+        if contour.collapsed:
+            contour.knee = tuple(contour.pair)
+            return contour
+        angle = contour.knee_angle
+        root = contour.root(angle)
+        if root is None:
+            solved = [(ray.angle, ray.root) for ray in contour.rays]
+            guess = through_nearest(angle, solved)
+            before = self.runs()
+            failing = [number for number in range(len(self.jobs))
+                       if not self.jobs[number].probe(contour.data_slew, contour.clock_slew, *contour.corner)[0]]
+            order = sorted(failing, key=lambda number: number != contour.setters[0])
+            root, setter = self.envelope_root(contour.data_slew, contour.clock_slew, contour.corner, angle,
+                                              order, guess, max(0.5 * PS, 0.02 * guess))[:2]
+            contour.runs += self.runs() - before
+            contour.rays = sorted(contour.rays + [Ray(angle, root, setter)], key=lambda ray: ray.angle)
+        contour.knee = point(contour.corner, angle, root)
+        return contour
 
 
 def ray_root(probe, guess, step, slope, settings):
@@ -496,9 +622,10 @@ def run_task(tracer, task):
             predict = GridPredictor(known, axes[0], axes[1], (x, y))
         done = context.get((x, y))
         if own and done is not None:
-            done.own = [tracer.own_contour(x, y, number, done.limits[number], predict)
-                        for number in range(len(tracer.jobs))]
-            found[(x, y)] = done
+            if len(tracer.jobs) > 1:
+                done.own = [tracer.own_contour(x, y, number, done.limits[number], predict)
+                            for number in range(len(tracer.jobs))]
+            found[(x, y)] = tracer.solve_knee(done)
         else:
             known[(x, y)] = found[(x, y)] = tracer.entry(x, y, predict, own)
     ledger = Counter(bench.ledger)
@@ -602,7 +729,7 @@ def run_grid(runner, data_slews, clock_slews, known, previous, own, states):
 
 
 def characterise(runner, data_slews, clock_slews, limit, rounds):
-    """Grid of knees, unseen centres traced to their own knees, up to `rounds` refinements.
+    """Grid of stated pairs, unseen centres traced to their own, up to `rounds` refinements.
 
     Returns (setup table, hold table, records, verdicts, contours), records
     and verdicts as (setup, hold). The written tables are judged each on its own.
@@ -630,19 +757,20 @@ def characterise(runner, data_slews, clock_slews, limit, rounds):
         if all(verdict.passed for verdict in verdicts) or round_number == rounds:
             break
         new_1, new_2 = set(data_slews), set(clock_slews)
-        for table, found, verdict in zip((setup, hold), records, verdicts):
+        for which, (table, found, verdict) in enumerate(zip((setup, hold), records, verdicts)):
             if not verdict.passed:
-                more_1, more_2 = unseen.refine_grid(table, found, limit)
+                setters = [[known[(x, y)].setters[which] for y in clock_slews] for x in data_slews]
+                more_1, more_2 = unseen.refine_grid(table, found, limit, setters)
                 new_1 |= set(more_1)
                 new_2 |= set(more_2)
         previous = lookup
         data_slews, clock_slews = sorted(new_1), sorted(new_2)
 
-    # each state's own contour, for the report's plots only: the least slews and the worst pair
-    if len(tracer.jobs) > 1:
-        grid = [(x, y) for x in data_slews for y in clock_slews]
-        at = worst_pair([known[key] for key in grid])[0]
-        axes = (list(data_slews), list(clock_slews))
-        plotted = sorted({grid[0], grid[at]})
-        known.update(runner.map([([key], axes, {}, {key: known[key]}, True) for key in plotted]))
+    # for the report only, at the least slews and the worst pair: the plain knee's own point,
+    # and each state's own contour where there are several
+    grid = [(x, y) for x in data_slews for y in clock_slews]
+    at = worst_pair([known[key] for key in grid])[0]
+    axes = (list(data_slews), list(clock_slews))
+    plotted = sorted({grid[0], grid[at]})
+    known.update(runner.map([([key], axes, {}, {key: known[key]}, True) for key in plotted]))
     return setup, hold, records, verdicts, known

@@ -293,4 +293,6 @@ def characterise(job, data_slews, clock_slews, limit, rounds):
               file=sys.stderr, flush=True)
         if verdict.passed or round_number == rounds:
             return table, records, verdict, known
-        data_slews, clock_slews = unseen.refine_grid(table, records, limit)
+        # a single state's entry has no state of its own, and one state sets every value
+        setters = [[getattr(known[(x, y)], "state", 0) for y in clock_slews] for x in data_slews]
+        data_slews, clock_slews = unseen.refine_grid(table, records, limit, setters)

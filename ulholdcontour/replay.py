@@ -42,7 +42,7 @@ THRESHOLDS = {
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 CONTOUR_KEYS = ("cell", "corner", "method", "pin", "setup", "hold", "states", "labels",
                 "index_1", "index_2", "setup_values", "hold_values", "contours")
-CONTOUR_ENTRY_KEYS = ("data_slew", "clock_slew", "grid", "corner", "collapsed", "rays", "knee")
+CONTOUR_ENTRY_KEYS = ("data_slew", "clock_slew", "grid", "corner", "collapsed", "rays", "pair")
 # a clean batch run of this deck prints nothing else on stderr
 BENIGN = re.compile(r"^\s*$|^Note: ")
 TROUBLE = re.compile(r"error|failed|abort|too small|singular|no such", re.I)
@@ -651,7 +651,7 @@ def along(point, angle, distance):
     return point[0] + distance * math.cos(angle), point[1] + distance * math.sin(angle)
 
 
-def knee_sides(setup, hold):
+def pair_sides(setup, hold):
     return along((setup, hold), DIAGONAL, STEP), along((setup, hold), DIAGONAL, -STEP)
 
 
@@ -851,7 +851,7 @@ def position(index, value):
 
 
 def plan_pair(cell, pin, edge, tables, contours_dir, corner_name, edges, work):
-    """Decks of one method c contour: knee pairs on the Liberty grid and every ray point."""
+    """Decks of one method c contour: the written pairs on the Liberty grid and every ray point."""
     storage = cell.storage
     setup_names = (storage.timing_type("setup"), f"{edge}_constraint")
     hold_names = (storage.timing_type("hold"), other_edge(f"{edge}_constraint"))
@@ -884,7 +884,7 @@ def plan_pair(cell, pin, edge, tables, contours_dir, corner_name, edges, work):
         by_entry[(x, y)] = []
         return by_entry[(x, y)]
 
-    # knee pairs as written
+    # the pairs as written
     for i, j in grid.entries():
         x, y = grid.index_1[i], grid.index_2[j]
         note = ""
@@ -900,8 +900,8 @@ def plan_pair(cell, pin, edge, tables, contours_dir, corner_name, edges, work):
             else:
                 setup, hold = float(data["setup_values"][k][m]), hold_table.values[i][j]
                 note = "setup from the contour file, its table is not in the library"
-        beyond, short = knee_sides(setup, hold)
-        point = Point(title, "knee", (x, y), {"setup": setup, "hold": hold}, beyond, short, note)
+        beyond, short = pair_sides(setup, hold)
+        point = Point(title, "pair", (x, y), {"setup": setup, "hold": hold}, beyond, short, note)
         points.append(point)
         entry_points(x, y).append((point, beyond, short))
 
@@ -962,7 +962,7 @@ def describe_miss(record):
     where = f"({record['data_slew'] / NS:g}, {record['clock_slew'] / NS:g}) ns"
     if record["kind"] == "contour":
         where += f" ray {record['angle']:g} deg root {record['root'] / PS:.2f} ps"
-    elif record["kind"] == "knee":
+    elif record["kind"] == "pair":
         where += f" pair ({record['setup'] / PS:.2f}, {record['hold'] / PS:.2f}) ps"
     else:
         where += f" value {record['value'] / PS:.2f} ps"

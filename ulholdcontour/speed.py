@@ -107,7 +107,7 @@ def run_list(folder, prior):
             found = contour.ContourTable([pair]).entry(data_slew, clock_slew)
         items.append({"item": f"c captures {1 if edge == 'rise' else 0}", "data_slew": data_slew,
                       "clock_slew": clock_slew, "value": found.optimism, "runs": found.runs,
-                      "limit_runs": found.limit_runs, "knee": list(found.knee), **meter.figures()})
+                      "limit_runs": found.limit_runs, "pair": list(found.pair), **meter.figures()})
 
     return {"cell": CELL, "corner": CORNER, "prior": prior, "session_version": bench.session.version,
             "load_seconds": load_seconds, "items": items, "ledger": dict(bench.ledger),

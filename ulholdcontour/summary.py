@@ -57,6 +57,34 @@ def contour_rows(build):
     return rows
 
 
+def stated_rows(build):
+    """The stated pair against the plain knee where the report plots: the least slews and the worst pair."""
+    rows = []
+    for path in sorted(build.glob("tables/c/*/*/*.contour.*.json")):
+        part = json.loads(path.read_text())
+        if "failed" in part:
+            continue
+        pair = f"{part['pin']} {part['setup']['edge'].split('_')[0]} setup, {part['hold']['edge'].split('_')[0]} hold"
+        worst = part["worst_pair"]
+        grid = [entry for entry in part["contours"] if entry["grid"]]
+        least = min(grid, key=lambda entry: (entry["data_slew"], entry["clock_slew"]))
+        at = next(entry for entry in grid if (entry["data_slew"], entry["clock_slew"])
+                  == (worst["data_slew"], worst["clock_slew"]))
+        shown = [("least slews and worst pair", least)] if least is at else [("least slews", least), ("worst pair", at)]
+        for name, entry in shown:
+            if entry["knee"] is None:
+                raise ValueError(f"{path}: no knee at the {name}")
+            if entry["collapsed"]:
+                angles = ("collapsed", "collapsed")
+            else:
+                angles = (f"{entry['pair_angle']:.1f}", f"{entry['knee_angle']:.1f}")
+            rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair} | {name} "
+                        f"| ({entry['data_slew'] * 1e9:.4g}, {entry['clock_slew'] * 1e9:.4g}) "
+                        f"| ({entry['pair'][0] / PS:.1f}, {entry['pair'][1] / PS:.1f}) | {angles[0]} "
+                        f"| ({entry['knee'][0] / PS:.1f}, {entry['knee'][1] / PS:.1f}) | {angles[1]} |")
+    return rows
+
+
 def table_rows(build):
     rows, simulations, hits, counted = [], 0, 0, set()
     for path in sorted(build.glob("results/*/*/*.json")):
@@ -143,6 +171,12 @@ def main(build="build", out=None, record=None, note=None):
                     "length of the 45 degree ray from method b's pair to the contour.",
                     ["cell", "corner", "pair", "grid", "runs per contour", "collapsed", "greatest optimism (ps)"],
                     contour_rows(build))
+    text += section("Method c writes the stated pair: of the angles whose spline through s + h lies within "
+                    "1 ps of its least, the one nearest 45 degrees. The plain knee is the vertex of a parabola "
+                    "through s + h at the three rays around the least, solved with one more ray only here.",
+                    ["cell", "corner", "pair", "entry", "slews (ns)", "stated pair (ps)", "angle",
+                     "plain knee (ps)", "angle"],
+                    stated_rows(build))
     text += section("The replay runs every written grid value, and each of method c's contour points, "
                     "1 ps beyond and 1 ps short in plain ngspice on the netlist that signoff extracts.",
                     ["cell", "corner", "method", "table", "states", "points", "passed", "missed", "transients"],

@@ -92,14 +92,24 @@ def curvature(table, i, j, axis):
     return max(estimates)
 
 
-def refine_grid(table, records, limit):
+def refine_grid(table, records, limit, setters=None):
     """New indices with the failing cells split along the axis that bends.
 
     An axis is split where its own curvature estimate is at least half of the
     larger one, so a cell that bends in one direction only grows in that one.
+    A table over side states is the greatest of the states' values and creases
+    where the state that sets it changes, a line which splits along one axis
+    do not follow; so where setters (the state that set each grid value, indexed
+    as the table's values) are given, a failing cell whose four corners were
+    set by more than one state has both of its intervals split.
     """
     limit = _limit(limit)
     index_1, index_2 = list(table.index_1), list(table.index_2)
+    if setters is not None:
+        if len(setters) != len(index_1) or any(len(row) != len(index_2) for row in setters):
+            raise ValueError("setters do not match the table's grid")
+        if any(state is None for row in setters for state in row):
+            raise ValueError("a grid value has no setting state")
     new_1, new_2 = set(), set()
     for record in records:
         if abs(as_number(record.error, "error")) <= limit:
@@ -108,11 +118,12 @@ def refine_grid(table, records, limit):
         j = int(np.searchsorted(table.index_2, record.y)) - 1
         if not (0 <= i < len(index_1) - 1 and 0 <= j < len(index_2) - 1):
             raise ValueError(f"failing point ({record.x!r}, {record.y!r}) is outside the table")
+        mixed = setters is not None and len({setters[a][b] for a in (i, i + 1) for b in (j, j + 1)}) > 1
         bend_1 = curvature(table, i, j, 0)
         bend_2 = curvature(table, i, j, 1)
         larger = max(bend_1, bend_2)
-        if larger == 0 or bend_1 >= larger / 2:
+        if mixed or larger == 0 or bend_1 >= larger / 2:
             new_1.add(float((index_1[i] + index_1[i + 1]) / 2))
-        if larger == 0 or bend_2 >= larger / 2:
+        if mixed or larger == 0 or bend_2 >= larger / 2:
             new_2.add(float((index_2[j] + index_2[j + 1]) / 2))
     return sorted(set(index_1) | new_1), sorted(set(index_2) | new_2)
