@@ -341,9 +341,18 @@ to 22 are the reviewer's arithmetic on model contours.
        F+1) and (F+30, F, F-0.05, F+1) ps. Parabolas through different rays
        put the pair at 41.3 and 45 degrees, about 8 ps apart.
      - serious
-     - One spline through s + h at all five rays, the stated point in a tie
-       band of 1 ps nearest 45 degrees.
-     - Not built yet; it stands on signoff/pending with the latch's misses.
+     - One natural cubic spline through s + h at all five rays; the stated
+       point is the angle nearest 45 degrees in the band where the spline is
+       within 1 ps of its own least. Every table is capped at three rounds,
+       and a failing cell whose corners were set by more than one state is
+       split along both axes.
+     - tests/test_contour.py: the two entries (at two values of the 75 degree
+       ray, and traced on model contours) give pairs within 0.2 ps; a band
+       edge 0.01 ps inside and outside 1 ps; a straightening family whose
+       plain knee jumps by more than 20 ps while the stated pair moves by
+       under 2 ps; and a curve with two dips, which still steps (20.3 ps).
+       tests/test_methods.py: a crease between two states passes within
+       three rounds, and the same table split along one axis misses.
    * - 23
      - dfxtp_1 capturing a 1: setup rise misses at a centre while hold fall
        passes, so only one table would gain the new point and the replay

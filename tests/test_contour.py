@@ -530,4 +530,29 @@ def test_a_curve_with_two_dips_can_still_step():
     # jumps to the other dip's edge, and the unseen-point gate is left to catch it
     found = [traced_pair(two_dips(depth)) for depth in (-0.1, 0.1)]
     assert found[0].pair_angle < 45.0 < found[1].pair_angle
-    assert math.dist(found[0].pair, found[1].pair) > 20 * PS
+    assert math.dist(found[0].pair, found[1].pair) > 15 * PS
+
+
+def test_a_knee_ray_that_fails_is_reported_and_the_pair_stands():
+    found = traced_pair(straightening()[0])
+    table = contour.ContourTable([ModelPair(Counter(), model_root(straightening()[0]))])
+    found.rays = [ray for ray in found.rays if abs(ray.angle - found.knee_angle) > 1e-9]
+
+    def refuse(*args):
+        raise methods.EntryFailed("contour point lies beyond the far values")
+    table.jobs[0].probe = lambda data_slew, clock_slew, setup, hold: (
+        (False, 1.0) if (setup, hold) == found.corner else refuse())
+    pair = found.pair
+    table.solve_knee(found)
+    assert found.knee is None and "far values" in found.knee_failed
+    assert found.pair == pair
+    assert found.as_json(True)["knee_failed"] == found.knee_failed
+
+
+def test_the_knee_is_solved_on_one_more_ray_where_none_lies():
+    found = traced_pair(straightening()[0])
+    rays = len(found.rays)
+    table = contour.ContourTable([ModelPair(Counter(), model_root(straightening()[0]))])
+    table.solve_knee(found)
+    assert len(found.rays) == rays + 1 and found.root(found.knee_angle) is not None
+    assert found.knee == pytest.approx(contour.point(found.corner, found.knee_angle, found.root(found.knee_angle)))

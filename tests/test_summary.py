@@ -42,3 +42,14 @@ def test_one_row_where_the_worst_pair_is_at_the_least_slews(tmp_path):
 def test_a_plotted_entry_without_its_knee_fails(tmp_path):
     with pytest.raises(ValueError):
         summary.stated_rows(contour_file(tmp_path, least_knee=None))
+
+
+def test_a_failed_knee_ray_is_a_row_that_says_so(tmp_path):
+    build = contour_file(tmp_path)
+    path = next(build.glob("tables/c/*/*/*.json"))
+    data = json.loads(path.read_text())
+    data["contours"][2]["knee"] = None
+    data["contours"][2]["knee_failed"] = "ray at 82.5 degrees: no bracket"
+    path.write_text(json.dumps(data))
+    rows = summary.stated_rows(build)
+    assert "knee ray failed: ray at 82.5 degrees: no bracket" in rows[0]

@@ -213,8 +213,9 @@ class Contour:
     state_optimism: list = field(default_factory=list)
     # the states that set the written setup and hold values
     setters: tuple = (0, 0)
-    # the knee's own point, solved only where the report plots
+    # the knee's own point, solved only where the report plots, or why its ray failed
     knee: tuple | None = None
+    knee_failed: str | None = None
 
     @property
     def setup(self):
@@ -236,6 +237,7 @@ class Contour:
                 "rays": [{"angle": ray.angle, "root": ray.root, "state": ray.state} for ray in self.rays],
                 "pair": list(self.pair), "pair_angle": self.pair_angle, "knee_angle": self.knee_angle,
                 "knee": None if self.knee is None else list(self.knee), "optimism": self.optimism,
+                **({"knee_failed": self.knee_failed} if self.knee_failed else {}),
                 "limits": [list(pair) for pair in self.limits], "runs": self.runs,
                 "limit_runs": self.limit_runs, "setters": list(self.setters)}
         if self.own:
@@ -499,9 +501,15 @@ class ContourTable:
             failing = [number for number in range(len(self.jobs))
                        if not self.jobs[number].probe(contour.data_slew, contour.clock_slew, *contour.corner)[0]]
             order = sorted(failing, key=lambda number: number != contour.setters[0])
-            root, setter = self.envelope_root(contour.data_slew, contour.clock_slew, contour.corner, angle,
-                                              order, guess, max(0.5 * PS, 0.02 * guess))[:2]
-            contour.runs += self.runs() - before
+            try:
+                root, setter = self.envelope_root(contour.data_slew, contour.clock_slew, contour.corner, angle,
+                                                  order, guess, max(0.5 * PS, 0.02 * guess))[:2]
+            except EntryFailed as error:
+                # the knee is a report figure, never written: the table stands, and the report says why
+                contour.knee_failed = str(error)
+                return contour
+            finally:
+                contour.runs += self.runs() - before
             contour.rays = sorted(contour.rays + [Ray(angle, root, setter)], key=lambda ray: ray.angle)
         contour.knee = point(contour.corner, angle, root)
         return contour

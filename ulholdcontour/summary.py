@@ -72,6 +72,13 @@ def stated_rows(build):
                   == (worst["data_slew"], worst["clock_slew"]))
         shown = [("least slews and worst pair", least)] if least is at else [("least slews", least), ("worst pair", at)]
         for name, entry in shown:
+            if entry.get("knee_failed"):
+                rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair} | {name} "
+                            f"| ({entry['data_slew'] * 1e9:.4g}, {entry['clock_slew'] * 1e9:.4g}) "
+                            f"| ({entry['pair'][0] / PS:.1f}, {entry['pair'][1] / PS:.1f}) "
+                            f"| {entry['pair_angle']:.1f} | knee ray failed: {entry['knee_failed']} | "
+                            f"{entry['knee_angle']:.1f} |")
+                continue
             if entry["knee"] is None:
                 raise ValueError(f"{path}: no knee at the {name}")
             if entry["collapsed"]:

@@ -9,7 +9,7 @@ compare three definitions on one cell set and show what each costs in slack at -
 |---|---|---|
 | a | pass/fail: Q ends within 10% of the swing of the stored rail | bisection of setup with hold far, and of hold with setup far |
 | b | as a, and clock-to-Q at most 1.10 times its value at far setup and hold | Illinois on the distance from the limit, bisection where an end does not settle |
-| c | as b, with setup and hold applied together; the Liberty pair is the contour's knee | roots along rays from method b's pair, then one more ray at the knee |
+| c | as b, with setup and hold applied together; the Liberty pair is the contour's stated point, the knee with a 1 ps tie band | roots along rays from method b's pair, then one more ray at the stated angle unless it is 45 degrees |
 
 Methods a and b are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
 sdfxtp_2, edfxtp_1 and dlxtp_1, and method c for three of them so far (dfxtp_1, dfrtp_4 and
@@ -139,7 +139,11 @@ Constraint grids start at 5 by 5 transitions, geometric over the kit's range for
 (index_1 the constrained pin, index_2 the clock, as in "Timing abstraction of custom macros",
 section 2.1). Every grid-cell centre is then characterised directly and compared with the bilinear
 lookup of the table (section 2.3 of the same thesis). Where an error exceeds 5 ps, the intervals
-around it are split, at most twice. Method b's tables are also compared with the kit's own tables
+around it are split, in at most three rounds. A cell is split along each axis whose own
+curvature estimate is at least half the other's, and along both where its four corners were set
+by more than one side state: the greatest over states creases along the line where the state that
+sets it changes, and splits along one axis do not follow a diagonal crease (a model table in
+`tests/test_methods.py` passes within three rounds so and misses after three without). Method b's tables are also compared with the kit's own tables
 at the kit's index points, scored relative where the kit's value exceeds 20 ps in magnitude and as
 absolute error over 10 ps otherwise, with a median bound of 10% because the netlists are extracted.
 A table that misses either bound is left out of the library and listed on `signoff/pending` with
@@ -167,30 +171,42 @@ pulse on D around the clock edge), and capturing a 0 pairs setup fall_constraint
 rise_constraint. If the pair passes as it stands, the contour has collapsed onto it and the pair
 is written. Otherwise we solve for the least passing distance along rays from (s_b, h_b) at 15,
 30, 45, 60 and 75 degrees from the setup axis, each to 0.1 ps. The knee is the point of least
-s + h. A parabola through s + h at the three rays around the least gives its angle, held to 7.5 to
-82.5 degrees, and one more ray at that angle gives the written pair. The optimism of method b's
-pair is the length of the 45 degree ray, and the worst pair of a cell is the entry and state
-where it is greatest.
+s + h, but where s + h hardly changes along the contour the knee is ill-defined and jumps between
+neighbouring entries. So the written pair is the stated point, the knee with a tie band. One
+natural cubic spline in the angle goes through s + h at all five rays, the band holds the angles
+from 15 to 75 degrees where the spline lies within 1 ps of its own least value, and the stated
+angle is the one in the band nearest 45 degrees. Where that is 45 degrees, the written pair is
+the 45 degree point, solved already; elsewhere it is a band edge, found by bisection on the
+spline, and one more ray there gives the pair. The band's edges move continuously with the roots,
+so the pair does too, except where the curve has two separate dips: when one of them leaves the
+band the pair jumps to the other (a model case in `tests/test_contour.py` moves by 20.3 ps, from
+29.3 to 60.7 degrees, for a change of 0.2 ps in the dips' depths), and the unseen-point gate is
+left to catch it. The plain knee, the vertex of a parabola through s + h at the three rays around
+the least (held to 7.5 to 82.5 degrees), is solved with one more ray only where the report plots,
+at the least slews and at the worst pair. The optimism of method b's pair is the length of the 45
+degree ray, and the worst pair of a cell is the entry and state where it is greatest.
 
 Each ray's bracket starts from a prediction out of the finished entries around it (a plane
 through three neighbours, a line in log slew along a row, or the last round's table at a new grid
 point or centre), and from the ray before it, scaled by how far this entry's 45 degree root lay
-from its own prediction. The knee ray starts from a parabola through the three solved rays
-nearest its angle. One Newton step from the first run, with the slope last found on the nearest
+from its own prediction. The ray at the stated angle starts from a parabola through the three
+solved rays nearest it. One Newton step from the first run, with the slope last found on the nearest
 ray, usually lands just across the root, and Illinois closes the bracket as in method b. Method
 b's values at its own grid points and unseen centres are read from its table job, so a contour
 searches for (s_b, h_b) only where method b never ran.
 
 For a pin with side states the rays start from the greatest s_b and the greatest h_b over the
 states, and each root is the greatest of the states' roots along that ray. The written pair is
-this envelope's knee, because the greatest setup and greatest hold of the states' own knees lie on
+this envelope's stated point, because the greatest setup and greatest hold of the states' own knees lie on
 no contour when neither knee dominates. Each state's optimism is the 45 degree ray from that
 written pair to its own contour, so every state's root is solved along the 45 degree ray, and the
-envelope's root there is the greatest of them. A state's full contour (all rays and its knee) is
-traced only where the report plots it, at the least slews and at the worst pair's entry. The
+envelope's root there is the greatest of them. A state's full contour (all rays and its stated
+point) is traced only where the report plots it, at the least slews and at the worst pair's entry. The
 latch's pair is timed from the D edge, and Q must also
 keep its new value after GATE falls. Method c's two tables of a pair share one grid and go through
-the unseen-point gate each on its own, every centre traced to its own knee. A contour job shares
+the unseen-point gate each on its own, every centre traced to its own stated point. A split that
+either table asks for is made in both, and a cell of the envelope is mixed where the states that
+set the stated rays of its corners differ. A contour job shares
 the rows and centres of each round among up to `ULHC_WORKERS` worker processes, each with a
 session of its own (see Job slots below).
 
@@ -237,7 +253,7 @@ run. Each table job also writes its transients by purpose and round into its JSO
 process, from its own deck template (`decks/replay.sp`) and its own stimulus and measurement code,
 on the netlist that signoff extracts afresh (`build/extracted`). It reads the values back from the
 Liberty file. Each grid value must meet its method's criterion 1 ps beyond the value and miss it
-1 ps short of it. Method c's knee pair is replayed along its 45 degree ray and each contour point
+1 ps short of it. Method c's written pair is replayed along its 45 degree ray and each contour point
 along its own ray. For a pin with side states a value must pass in every state 1 ps beyond and
 fail in at least one state 1 ps short. Values between grid points are judged by the unseen-point
 gate alone. A deck that can't run, or whose output lacks a point, fails the replay.
