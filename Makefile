@@ -7,8 +7,9 @@ PYTHON := .venv/bin/python
 ULHC := $(PYTHON) -m ulholdcontour.cli
 RUN ?=
 JOBS ?= $(shell nproc)
-# most worker processes of each method c job; each one beyond the first runs on a slot
-# taken from make's jobserver (four at most, to keep the study's memory in bounds)
+# most worker processes of each method c job, and of each table job over several side states
+# (one a state); each one beyond the first runs on a slot taken from make's jobserver (four
+# at most, to keep the study's memory in bounds)
 C_WORKERS ?= $(shell echo $$(( $(JOBS) < 4 ? $(JOBS) : 4 )))
 
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
@@ -25,7 +26,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study speed clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study study-samples speed clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -58,7 +59,7 @@ after_b = $(if $(and $(filter a,$(1)),$(filter c,$(METHODS))),build/tables/b/$(2
 define table_rule
 build/tables/$(1)/$(2)/$(3)/$(4).$(5).json: netlists/$(3).spice config/grids.toml config/cells.toml \
     | venv $(call after_b,$(1),$(2),$(3),$(4),$(5))
-	$$(RUN) $$(ULHC) table --cell $(3) --corner $(2) --method $(1) --pin $(4) \
+	ULHC_WORKERS=$(C_WORKERS) $$(RUN) $$(ULHC) table --cell $(3) --corner $(2) --method $(1) --pin $(4) \
 	  --kind $(basename $(5)) --edge $(subst .,,$(suffix $(5))) --out $$@
 endef
 $(foreach m,a b,$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
@@ -234,6 +235,16 @@ study: venv
 	  tail -n 30 build/signoff-study-$$m.txt; \
 	done; \
 	$(PYTHON) -m ulholdcontour.summary build reports/study.md reports/study.json; exit $$status
+
+# the study's merged libraries as committed samples, each headed by the run that made it
+# (STUDY_RUN, say "2026-12-21 at 3477be0"); signoff's rebuilt check does not read them
+study-samples:
+	@[ -n "$(STUDY_RUN)" ] || { echo "study-samples: name the run, STUDY_RUN=\"DATE at REVISION\""; exit 1; }
+	for m in $(STUDY_METHODS); do for k in $(CORNERS); do \
+	  [ -s build/lib/$$m/$$k.lib ] || { echo "study-samples: no build/lib/$$m/$$k.lib"; exit 1; }; \
+	  mkdir -p lib/samples/study/$$m; \
+	  { echo "/* The study run (make study) of $(STUDY_RUN), copied by make study-samples. */"; \
+	    cat build/lib/$$m/$$k.lib; } > lib/samples/study/$$m/$$k.lib; done; done
 
 # the speed list from an empty cache of its own, in both prior-state modes
 speed: venv

@@ -155,6 +155,14 @@ def test_contour_worker_count_and_jobserver_are_checked_first(tmp_path, environm
     refused(tmp_path, "contour", says, environment=environment)
 
 
+@pytest.mark.parametrize("environment, says", [
+    ({"ULHC_WORKERS": "0"}, "ULHC_WORKERS 0 must be at least 1"),
+    ({"ULHC_WORKERS": "two"}, "ULHC_WORKERS 'two' is not a whole number"),
+    ({"ULHC_WORKERS": "2", "MAKEFLAGS": " -j2 --jobserver-auth=3,x"}, "can't be read")])
+def test_table_worker_count_and_jobserver_are_checked_first(tmp_path, environment, says):
+    refused(tmp_path, "table", says, environment=environment)
+
+
 # refusals come before the simulator is loaded
 
 LOADED = "import sys\nfrom ulholdcontour import cli\nprint(cli.main(sys.argv[1:]), *sys.modules)"

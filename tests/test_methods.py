@@ -2,9 +2,11 @@ import contextlib
 import math
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from ulholdcontour import methods
+from ulholdcontour.slots import Slots
 from ulholdcontour.bench import BenchError, Outcome
 
 PS = 1e-12
@@ -264,3 +266,99 @@ def test_a_crease_table_takes_no_fourth_round():
     wrapper = methods.WorstOverStates([FixedJob(bowl), FixedJob(slope)])
     _, _, two_rounds, _ = methods.characterise(wrapper, CREASE_SLEWS, CREASE_SLEWS, 5 * PS, 2)
     assert not two_rounds.passed
+
+
+# side states run side by side: the same table as the serial run
+
+class CountingBench:
+    def __init__(self):
+        self.simulations = self.hits = self.time_points = 0
+        self.ledger = {}
+
+    def charged(self, purpose):
+        return contextlib.nullcontext()
+
+
+class LearningJob:
+    """A side state whose values hang on what it learnt from its earlier entries, as a TableJob's do."""
+
+    def __init__(self, value, bench, fail_at=None):
+        self.method, self.pin, self.table = "b", "D", ("setup_rising", "rise_constraint")
+        self.value, self.bench, self.fail_at = value, bench, fail_at
+        self.references, self.misses, self.slope = {}, {"lookup": []}, None
+
+    def entry(self, x, y, guess=None, kind="near"):
+        self.bench.simulations += 3
+        if (x, y) == self.fail_at:
+            raise methods.EntryFailed("run did not converge")
+        value = self.value(x, y) + 0.001 * PS * len(self.misses["lookup"]) + (0.002 * PS if self.slope else 0.0)
+        if kind == "lookup":
+            self.misses["lookup"].append(abs(value - guess))
+        self.slope = -1.0
+        self.references.setdefault(y, value)
+        return methods.Entry(x, y, value, self.references[y], 3)
+
+    def grid(self, xs, ys, known=None):
+        known = dict(known or {})
+        values = []
+        for x in xs:
+            for y in ys:
+                if (x, y) not in known:
+                    known[(x, y)] = self.entry(x, y)
+            values.append([known[(x, y)].value for y in ys])
+        return values, known
+
+
+def learning_jobs(spec, number=None):
+    bench = CountingBench()
+    return [LearningJob(value, bench, spec.get("fail_at") if k == spec.get("failing") else None)
+            for k, value in enumerate(spec["values"])]
+
+
+def pooled_run(spec, workers=2):
+    runner = methods.StateRunner(learning_jobs(spec), learning_jobs, spec, workers, Slots(fallback=workers))
+    try:
+        return methods.characterise(methods.PooledStates(runner.jobs, runner), XS, YS, 5 * PS, 2), runner
+    finally:
+        runner.close()
+
+
+@pytest.mark.parametrize("order", [(crossing, level), (level, crossing)])
+def test_states_side_by_side_give_the_serial_table(order):
+    spec = {"values": list(order)}
+    serial = methods.characterise(methods.WorstOverStates(learning_jobs(spec)), XS, YS, 5 * PS, 2)
+    (table, records, verdict, known), runner = pooled_run(spec)
+    assert list(table.index_1) == list(serial[0].index_1) and list(table.index_2) == list(serial[0].index_2)
+    assert np.array_equal(table.values, serial[0].values)
+    assert len(table.index_1) > len(XS)
+    assert {key: (entry.value, entry.state, entry.runs) for key, entry in known.items()} == {
+        key: (entry.value, entry.state, entry.runs) for key, entry in serial[3].items()}
+    assert runner.simulations == 3 * len(known) * 2
+
+
+@pytest.mark.parametrize("failing", [0, 1])
+def test_a_state_that_fails_side_by_side_fails_the_table(failing):
+    spec = {"values": [crossing, level], "failing": failing, "fail_at": (2.0, 20.0)}
+    with pytest.raises(methods.EntryFailed):
+        pooled_run(spec)
+
+
+def test_a_pooled_entry_that_no_round_ran_fails():
+    runner = methods.StateRunner(learning_jobs({"values": [crossing, level]}))
+    wrapper = methods.PooledStates(runner.jobs, runner)
+    wrapper.grid(XS, YS)
+    assert wrapper.entry(1.5, 15.0).value == pytest.approx(80 * PS, abs=0.01 * PS)
+    with pytest.raises(methods.EntryFailed):
+        wrapper.entry(1.25, 15.0)
+
+
+def test_the_learnt_fields_decide_the_values(monkeypatch):
+    # the case above would not see a state that lost what it learnt: here every round
+    # starts afresh, and the table differs from the serial one
+    spec = {"values": [crossing, level]}
+    serial = methods.characterise(methods.WorstOverStates(learning_jobs(spec)), XS, YS, 5 * PS, 2)
+    fresh = {"references": {}, "misses": {"lookup": []}, "slope": None}
+    monkeypatch.setattr(methods, "learnt", lambda job: fresh)
+    runner = methods.StateRunner(learning_jobs(spec))
+    table = methods.characterise(methods.PooledStates(runner.jobs, runner), XS, YS, 5 * PS, 2)[0]
+    assert not np.array_equal(table.values, serial[0].values)

@@ -79,18 +79,38 @@ def table_jobs(bench, kit_cell, method, pin, names):
             for state in pin_states(kit_cell, pin)]
 
 
-def table_job(args):
-    """One constraint table by one method, the worst over the pin's side states."""
-    from . import methods
+def state_jobs(spec, worker=None):
+    """Every side state's job of one table on a bench of its own (a worker's, where numbered)."""
     from .bench import ConstraintBench
+
+    job = f"{spec['method']}-{spec['pin']}-{spec['kind']}-{spec['edge']}" + (f"-{worker}" if worker else "")
+    view, kit_cell, bench = _bench(ConstraintBench, spec["cell"], spec["corner"], job, moved=spec["pin"])
+    names = table_names(bench.storage, spec["kind"], spec["edge"])
+    return kit_cell, bench, table_jobs(bench, kit_cell, spec["method"], spec["pin"], names)
+
+
+def worker_state_jobs(spec, number):
+    return state_jobs(spec, number)[2]
+
+
+def table_job(args):
+    """One constraint table by one method, the worst over the pin's side states.
+
+    Where a pin has several side states, up to ULHC_WORKERS worker processes
+    run the states' rounds side by side, every one beyond the first on a slot
+    of make's.
+    """
+    from . import methods
     from .delay import geometric
 
+    workers = job_count(os.environ.get("ULHC_WORKERS", "1"), "ULHC_WORKERS")
+    held = Slots.from_environment(workers) if workers > 1 else None
     grids = config("grids")["constraint"]
     started = time.time()
-    job = f"{args.method}-{args.pin}-{args.kind}-{args.edge}"
-    view, kit_cell, bench = _bench(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
-    timing_type, which = table_names(bench.storage, args.kind, args.edge)
-    jobs = table_jobs(bench, kit_cell, args.method, args.pin, (timing_type, which))
+    spec = {"cell": args.cell, "corner": args.corner, "method": args.method, "pin": args.pin,
+            "kind": args.kind, "edge": args.edge}
+    kit_cell, bench, jobs = state_jobs(spec)
+    timing_type, which = jobs[0].table
     span = kit_cell.constraint_ranges[args.pin]
     data_slews = geometric(*span.constrained, grids["points"])
     clock_slews = geometric(*span.related, grids["points"])
@@ -99,10 +119,16 @@ def table_job(args):
               "states": [job.state for job in jobs],
               "labels": [states.label(job.state) for job in jobs],
               "outcomes": ["edge" if job.edge else "stay" for job in jobs]}
+    pooled = workers > 1 and len(jobs) > 1
+    if held is not None and not pooled:
+        held.close()
+    runner = methods.StateRunner(jobs, worker_state_jobs, spec, min(workers, len(jobs)), held) if pooled else None
+    # where the states run in a pool, every run is counted there
+    counted = runner if pooled else bench
     try:
         table, records, verdict, entries = methods.characterise(
-            methods.WorstOverStates(jobs), data_slews, clock_slews,
-            grids["unseen_limit_ps"] * PS, grids["refine_rounds"])
+            methods.PooledStates(jobs, runner) if pooled else methods.WorstOverStates(jobs),
+            data_slews, clock_slews, grids["unseen_limit_ps"] * PS, grids["refine_rounds"])
         keys = [(x, y) for x in table.index_1 for y in table.index_2]
         grid = [[entries[(x, y)] for y in table.index_2] for x in table.index_1]
         runs = sum(entry.runs for entry in entries.values())
@@ -120,11 +146,16 @@ def table_job(args):
                        "limit": verdict.limit, "points": len(records)},
             "entries": len(entries),
             "runs_per_entry": runs / (len(entries) * len(jobs)),
-            "transients_per_entry": bench.simulations / (len(entries) * len(jobs)),
-            "simulations": bench.simulations, "cache_hits": bench.hits,
-            "time_points": bench.time_points, "transients_by": dict(bench.ledger)})
+            "transients_per_entry": counted.simulations / (len(entries) * len(jobs)),
+            "simulations": counted.simulations, "cache_hits": counted.hits,
+            "time_points": counted.time_points, "transients_by": dict(counted.ledger),
+            "workers": min(workers, len(jobs)) if pooled else 1})
     except methods.EntryFailed as error:
         result["failed"] = str(error)
+    finally:
+        if pooled:
+            runner.close()
+            held.close()
     result["seconds"] = round(time.time() - started, 1)
     write_json(args.out, result)
     print(f"{args.out}: {summary(result)}")

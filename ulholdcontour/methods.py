@@ -1,12 +1,15 @@
 """Methods a (pass/fail) and b (10% push-out) on one constraint table."""
 
+import copy
 import math
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 
 from . import search, states, unseen
 from .bench import NS, PS, BenchError
 from .lookup import Table
+from .slots import run_all
 
 
 class EntryFailed(RuntimeError):
@@ -265,6 +268,144 @@ class WorstOverStates:
             own_guess = table.lookup(data_slew, clock_slew) if table is not None else guess
             entries.append(job.entry(data_slew, clock_slew, own_guess, kind))
         return self.combine(entries)
+
+
+# what a state's job learns from its entries, carried with it from round to round
+LEARNT = ("references", "misses", "slope")
+
+
+def learnt(job):
+    return {name: copy.deepcopy(getattr(job, name)) for name in LEARNT}
+
+
+def teach(job, fields):
+    for name in LEARNT:
+        setattr(job, name, copy.deepcopy(fields[name]))
+
+
+def state_round(job, known, data_slews, clock_slews, centres, round_number):
+    """One state's part of a round: its grid, then each unseen centre from its own table.
+
+    This is the order in which the serial WorstOverStates runs one state's
+    entries under characterise, so the values are the same.
+    """
+    with job.bench.charged(f"round {round_number} grid"):
+        values, known = job.grid(data_slews, clock_slews, known)
+    own = Table(data_slews, clock_slews, values)
+    with job.bench.charged(f"round {round_number} centres"):
+        for x, y in centres:
+            if (x, y) not in known:
+                known[(x, y)] = job.entry(x, y, own.lookup(x, y), "lookup")
+    return values, known
+
+
+def run_state(jobs, task):
+    """A state's round on this process's job of that state, from the learnt fields sent with it."""
+    number, fields, known, data_slews, clock_slews, centres, round_number = task
+    job = jobs[number]
+    bench = job.bench
+    before = (bench.simulations, bench.hits, bench.time_points, Counter(bench.ledger))
+    teach(job, fields)
+    values, known = state_round(job, dict(known), data_slews, clock_slews, centres, round_number)
+    ledger = Counter(bench.ledger)
+    ledger.subtract(before[3])
+    return (values, known, learnt(job), bench.simulations - before[0], bench.hits - before[1],
+            bench.time_points - before[2], +ledger)
+
+
+class StateRunner:
+    """Runs state rounds here, or in a pool of worker processes with a session each.
+
+    Each worker builds every state's job on a bench of its own from
+    `factory(spec, number)`. At most `workers` rounds run at once, every one
+    beyond the first on a slot of `slots` (make's jobserver under make).
+    """
+
+    def __init__(self, jobs, factory=None, spec=None, workers=1, slots=None):
+        self.jobs = list(jobs)
+        self.factory, self.spec, self.workers, self.slots = factory, spec, workers, slots
+        self.pool = None
+        self.simulations = self.hits = self.time_points = 0
+        self.ledger = Counter()
+
+    def map(self, tasks):
+        if self.workers <= 1 or len(tasks) <= 1 or self.slots is None:
+            results = [run_state(self.jobs, task) for task in tasks]
+        else:
+            if self.pool is None:
+                import multiprocessing
+                from concurrent.futures import ProcessPoolExecutor
+                context = multiprocessing.get_context("spawn")
+                counter = context.Value("i", 0)
+                self.pool = ProcessPoolExecutor(self.workers, mp_context=context, initializer=_start_states,
+                                                initargs=(self.factory, self.spec, counter))
+            results = run_all(lambda task: self.pool.submit(_run_state, task), tasks, self.slots, self.workers)
+        found = []
+        for values, known, fields, simulations, hits, points, ledger in results:
+            found.append((values, known, fields))
+            self.simulations += simulations
+            self.hits += hits
+            self.time_points += points
+            self.ledger.update(ledger)
+        return found
+
+    def close(self):
+        if self.pool is not None:
+            self.pool.shutdown()
+            self.pool = None
+
+
+_state_jobs = None
+
+
+def _start_states(factory, spec, counter):
+    global _state_jobs
+    with counter.get_lock():
+        counter.value += 1
+        number = counter.value
+    _state_jobs = factory(spec, number)
+
+
+def _run_state(task):
+    return run_state(_state_jobs, task)
+
+
+class PooledStates(WorstOverStates):
+    """WorstOverStates whose states run a round at a time each, side by side.
+
+    A round is one state's grid and then its unseen centres, as the serial
+    class runs them, and each state's learnt misses, slope and reference
+    windows travel with its task, so the table never hangs on which process
+    ran which state. grid() runs the round's centres too, and entry() hands
+    them out.
+    """
+
+    def __init__(self, jobs, runner):
+        super().__init__(jobs)
+        self.runner = runner
+        self.own_known = [{} for _ in self.jobs]
+        self.fields = [learnt(job) for job in self.jobs]
+        self.round_number = 0
+
+    def grid(self, data_slews, clock_slews, known=None):
+        data_slews, clock_slews = list(data_slews), list(clock_slews)
+        centres = unseen.centres(data_slews, clock_slews)
+        tasks = [(number, self.fields[number], self.own_known[number], data_slews, clock_slews, centres,
+                  self.round_number) for number in range(len(self.jobs))]
+        results = self.runner.map(tasks)
+        self.round_number += 1
+        for number, (values, own, fields) in enumerate(results):
+            self.own_known[number], self.fields[number] = own, fields
+            self.own_tables[number] = Table(data_slews, clock_slews, values)
+        combined = {key: self.combine([own[key] for own in self.own_known]) for key in self.own_known[0]}
+        values = [[combined[(x, y)].value for y in clock_slews] for x in data_slews]
+        return values, combined
+
+    def entry(self, data_slew, clock_slew, guess=None, kind="near"):
+        key = (data_slew, clock_slew)
+        if not all(key in own for own in self.own_known):
+            raise EntryFailed(f"no round ran the entry at ({data_slew!r}, {clock_slew!r})")
+        return self.combine([own[key] for own in self.own_known])
 
 
 def characterise(job, data_slews, clock_slews, limit, rounds):

@@ -214,16 +214,22 @@ session of its own (see Job slots below).
 
 make's job slots are the one measure of parallelism, so that `make -j2` never runs more than two
 ngspice processes at once. A job runs its first task on the slot that make gave it. A pool inside
-the job (a contour job's worker processes, the replay's `ngspice -b` processes, the testbench
-tests' probe processes) reads one token from make's jobserver for every further task that it runs
+the job (a contour job's worker processes, a table job's side states, the replay's `ngspice -b`
+processes, the testbench tests' probe processes) reads one token from make's jobserver for every further task that it runs
 at once, keeps it while tasks wait, and writes it back as soon as fewer tasks run
 (`ulholdcontour/slots.py`). Outside make, or under a make without a jobserver, a pool is as large
-as the setting that it is given: `ULHC_WORKERS` for a contour job, `--jobs` for the replay, and the
+as the setting that it is given: `ULHC_WORKERS` for a contour or table job, `--jobs` for the replay, and the
 cores of the affinity mask for the tests. A count of zero, a garbled count and a jobserver that
 MAKEFLAGS names but that can't be read or opened all fail the job before any run.
 
 A pool that waits for a slot watches the jobserver as well as its running tasks, so it takes a
 token as soon as an ended job or pool gives one back.
+
+A method a or b table over several side states runs each round's states side by side, one task a
+state (its grid, then its unseen centres from its own table), and each state's learnt misses,
+slope and reference windows go with its task. So the table is the one that the serial run gives,
+whichever process ran which state; `tests/test_methods.py` holds the two to each other, and holds
+that a state which lost what it learnt would give another table.
 
 `make test` is one make graph. Every test file is a job of its own, with its own temporary
 folder, and `make pytest` adds up their results. The contours are the longest chain of the
