@@ -5,6 +5,7 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 0eb8cf0 probe | From the work tree that became 0eb8cf0, which after it moved only the point where the job first reads the jobserver: `ulhc table` for sdfxtp_2 D hold_rising fall_constraint by method b with `ULHC_WORKERS=2`, in an empty build folder of its own: its two side states side by side, each round's learnt fields carried with its task | two workers beside the stopped study, eight cores loaded to about 11 | 532 s | the same grid (8 by 7), values, states that set them, per-state values and measured centres, bit for bit, as the serial job of the study run at 3477be0 (374.7 s there, on a less loaded machine). 1,620 transients and 13 cache hits against 1,170 and 445: the serial job found its pair's reference runs in the setup table's cache, and the workers ran each state's prior-state runs once more |
 | 2026-12-21 f74dbc7, eight cores | `.ci/run` on a fresh clone with an empty HOME of the main that carries the run log above (the code of fc80d8f) | all eight cores, nothing else running | 13 min 50 s | green, 454 tests, the replay held 189, 56 and 891 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS, the pending guard true |
 | 2026-12-21 fc80d8f, eight cores | `.ci/run` on a fresh clone with an empty HOME, as the two-core run below | all eight cores, nothing else running | 15 min 51 s | green, every signoff run SIGNOFF PASS, 454 tests, 4 of 4 faults caught, the replay held 189, 56 and 891 points. Timeline from the start: venv 0.6 min, method b's tables 3.3, method a's tables 6.4, test files 5.1 to 7.8, replays a and b 8.8, capture-1 contour 8.6, capture-0 contour 11.3 (its job 8.0 min with up to four workers), replay c 12.6, faults 15.6, ci-a, ci-b and ci-c 15.9. The chain through the capture-0 contour took 12.6 of the 15.9 min and set the run's length |
 | 2026-12-21 fc80d8f | `.ci/run` on a fresh clone with an empty HOME: 454 tests, dfxtp_1 built afresh by methods a, b and c (13,754 constraint transients, 2,079 cache hits), the replay, then ci-a, ci-b, ci-c and the planted faults each last and alone, the summary and the pending guard; `reports/summary.md` comes from this run | `taskset -c 0,1`, two cores, nothing else running | 35 min 39 s | green, every signoff run SIGNOFF PASS, 4 of 4 faults caught, the replay held 189, 56 and 891 points in 4, 1 and 7 decks. Timeline from the start: venv 0.5 min, method b's setup tables 2.7 and hold tables 4.5, capture-1 contour 11.6, capture-0 contour 16.4, method a's tables 21.4, test files 22.4 to 25.5, libraries 25.6, replay c 28.9, replay b 29.4, replay a 30.6, faults 35.4, ci-a, ci-b and ci-c 35.6. Two processes were running on the two cores in 384 of 426 samples (every 5 s), one in 39 (venv, the barrier, signoff's own serial steps) and three in one (a kernel worker beside two ngspice). The chain through the capture-0 contour took 19.7 min: method b's tables to 4.5 min, the contour 11.9 min, replay c 3.3 min |
