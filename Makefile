@@ -212,8 +212,10 @@ SIGNOFFS_ALONE := $(foreach s,$(filter %faults.ok,$(SIGNOFFS)) $(filter-out %fau
 
 graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(PYTESTS_FIRST) $(REPLAYS) $(SIGNOFFS_ALONE)
 
-# the libraries in the same order: the contours' method b tables, then the contours
-ordered: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST)
+# the study's libraries in the same order but with no barrier: there the last method b tables over
+# four side states took up to 107 minutes, and a barrier behind them left most cores idle (study
+# run of 2026-12-21 at 3477be0), while every job that waits is still started as a slot frees
+ordered: $(CONTOUR_INPUTS) $(CONTOURS) $(LIBS_FIRST)
 
 test: venv
 	rm -rf build

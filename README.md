@@ -330,6 +330,25 @@ nearly straight, with s + h within 2% from 30 to 75 degrees, so the knee is hard
 jumps by up to 153 ps between entries. edfxtp_1's D tables missed by up to 8.39 ps. The replay held
 1,820 of 1,820 points of the written tables, and study-c ended in SIGNOFF PASS.
 
+The whole tt study at one revision, with the stated pair and the crease splits, was started on
+2026-12-21 at 3477be0 (`make study JOBS=8`) and stopped after 133 minutes, unfinished, so
+`reports/study.md` still holds the study of 9960a46 and a729d31. It finished all 32 method b tables
+and 24 of method a's. Every one of them met the 5 ps unseen-point bound, the DE tables of
+edfxtp_1 and the SCE setup tables of sdfxtp_2 among them, which had missed at 9960a46. The cost
+is in the side-state tables: method b's SCE setup rise and hold rise grew to 11 by 17 points in
+their third round and took 14,363 and 14,492 transients (76 and 107 minutes, each on one core),
+where a table of one state takes 500 to 900. A table over side states now runs its states side by
+side, one worker process a state (Job slots above). On sdfxtp_2's D hold fall that gave the
+serial table bit for bit (probe in `reports/runs.md`); its wall time has not been measured on an
+idle machine yet. Measured on those tables with the project's kit check (no simulation), 20 of method
+b's 32 tables were over the 10% kit median, from 10.0% to 29.0%. dfxtp_1's two contours met the
+bound in their third round: capturing a 1 on 9 by 7 points (worst +4.99 ps, 23.6 runs a
+contour), capturing a 0 on 10 by 9 (worst -4.80 ps, 31.1 runs). At the least slews the stated
+pair capturing a 1 is (88.6, 8.6) ps at 70.1 degrees, where the plain knee is (79.8, 15.7) ps at
+82.5 degrees; capturing a 0 it is (164.6, 18.8) ps at 44.8 degrees against (167.6, 15.0) ps at
+40.9 degrees. The study stopped with 12 of the 16 contour jobs not done, among them both of
+sdfxtp_2 SCE's, and without the replay or signoff; `signoff/pending` lists it.
+
 The speed work of 2026-12-21 (runs in `reports/runs.md`) changed no value of methods a and b by
 more than 0.1 ps at any common grid point of the CI sample, and kept their grids. A transient of
 the speed list took 0.56 of the time it took at 296a814, measured side by side, with 488 time
