@@ -16,7 +16,7 @@ from . import search, states, unseen
 from .bench import PS
 from .lookup import Table
 from .methods import EntryFailed, TableJob
-from .slots import run_all
+from .slots import SessionPool
 
 # solving order: each ray's bracket starts from its neighbour's root
 ANGLES = (45.0, 30.0, 60.0, 15.0, 75.0)
@@ -44,20 +44,26 @@ def point(corner, angle, distance):
     return corner[0] + distance * across, corner[1] + distance * up
 
 
+def ray_sums(rays, what):
+    """The rays in angle order and s + h beyond the corner along each; at least three, none garbled."""
+    ordered = sorted(rays)
+    if len(ordered) < 3:
+        raise ContourError(f"{what} needs three rays")
+    sums = []
+    for angle, root in ordered:
+        if root != root or root < 0:
+            raise ContourError(f"ray at {angle} degrees has root {root!r}")
+        sums.append(root * sum(direction(angle)))
+    return ordered, sums
+
+
 def knee_angle(rays):
     """Angle of least s + h from a parabola through the three rays around the least.
 
     rays holds (angle, root) pairs, at least three. None where those three do
     not bend upwards, so the least ray itself is the knee.
     """
-    ordered = sorted(rays)
-    if len(ordered) < 3:
-        raise ContourError("a knee needs three rays")
-    sums = []
-    for angle, root in ordered:
-        if root != root or root < 0:
-            raise ContourError(f"ray at {angle} degrees has root {root!r}")
-        sums.append(root * sum(direction(angle)))
+    ordered, sums = ray_sums(rays, "a knee")
     least = min(range(len(sums)), key=lambda i: sums[i])
     middle = min(max(least, 1), len(ordered) - 2)
     (a0, _), (a1, _), (a2, _) = ordered[middle - 1:middle + 2]
@@ -95,17 +101,10 @@ class SumCurve:
     """
 
     def __init__(self, rays):
-        ordered = sorted(rays)
-        if len(ordered) < 3:
-            raise ContourError("the tie band needs three rays")
+        ordered, sums = ray_sums(rays, "the tie band")
         angles = np.array([angle for angle, _ in ordered], dtype=float)
         if np.any(np.diff(angles) <= 0):
             raise ContourError("the tie band needs distinct ray angles")
-        sums = []
-        for angle, root in ordered:
-            if root != root or root < 0:
-                raise ContourError(f"ray at {angle} degrees has root {root!r}")
-            sums.append(root * sum(direction(angle)))
         self.angles, self.sums = angles, np.array(sums)
         steps = np.diff(angles)
         count = len(angles)
@@ -642,65 +641,18 @@ def run_task(tracer, task):
             bench.time_points - before[2], +ledger)
 
 
-class Runner:
-    """Runs contour tasks here, or in a pool of worker processes with a session each.
-
-    libngspice holds one session per process, so workers are spawned, never
-    forked, and each builds its own bench from `factory(spec, number)`. At most
-    `workers` tasks run at once, and every one beyond the first holds a slot
-    of `slots` (make's jobserver under make), so that a job never runs more
-    sessions than make has slots.
-    """
+class Runner(SessionPool):
+    """Runs contour tasks here, or on worker processes with a session each (slots.SessionPool)."""
 
     def __init__(self, tracer, factory=None, spec=None, workers=1, slots=None):
+        super().__init__(tracer, run_task, factory, spec, workers, slots)
         self.tracer = tracer
-        self.factory, self.spec, self.workers = factory, spec, workers
-        self.slots = slots
-        self.pool = None
-        self.simulations = self.hits = self.time_points = 0
-        self.ledger = Counter()
 
     def map(self, tasks):
-        if self.workers <= 1 or len(tasks) <= 1 or self.slots is None:
-            results = [run_task(self.tracer, task) for task in tasks]
-        else:
-            if self.pool is None:
-                import multiprocessing
-                from concurrent.futures import ProcessPoolExecutor
-                context = multiprocessing.get_context("spawn")
-                counter = context.Value("i", 0)
-                # spawned processes start as tasks need them, so the pool grows only with the slots held
-                self.pool = ProcessPoolExecutor(self.workers, mp_context=context, initializer=_start,
-                                                initargs=(self.factory, self.spec, counter))
-            results = run_all(lambda task: self.pool.submit(_run, task), tasks, self.slots, self.workers)
         found = {}
-        for contours, simulations, hits, points, ledger in results:
+        for (contours,) in self.results(tasks):
             found.update(contours)
-            self.simulations += simulations
-            self.hits += hits
-            self.time_points += points
-            self.ledger.update(ledger)
         return found
-
-    def close(self):
-        if self.pool is not None:
-            self.pool.shutdown()
-            self.pool = None
-
-
-_worker = None
-
-
-def _start(factory, spec, counter):
-    global _worker
-    with counter.get_lock():
-        counter.value += 1
-        number = counter.value
-    _worker = factory(spec, number)
-
-
-def _run(task):
-    return run_task(_worker, task)
 
 
 def grid_tasks(data_slews, clock_slews, known, previous, own, states):

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from . import search, states, unseen
 from .bench import NS, PS, BenchError
 from .lookup import Table
-from .slots import run_all
+from .slots import SessionPool
 
 
 class EntryFailed(RuntimeError):
@@ -313,61 +313,18 @@ def run_state(jobs, task):
             bench.time_points - before[2], +ledger)
 
 
-class StateRunner:
-    """Runs state rounds here, or in a pool of worker processes with a session each.
+class StateRunner(SessionPool):
+    """Runs state rounds here, or on worker processes with a session each (slots.SessionPool).
 
-    Each worker builds every state's job on a bench of its own from
-    `factory(spec, number)`. At most `workers` rounds run at once, every one
-    beyond the first on a slot of `slots` (make's jobserver under make).
+    Each worker builds every state's job on a bench of its own.
     """
 
     def __init__(self, jobs, factory=None, spec=None, workers=1, slots=None):
-        self.jobs = list(jobs)
-        self.factory, self.spec, self.workers, self.slots = factory, spec, workers, slots
-        self.pool = None
-        self.simulations = self.hits = self.time_points = 0
-        self.ledger = Counter()
+        super().__init__(list(jobs), run_state, factory, spec, workers, slots)
+        self.jobs = self.local
 
     def map(self, tasks):
-        if self.workers <= 1 or len(tasks) <= 1 or self.slots is None:
-            results = [run_state(self.jobs, task) for task in tasks]
-        else:
-            if self.pool is None:
-                import multiprocessing
-                from concurrent.futures import ProcessPoolExecutor
-                context = multiprocessing.get_context("spawn")
-                counter = context.Value("i", 0)
-                self.pool = ProcessPoolExecutor(self.workers, mp_context=context, initializer=_start_states,
-                                                initargs=(self.factory, self.spec, counter))
-            results = run_all(lambda task: self.pool.submit(_run_state, task), tasks, self.slots, self.workers)
-        found = []
-        for values, known, fields, simulations, hits, points, ledger in results:
-            found.append((values, known, fields))
-            self.simulations += simulations
-            self.hits += hits
-            self.time_points += points
-            self.ledger.update(ledger)
-        return found
-
-    def close(self):
-        if self.pool is not None:
-            self.pool.shutdown()
-            self.pool = None
-
-
-_state_jobs = None
-
-
-def _start_states(factory, spec, counter):
-    global _state_jobs
-    with counter.get_lock():
-        counter.value += 1
-        number = counter.value
-    _state_jobs = factory(spec, number)
-
-
-def _run_state(task):
-    return run_state(_state_jobs, task)
+        return [tuple(result) for result in self.results(tasks)]
 
 
 class PooledStates(WorstOverStates):

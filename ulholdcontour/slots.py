@@ -4,6 +4,7 @@ import os
 import re
 import select
 import threading
+from collections import Counter
 from concurrent.futures import FIRST_COMPLETED, wait
 
 
@@ -176,3 +177,68 @@ def run_all(submit, items, slots, limit, poll=0.05):
     if failure is not None:
         raise failure
     return results
+
+
+class SessionPool:
+    """Runs tasks here, or in a pool of worker processes with a session each.
+
+    A task runs as `run(obj, task)`: here on `local`, in a worker on the object
+    that the worker built once from `factory(spec, number)`. libngspice holds
+    one session per process, so workers are spawned, never forked. At most
+    `workers` tasks run at once, and every one beyond the first holds a slot
+    of `slots` (make's jobserver under make), so that a job never runs more
+    sessions than make has slots. Every result ends with the transients, cache
+    hits, time points and ledger of its runs, which are added up here.
+    """
+
+    def __init__(self, local, run, factory=None, spec=None, workers=1, slots=None):
+        self.local, self.run = local, run
+        self.factory, self.spec, self.workers, self.slots = factory, spec, workers, slots
+        self.pool = None
+        self.simulations = self.hits = self.time_points = 0
+        self.ledger = Counter()
+
+    def results(self, tasks):
+        """Each task's result less its counts, in the order of tasks."""
+        if self.workers <= 1 or len(tasks) <= 1 or self.slots is None:
+            results = [self.run(self.local, task) for task in tasks]
+        else:
+            if self.pool is None:
+                import multiprocessing
+                from concurrent.futures import ProcessPoolExecutor
+                context = multiprocessing.get_context("spawn")
+                counter = context.Value("i", 0)
+                # spawned processes start as tasks need them, so the pool grows only with the slots held
+                self.pool = ProcessPoolExecutor(self.workers, mp_context=context, initializer=_start_worker,
+                                                initargs=(self.factory, self.spec, self.run, counter))
+            results = run_all(lambda task: self.pool.submit(_run_worker, task), tasks, self.slots, self.workers)
+        found = []
+        for *result, simulations, hits, points, ledger in results:
+            found.append(result)
+            self.simulations += simulations
+            self.hits += hits
+            self.time_points += points
+            self.ledger.update(ledger)
+        return found
+
+    def close(self):
+        if self.pool is not None:
+            self.pool.shutdown()
+            self.pool = None
+
+
+_worker = None
+
+
+def _start_worker(factory, spec, run, counter):
+    global _worker
+    with counter.get_lock():
+        counter.value += 1
+        number = counter.value
+    _worker = (factory(spec, number), run)
+
+
+def _run_worker(task):
+    local, run = _worker
+    return run(local, task)
+

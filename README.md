@@ -359,7 +359,7 @@ degrees, so the pair slid along the contour while its s + h changed by 0.065 ps.
 search targets (6 runs an entry for method a, 4 for b, 20 a contour for one state, 38 for four)
 are still missed, and `signoff/pending` lists them with their figures.
 
-Two-core CI came within the 45 minutes on 2026-12-21. `.ci/run` on a fresh clone with an empty
+Two-core CI is over the plan's 45 minutes again since the stated pair came in, though within the specification's 60. At 9435a05 `.ci/run` took 54 min 41 s under `taskset -c 0,1` on a fresh clone with an empty HOME. Both of dfxtp_1's contours now need a third refinement round (131 and 192 contours, 9,997 transients), and the capture-0 contour alone ended at 29.7 minutes. That run ended red only at ci-c's check of the committed sample, which it then replaced. `signoff/pending` lists the time. Before that, two-core CI came within the 45 minutes on 2026-12-21. `.ci/run` on a fresh clone with an empty
 HOME took 35 min 39 s under `taskset -c 0,1` at fc80d8f (15 min 51 s on all eight cores), where
 it had taken 55 to over 60 minutes before, and no sample of its running processes (every 5 s) found more simulations than
 cores. Four changes did it.
