@@ -1,3 +1,4 @@
+import math
 import pytest
 
 from ulholdcontour.waveform import Thresholds, edge, ordered, pulse
@@ -63,3 +64,20 @@ def test_low_pulse_is_the_upper_of_the_ramps():
 def test_ordered_nudges_equal_times():
     points = ordered([(0.0, 0.0), (1e-9, 0.0), (1e-9, 1.0)])
     assert points[2][0] > points[1][0]
+
+
+def test_ordered_keeps_a_time_one_rounding_step_ahead_apart_in_the_deck():
+    # a zero-width low pulse of the latch capturing a 0 (dlxtp_1 at (0.01, 0.01) ns, s + h = -160.6 ps):
+    # its last point came out one rounding step after the nudged one before, and both were
+    # written as 1.12466867e-09, so ngspice refused the deck
+    start = 1.12466767e-09
+    points = ordered([(start, 1.0), (start, 1.0), (start + 1e-15, 1.0),
+                      (math.nextafter((start + 1e-15) + 1e-15, 1.0), 1.0)])
+    written = [f"{time:.9g}" for time, _ in points]
+    assert len(set(written)) == len(written)
+    assert all(b - a >= 1e-15 * (1 - 1e-9) for (a, _), (b, _) in zip(points, points[1:]))
+
+
+def test_ordered_leaves_points_far_apart_as_they_are():
+    points = [(0.0, 0.0), (1e-12, 1.0), (2e-12, 1.0), (5e-9, 0.0)]
+    assert ordered(points) == points

@@ -67,10 +67,14 @@ def pulse(thresholds, lead, trail, lead_slew, trail_slew, high):
 
 
 def ordered(points):
-    """Nudges equal times apart; ngspice refuses a PWL that does not advance."""
+    """Keeps every time at least EPSILON after the one before; ngspice refuses a PWL that does not advance.
+
+    A time a rounding step after the one before would advance here but not in
+    the deck, whose times are written to 9 significant digits.
+    """
     result = []
     for time, level in points:
-        if result and time <= result[-1][0]:
+        if result and time < result[-1][0] + EPSILON:
             time = result[-1][0] + EPSILON
         result.append((time, level))
     return result
