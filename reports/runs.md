@@ -5,8 +5,9 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-21 eaf0d01, eight cores | `.ci/run` on a fresh clone with an empty HOME, after the PWL fix | all eight cores, nothing else running | 20 min 30 s | green: 491 tests, the replay held 189, 56 and 1,011 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), the committed samples rebuilt alike, the pending guard true; `reports/summary.md` comes from this run |
 | 2026-12-21 e4e703f, contours after the study | dlxtp_1, edfxtp_1 D and dfrtp_4 contours in the stopped study's build (`make -j6` on six cores), then the first column of dlxtp_1's capture-0 contour in a probe | six cores, then one | stopped after 20 min | the capture-0 contour of dlxtp_1 crashed at its first entry, (0.01, 0.01) ns: method b's pair (31.1, -191.7) ps makes a low pulse of no width, whose last two PWL times came out one rounding step apart and were written alike at 9 significant digits, so ngspice refused the deck. PWL times are now kept 1e-15 s apart; after that the probe ran the column's five entries. The other contours were stopped unfinished |
-| 2026-12-21 e4e703f, eight cores | `.ci/run` on a fresh clone with an empty HOME, the same work as the two-core run of 9435a05 below with the method c sample replaced and the two pools made one | all eight cores, nothing else running | 19 min 30 s | green: 489 tests, the replay held 189, 56 and 1,011 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), the pending guard true; `reports/summary.md` comes from this run |
+| 2026-12-21 e4e703f, eight cores | `.ci/run` on a fresh clone with an empty HOME, the same work as the two-core run of 9435a05 below with the method c sample replaced and the two pools made one | all eight cores, nothing else running | 19 min 30 s | green: 489 tests, the replay held 189, 56 and 1,011 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), the pending guard true |
 | 2026-12-21 9435a05 | `.ci/run` on a fresh clone with an empty HOME: 489 tests, dfxtp_1 built afresh by methods a, b and c (15,440 constraint transients, 2,362 cache hits), the replay, then the planted faults, ci-a, ci-b and ci-c each last and alone | `taskset -c 0,1`, two cores, nothing else running | 54 min 41 s | red at ci-c only: its rebuilt check found the committed method c sample older than the build, which the stated pair changes, and the sample was then copied from this build. Everything else passed: the replay held 189, 56 and 1,011 points, ci-a, ci-b and faults SIGNOFF PASS (4 of 4 caught), and the pending guard was true of this build. Timeline from the start: method b's tables 5.1 min, capture-1 contour 18.1 (9 by 7, third round, +4.99 ps), capture-0 contour 29.7 (10 by 9, third round, -4.80 ps), method a's tables 33.2, libraries 39.5, replays b, a and c 40.7, 44.6 and 48.0, faults 54.2, ci-c 54.7 |
 | 2026-12-21 0eb8cf0, beside the study | `.ci/run` on a fresh clone with an empty HOME | `taskset -c 0,1`, with the stopped study's jobs held to the other six cores | stopped at 32 min to free the machine for the run above | method b's four tables were done at 7.0 min (4.5 at fc80d8f), the capture-1 contour at 19.1 min and the capture-0 contour at 28.4 min (16.4), both in their third round; the contended cores ran about 1.5 times slower than at fc80d8f on the method b tables |
 | 2026-12-21 3477be0 study, stopped | `make study JOBS=8` in a fresh clone. Its barrier held the contours and method a's tables back until the last method b tables were done, and from minute 47 only side-state method b tables ran, so three more makes in the same build folder (3, then 2, then 3 and 1 slots, at times more processes than cores) built method a's 24 tables of the pins whose method b tables were done, dfxtp_1's two contours and started six more. From minute 101 every study process was held to six cores while CI ran on the other two. Stopped at minute 133 | eight cores, six from minute 101 | 133 min, stopped | all 32 method b tables and 24 of method a's met the 5 ps unseen-point bound, edfxtp_1's four DE tables and sdfxtp_2's SCE tables of method b among them (11 by 17 points and 14,363 and 14,492 transients for SCE setup rise and hold rise); 113,811 transients and 13,211 cache hits for the 56 tables; 20 of method b's 32 tables over the 10% kit median (10.0% to 29.0%, the project's kit check run on the tables afterwards, no simulation); dfxtp_1's contours met the bound in the third round (9 by 7, +4.99 ps, 23.6 runs a contour; 10 by 9, -4.80 ps, 31.1); method a's SCE and DE tables, 14 contour jobs, the delay tables, the libraries, the replay and signoff not done |
