@@ -346,7 +346,7 @@ bound in their third round: capturing a 1 on 9 by 7 points (worst +4.99 ps, 23.6
 contour), capturing a 0 on 10 by 9 (worst -4.80 ps, 31.1 runs). At the least slews the stated
 pair capturing a 1 is (88.6, 8.6) ps at 70.1 degrees, where the plain knee is (79.8, 15.7) ps at
 82.5 degrees; capturing a 0 it is (164.6, 18.8) ps at 44.8 degrees against (167.6, 15.0) ps at
-40.9 degrees. The study stopped with 12 of the 16 contour jobs not done, among them both of
+40.9 degrees. The study stopped with 14 of the 16 contour jobs not done, among them both of
 sdfxtp_2 SCE's, and without the replay or signoff; `signoff/pending` lists it.
 
 The speed work of 2026-12-21 (runs in `reports/runs.md`) changed no value of methods a and b by
