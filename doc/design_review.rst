@@ -346,13 +346,11 @@ to 22 are the reviewer's arithmetic on model contours.
        within 1 ps of its own least. Every table is capped at three rounds,
        and a failing cell whose corners were set by more than one state is
        split along both axes.
-     - tests/test_contour.py: the two entries (at two values of the 75 degree
-       ray, and traced on model contours) give pairs within 0.2 ps; a band
-       edge 0.01 ps inside and outside 1 ps; a straightening family whose
-       plain knee jumps by more than 20 ps while the stated pair moves by
-       under 2 ps; and a curve with two dips, which still steps (20.3 ps).
-       tests/test_methods.py: a crease between two states passes within
-       three rounds, and the same table split along one axis misses.
+     - Replaced by finding 26: the written pair is now the 45 degree point.
+       tests/test_contour.py: the two entries, traced on model contours,
+       give written pairs within 0.2 ps. tests/test_methods.py: a crease
+       between two states passes within three rounds, and the same table
+       split along one axis misses.
    * - 23
      - dfxtp_1 capturing a 1: setup rise misses at a centre while hold fall
        passes, so only one table would gain the new point and the replay
@@ -380,3 +378,99 @@ to 22 are the reviewer's arithmetic on model contours.
      - The speed list runs from an empty cache folder of its own.
      - tests/test_speed.py fills that folder first and finds it empty when
        the list starts.
+
+Findings of the review after the whole study at tt
+--------------------------------------------------
+
+The whole tt study at c81ea5c ran to its libraries with the tie band. Every
+table of methods a and b met the unseen-point bound, but method c still
+missed, so the written pair became the 45 degree point of the contour. One
+reviewer who had no part in the change read the requirements, the whole plan
+and the change, by reading only. Finding 26 is the study's own measurement,
+and findings 27 to 31 are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - dlxtp_1 capturing a 0: s + h lies within 2% from 30 to 75 degrees,
+       the band's angle nearest 45 degrees jumps between 45 and 66 to 73
+       degrees across neighbouring entries, and the tables miss the
+       unseen-point bound by 96 ps (study at c81ea5c).
+     - serious
+     - The written pair is the 45 degree point, a root along one fixed ray,
+       which moves with the contour. The knee is a study figure at the
+       plotted entries.
+     - tests/test_contour.py: a straightening family whose knee moves by more
+       than 20 ps between members while the written pair moves by under
+       2 ps, and the two-dip curve at depths of -0.1 and +0.1 ps, whose
+       written pairs agree within 0.2 ps while the knee goes from one dip
+       to the other.
+   * - 27
+     - edfxtp_1 DE across one grid cell: one state sets s_b at two corners
+       and another at the other two along the diagonal, while the first sets
+       the root at all four, so the cell reads as unmixed and is split along
+       one axis only.
+     - serious
+     - Each entry records the states that set s_b, h_b and the root, and a
+       failing cell is split along both axes when any of the three differs
+       among its corners.
+     - tests/test_contour.py: a model table whose s_b setter changes along a
+       diagonal passes within three rounds in both orders of the states, and
+       misses after three when only the root's setter is looked at.
+   * - 28
+     - The committed capture-1 sample had rows that method b's hold fall
+       table lacks, so 14 of 63 entries searched s_b and h_b afresh, runs
+       that the contour's count left out.
+     - serious
+     - Method c starts from the union of the index points of the two method
+       b tables of its pair, and method b's searches at its own entries count
+       in its runs per contour.
+     - The contour job's start grid (cli.start_grid) and its runs per contour
+       with those searches, in reports/summary.md and the closing note.
+   * - 29
+     - If method c's dfxtp_1 setup arcs missed at ss_125C_1v60, no endpoints
+       could be taken, and methods a and b would lose their slack figures too.
+     - serious
+     - Endpoints are the union of the worst endpoints of every method whose
+       library is complete at that corner, and differences are taken against
+       method c where it is complete, else against the most pessimistic
+       complete method.
+     - Not built yet: the slack study stands on signoff/pending.
+   * - 30
+     - At the least slews capturing a 1 the knee lies at 82.5 degrees, beyond
+       the 75 degree ray, so a spline over 15 to 75 degrees would report its
+       end value as the least.
+     - serious
+     - Where the least lies on an outer ray, rays at 7.5 and 3.75 degrees (or
+       82.5 and 86.25) are solved in turn, and a knee still on the last ray is
+       reported as a bound.
+     - tests/test_contour.py: a model contour whose least lies at 80 degrees
+       is found inside after the 82.5 degree ray, and one that falls to the
+       axis is reported as a bound at 3.75 and at 86.25 degrees.
+   * - 31
+     - The 45 degree root of 45.6 ps at the least slews moves the written
+       setup and hold by 32.2 ps each, and the slack study would show 32.2 ps,
+       not 45.6.
+     - serious
+     - The optimism is the margin r/√2 added to both setup and hold, and the
+       ray length stays in the JSON.
+     - tests/test_contour.py: the margin on a hyperbola by hand, equal on
+       both axes; tests/test_second_simulation.py: at dfxtp_1's least slews
+       the written pair against a hand-written deck, and its difference from
+       method b's pair against the reported optimism.
+   * - 32
+     - The plan said CI runs ci.toml for all three methods, which would carry
+       method c's `[models] differs` to methods a and b, and that one set of
+       roots gives every state's optimism.
+     - minor
+     - The plan names ci-c.toml and study-c.toml, and each state's own root
+       is solved only at the plotted entries.
+     - The signoff runs in CI; tests/test_contour.py: state roots and own
+       contours only at the plotted entries.

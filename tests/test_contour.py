@@ -60,87 +60,122 @@ def hyperbola_root(k):
     return lambda angle: math.sqrt(k / (math.cos(math.radians(angle)) * math.sin(math.radians(angle))))
 
 
-def test_knee_of_a_symmetric_hyperbola_is_at_45_degrees():
-    assert contour.knee_angle(rays_of(hyperbola_root(100 * PS * PS))) == pytest.approx(45.0, abs=0.5)
-
-
-def test_knee_of_a_lopsided_contour_against_a_dense_search():
-    # u^2 v = k: the knee leans towards the setup axis
-    def root(angle):
-        theta = math.radians(angle)
-        return (1.0 / (math.cos(theta) ** 2 * math.sin(theta))) ** (1 / 3)
-
-    angles = np.linspace(1, 89, 8801)
-    sums = [root(angle) * (math.cos(math.radians(angle)) + math.sin(math.radians(angle))) for angle in angles]
-    truth = angles[int(np.argmin(sums))]
-    assert truth < 35
-    assert contour.knee_angle(rays_of(root)) == pytest.approx(truth, abs=3.0)
-
-
-def test_knee_beyond_the_last_ray_stops_half_a_step_out():
-    falling = [(15.0, 80.0), (30.0, 60.0), (45.0, 45.0), (60.0, 38.0), (75.0, 33.0)]
-    assert contour.knee_angle(falling) == contour.KNEE_RANGE[1]
-    rising = [(angle, root) for (angle, _), (_, root) in zip(falling, reversed(falling))]
-    assert contour.knee_angle(rising) == contour.KNEE_RANGE[0]
-
-
-def test_knee_angle_refuses_bad_rays():
-    with pytest.raises(contour.ContourError):
-        contour.knee_angle([(30.0, 1.0), (45.0, 1.0)])
-    with pytest.raises(contour.ContourError):
-        contour.knee_angle([(30.0, 1.0), (45.0, float("nan")), (60.0, 1.0)])
-    with pytest.raises(contour.ContourError):
-        contour.knee_angle([(30.0, 1.0), (45.0, -1.0), (60.0, 1.0)])
-
-
-def test_straight_contour_gives_no_vertex():
-    straight = [(angle, 10.0 / (math.cos(math.radians(angle)) + math.sin(math.radians(angle))))
-                for angle in contour.ANGLES]
-    assert contour.knee_angle(straight) is None
-
-
-def test_optimism_and_knee_of_a_hyperbola_by_hand():
-    # r45^2 cos45 sin45 = k, so r45 = sqrt(2k) and the knee is the corner plus sqrt(k) on each axis
+def test_optimism_and_pair_of_a_hyperbola_by_hand():
+    # r45^2 cos45 sin45 = k, so r45 = sqrt(2k), and the pair is the corner plus sqrt(k) on each axis
     k = (30 * PS) ** 2
     table, _ = tracer(((70 * PS, -30 * PS), k, 1.0))
     found = table.entry(0.01e-9, 0.01e-9)
     assert not found.collapsed
-    assert found.optimism == pytest.approx(math.sqrt(2 * k), abs=0.15 * PS)
-    assert found.setup == pytest.approx(100 * PS, abs=0.5 * PS)
-    assert found.hold == pytest.approx(0 * PS, abs=0.5 * PS)
-    assert found.knee_angle == pytest.approx(45.0, abs=1.0)
-    assert found.pair_angle == 45.0
+    assert found.length == pytest.approx(math.sqrt(2 * k), abs=0.15 * PS)
+    assert found.optimism == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert found.setup == pytest.approx(100 * PS, abs=0.1 * PS)
+    assert found.hold == pytest.approx(0 * PS, abs=0.1 * PS)
+    # the margin is the same on both axes: a factor of two or a swapped axis would show here
+    assert found.setup - found.corner[0] == pytest.approx(found.optimism, abs=1e-6 * PS)
+    assert found.hold - found.corner[1] == pytest.approx(found.optimism, abs=1e-6 * PS)
+    data = found.as_json(True)
+    assert data["ray_length"] == found.length and data["optimism"] == found.optimism
+    assert data["setters"] == [0, 0, 0] and [ray["angle"] for ray in data["rays"]] == [45.0]
 
 
-def test_every_root_passes_and_falls_short_within_the_resolution():
+def test_the_pair_passes_and_falls_short_within_the_resolution():
     k = (20 * PS) ** 2
     table, _ = tracer(((50 * PS, 10 * PS), k, 2.0))
     found = table.entry(0.01e-9, 0.01e-9)
     job = table.jobs[0]
+    assert job.probe(0, 0, *found.pair)[0]
+    assert not job.probe(0, 0, *contour.point(found.corner, 45.0, found.length - 0.1 * PS))[0]
+
+
+def test_every_ray_of_a_plotted_entry_passes_and_falls_short_within_the_resolution():
+    k = (20 * PS) ** 2
+    table, _ = tracer(((50 * PS, 10 * PS), k, 2.0))
+    found = table.plot(table.entry(0.01e-9, 0.01e-9))
+    job = table.jobs[0]
+    assert {15.0, 30.0, 45.0, 60.0, 75.0} <= {ray.angle for ray in found.rays}
     for ray in found.rays:
         assert job.probe(0, 0, *contour.point(found.corner, ray.angle, ray.root))[0]
         assert not job.probe(0, 0, *contour.point(found.corner, ray.angle, ray.root - 0.1 * PS))[0]
+    assert found.plotted and found.as_json(True)["knee"] == found.knee
 
 
-def test_warm_start_stays_within_twenty_runs():
+def test_a_warm_start_closes_the_diagonal_in_a_few_runs():
     k = (25 * PS) ** 2
     table, bench = tracer(((60 * PS, -20 * PS), k, 1.5))
     first = table.entry(0.01e-9, 0.01e-9)
-    table.jobs[0].k = k * 1.1
-    second = table.entry(0.02e-9, 0.01e-9, predict=lambda angle, state: (first.root(angle), 0.03))
-    assert first.runs <= 30
-    assert second.runs <= 20
+    table.jobs[0].k = k * 1.05
+    second = table.entry(0.02e-9, 0.01e-9, predict=lambda angle, state: (first.root(angle) * 1.025, 0.03))
+    assert first.runs <= 12
+    assert second.runs <= 5
 
 
-def test_collapsed_pair_is_its_own_knee():
+def test_a_root_of_zero_is_a_collapsed_pair():
     table, bench = tracer(((60 * PS, -20 * PS), 0.0, 1.0))
     table.jobs[0].probe = lambda *args: (True, -1.0)
     found = table.entry(0.01e-9, 0.01e-9)
-    assert found.collapsed and found.rays == []
-    assert found.pair == (60 * PS, -20 * PS) and found.pair_angle is None
-    assert table.solve_knee(found).knee == (60 * PS, -20 * PS)
-    assert found.optimism == 0.0
+    assert found.collapsed and found.rays == [] and found.length == 0.0
+    assert found.pair == (60 * PS, -20 * PS) and found.optimism == 0.0
+    assert found.setters == (0, 0, None)
+    assert table.plot(found).knee["pair"] == [60 * PS, -20 * PS]
 
+
+class DiagonalPair(HyperbolaPair):
+    """A state that passes along the 45 degree ray from `needed` on, and nowhere short of it."""
+
+    def __init__(self, bench, needed, corner=(60 * PS, -20 * PS)):
+        super().__init__(corner, 0.0, bench)
+        self.needed = needed
+
+    def probe(self, data_slew, clock_slew, setup, hold):
+        self.bench.simulations += 1
+        self.seen.append((setup, hold))
+        distance = math.hypot(setup - self.limits[0], hold - self.limits[1])
+        if setup < self.limits[0] or hold < self.limits[1]:
+            distance = -distance
+        return distance >= self.needed - 1e-18, (self.needed - distance) / PS
+
+
+def diagonal_table(needed):
+    bench = Counter()
+    job = DiagonalPair(bench, needed)
+    job.seen = []
+    return contour.ContourTable([job]), job
+
+
+@pytest.mark.parametrize("predicted", [None, 0.0, 0.5 * PS, 3 * PS])
+def test_a_root_just_past_zero_is_found_to_the_resolution(predicted):
+    table, job = diagonal_table(0.1 * PS)
+    predict = None if predicted is None else (lambda angle, state: (predicted, 0.03))
+    found = table.entry(0.01e-9, 0.01e-9, predict=predict)
+    assert not found.collapsed
+    assert 0.1 * PS <= found.length <= 0.2 * PS
+    assert found.pair[0] - found.corner[0] == pytest.approx(found.length / math.sqrt(2))
+
+
+@pytest.mark.parametrize("predicted, corner_runs", [(0.5 * PS, 1), (0.99 * PS, 1), (1.01 * PS, 0), (30 * PS, 0)])
+def test_the_corner_is_run_on_its_own_only_near_a_predicted_root_of_zero(predicted, corner_runs):
+    table, job = diagonal_table(20 * PS)
+    table.entry(0.01e-9, 0.01e-9, predict=lambda angle, state: (predicted, 0.03))
+    assert job.seen.count(job.limits) == corner_runs
+
+
+@pytest.mark.parametrize("predicted", [0.0, 0.5 * PS])
+def test_a_predicted_zero_that_holds_takes_one_run(predicted):
+    table, job = diagonal_table(0.0)
+    found = table.entry(0.01e-9, 0.01e-9, predict=lambda angle, state: (predicted, 0.03))
+    assert found.collapsed and len(job.seen) == 1
+
+
+@pytest.mark.parametrize("predicted", [5 * PS, 80 * PS])
+def test_a_prediction_wrong_on_either_side_still_finds_the_root(predicted):
+    # the root is 25 ps: a prediction of 5 ps is low, one of 80 ps high, both with a 3% step
+    table, job = diagonal_table(25 * PS)
+    found = table.entry(0.01e-9, 0.01e-9, predict=lambda angle, state: (predicted, 0.03))
+    assert 25 * PS <= found.length <= 25.1 * PS
+    assert found.runs <= 16
+
+
+# side states: the envelope's 45 degree root
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_envelope_of_two_states_whose_knees_do_not_dominate(order):
@@ -148,21 +183,20 @@ def test_envelope_of_two_states_whose_knees_do_not_dominate(order):
     k = (10 * PS) ** 2
     states = [((140 * PS, -50 * PS), k, 1.0), ((137 * PS, -46 * PS), k, 1.0)]
     table, _ = tracer(*(states[i] for i in order))
-    found = table.entry(0.01e-9, 0.01e-9, own=True)
+    found = table.entry(0.01e-9, 0.01e-9)
     assert found.corner == (140 * PS, -46 * PS)
-    for ray in found.rays:
-        passes = [job.probe(0, 0, *contour.point(found.corner, ray.angle, ray.root + 0.1 * PS))[0]
-                  for job in table.jobs]
-        short = [job.probe(0, 0, *contour.point(found.corner, ray.angle, ray.root - 0.1 * PS))[0]
-                 for job in table.jobs]
-        assert all(passes) and not all(short)
-    # the greatest of each coordinate of the own knees is no contour point: 1 ps short passes in both
-    own = [item.pair for item in found.own]
-    greatest = (max(knee[0] for knee in own), max(knee[1] for knee in own))
+    passes = [job.probe(0, 0, *contour.point(found.corner, 45.0, found.length + 0.1 * PS))[0]
+              for job in table.jobs]
+    short = [job.probe(0, 0, *contour.point(found.corner, 45.0, found.length - 0.1 * PS))[0]
+             for job in table.jobs]
+    assert all(passes) and not all(short)
+    # the greatest of each coordinate of the states' own 45 degree pairs lies on no contour:
+    # 1 ps short of it still passes in both
+    own = [table.own_contour(0.01e-9, 0.01e-9, number, table.jobs[number].limits, None).pair
+           for number in range(2)]
+    greatest = (max(pair[0] for pair in own), max(pair[1] for pair in own))
     step = 1 * PS / math.sqrt(2)
     assert all(job.probe(0, 0, greatest[0] - step, greatest[1] - step)[0] for job in table.jobs)
-    # the envelope's knee fails in one state 1 ps short
-    assert not all(job.probe(0, 0, found.setup - step, found.hold - step)[0] for job in table.jobs)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -173,11 +207,79 @@ def test_envelope_root_names_the_state_that_set_it(order):
     found = table.entry(0.01e-9, 0.01e-9)
     larger = order.index(1)
     assert {ray.state for ray in found.rays} == {larger}
-    assert found.setters == (larger, larger)
-    assert found.optimism == pytest.approx(math.sqrt(8 * k), abs=0.15 * PS)
+    assert found.setters == (0, 0, larger)
+    assert found.length == pytest.approx(math.sqrt(8 * k), abs=0.15 * PS)
 
 
-def test_a_state_that_passes_at_the_corner_sets_no_ray():
+def counted(tracer_table):
+    runs = []
+    for job in tracer_table.jobs:
+        job.calls = 0
+        probe = job.probe
+
+        def counting(*args, job=job, probe=probe):
+            job.calls += 1
+            return probe(*args)
+        job.probe = counting
+        runs.append(job)
+    return runs
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_setter_of_the_neighbour_is_solved_first_and_the_other_checked_once(order):
+    # two states whose roots are 28.3 and 14.1 ps: the larger sets the root; solved first,
+    # it leaves the other one check run at its root plus the resolution
+    k = (10 * PS) ** 2
+    states = [((100 * PS, 0.0), 4 * k, 1.0), ((100 * PS, 0.0), k, 1.0)]
+    table, _ = tracer(*(states[i] for i in order))
+    jobs = counted(table)
+    larger = order.index(0)
+    predict = lambda angle, state: (28 * PS, 0.03)
+    predict.setter = larger
+    found = table.entry(0.01e-9, 0.01e-9, predict)
+    assert found.setters[2] == larger
+    assert jobs[1 - larger].calls == 1
+    assert jobs[larger].calls >= 2
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_swapped_setter_fails_its_check_run_and_is_searched(order):
+    # the neighbour named the state with the smaller root: its root is found first, the other
+    # state fails the check run there and is searched, and the envelope's root is the larger
+    k = (10 * PS) ** 2
+    states = [((100 * PS, 0.0), 4 * k, 1.0), ((100 * PS, 0.0), k, 1.0)]
+    table, _ = tracer(*(states[i] for i in order))
+    jobs = counted(table)
+    larger = order.index(0)
+    predict = lambda angle, state: (14 * PS, 0.03)
+    predict.setter = 1 - larger
+    found = table.entry(0.01e-9, 0.01e-9, predict)
+    assert found.setters[2] == larger
+    assert found.length == pytest.approx(math.sqrt(8 * k), abs=0.15 * PS)
+    assert jobs[larger].calls >= 2
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_setters_that_swap_between_neighbouring_entries_are_followed(order):
+    # state A's contour shrinks and B's grows along the row, so the setter swaps midway
+    bench = Counter()
+    grow = [((100 * PS, 0.0), k * PS * PS, 1.0) for k in (400, 100)]
+    table = contour.ContourTable([HyperbolaPair(*grow[i][:2], bench) for i in order])
+    slews = [0.01e-9, 0.02e-9, 0.04e-9, 0.08e-9]
+    known = {}
+    for step, x in enumerate(slews):
+        for number, job in enumerate(table.jobs):
+            job.k = (400 - 100 * step if order[number] == 0 else 100 + 100 * step) * PS * PS
+        predict = contour.GridPredictor(known, slews, [0.01e-9], (x, 0.01e-9))
+        known[(x, 0.01e-9)] = table.entry(x, 0.01e-9, predict)
+    setters = [known[(x, 0.01e-9)].setters[2] for x in slews]
+    assert setters == [order.index(0), order.index(0), order.index(1), order.index(1)]
+    for x, step in zip(slews, range(4)):
+        expected = math.sqrt(2 * max(400 - 100 * step, 100 + 100 * step)) * PS
+        assert known[(x, 0.01e-9)].length == pytest.approx(expected, abs=0.15 * PS)
+
+
+def test_a_state_that_passes_at_the_corner_sets_no_root():
     k = (10 * PS) ** 2
     table, _ = tracer(((100 * PS, 0.0), k, 1.0), ((90 * PS, -10 * PS), 0.0, 1.0))
     table.jobs[1].probe = lambda *args: (True, -1.0)
@@ -187,23 +289,16 @@ def test_a_state_that_passes_at_the_corner_sets_no_ray():
 
 @pytest.mark.parametrize("values", [(3.0, 7.0), (7.0, 3.0)])
 def test_worst_pair_in_both_orders(values):
-    contours = [SimpleNamespace(state_optimism=[], optimism=value * PS) for value in values]
+    contours = [SimpleNamespace(optimism=value * PS, setters=(0, 0, number)) for number, value in enumerate(values)]
     at, state, optimism = contour.worst_pair(contours)
-    assert at == values.index(7.0) and state == 0 and optimism == 7.0 * PS
-
-
-@pytest.mark.parametrize("values", [(3.0, 7.0), (7.0, 3.0)])
-def test_worst_pair_looks_at_every_state(values):
-    contours = [SimpleNamespace(state_optimism=[5 * PS, 5 * PS], optimism=5 * PS),
-                SimpleNamespace(state_optimism=[value * PS for value in values], optimism=7 * PS)]
-    assert contour.worst_pair(contours) == (1, values.index(7.0), 7.0 * PS)
+    assert at == values.index(7.0) and state == at and optimism == 7.0 * PS
 
 
 def test_worst_pair_refuses_nothing_and_nan():
     with pytest.raises(contour.ContourError):
         contour.worst_pair([])
     with pytest.raises(ValueError):
-        contour.worst_pair([SimpleNamespace(state_optimism=[], optimism=float("nan"))])
+        contour.worst_pair([SimpleNamespace(optimism=float("nan"), setters=(0, 0, 0))])
 
 
 def root_from(written, own, k):
@@ -219,15 +314,248 @@ def test_each_state_optimism_is_taken_from_the_written_pair(order):
     k = (25 * PS) ** 2 / 2
     states = [((130 * PS, -60 * PS), k, 1.0), ((120 * PS, -55 * PS), k, 1.0)]
     table, _ = tracer(*(states[i] for i in order))
-    found = table.entry(0.01e-9, 0.01e-9)
+    found = table.plot(table.entry(0.01e-9, 0.01e-9))
     assert found.corner == (130 * PS, -55 * PS)
     expected = [root_from(found.corner, states[i][0], k) for i in order]
-    assert found.state_optimism == pytest.approx(expected, abs=0.15 * PS)
-    assert found.optimism == pytest.approx(max(expected), abs=0.15 * PS)
+    assert found.state_lengths == pytest.approx(expected, abs=0.15 * PS)
+    assert found.length == pytest.approx(max(expected), abs=0.15 * PS)
+    assert found.as_json(True)["state_optimism"] == pytest.approx([value / math.sqrt(2) for value in expected],
+                                                                  abs=0.15 * PS)
     # from each state's own corner both would read 25 ps, which no written pair gives up
     assert max(expected) < 22 * PS
     at, state, optimism = contour.worst_pair([found])
-    assert state == order.index(0) and optimism == max(found.state_optimism)
+    assert state == order.index(0) and optimism == found.optimism
+
+
+# the knee: the least s + h on a spline through the rays, at the plotted entries only
+
+def sums_of(values, angles=(15.0, 30.0, 45.0, 60.0, 75.0)):
+    """Rays whose s + h beyond the corner takes the given values (ps) at the given angles."""
+    return [(angle, value * PS / sum(contour.direction(angle))) for angle, value in zip(angles, values)]
+
+
+def test_sum_curve_passes_through_every_ray_and_a_line_exactly():
+    rays = sums_of([30, 10, 12, 20, 40])
+    curve = contour.SumCurve(rays)
+    for angle, root in rays:
+        assert curve(angle) == pytest.approx(root * sum(contour.direction(angle)))
+    line = contour.SumCurve(sums_of([2 * angle for angle in (15.0, 30.0, 45.0, 60.0, 75.0)]))
+    assert line(37.3) == pytest.approx(74.6 * PS)
+    with pytest.raises(contour.ContourError):
+        curve(80.0)
+
+
+def test_spline_knee_of_a_symmetric_hyperbola_is_at_45_degrees():
+    angle, bound = contour.spline_knee(rays_of(hyperbola_root(100 * PS * PS)))
+    assert angle == pytest.approx(45.0, abs=0.5) and not bound
+
+
+def test_spline_knee_of_a_lopsided_contour_against_a_dense_search():
+    # u^2 v = k: the knee leans towards the setup axis
+    def root(angle):
+        theta = math.radians(angle)
+        return (1.0 / (math.cos(theta) ** 2 * math.sin(theta))) ** (1 / 3)
+
+    angles = np.linspace(1, 89, 8801)
+    sums = [root(angle) * (math.cos(math.radians(angle)) + math.sin(math.radians(angle))) for angle in angles]
+    truth = angles[int(np.argmin(sums))]
+    assert truth < 40
+    assert contour.spline_knee(rays_of(root))[0] == pytest.approx(truth, abs=3.0)
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_spline_knee_at_an_outer_ray_is_a_bound_in_both_orders(mirror):
+    values = [10, 20, 30, 40, 50]
+    angle, bound = contour.spline_knee(sums_of(values[::-1] if mirror else values))
+    assert bound and angle == (75.0 if mirror else 15.0)
+
+
+def test_spline_knee_refuses_garbled_rays():
+    good = sums_of([30, 10, 12, 20, 40])
+    with pytest.raises(contour.ContourError):
+        contour.spline_knee(good[:2])
+    with pytest.raises(contour.ContourError):
+        contour.spline_knee([(15.0, 1 * PS), (30.0, float("nan")), (45.0, 1 * PS)])
+    with pytest.raises(contour.ContourError):
+        contour.spline_knee([(15.0, 1 * PS), (30.0, -1 * PS), (45.0, 1 * PS)])
+    with pytest.raises(contour.ContourError):
+        contour.spline_knee(good[:2] + good[1:])
+
+
+class ModelPair(HyperbolaPair):
+    """A state whose contour lies at root(angle) from its corner along every ray."""
+
+    def __init__(self, bench, root, limits=(100 * PS, -40 * PS)):
+        super().__init__(limits, 0.0, bench)
+        self.root_at = root
+
+    def probe(self, data_slew, clock_slew, setup, hold):
+        self.bench.simulations += 1
+        across, up = setup - self.limits[0], hold - self.limits[1]
+        if across <= 0 or up <= 0:
+            return False, None
+        angle = math.degrees(math.atan2(up, across))
+        needed = self.root_at(angle)
+        distance = math.hypot(across, up)
+        return distance >= needed, (needed - distance) / needed
+
+
+def model_root(sums):
+    """root(angle) of a contour whose s + h beyond the corner is sums(angle), in ps."""
+    return lambda angle: sums(angle) * PS / sum(contour.direction(angle))
+
+
+def traced(sums, plot=False):
+    table = contour.ContourTable([ModelPair(Counter(), model_root(sums))])
+    found = table.entry(0.01e-9, 0.01e-9)
+    return table.plot(found) if plot else found
+
+
+def test_the_knee_beyond_75_degrees_is_found_on_the_extra_rays():
+    # s + h least at 80 degrees: 82.5 degrees is solved and the knee lies inside
+    found = traced(lambda angle: 40.0 + ((angle - 80.0) / 10.0) ** 2, plot=True)
+    angles = {ray.angle for ray in found.rays}
+    assert 82.5 in angles and 86.25 not in angles
+    assert not found.knee["bound"]
+    assert found.knee["angle"] == pytest.approx(80.0, abs=1.5)
+    assert found.knee["sum"] == pytest.approx(sum(found.corner) + 40 * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_a_knee_still_on_the_last_ray_is_reported_as_a_bound(mirror):
+    # s + h falls all the way to the axis: the last extra ray holds the least, a bound
+    found = traced(lambda angle: 40.0 + ((90.0 - angle if mirror else angle) / 10.0), plot=True)
+    angles = {ray.angle for ray in found.rays}
+    assert {3.75, 7.5} <= angles if not mirror else {82.5, 86.25} <= angles
+    assert found.knee["bound"] and found.knee["angle"] == (3.75 if not mirror else 86.25)
+
+
+def test_a_knee_ray_that_fails_is_reported_and_the_pair_stands():
+    table = contour.ContourTable([ModelPair(Counter(), model_root(lambda angle: 40.0 + ((angle - 38.0) / 9.0) ** 2))])
+    found = table.entry(0.01e-9, 0.01e-9)
+    pair = found.pair
+    probe = table.jobs[0].probe
+
+    def refusing(data_slew, clock_slew, setup, hold):
+        across, up = setup - found.corner[0], hold - found.corner[1]
+        if across > 0 and abs(math.degrees(math.atan2(up, across)) - 45.0) > 1e-6:
+            raise methods.EntryFailed("contour point lies beyond the far values")
+        return probe(data_slew, clock_slew, setup, hold)
+    table.jobs[0].probe = refusing
+    table.plot(found)
+    assert found.knee is None and "far values" in found.knee_failed
+    assert found.pair == pair and found.plotted
+    assert found.as_json(True)["knee_failed"] == found.knee_failed
+
+
+def test_the_knee_is_solved_on_one_more_ray_where_none_lies():
+    found = traced(lambda angle: 40.0 + ((angle - 38.0) / 9.0) ** 2, plot=True)
+    assert len(found.rays) == 6
+    knee = found.knee["angle"]
+    assert knee not in (15.0, 30.0, 45.0, 60.0, 75.0) and knee == pytest.approx(38.0, abs=1.0)
+    assert found.knee["pair"] == pytest.approx(list(contour.point(found.corner, knee, found.root(knee))))
+
+
+# the written pair moves continuously where the knee steps
+
+def straightening(count=21):
+    """s + h of contours that straighten step by step, with a slight tilt towards 75 degrees."""
+    return [lambda angle, bend=10.0 * (1 - k / (count - 1)):
+            60.0 + bend * abs((angle - 32.0) / 15.0) ** 1.3 - 0.3 * (angle - 32.0) / 15.0
+            for k in range(count)]
+
+
+def test_a_straightening_family_moves_the_written_pair_by_under_2_ps_where_the_knee_jumps():
+    found = [traced(sums, plot=True) for sums in straightening()]
+    steps = [math.dist(a.pair, b.pair) for a, b in zip(found, found[1:])]
+    assert max(steps) < 2 * PS
+    knees = [item.knee["pair"] for item in found]
+    assert max(math.dist(a, b) for a, b in zip(knees, knees[1:])) > 20 * PS
+
+
+def two_dips(depth):
+    """s + h with dips at 22 and 68 degrees; the one at 68 is `depth` ps deeper."""
+    return lambda angle: 50.0 + min(((angle - 22.0) / 8.0) ** 2, ((angle - 68.0) / 8.0) ** 2 - depth)
+
+
+def test_a_curve_with_two_dips_gives_written_pairs_within_a_fifth_of_a_ps():
+    found = [traced(two_dips(depth), plot=True) for depth in (-0.1, 0.1)]
+    assert math.dist(found[0].pair, found[1].pair) < 0.2 * PS
+    # the knee goes from one dip to the other
+    assert found[0].knee["angle"] < 45.0 < found[1].knee["angle"]
+
+
+def test_the_two_entries_of_review_finding_22_give_written_pairs_within_a_fifth_of_a_ps():
+    # s + h at 15, 30, 45 and 60 degrees of (F+30, F, F+0.05, F+1) and (F+30, F, F-0.05, F+1) ps
+    F = 40.0
+    found = []
+    for middle in (F + 0.05, F - 0.05):
+        table = dict(zip((15.0, 30.0, 45.0, 60.0, 75.0), (F + 30, F, middle, F + 1, F + 30)))
+        curve = lambda angle, table=table: float(np.interp(angle, list(table), list(table.values())))
+        found.append(traced(curve))
+    assert math.dist(found[0].pair, found[1].pair) < 0.2 * PS
+
+
+# the split rule: a written pair creases where the state that sets s_b, h_b or the root changes
+
+CREASE_SLEWS = [0.01e-9 * (150 ** (k / 4)) for k in range(5)]
+
+
+class CreasePair(HyperbolaPair):
+    """s_b follows `setup` of the slews; k = 0 passes at its own corner and beyond."""
+
+    def __init__(self, bench, setup, k):
+        super().__init__((0.0, -20 * PS), k, bench)
+        self.setup = setup
+
+    def limit(self, which, data_slew, clock_slew, guess):
+        return (self.setup(data_slew, clock_slew), -20 * PS)[which]
+
+    def probe(self, data_slew, clock_slew, setup, hold):
+        self.limits = (self.setup(data_slew, clock_slew), -20 * PS)
+        if self.k == 0:
+            self.bench.simulations += 1
+            return setup >= self.limits[0] and hold >= self.limits[1], None
+        return super().probe(data_slew, clock_slew, setup, hold)
+
+
+def bowl(x, y):
+    return (100 + 80 * (y * 1e9) ** 2) * PS
+
+
+def slope(x, y):
+    return (100 + 80 * (x * 1e9) + 20 * (y * 1e9)) * PS
+
+
+class RootSetterOnly(contour.ContourTable):
+    """The rule before finding 27: only the state that set the root marks a cell as mixed."""
+
+    def entry(self, data_slew, clock_slew, predict=None):
+        found = super().entry(data_slew, clock_slew, predict)
+        found.setters = (0, 0, found.setters[2])
+        return found
+
+
+def crease_table(kind, order):
+    # state 0's contour sets the root everywhere; s_b is set by whichever of bowl and slope is greater
+    bench = Counter()
+    pairs = [CreasePair(bench, bowl, (1 * PS) ** 2), CreasePair(bench, slope, 0.0)]
+    return contour.Runner(kind([pairs[i] for i in order]))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_setter_of_s_b_along_a_diagonal_passes_within_three_rounds(order):
+    runner = crease_table(contour.ContourTable, order)
+    _, _, _, verdicts, known = contour.characterise(runner, CREASE_SLEWS, CREASE_SLEWS, 5 * PS, 3)
+    assert all(verdict.passed for verdict in verdicts)
+    assert len({item.setters[0] for item in known.values()}) == 2
+    assert {item.setters[2] for item in known.values()} == {order.index(0)}
+
+
+def test_the_root_setter_alone_misses_the_same_table_after_three_rounds():
+    runner = crease_table(RootSetterOnly, (0, 1))
+    _, _, _, verdicts, _ = contour.characterise(runner, CREASE_SLEWS, CREASE_SLEWS, 5 * PS, 3)
+    assert not verdicts[0].passed
 
 
 class LatchStub:
@@ -273,30 +601,6 @@ def test_tables_that_pulse_differently_are_refused():
                         ("hold_falling", "fall_constraint"), {}, 0.5e-15, methods.Settings())
 
 
-def test_grid_predictor_plane_and_lines():
-    rays = lambda root: SimpleNamespace(root=lambda angle: root, own=[])
-    xs, ys = [1.0, 2.0, 4.0], [1.0, 3.0, 9.0]
-    known = {(1.0, 1.0): rays(10.0), (1.0, 3.0): rays(14.0), (2.0, 1.0): rays(20.0)}
-    assert contour.GridPredictor(known, xs, ys, (2.0, 3.0))(45.0) == pytest.approx((24.0, 0.03))
-    # a line through the two entries before it in log slew, along the clock axis, then the data axis
-    assert contour.GridPredictor(known, xs, ys, (1.0, 9.0))(45.0) == pytest.approx((18.0, 0.1))
-    assert contour.GridPredictor(known, xs, ys, (4.0, 1.0))(45.0) == pytest.approx((30.0, 0.1))
-    # a line that would more than halve or double is held there
-    known[(1.0, 3.0)] = rays(2.0)
-    assert contour.GridPredictor(known, xs, ys, (1.0, 9.0))(45.0) == pytest.approx((1.0, 0.1))
-    assert contour.GridPredictor({(1.0, 1.0): rays(10.0)}, xs, ys, (1.0, 3.0))(45.0) == (10.0, 0.1)
-    assert contour.GridPredictor({}, xs, ys, (1.0, 1.0))(45.0) is None
-
-
-def test_table_predictor_needs_every_grid_root():
-    rays = lambda root: SimpleNamespace(root=lambda angle: root, own=[])
-    xs, ys = [1.0, 3.0], [1.0, 3.0]
-    known = {(x, y): rays(x * 10 + y) for x in xs for y in ys}
-    assert contour.TablePredictor(known, xs, ys).at(2.0, 2.0)(45.0) == pytest.approx((22.0, 0.03))
-    del known[(3.0, 3.0)]
-    assert contour.TablePredictor(known, xs, ys).at(2.0, 2.0)(45.0) is None
-
-
 class SlewPair(HyperbolaPair):
     """Corner and size of the contour grow with both slews, as on a real cell."""
 
@@ -330,6 +634,11 @@ def test_characterise_on_a_smooth_contour_passes_the_unseen_gate():
     assert all(verdict.passed for verdict in verdicts)
     assert len(known) == 9 + 4
     assert runner.simulations == sum(item.runs + item.limit_runs for item in known.values())
+    # the least slews, the greatest slews and the worst pair are traced whole
+    plotted = {key for key, item in known.items() if item.plotted}
+    assert {(SLEWS[0], SLEWS[0]), (SLEWS[-1], SLEWS[-1])} <= plotted <= set(known)
+    assert all(len(known[key].rays) >= 5 and known[key].knee is not None for key in plotted)
+    assert all(len(item.rays) == 1 for key, item in known.items() if key not in plotted)
 
 
 def test_a_pool_of_workers_gives_the_serial_tables():
@@ -380,179 +689,26 @@ class GrowingPair(SlewPair):
         self.k = (15 * PS + 0.02 * data_slew) ** 2
 
 
-def test_own_contours_only_where_the_report_plots():
+def test_own_contours_and_state_roots_only_where_the_report_plots():
     bench = Counter()
     runner = contour.Runner(contour.ContourTable([SlewPair(bench), GrowingPair(bench)]))
     setup, hold, records, verdicts, known = contour.characterise(runner, SLEWS, SLEWS, 5 * PS, 0)
     grid = [(x, y) for x in SLEWS for y in SLEWS]
     at, state, optimism = contour.worst_pair([known[key] for key in grid])
-    assert grid[at] != grid[0]
-    assert {key for key, found in known.items() if found.own} == {grid[0], grid[at]}
-    for key in grid:
-        assert len(known[key].state_optimism) == 2
-        assert known[key].optimism == pytest.approx(max(known[key].state_optimism), abs=0.15 * PS)
+    plotted = {grid[0], grid[-1], grid[at]}
+    assert {key for key, found in known.items() if found.own} == plotted
+    for key in known:
+        if key in plotted:
+            assert len(known[key].state_lengths) == 2 and len(known[key].own) == 2
+            assert known[key].length == pytest.approx(max(known[key].state_lengths), abs=0.15 * PS)
+        else:
+            assert known[key].state_lengths == [] and not known[key].plotted
 
 
-# The stated point: the tie band of the spline through s + h at every ray
-
-def sums_of(values):
-    """Rays whose s + h beyond the corner takes the given values (ps) at 15 to 75 degrees."""
-    return [(angle, value * PS / sum(contour.direction(angle))) for angle, value in zip(contour.ANGLES_UP, values)]
-
-
-contour.ANGLES_UP = (15.0, 30.0, 45.0, 60.0, 75.0)
-
-
-class ModelPair(HyperbolaPair):
-    """A state whose contour lies at root(angle) from its corner along every ray."""
-
-    def __init__(self, bench, root, limits=(100 * PS, -40 * PS)):
-        super().__init__(limits, 0.0, bench)
-        self.root_at = root
-
-    def probe(self, data_slew, clock_slew, setup, hold):
-        self.bench.simulations += 1
-        across, up = setup - self.limits[0], hold - self.limits[1]
-        if across <= 0 or up <= 0:
-            return False, None
-        angle = math.degrees(math.atan2(up, across))
-        needed = self.root_at(angle)
-        distance = math.hypot(across, up)
-        return distance >= needed, (needed - distance) / needed
-
-
-def model_root(sums):
-    """root(angle) of a contour whose s + h beyond the corner is sums(angle), in ps."""
-    return lambda angle: sums(angle) * PS / sum(contour.direction(angle))
-
-
-def traced_pair(sums):
-    bench = Counter()
-    found = contour.ContourTable([ModelPair(bench, model_root(sums))]).entry(0.01e-9, 0.01e-9)
-    return found
-
-
-@pytest.mark.parametrize("tail", [30.0, 5.0])
-def test_the_two_entries_of_review_finding_22_give_pairs_within_a_fifth_of_a_ps(tail):
-    # s + h at 15, 30, 45 and 60 degrees of (F+30, F, F+0.05, F+1) and (F+30, F, F-0.05, F+1) ps;
-    # the least ray is 30 degrees in the first and 45 in the second
-    F = 40.0
-    entries = [sums_of([F + 30, F, middle, F + 1, F + tail]) for middle in (F + 0.05, F - 0.05)]
-    angles = [contour.stated_angle(rays) for rays in entries]
-    pairs = [contour.point((0.0, 0.0), angle, model_root(contour.SumCurve(rays))(angle) / PS)
-             for angle, rays in zip(angles, entries)]
-    assert abs(angles[0] - angles[1]) < 0.5
-    assert math.dist(*pairs) < 0.2 * PS
-
-
-def test_the_two_entries_of_review_finding_22_traced_on_model_contours():
-    F = 40.0
-    found = []
-    for middle in (F + 0.05, F - 0.05):
-        table = dict(zip(contour.ANGLES_UP, (F + 30, F, middle, F + 1, F + 30)))
-        curve = lambda angle, table=table: float(np.interp(angle, list(table), list(table.values())))
-        found.append(traced_pair(curve))
-    assert math.dist(found[0].pair, found[1].pair) < 0.2 * PS
-
-
-@pytest.mark.parametrize("rise, expected", [(0.99, 45.0), (1.01, 15.0 + 30.0 / 1.01)])
-def test_band_edge_just_inside_and_just_outside_one_ps(rise, expected):
-    # a straight s + h rising by `rise` ps from 15 to 45 degrees: the spline is that line,
-    # its least is at 15 degrees, and the band ends where the line is 1 ps above it
-    rays = sums_of([rise * (angle - 15.0) / 30.0 for angle in contour.ANGLES_UP])
-    assert contour.stated_angle(rays) == pytest.approx(expected, abs=1e-6)
-
-
-@pytest.mark.parametrize("mirror", [False, True])
-def test_the_band_edge_nearest_45_degrees_wins_in_both_orders(mirror):
-    # two dips whose band edges lie 5 and 7 degrees from 45: the nearer is taken either way round
-    def value(angle):
-        angle = 90.0 - angle if mirror else angle
-        return 0.0 if angle <= 40.0 else (angle - 40.0) / 2.0 if angle < 45.0 else 5.0
-    curve = contour.SumCurve(sums_of([value(angle) for angle in contour.ANGLES_UP]))
-    angle = contour.stated_angle(sums_of([value(angle) for angle in contour.ANGLES_UP]))
-    assert curve(angle) == pytest.approx(float(min(curve(np.linspace(15, 75, 6001)))) + 1 * PS, abs=1e-6 * PS)
-    assert (angle < 45.0) != mirror
-
-
-def test_stated_angle_refuses_garbled_rays():
-    good = sums_of([30, 10, 12, 20, 40])
-    with pytest.raises(contour.ContourError):
-        contour.stated_angle(good[:2])
-    with pytest.raises(contour.ContourError):
-        contour.stated_angle(good[1:])
-    with pytest.raises(contour.ContourError):
-        contour.stated_angle([(15.0, 1 * PS), (30.0, float("nan")), (45.0, 1 * PS), (60.0, 1 * PS), (75.0, 1 * PS)])
-    with pytest.raises(contour.ContourError):
-        contour.stated_angle(good[:2] + good[1:])
-    with pytest.raises(contour.ContourError):
-        contour.stated_angle(good, band=0.0)
-
-
-def test_sum_curve_passes_through_every_ray_and_a_line_exactly():
-    rays = sums_of([30, 10, 12, 20, 40])
-    curve = contour.SumCurve(rays)
-    for angle, root in rays:
-        assert curve(angle) == pytest.approx(root * sum(contour.direction(angle)))
-    line = contour.SumCurve(sums_of([2 * angle for angle in contour.ANGLES_UP]))
-    assert line(37.3) == pytest.approx(74.6 * PS)
-    with pytest.raises(contour.ContourError):
-        curve(80.0)
-
-
-def straightening(count=21):
-    """s + h of contours that straighten step by step, with a slight tilt towards 75 degrees."""
-    return [lambda angle, bend=10.0 * (1 - k / (count - 1)):
-            60.0 + bend * abs((angle - 32.0) / 15.0) ** 1.3 - 0.3 * (angle - 32.0) / 15.0
-            for k in range(count)]
-
-
-def test_a_straightening_family_moves_the_stated_pair_by_under_2_ps():
-    found = [traced_pair(sums) for sums in straightening()]
-    steps = [math.dist(a.pair, b.pair) for a, b in zip(found, found[1:])]
-    assert max(steps) < 2 * PS
-    # the plain knee of the same rays jumps: its least ray moves from 30 to 75 degrees
-    plain = []
-    for item in found:
-        rays = [(ray.angle, ray.root) for ray in item.rays if ray.angle in contour.ANGLES_UP]
-        plain.append(contour.point(item.corner, contour.knee_angle(rays) or 75.0,
-                                   model_root(straightening()[found.index(item)])(contour.knee_angle(rays) or 75.0)))
-    assert max(math.dist(a, b) for a, b in zip(plain, plain[1:])) > 20 * PS
-
-
-def two_dips(depth):
-    """s + h with dips at 22 and 68 degrees; the one at 68 is `depth` ps deeper."""
-    return lambda angle: 50.0 + min(((angle - 22.0) / 8.0) ** 2, ((angle - 68.0) / 8.0) ** 2 - depth)
-
-
-def test_a_curve_with_two_dips_can_still_step():
-    # a known weakness, kept as a case: where one dip leaves the band, the stated pair
-    # jumps to the other dip's edge, and the unseen-point gate is left to catch it
-    found = [traced_pair(two_dips(depth)) for depth in (-0.1, 0.1)]
-    assert found[0].pair_angle < 45.0 < found[1].pair_angle
-    assert math.dist(found[0].pair, found[1].pair) > 15 * PS
-
-
-def test_a_knee_ray_that_fails_is_reported_and_the_pair_stands():
-    found = traced_pair(straightening()[0])
-    table = contour.ContourTable([ModelPair(Counter(), model_root(straightening()[0]))])
-    found.rays = [ray for ray in found.rays if abs(ray.angle - found.knee_angle) > 1e-9]
-
-    def refuse(*args):
-        raise methods.EntryFailed("contour point lies beyond the far values")
-    table.jobs[0].probe = lambda data_slew, clock_slew, setup, hold: (
-        (False, 1.0) if (setup, hold) == found.corner else refuse())
-    pair = found.pair
-    table.solve_knee(found)
-    assert found.knee is None and "far values" in found.knee_failed
-    assert found.pair == pair
-    assert found.as_json(True)["knee_failed"] == found.knee_failed
-
-
-def test_the_knee_is_solved_on_one_more_ray_where_none_lies():
-    found = traced_pair(straightening()[0])
-    rays = len(found.rays)
-    table = contour.ContourTable([ModelPair(Counter(), model_root(straightening()[0]))])
-    table.solve_knee(found)
-    assert len(found.rays) == rays + 1 and found.root(found.knee_angle) is not None
-    assert found.knee == pytest.approx(contour.point(found.corner, found.knee_angle, found.root(found.knee_angle)))
+def test_a_contour_from_numpy_values_writes_as_json():
+    import json
+    found = contour.Contour(np.float64(0.01e-9), np.float64(0.01e-9), (np.float64(50 * PS), np.float64(-20 * PS)),
+                            np.float64(0.0), [(np.float64(50 * PS), np.float64(-20 * PS))], 3)
+    assert found.collapsed is True
+    text = json.dumps({"entry": found.as_json(True), "collapsed": sum(item.collapsed for item in [found, found])})
+    assert json.loads(text)["collapsed"] == 2

@@ -361,9 +361,9 @@ def contour_file(folder, **changes):
         "setup_values": [[60e-12, 30e-12]], "hold_values": [[-20e-12, -10e-12]],
         "contours": [
             {"data_slew": 1e-11, "clock_slew": 1e-11, "grid": True, "corner": [50e-12, -30e-12],
-             "collapsed": False, "pair": [60e-12, -20e-12], "pair_angle": 44.0, "knee_angle": 44.0, "optimism": 14e-12,
+             "collapsed": False, "pair": [60e-12, -20e-12], "ray_length": 14.142136e-12, "optimism": 10e-12,
              "rays": [{"angle": 15.0, "root": 30e-12, "state": 0},
-                      {"angle": 45.0, "root": 14e-12, "state": 0},
+                      {"angle": 45.0, "root": 14.142136e-12, "state": 0},
                       {"angle": 75.0, "root": 31e-12, "state": 0}]},
             {"data_slew": 1e-11, "clock_slew": 1.2247449e-10, "grid": True, "corner": [30e-12, -10e-12],
              "collapsed": True, "pair": [30e-12, -10e-12], "rays": []},
@@ -392,7 +392,7 @@ def plan_c(tmp_path, contours):
     return replay.plan_pair(cell, "D", "rise", tables, contours, CORNER, edges, tmp_path / "runs")
 
 
-def test_method_c_plans_knee_pairs_and_every_grid_ray(tmp_path):
+def test_method_c_plans_written_pairs_and_every_grid_ray_off_the_diagonal(tmp_path):
     contours = tmp_path / "contours"
     contour_file(contours)
     title, points, decks, notes = plan_c(tmp_path, contours)
@@ -403,7 +403,8 @@ def test_method_c_plans_knee_pairs_and_every_grid_ray(tmp_path):
     assert [p.value["hold"] for p in knees] == pytest.approx([-20e-12, -10e-12])
     assert all("hold from the contour file" in p.note for p in knees)
     assert notes == ["hold from the contour file, its table is not in the library"]
-    assert [p.value["angle"] for p in rays] == [15.0, 45.0, 75.0]
+    # the 45 degree ray's point is the written pair, replayed once from the library
+    assert [p.value["angle"] for p in rays] == [15.0, 75.0]
     beyond, short = rays[0].beyond, rays[0].short
     angle = math.radians(15.0)
     assert beyond == pytest.approx((50e-12 + 31e-12 * math.cos(angle), -30e-12 + 31e-12 * math.sin(angle)))

@@ -227,3 +227,36 @@ def test_walk_doubles_after_two_newton_runs_that_fall_short():
     moves = [b - a for a, b in zip(calls, calls[1:])]
     assert abs(moves[0]) < 0.1 * PS and abs(moves[1]) < 0.1 * PS
     assert moves[2] == pytest.approx(-1.6 * PS) and moves[3] == pytest.approx(-3.2 * PS)
+
+
+# a floor: the least passing value never lies below it
+
+def floor_probe(root, seen):
+    def probe(x):
+        seen.append(x)
+        return x >= root, (root - x) / PS
+    return probe
+
+
+PS = 1e-12
+
+
+@pytest.mark.parametrize("guess", [30 * PS, -5 * PS])
+def test_a_pass_at_the_floor_ends_the_search_there(guess):
+    seen = []
+    result = search.least_passing(floor_probe(-3 * PS, seen), guess, 10 * PS, 0.1 * PS, 12, 20, floor=0.0)
+    assert result.value == 0.0 and result.bracket == (None, 0.0)
+    assert min(seen) == 0.0
+
+
+def test_a_fail_at_the_floor_brackets_the_root_just_above_it():
+    seen = []
+    result = search.least_passing(floor_probe(0.1 * PS, seen), 30 * PS, 10 * PS, 0.1 * PS, 12, 20, floor=0.0)
+    assert 0.1 * PS <= result.value <= 0.2 * PS
+    assert min(seen) == 0.0
+
+
+def test_without_a_floor_the_walk_goes_below_zero():
+    seen = []
+    result = search.least_passing(floor_probe(-3 * PS, seen), 30 * PS, 10 * PS, 0.1 * PS, 12, 20)
+    assert -3 * PS <= result.value <= -2.9 * PS

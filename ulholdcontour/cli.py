@@ -185,9 +185,7 @@ def contour_tracer(spec, worker=None):
     """Method c's tracer of one pin and captured value on a bench of its own."""
     from . import contour
     from .bench import ConstraintBench
-    from .delay import geometric
 
-    grids = config("grids")["constraint"]
     job = f"c-{spec['pin']}-{spec['edge']}" + (f"-{worker}" if worker else "")
     view, kit_cell, bench = _bench(ConstraintBench, spec["cell"], spec["corner"], job, moved=spec["pin"])
     setup_names = table_names(bench.storage, "setup", spec["edge"])
@@ -196,14 +194,28 @@ def contour_tracer(spec, worker=None):
     jobs = [contour.PairJob(bench, spec["pin"], setup_names, hold_names, state,
                             least_load(kit_cell, output), search_settings())
             for state in pin_states(kit_cell, spec["pin"])]
-    span = kit_cell.constraint_ranges[spec["pin"]]
-    start = (geometric(*span.constrained, grids["points"]), geometric(*span.related, grids["points"]))
     tables, measured = b_tables(spec["cell"], spec["corner"], spec["pin"], spec["edge"], len(jobs))
-    return contour.ContourTable(jobs, tables, measured), start
+    return contour.ContourTable(jobs, tables, measured)
+
+
+def start_grid(cell, corner, pin, edge):
+    """Method c's start grid: the union of the index points of the two method b tables that its pair joins."""
+    from .contour import ContourError
+
+    index_1, index_2 = set(), set()
+    for kind, which in (("setup", edge), ("hold", opposite(edge))):
+        path = part_path(BUILD / "tables", "b", corner, cell, pin, kind, which)
+        part = json.loads(path.read_text()) if path.exists() else {}
+        if "failed" in part or "index_1" not in part or "index_2" not in part:
+            raise ContourError(f"method b's {kind} {which} table ({path}) has no grid: "
+                               f"{part.get('failed', 'missing')}")
+        index_1 |= set(map(float, part["index_1"]))
+        index_2 |= set(map(float, part["index_2"]))
+    return sorted(index_1), sorted(index_2)
 
 
 def worker_tracer(spec, number):
-    return contour_tracer(spec, number)[0]
+    return contour_tracer(spec, number)
 
 
 def contour_job(args):
@@ -219,7 +231,7 @@ def contour_job(args):
     grids = config("grids")["constraint"]
     started = time.time()
     spec = {"cell": args.cell, "corner": args.corner, "pin": args.pin, "edge": args.edge}
-    tracer, (data_slews, clock_slews) = contour_tracer(spec)
+    tracer = contour_tracer(spec)
     jobs = tracer.jobs
     setup_names, hold_names = jobs[0].setup_job.table, jobs[0].hold_job.table
     runner = contour.Runner(tracer, worker_tracer, spec, workers, held)
@@ -230,6 +242,7 @@ def contour_job(args):
               "labels": [states.label(job.state) for job in jobs],
               "outcomes": ["edge" if job.setup_job.edge else "stay" for job in jobs]}
     try:
+        data_slews, clock_slews = start_grid(args.cell, args.corner, args.pin, args.edge)
         setup, hold, records, verdicts, contours = contour.characterise(
             runner, data_slews, clock_slews, grids["unseen_limit_ps"] * PS, grids["refine_rounds"])
         grid = {(x, y) for x in setup.index_1 for y in setup.index_2}
@@ -247,9 +260,14 @@ def contour_job(args):
                        for name, verdict, found in zip(("setup", "hold"), verdicts, records)},
             "contours": [item.as_json(key in grid) for key, item in zip(ordered, written)],
             "worst_pair": {"data_slew": on_grid[at].data_slew, "clock_slew": on_grid[at].clock_slew,
-                           "state": state, "label": result["labels"][state], "optimism": optimism},
+                           "state": state, "label": None if state is None else result["labels"][state],
+                           "optimism": optimism, "ray_length": on_grid[at].length},
+            "plotted": [[item.data_slew, item.clock_slew] for item in written if item.plotted],
             "collapsed": sum(item.collapsed for item in written),
-            "runs_per_contour": sum(item.runs for item in written) / len(written),
+            # method b's searches at method c's own entries are counted in
+            "runs_per_contour": sum(item.runs + item.limit_runs for item in written) / len(written),
+            "runs_per_unplotted": (sum(item.runs + item.limit_runs for item in written if not item.plotted)
+                                   / max(1, sum(not item.plotted for item in written))),
             "entries": len(written), "workers": workers,
             "simulations": runner.simulations, "cache_hits": runner.hits,
             "time_points": runner.time_points, "transients_by": dict(runner.ledger)})

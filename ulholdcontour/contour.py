@@ -1,9 +1,4 @@
-"""Method c: setup and hold applied together, traced along rays to the contour's stated point.
-
-The stated point is the knee (the point of least s + h) with a tie band: of the
-angles whose fitted s + h lies within 1 ps of its least value, the one nearest
-45 degrees.
-"""
+"""Method c: setup and hold applied together; the written pair is the contour's 45 degree point."""
 
 import math
 import sys
@@ -18,16 +13,15 @@ from .lookup import Table
 from .methods import EntryFailed, TableJob
 from .slots import SessionPool
 
-# solving order: each ray's bracket starts from its neighbour's root
+DIAGONAL = 45.0
+# the corner is run on its own only where the predicted root lies this close to it
+NEAR_CORNER = 1 * PS
+# plotted entries: solving order, each ray's bracket started from its neighbour's root
 ANGLES = (45.0, 30.0, 60.0, 15.0, 75.0)
 NEIGHBOUR = {30.0: 45.0, 60.0: 45.0, 15.0: 30.0, 75.0: 60.0}
-# the knee ray may lie half a ray step beyond the outer rays, no further
-KNEE_RANGE = (7.5, 82.5)
-# the stated point: angles from 15 to 75 degrees whose fitted s + h lies within
-# TIE_BAND of the curve's least value, and of those the one nearest 45 degrees
-BAND_RANGE = (15.0, 75.0)
-TIE_BAND = 1 * PS
-BAND_STEP = 0.01
+# rays beyond the outer ones, in turn, while the least of s + h lies on the outermost
+OUTER = {15.0: (7.5, 3.75), 75.0: (82.5, 86.25)}
+KNEE_STEP = 0.01
 
 
 class ContourError(ValueError):
@@ -57,27 +51,6 @@ def ray_sums(rays, what):
     return ordered, sums
 
 
-def knee_angle(rays):
-    """Angle of least s + h from a parabola through the three rays around the least.
-
-    rays holds (angle, root) pairs, at least three. None where those three do
-    not bend upwards, so the least ray itself is the knee.
-    """
-    ordered, sums = ray_sums(rays, "a knee")
-    least = min(range(len(sums)), key=lambda i: sums[i])
-    middle = min(max(least, 1), len(ordered) - 2)
-    (a0, _), (a1, _), (a2, _) = ordered[middle - 1:middle + 2]
-    f0, f1, f2 = sums[middle - 1:middle + 2]
-
-    # vertex of the parabola through the three points
-    denominator = (a0 - a1) * (a0 - a2) * (a1 - a2)
-    bend = (a2 * (f1 - f0) + a1 * (f0 - f2) + a0 * (f2 - f1)) / denominator
-    slope = (a2 * a2 * (f0 - f1) + a1 * a1 * (f2 - f0) + a0 * a0 * (f1 - f2)) / denominator
-    if bend <= 0:
-        return None
-    return min(max(-slope / (2 * bend), KNEE_RANGE[0]), KNEE_RANGE[1])
-
-
 def through_nearest(angle, rays):
     """Root at angle from a parabola through the three solved rays nearest it, a line through two."""
     nearest = sorted(rays, key=lambda ray: (abs(ray[0] - angle), ray[0]))[:3]
@@ -94,17 +67,13 @@ def through_nearest(angle, rays):
 
 
 class SumCurve:
-    """Natural cubic spline through s + h (less the corner's) at every ray, in the angle.
-
-    One curve through all the rays, so that it moves continuously with every
-    root and never hangs on which three rays lie around the least.
-    """
+    """Natural cubic spline through s + h (less the corner's) at every ray, in the angle."""
 
     def __init__(self, rays):
-        ordered, sums = ray_sums(rays, "the tie band")
+        ordered, sums = ray_sums(rays, "the knee")
         angles = np.array([angle for angle, _ in ordered], dtype=float)
         if np.any(np.diff(angles) <= 0):
-            raise ContourError("the tie band needs distinct ray angles")
+            raise ContourError("the knee needs distinct ray angles")
         self.angles, self.sums = angles, np.array(sums)
         steps = np.diff(angles)
         count = len(angles)
@@ -133,55 +102,26 @@ class SumCurve:
                 + (self.sums[i] / step - m0 * step / 6) * t0 + (self.sums[i + 1] / step - m1 * step / 6) * t1)
 
 
-def stated_angle(rays, band=TIE_BAND):
-    """The angle of the stated point: of the band's angles, the one nearest 45 degrees.
+def spline_knee(rays):
+    """Angle of least s + h on the spline through every ray, and whether it lies on an outer ray.
 
-    rays holds (angle, root) pairs that reach from 15 to 75 degrees. The band
-    holds the angles from 15 to 75 degrees where the spline through s + h lies
-    within `band` of its own least value there. Where 45 degrees is outside the
-    band, the nearest band edge is found by bisection, so that it moves
-    continuously with the roots; on a tie the lower angle is taken.
+    rays holds (angle, root) pairs, at least three. The first of equal least
+    values wins, so the lower angle is taken on a tie.
     """
-    if band <= 0 or band != band:
-        raise ContourError(f"tie band must be positive, got {band!r}")
     curve = SumCurve(rays)
-    if curve.angles[0] > BAND_RANGE[0] + 1e-9 or curve.angles[-1] < BAND_RANGE[1] - 1e-9:
-        raise ContourError(f"the rays do not reach from {BAND_RANGE[0]:g} to {BAND_RANGE[1]:g} degrees")
-    count = int(round((BAND_RANGE[1] - BAND_RANGE[0]) / BAND_STEP)) + 1
-    angles = np.linspace(BAND_RANGE[0], BAND_RANGE[1], count)
-    values = curve(angles)
-    ceiling = float(values.min()) + band
-    if curve(45.0) <= ceiling:
-        return 45.0
-    inside = np.flatnonzero(values <= ceiling)
-    distance = np.abs(angles[inside] - 45.0)
-    nearest = inside[int(np.argmin(distance))]
-    # the band's edge lies between the nearest inside sample and its outside neighbour towards 45
-    towards = nearest + (1 if angles[nearest] < 45.0 else -1)
-    inner, outer = float(angles[nearest]), float(angles[towards])
-    for _ in range(40):
-        middle = (inner + outer) / 2
-        if curve(middle) <= ceiling:
-            inner = middle
-        else:
-            outer = middle
-    return inner
+    first, last = float(curve.angles[0]), float(curve.angles[-1])
+    count = int(round((last - first) / KNEE_STEP)) + 1
+    angles = np.linspace(first, last, count)
+    at = int(np.argmin(curve(angles)))
+    return round(float(angles[at]), 6), at in (0, count - 1)
 
 
 def worst_pair(contours):
-    """(contour index, state index, optimism) where method b's pair is most optimistic.
-
-    Each state's figure is the 45 degree ray from the written pair to its own
-    contour; the first wins a tie and a missing figure fails.
-    """
-    candidates = []
-    for number, contour in enumerate(contours):
-        for state, optimism in enumerate(contour.state_optimism or [contour.optimism]):
-            candidates.append((number, state, optimism))
-    if not candidates:
+    """(contour index, state, optimism) where method b's pair is most optimistic; the first on a tie."""
+    if not contours:
         raise ContourError("no contours")
-    index, value = states.worst(optimism for _, _, optimism in candidates)
-    return candidates[index]
+    index, optimism = states.worst(item.optimism for item in contours)
+    return index, contours[index].setters[2], optimism
 
 
 @dataclass
@@ -196,25 +136,34 @@ class Contour:
     data_slew: float
     clock_slew: float
     corner: tuple
-    collapsed: bool
-    rays: list
-    # the stated point, which the library writes, and its angle
-    pair: tuple
-    pair_angle: float | None
-    # the plain knee: a parabola through s + h at the three rays around the least
-    knee_angle: float | None
-    optimism: float
+    # length of the 45 degree ray from method b's pair to the contour; zero where it collapsed
+    length: float
     limits: list
     runs: int
     limit_runs: int = 0
-    own: list = field(default_factory=list)
-    # each state's 45 degree root from the written pair's corner, where there are several
-    state_optimism: list = field(default_factory=list)
-    # the states that set the written setup and hold values
-    setters: tuple = (0, 0)
-    # the knee's own point, solved only where the report plots, or why its ray failed
-    knee: tuple | None = None
+    rays: list = field(default_factory=list)
+    # the states that set s_b, h_b and the 45 degree root (None where collapsed)
+    setters: tuple = (0, 0, 0)
+    plotted: bool = False
+    # at plotted entries: the knee of the whole contour, each state's 45 degree root from
+    # the written pair's corner, and each state's own contour where there are several
+    knee: dict | None = None
     knee_failed: str | None = None
+    state_lengths: list = field(default_factory=list)
+    own: list = field(default_factory=list)
+
+    @property
+    def collapsed(self):
+        return bool(self.length == 0)
+
+    @property
+    def optimism(self):
+        """The margin that the written pair adds to both method b's setup and its hold."""
+        return self.length / math.sqrt(2)
+
+    @property
+    def pair(self):
+        return point(self.corner, DIAGONAL, self.length)
 
     @property
     def setup(self):
@@ -225,6 +174,8 @@ class Contour:
         return self.pair[1]
 
     def root(self, angle):
+        if abs(angle - DIAGONAL) < 1e-9:
+            return self.length
         for ray in self.rays:
             if abs(ray.angle - angle) < 1e-9:
                 return ray.root
@@ -232,17 +183,21 @@ class Contour:
 
     def as_json(self, grid):
         data = {"data_slew": self.data_slew, "clock_slew": self.clock_slew, "grid": grid,
-                "corner": list(self.corner), "collapsed": self.collapsed,
+                "corner": [float(value) for value in self.corner], "collapsed": self.collapsed,
+                "ray_length": float(self.length), "optimism": float(self.optimism),
+                "pair": [float(value) for value in self.pair],
                 "rays": [{"angle": ray.angle, "root": ray.root, "state": ray.state} for ray in self.rays],
-                "pair": list(self.pair), "pair_angle": self.pair_angle, "knee_angle": self.knee_angle,
-                "knee": None if self.knee is None else list(self.knee), "optimism": self.optimism,
-                **({"knee_failed": self.knee_failed} if self.knee_failed else {}),
                 "limits": [list(pair) for pair in self.limits], "runs": self.runs,
-                "limit_runs": self.limit_runs, "setters": list(self.setters)}
+                "limit_runs": self.limit_runs, "setters": list(self.setters), "plotted": self.plotted}
+        if self.plotted:
+            data["knee"] = self.knee
+            if self.knee_failed:
+                data["knee_failed"] = self.knee_failed
+        if self.state_lengths:
+            data["state_lengths"] = list(self.state_lengths)
+            data["state_optimism"] = [length / math.sqrt(2) for length in self.state_lengths]
         if self.own:
             data["own"] = [own.as_json(grid) for own in self.own]
-        if self.state_optimism:
-            data["state_optimism"] = list(self.state_optimism)
         return data
 
 
@@ -294,12 +249,18 @@ class PairJob:
         return passes, distance
 
 
+def ray_root(probe, guess, step, slope, settings):
+    """Least passing distance along a ray, never below the corner, and how fast the criterion fell."""
+    result = search.least_passing(probe, guess, step, settings.resolution, settings.bracket_steps,
+                                  settings.narrow_steps, illinois=True, slope=slope, floor=0.0)
+    return result.value, result.slope
+
+
 class ContourTable:
     """Envelope contour over a pin's side states at each table entry.
 
     The rays start from the greatest s_b and h_b over the states, and each
-    root is the greatest of the states' roots along that ray. Each state's own
-    contour is traced too where there are several, for the report.
+    root is the greatest of the states' roots along that ray.
     """
 
     method = "c"
@@ -362,33 +323,36 @@ class ContourTable:
         """Start and first step of a ray's search.
 
         predict(angle) gives the root that the neighbouring entries suggest and
-        how far off it may be, as a share, or None. Once this entry's 45 degree
-        root is known, the other rays are scaled by how far it lay from its own
-        prediction.
+        how far off it may be, as a share, or None. Off the diagonal, once this
+        entry's 45 degree root is known, the prediction is scaled by how far
+        that root lay from its own.
         """
         expected = predict(angle) if predict else None
         if expected is not None and expected[0] > 0:
             guess, spread = expected
-            if angle != 45.0 and 45.0 in roots:
-                base = predict(45.0)
-                if base and base[0] > 0:
-                    guess *= roots[45.0][0] / base[0]
+            if angle != DIAGONAL and DIAGONAL in roots:
+                base = predict(DIAGONAL)
+                if base and base[0] > 0 and roots[DIAGONAL][0] > 0:
+                    guess *= roots[DIAGONAL][0] / base[0]
                     spread = 0.03
             return guess, max(0.5 * PS, spread * guess)
-        if angle in NEIGHBOUR and NEIGHBOUR[angle] in roots:
-            base = NEIGHBOUR[angle]
+        known = [(solved, root) for solved, (root, _) in roots.items() if root > 0]
+        if known:
+            base, root = min(known, key=lambda item: (abs(item[0] - angle), item[0]))
             # a hyperbolic contour: r^2 cos sin is the same on every ray
-            guess = roots[base][0] * math.sqrt(math.sin(math.radians(2 * base))
-                                               / math.sin(math.radians(2 * angle)))
+            guess = root * math.sqrt(math.sin(math.radians(2 * base)) / math.sin(math.radians(2 * angle)))
             return guess, max(1 * PS, 0.1 * guess)
         return 20 * PS, 10 * PS
 
     def envelope_root(self, data_slew, clock_slew, corner, angle, order, guess, step, every=False):
         """Greatest of the states' least passing distances along one ray, and the state that set it.
 
-        With every, each state's own root is solved too and returned by state;
-        otherwise a state that passes at the greatest so far is only probed there.
+        The first state of order is searched. Each other one is run once at the
+        greatest root so far plus the resolution and searched only where it
+        fails there. With every, each state's own root is searched and
+        returned by state.
         """
+        resolution = self.settings.resolution
         best, setter, found = None, None, {}
         for number in order:
             job = self.jobs[number]
@@ -397,9 +361,14 @@ class ContourTable:
                 return job.probe(data_slew, clock_slew, *point(corner, angle, distance))
 
             if best is not None:
-                if not every and probe(best)[0]:
-                    continue
-                guess = best if every else best + step
+                if every:
+                    guess = best
+                else:
+                    checked = best + resolution
+                    passes, _ = probe(checked)
+                    if passes:
+                        continue
+                    guess = checked + step
             try:
                 value, slope = ray_root(probe, guess, step, self.slope_at(angle), self.settings)
             except search.SearchFailed as error:
@@ -411,44 +380,35 @@ class ContourTable:
                 best, setter = value, number
         return best, setter, found
 
-    def trace(self, data_slew, clock_slew, corner, members, predict):
-        """Rays, stated point and plain knee angle of the contour of the given states from one corner.
+    def diagonal(self, data_slew, clock_slew, corner, members, predict, first=None, every=False):
+        """The 45 degree root of the given states' envelope from the corner, its setter and the states' roots.
 
-        Returns (collapsed, rays, pair, pair angle, knee angle, optimism, state roots).
+        The corner is run on its own only where the predicted root lies within
+        NEAR_CORNER of it, and a state that passes there has a root of zero.
         """
-        failing = [number for number in members
-                   if not self.jobs[number].probe(data_slew, clock_slew, *corner)[0]]
-        # a state that passes at the corner gives up nothing along the 45 degree ray
-        state_roots = {number: 0.0 for number in members}
-        if not failing:
-            return True, [], tuple(corner), None, None, 0.0, state_roots
+        expected = predict(DIAGONAL) if predict else None
+        order = list(members)
+        if first in order:
+            order = [first] + [number for number in order if number != first]
+        roots = {}
+        if expected is not None and expected[0] < NEAR_CORNER:
+            for number in list(order):
+                if self.jobs[number].probe(data_slew, clock_slew, *corner)[0]:
+                    roots[number] = 0.0
+                    order.remove(number)
+            if not order:
+                return 0.0, None, roots
+            expected = (max(expected[0], NEAR_CORNER), expected[1])
+        guess, step = self.ray_guess(DIAGONAL, {}, (lambda angle: expected) if expected else None)
+        length, setter, found = self.envelope_root(data_slew, clock_slew, corner, DIAGONAL, order,
+                                                   guess, step, every)
+        roots.update(found)
+        if length == 0:
+            setter = None
+        return length, setter, roots
 
-        roots, order = {}, list(failing)
-        for angle in ANGLES:
-            guess, step = self.ray_guess(angle, roots, predict)
-            *roots[angle], found = self.envelope_root(data_slew, clock_slew, corner, angle, order, guess, step,
-                                                      every=angle == 45.0 and len(order) > 1)
-            if angle == 45.0:
-                state_roots.update(found)
-            setter = roots[angle][1]
-            order = [setter] + [number for number in order if number != setter]
-
-        solved = [(angle, root) for angle, (root, _) in roots.items()]
-        knee = knee_angle(solved)
-        if knee is None:
-            knee = min(roots, key=lambda angle: roots[angle][0] * sum(direction(angle)))
-        stated = stated_angle(solved)
-        stated = next((angle for angle in roots if abs(angle - stated) < 1e-9), stated)
-        if stated not in roots:
-            guess = through_nearest(stated, solved)
-            roots[stated] = self.envelope_root(data_slew, clock_slew, corner, stated, order,
-                                               guess, max(0.5 * PS, 0.02 * guess))[:2]
-        rays = [Ray(angle, root, setter) for angle, (root, setter) in sorted(roots.items())]
-        return (False, rays, point(corner, stated, roots[stated][0]), stated, knee, roots[45.0][0],
-                state_roots)
-
-    def entry(self, data_slew, clock_slew, predict=None, own=False):
-        """Envelope contour at one entry; predict(angle, state) guesses a root, state None the envelope's."""
+    def entry(self, data_slew, clock_slew, predict=None):
+        """Envelope's 45 degree point at one entry; predict(angle, state) guesses a root, state None the envelope's."""
         before = self.runs()
         limits = self.limits(data_slew, clock_slew)
         limit_runs = self.runs() - before
@@ -458,73 +418,97 @@ class ContourTable:
 
         before = self.runs()
         envelope = (lambda angle: predict(angle, None)) if predict else None
-        collapsed, rays, pair, pair_angle, knee, optimism, state_roots = self.trace(
-            data_slew, clock_slew, corner, range(len(self.jobs)), envelope)
-        if collapsed:
-            setters = (setup_state, hold_state)
-        else:
-            setter = next(ray.state for ray in rays if ray.angle == pair_angle)
-            setters = (setter, setter)
-        contour = Contour(data_slew, clock_slew, corner, collapsed, rays, pair, pair_angle, knee, optimism,
-                          limits, self.runs() - before, limit_runs, setters=setters)
-        if len(self.jobs) > 1:
-            contour.state_optimism = [state_roots[number] for number in range(len(self.jobs))]
-        if own and len(self.jobs) > 1:
-            contour.own = [self.own_contour(data_slew, clock_slew, number, limits[number], predict)
-                           for number in range(len(self.jobs))]
+        first = getattr(predict, "setter", None)
+        length, setter, _ = self.diagonal(data_slew, clock_slew, corner, range(len(self.jobs)), envelope, first)
+        rays = [] if length == 0 else [Ray(DIAGONAL, length, setter)]
+        contour = Contour(data_slew, clock_slew, corner, length, limits, self.runs() - before, limit_runs,
+                          rays, (setup_state, hold_state, setter))
         print(f"c {self.pin} {self.table[1]}: ({data_slew * 1e9:.4g}, {clock_slew * 1e9:.4g}) ns, "
-              f"{'collapsed' if collapsed else f'optimism {optimism / PS:.1f} ps, pair at {pair_angle:.1f} degrees'}, "
+              f"{'collapsed' if contour.collapsed else f'optimism {contour.optimism / PS:.1f} ps'}, "
               f"{contour.runs} runs, {limit_runs} for the b pair", file=sys.stderr, flush=True)
         return contour
 
-    def own_contour(self, data_slew, clock_slew, number, limits, predict):
-        before = self.runs()
-        own = (lambda angle: predict(angle, number)) if predict else None
-        collapsed, rays, pair, pair_angle, knee, optimism, _ = self.trace(
-            data_slew, clock_slew, limits, [number], own)
-        rays = [Ray(ray.angle, ray.root, number) for ray in rays]
-        return Contour(data_slew, clock_slew, tuple(limits), collapsed, rays, pair, pair_angle, knee, optimism,
-                       [limits], self.runs() - before, setters=(number, number))
+    def trace(self, data_slew, clock_slew, corner, members, length, setter, predict):
+        """The whole contour from one corner: rays at every angle, the knee, and its own point.
 
-    def solve_knee(self, contour):
-        """The plain knee's own point on the envelope, one more ray where no ray lies at its angle."""
-        if contour.collapsed:
-            contour.knee = tuple(contour.pair)
-            return contour
-        angle = contour.knee_angle
-        root = contour.root(angle)
-        if root is None:
-            solved = [(ray.angle, ray.root) for ray in contour.rays]
-            guess = through_nearest(angle, solved)
-            before = self.runs()
-            failing = [number for number in range(len(self.jobs))
-                       if not self.jobs[number].probe(contour.data_slew, contour.clock_slew, *contour.corner)[0]]
-            order = sorted(failing, key=lambda number: number != contour.setters[0])
+        Returns (rays, knee, why the knee's ray failed or None).
+        """
+        if length == 0:
+            return [], {"angle": None, "pair": list(corner), "sum": corner[0] + corner[1], "bound": False}, None
+        roots = {DIAGONAL: (length, setter)}
+        order = [setter] + [number for number in members if number != setter]
+
+        def solve(angle):
+            guess, step = self.ray_guess(angle, roots, predict)
+            roots[angle] = self.envelope_root(data_slew, clock_slew, corner, angle, order, guess, step)[:2]
+
+        # the knee is a report figure, never written: where a ray fails, the table stands and the report says why
+        failed = None
+        try:
+            for angle in ANGLES[1:]:
+                solve(angle)
+            knee, bound = spline_knee([(angle, root) for angle, (root, _) in roots.items()])
+            while bound:
+                further = [angle for angle in OUTER[15.0 if knee < DIAGONAL else 75.0] if angle not in roots]
+                if not further:
+                    break
+                solve(further[0])
+                knee, bound = spline_knee([(angle, root) for angle, (root, _) in roots.items()])
+            if not any(abs(knee - angle) < 1e-9 for angle in roots):
+                guess = through_nearest(knee, [(angle, root) for angle, (root, _) in roots.items()])
+                roots[knee] = self.envelope_root(data_slew, clock_slew, corner, knee, order,
+                                                 guess, max(0.5 * PS, 0.02 * guess))[:2]
+        except EntryFailed as error:
+            failed = str(error)
+        rays = [Ray(angle, root, state) for angle, (root, state) in sorted(roots.items())]
+        found = None
+        if failed is None:
+            angle = next(solved for solved in roots if abs(solved - knee) < 1e-9)
+            pair = point(corner, angle, roots[angle][0])
+            found = {"angle": angle, "pair": list(pair), "sum": pair[0] + pair[1], "bound": bound}
+        return rays, found, failed
+
+    def plot(self, contour, predict=None):
+        """The whole contour and its knee at an entry that the report plots, and each state's own."""
+        before = self.runs()
+        x, y = contour.data_slew, contour.clock_slew
+        members = range(len(self.jobs))
+        envelope = (lambda angle: predict(angle, None)) if predict else None
+        contour.rays, contour.knee, contour.knee_failed = self.trace(
+            x, y, contour.corner, members, contour.length, contour.setters[2], envelope)
+        if len(self.jobs) > 1:
             try:
-                root, setter = self.envelope_root(contour.data_slew, contour.clock_slew, contour.corner, angle,
-                                                  order, guess, max(0.5 * PS, 0.02 * guess))[:2]
+                _, _, roots = self.diagonal(x, y, contour.corner, members,
+                                            lambda angle: (max(contour.length, NEAR_CORNER), 0.03),
+                                            contour.setters[2], every=True)
+                contour.state_lengths = [roots.get(number, 0.0) for number in members]
             except EntryFailed as error:
-                # the knee is a report figure, never written: the table stands, and the report says why
-                contour.knee_failed = str(error)
-                return contour
-            finally:
-                contour.runs += self.runs() - before
-            contour.rays = sorted(contour.rays + [Ray(angle, root, setter)], key=lambda ray: ray.angle)
-        contour.knee = point(contour.corner, angle, root)
+                contour.knee_failed = contour.knee_failed or f"state roots: {error}"
+            contour.own = [self.own_contour(x, y, number, contour.limits[number], predict) for number in members]
+        contour.plotted = True
+        contour.runs += self.runs() - before
         return contour
 
-
-def ray_root(probe, guess, step, slope, settings):
-    """Least passing distance along a ray, and how fast the criterion's distance fell there."""
-    result = search.least_passing(probe, guess, step, settings.resolution, settings.bracket_steps,
-                                  settings.narrow_steps, illinois=True, slope=slope)
-    return result.value, result.slope
+    def own_contour(self, data_slew, clock_slew, number, limits, predict):
+        """One state's own contour from its own corner, with its knee."""
+        before = self.runs()
+        own = (lambda angle: predict(angle, number)) if predict else None
+        try:
+            length = self.diagonal(data_slew, clock_slew, tuple(limits), [number], own)[0]
+        except EntryFailed as error:
+            return Contour(data_slew, clock_slew, tuple(limits), float("nan"), [limits], self.runs() - before, 0,
+                           [], (number, number, number), True, None, str(error))
+        rays, knee, failed = self.trace(data_slew, clock_slew, tuple(limits), [number], length, number, own)
+        return Contour(data_slew, clock_slew, tuple(limits), length, [limits], self.runs() - before, 0, rays,
+                       (number, number, None if length == 0 else number), True, knee, failed)
 
 
 def root_of(contour, angle, state):
     if contour is None:
         return None
-    if state is not None and contour.own:
+    if state is not None:
+        if not contour.own:
+            return None
         contour = contour.own[state]
     return contour.root(angle)
 
@@ -534,25 +518,35 @@ class GridPredictor:
 
     A plane through the three entries before it where they are known, else a
     line through the two before it along either axis (in log slew, as the grid
-    is geometric), else the nearest one.
+    is geometric), else the nearest one. setter is the state that set the
+    45 degree root at the nearest entry before it.
     """
 
     def __init__(self, known, data_slews, clock_slews, key):
         self.known = known
         self.data_slews, self.clock_slews = list(data_slews), list(clock_slews)
         self.i, self.j = self.data_slews.index(key[0]), self.clock_slews.index(key[1])
+        self.setter = None
+        for i, j in ((self.i, self.j - 1), (self.i - 1, self.j), (self.i - 1, self.j - 1)):
+            found = self.entry(i, j)
+            if found is not None and found.setters[2] is not None:
+                self.setter = found.setters[2]
+                break
 
-    def at(self, i, j, angle, state):
+    def entry(self, i, j):
         if i < 0 or j < 0:
             return None
-        return root_of(self.known.get((self.data_slews[i], self.clock_slews[j])), angle, state)
+        return self.known.get((self.data_slews[i], self.clock_slews[j]))
+
+    def at(self, i, j, angle, state):
+        return root_of(self.entry(i, j), angle, state)
 
     def __call__(self, angle, state=None):
         i, j = self.i, self.j
         left, up = self.at(i, j - 1, angle, state), self.at(i - 1, j, angle, state)
         diagonal = self.at(i - 1, j - 1, angle, state)
         if None not in (left, up, diagonal):
-            return left + up - diagonal, 0.03
+            return max(left + up - diagonal, 0.0), 0.03
         for (first, second), axis, position in (
                 ((left, self.at(i, j - 2, angle, state)), self.clock_slews, j),
                 ((up, self.at(i - 2, j, angle, state)), self.data_slews, i)):
@@ -580,10 +574,17 @@ class TablePredictor:
             self.tables[(angle, state)] = Table(self.data_slews, self.clock_slews, values) if complete else None
         return self.tables[(angle, state)]
 
+    def setter(self, x, y):
+        """The state that set the 45 degree root at the grid entry nearest (x, y), in log slew."""
+        near = min(((data, clock) for data in self.data_slews for clock in self.clock_slews),
+                   key=lambda key: (abs(math.log(key[0] / x)) + abs(math.log(key[1] / y)), key))
+        found = self.known.get(near)
+        return None if found is None else found.setters[2]
+
     def at(self, x, y):
         def predict(angle, state=None):
             table = self.table(angle, state)
-            return None if table is None else (table.lookup(x, y), 0.03)
+            return None if table is None else (max(table.lookup(x, y), 0.0), 0.03)
         return predict
 
 
@@ -594,28 +595,30 @@ def tables(data_slews, clock_slews, known):
 
 
 class Hints:
-    """Roots that the parent worked out for one entry: (angle, state) to (guess, spread)."""
+    """What the parent worked out for one entry: (angle, state) to (guess, spread), and the setter."""
 
     def __init__(self, hints):
-        self.hints = hints
+        self.hints = dict(hints)
+        self.setter = self.hints.pop("setter", None)
 
     def __call__(self, angle, state=None):
         return self.hints.get((angle, state))
 
 
-def hints_at(lookup, x, y, states):
-    predict = lookup.at(x, y)
-    found = {(angle, state): predict(angle, state) for angle in ANGLES for state in states}
-    return {key: value for key, value in found.items() if value is not None}
+def hints_at(lookup, x, y):
+    found = {(DIAGONAL, None): lookup.at(x, y)(DIAGONAL)}
+    found = {key: value for key, value in found.items() if value is not None}
+    found["setter"] = lookup.setter(x, y)
+    return found
 
 
 def run_task(tracer, task):
     """Entries in order, each started from those before it or from the parent's hints.
 
     Returns the contours found and the runs they took, counted on this
-    worker's bench.
+    worker's bench. An entry given with its contour is traced whole for the plot.
     """
-    points, axes, hints, context, own = task
+    points, axes, hints, context, plot = task
     bench = tracer.bench
     before = (bench.simulations, bench.hits, bench.time_points, Counter(bench.ledger))
     # each task starts afresh, so that its results never hang on which worker ran it
@@ -628,13 +631,10 @@ def run_task(tracer, task):
         else:
             predict = GridPredictor(known, axes[0], axes[1], (x, y))
         done = context.get((x, y))
-        if own and done is not None:
-            if len(tracer.jobs) > 1:
-                done.own = [tracer.own_contour(x, y, number, done.limits[number], predict)
-                            for number in range(len(tracer.jobs))]
-            found[(x, y)] = tracer.solve_knee(done)
+        if plot and done is not None:
+            found[(x, y)] = tracer.plot(done, predict)
         else:
-            known[(x, y)] = found[(x, y)] = tracer.entry(x, y, predict, own)
+            known[(x, y)] = found[(x, y)] = tracer.entry(x, y, predict)
     ledger = Counter(bench.ledger)
     ledger.subtract(before[3])
     return (found, bench.simulations - before[0], bench.hits - before[1],
@@ -655,15 +655,14 @@ class Runner(SessionPool):
         return found
 
 
-def grid_tasks(data_slews, clock_slews, known, previous, own, states):
+def grid_tasks(data_slews, clock_slews, known, previous):
     """Row tasks for the grid entries not known yet, started from the last round's table.
 
     Without a last round, each row starts from its first column, so that
     column is returned as a task of its own to run first.
     """
     axes = (list(data_slews), list(clock_slews))
-    wanted = {x: [y for y in clock_slews if (x, y) not in known or (own and not known[(x, y)].own)]
-              for x in data_slews}
+    wanted = {x: [y for y in clock_slews if (x, y) not in known] for x in data_slews}
     first = []
     if previous is None:
         first = [(x, clock_slews[0]) for x in data_slews if clock_slews[0] in wanted[x]]
@@ -672,39 +671,51 @@ def grid_tasks(data_slews, clock_slews, known, previous, own, states):
         points = [(x, y) for y in wanted[x] if (x, y) not in first]
         if not points:
             continue
-        hints = {point: hints_at(previous, *point, states) for point in points} if previous else {}
+        hints = {point: hints_at(previous, *point) for point in points} if previous else {}
         context = {(x, y): known[(x, y)] for y in clock_slews if (x, y) in known}
-        tasks.append((points, axes, hints, context, own))
-    column = (first, axes, {}, {key: known[key] for key in first if key in known}, own) if first else None
+        tasks.append((points, axes, hints, context, False))
+    column = (first, axes, {}, {}, False) if first else None
     return column, tasks
 
 
-def run_grid(runner, data_slews, clock_slews, known, previous, own, states):
-    column, tasks = grid_tasks(data_slews, clock_slews, known, previous, own, states)
+def run_grid(runner, data_slews, clock_slews, known, previous):
+    column, tasks = grid_tasks(data_slews, clock_slews, known, previous)
     if column is not None:
         known.update(runner.map([column]))
-        for points, axes, hints, context, task_own in tasks:
+        for points, axes, hints, context, plot in tasks:
             context.update({(points[0][0], clock_slews[0]): known[(points[0][0], clock_slews[0])]})
     known.update(runner.map(tasks))
 
 
+def plotted_entries(data_slews, clock_slews, known):
+    """The least slews, the greatest slews and the worst pair's entry, in that order, each once."""
+    grid = [(x, y) for x in data_slews for y in clock_slews]
+    at = worst_pair([known[key] for key in grid])[0]
+    chosen = []
+    for key in (grid[0], grid[-1], grid[at]):
+        if key not in chosen:
+            chosen.append(key)
+    return chosen
+
+
 def characterise(runner, data_slews, clock_slews, limit, rounds):
-    """Grid of stated pairs, unseen centres traced to their own, up to `rounds` refinements.
+    """Grid of 45 degree pairs, unseen centres traced to their own, up to `rounds` refinements.
 
     Returns (setup table, hold table, records, verdicts, contours), records
     and verdicts as (setup, hold). The written tables are judged each on its own.
+    A failing cell is split along both axes where its corners differ in the
+    states that set s_b, h_b or the root, because the written pair creases there.
     """
     tracer = runner.tracer
-    envelope = [None]
-    data_slews, clock_slews = list(data_slews), list(clock_slews)
+    data_slews, clock_slews = sorted(data_slews), sorted(clock_slews)
     known, previous = {}, None
     for round_number in range(rounds + 1):
-        run_grid(runner, data_slews, clock_slews, known, previous, False, envelope)
+        run_grid(runner, data_slews, clock_slews, known, previous)
         setup, hold = tables(data_slews, clock_slews, known)
         lookup = TablePredictor(known, data_slews, clock_slews)
         centres = unseen.centres(data_slews, clock_slews)
         axes = (list(data_slews), list(clock_slews))
-        known.update(runner.map([([(x, y)], axes, {(x, y): hints_at(lookup, x, y, envelope)}, {}, False)
+        known.update(runner.map([([(x, y)], axes, {(x, y): hints_at(lookup, x, y)}, {}, False)
                                  for x, y in centres if (x, y) not in known]))
         measured = ([(x, y, known[(x, y)].setup) for x, y in centres],
                     [(x, y, known[(x, y)].hold) for x, y in centres])
@@ -716,21 +727,18 @@ def characterise(runner, data_slews, clock_slews, limit, rounds):
               file=sys.stderr, flush=True)
         if all(verdict.passed for verdict in verdicts) or round_number == rounds:
             break
+        setters = [[known[(x, y)].setters for y in clock_slews] for x in data_slews]
         new_1, new_2 = set(data_slews), set(clock_slews)
-        for which, (table, found, verdict) in enumerate(zip((setup, hold), records, verdicts)):
+        for table, found, verdict in zip((setup, hold), records, verdicts):
             if not verdict.passed:
-                setters = [[known[(x, y)].setters[which] for y in clock_slews] for x in data_slews]
                 more_1, more_2 = unseen.refine_grid(table, found, limit, setters)
                 new_1 |= set(more_1)
                 new_2 |= set(more_2)
         previous = lookup
         data_slews, clock_slews = sorted(new_1), sorted(new_2)
 
-    # for the report only, at the least slews and the worst pair: the plain knee's own point,
-    # and each state's own contour where there are several
-    grid = [(x, y) for x in data_slews for y in clock_slews]
-    at = worst_pair([known[key] for key in grid])[0]
+    # for the report only: the whole contour, its knee and each state's own at the plotted entries
     axes = (list(data_slews), list(clock_slews))
-    plotted = sorted({grid[0], grid[at]})
+    plotted = plotted_entries(data_slews, clock_slews, known)
     known.update(runner.map([([key], axes, {}, {key: known[key]}, True) for key in plotted]))
     return setup, hold, records, verdicts, known

@@ -912,6 +912,9 @@ def plan_pair(cell, pin, edge, tables, contours_dir, corner_name, edges, work):
         x, y = float(contour["data_slew"]), float(contour["clock_slew"])
         corner = (float(contour["corner"][0]), float(contour["corner"][1]))
         for ray in contour["rays"]:
+            # the written pair is the 45 degree point, replayed above from the library's values
+            if near(float(ray["angle"]), 45.0):
+                continue
             beyond, short = ray_sides(corner, float(ray["angle"]), float(ray["root"]))
             point = Point(title, "contour", (x, y),
                           {"corner": list(corner), "angle": float(ray["angle"]),

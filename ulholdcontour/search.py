@@ -22,7 +22,7 @@ class Result:
     slope: float | None = None
 
 
-def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
+def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None, floor=None):
     """Walks out from guess until a pass and a fail are known.
 
     Where the last run settled and a falling slope of the distance is known
@@ -30,8 +30,11 @@ def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
     next run is a Newton step aimed just past its estimate, by a tenth of the
     move or four tenths of the resolution. It usually lands across the limit
     and close to it. Elsewhere, and after two Newton runs, the walk doubles
-    its step.
+    its step. With a floor the walk never goes below it, and a pass there
+    ends the walk with no failing end (None).
     """
+    if floor is not None:
+        guess = max(guess, floor)
     passes, distance = probe(guess)
     trace.append((guess, passes, distance))
     ends = {passes: (guess, distance)}
@@ -42,6 +45,8 @@ def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
     for number in range(steps):
         if True in ends and False in ends:
             break
+        if floor is not None and passes and x <= floor:
+            return None, ends[True]
         # two Newton runs at most, so that a curve steeper than its secant can't hold the walk back
         newton = last is not None and resolution and number < 2
         move = newton_move(trace, slope, resolution, reach) if newton else None
@@ -51,10 +56,14 @@ def find_bracket(probe, guess, step, steps, trace, slope=None, resolution=None):
         else:
             step = max(step, abs(move))
         x = x + move
+        if floor is not None:
+            x = max(x, floor)
         found = probe(x)
         trace.append((x, *found))
         ends[found[0]] = (x, found[1])
-        last = found[1]
+        passes, last = found
+    if floor is not None and passes and x <= floor:
+        return None, ends[True]
     if True not in ends or False not in ends:
         raise SearchFailed(f"no bracket within {steps} steps of {guess:.4g}")
     return ends[False], ends[True]
@@ -140,10 +149,14 @@ def slope_of(trace, resolution):
     return None
 
 
-def least_passing(probe, guess, step, resolution, bracket_steps, narrow_steps, illinois=True, slope=None):
+def least_passing(probe, guess, step, resolution, bracket_steps, narrow_steps, illinois=True, slope=None,
+                  floor=None):
+    """Least passing value to the resolution; with a floor, the floor itself where it passes."""
     trace = []
     failing, passing = find_bracket(probe, guess, step, bracket_steps, trace,
-                                    slope if illinois else None, resolution)
+                                    slope if illinois else None, resolution, floor)
+    if failing is None:
+        return Result(passing[0], (None, passing[0]), len(trace), trace, slope_of(trace, resolution))
     moved = "passing" if trace[-1][1] else "failing"
     value = narrow(probe, failing, passing, resolution, narrow_steps, trace, illinois, moved)
     return Result(value, (failing[0], passing[0]), len(trace), trace, slope_of(trace, resolution))

@@ -39,56 +39,64 @@ def part_file(build, results, pin, timing_type, edge):
     return folder / f"{pin}.contour.{which}.json"
 
 
+def pair_name(part):
+    return f"{part['pin']} {part['setup']['edge'].split('_')[0]} setup, {part['hold']['edge'].split('_')[0]} hold"
+
+
 def contour_rows(build):
     rows = []
     for path in sorted(build.glob("tables/c/*/*/*.contour.*.json")):
         part = json.loads(path.read_text())
-        pair = f"{part['pin']} {part['setup']['edge'].split('_')[0]} setup, {part['hold']['edge'].split('_')[0]} hold"
         if "failed" in part:
-            rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair} | | | | | failed: {part['failed']} |")
+            rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair_name(part)} | | | | | "
+                        f"failed: {part['failed']} |")
             continue
         worst = part["worst_pair"]
-        state = f" {worst['label']}" if len(part["labels"]) > 1 else ""
-        rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair} "
+        state = f" {worst['label']}" if len(part["labels"]) > 1 and worst["label"] else ""
+        rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair_name(part)} "
                     f"| {len(part['index_1'])}x{len(part['index_2'])} | {part['runs_per_contour']:.1f} "
-                    f"| {part['collapsed']} of {part['entries']} "
+                    f"| {part['runs_per_unplotted']:.1f} | {part['collapsed']} of {part['entries']} "
                     f"| {worst['optimism'] / PS:.1f} at ({worst['data_slew'] * 1e9:.4g}, "
                     f"{worst['clock_slew'] * 1e9:.4g}) ns{state} |")
     return rows
 
 
-def stated_rows(build):
-    """The stated pair against the plain knee where the report plots: the least slews and the worst pair."""
+def knee_rows(build):
+    """The written 45 degree pair against the knee at the plotted entries: least slews, greatest slews, worst pair."""
     rows = []
     for path in sorted(build.glob("tables/c/*/*/*.contour.*.json")):
         part = json.loads(path.read_text())
         if "failed" in part:
             continue
-        pair = f"{part['pin']} {part['setup']['edge'].split('_')[0]} setup, {part['hold']['edge'].split('_')[0]} hold"
-        worst = part["worst_pair"]
         grid = [entry for entry in part["contours"] if entry["grid"]]
-        least = min(grid, key=lambda entry: (entry["data_slew"], entry["clock_slew"]))
-        at = next(entry for entry in grid if (entry["data_slew"], entry["clock_slew"])
-                  == (worst["data_slew"], worst["clock_slew"]))
-        shown = [("least slews and worst pair", least)] if least is at else [("least slews", least), ("worst pair", at)]
-        for name, entry in shown:
+        worst = part["worst_pair"]
+        keys = {"least slews": min(grid, key=lambda entry: (entry["data_slew"], entry["clock_slew"])),
+                "greatest slews": max(grid, key=lambda entry: (entry["data_slew"], entry["clock_slew"])),
+                "worst pair": next(entry for entry in grid if (entry["data_slew"], entry["clock_slew"])
+                                   == (worst["data_slew"], worst["clock_slew"]))}
+        names = {}
+        for name, entry in keys.items():
+            names.setdefault(id(entry), (entry, []))[1].append(name)
+        for entry, shown in names.values():
+            name = " and ".join(shown)
+            if not entry.get("plotted"):
+                raise ValueError(f"{path}: the {name} entry was not traced whole")
+            lead = (f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair_name(part)} | {name} "
+                    f"| ({entry['data_slew'] * 1e9:.4g}, {entry['clock_slew'] * 1e9:.4g}) "
+                    f"| ({entry['pair'][0] / PS:.1f}, {entry['pair'][1] / PS:.1f}) ")
             if entry.get("knee_failed"):
-                rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair} | {name} "
-                            f"| ({entry['data_slew'] * 1e9:.4g}, {entry['clock_slew'] * 1e9:.4g}) "
-                            f"| ({entry['pair'][0] / PS:.1f}, {entry['pair'][1] / PS:.1f}) "
-                            f"| {entry['pair_angle']:.1f} | knee ray failed: {entry['knee_failed']} | "
-                            f"{entry['knee_angle']:.1f} |")
+                rows.append(lead + f"| knee not found: {entry['knee_failed']} | | |")
                 continue
-            if entry["knee"] is None:
+            knee = entry.get("knee")
+            if knee is None:
                 raise ValueError(f"{path}: no knee at the {name}")
-            if entry["collapsed"]:
-                angles = ("collapsed", "collapsed")
+            written = entry["pair"][0] + entry["pair"][1]
+            if knee["angle"] is None:
+                angle = "collapsed"
             else:
-                angles = (f"{entry['pair_angle']:.1f}", f"{entry['knee_angle']:.1f}")
-            rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair} | {name} "
-                        f"| ({entry['data_slew'] * 1e9:.4g}, {entry['clock_slew'] * 1e9:.4g}) "
-                        f"| ({entry['pair'][0] / PS:.1f}, {entry['pair'][1] / PS:.1f}) | {angles[0]} "
-                        f"| ({entry['knee'][0] / PS:.1f}, {entry['knee'][1] / PS:.1f}) | {angles[1]} |")
+                angle = f"{'bound at ' if knee['bound'] else ''}{knee['angle']:.2f}"
+            rows.append(lead + f"| ({knee['pair'][0] / PS:.1f}, {knee['pair'][1] / PS:.1f}) | {angle} "
+                        f"| {(written - knee['sum']) / PS:.1f} |")
     return rows
 
 
@@ -174,16 +182,18 @@ def main(build="build", out=None, record=None, note=None):
             "| cell | corner | method | table | grid | states | state of the greatest entry "
             "| unseen worst (ps) | runs per entry | kit median (%) | library |",
             "|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
-    text += section("Method c traces one contour per table entry and captured value. The optimism is the "
-                    "length of the 45 degree ray from method b's pair to the contour.",
-                    ["cell", "corner", "pair", "grid", "runs per contour", "collapsed", "greatest optimism (ps)"],
+    text += section("Method c writes the 45 degree point of the contour at every table entry. The optimism "
+                    "is the margin that this pair adds to both method b's setup and its hold. Runs per "
+                    "contour count method b's searches at method c's own entries.",
+                    ["cell", "corner", "pair", "grid", "runs per contour", "runs per entry not plotted",
+                     "collapsed", "greatest optimism (ps)"],
                     contour_rows(build))
-    text += section("Method c writes the stated pair: of the angles whose spline through s + h lies within "
-                    "1 ps of its least, the one nearest 45 degrees. The plain knee is the vertex of a parabola "
-                    "through s + h at the three rays around the least, solved with one more ray only here.",
-                    ["cell", "corner", "pair", "entry", "slews (ns)", "stated pair (ps)", "angle",
-                     "plain knee (ps)", "angle"],
-                    stated_rows(build))
+    text += section("At the plotted entries the whole contour is traced, and the knee is the least s + h on "
+                    "a spline through its rays (a bound where it stays on the last ray). The last column is "
+                    "the written pair's s + h less the knee's.",
+                    ["cell", "corner", "pair", "entry", "slews (ns)", "written pair (ps)", "knee (ps)",
+                     "knee angle", "s + h over the knee (ps)"],
+                    knee_rows(build))
     text += section("The replay runs every written grid value, and each of method c's contour points, "
                     "1 ps beyond and 1 ps short in plain ngspice on the netlist that signoff extracts.",
                     ["cell", "corner", "method", "table", "states", "points", "passed", "missed", "transients"],

@@ -9,7 +9,7 @@ compare three definitions on one cell set and show what each costs in slack at -
 |---|---|---|
 | a | pass/fail: Q ends within 10% of the swing of the stored rail | bisection of setup with hold far, and of hold with setup far |
 | b | as a, and clock-to-Q at most 1.10 times its value at far setup and hold | Illinois on the distance from the limit, bisection where an end does not settle |
-| c | as b, with setup and hold applied together; the Liberty pair is the contour's stated point, the knee with a 1 ps tie band | roots along rays from method b's pair, then one more ray at the stated angle unless it is 45 degrees |
+| c | as b, with setup and hold applied together; the Liberty pair is the contour's 45 degree point from method b's pair | the root along the 45 degree ray from method b's pair, started from the neighbouring entries' roots |
 
 Methods a and b are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
 sdfxtp_2, edfxtp_1 and dlxtp_1, and method c for three of them so far (dfxtp_1, dfrtp_4 and
@@ -168,47 +168,50 @@ slew would jump between grid points.
 Method c starts from method b's pair (s_b, h_b) at each table entry and applies setup and hold
 together. A flip-flop capturing a 1 pairs setup rise_constraint with hold fall_constraint (a high
 pulse on D around the clock edge), and capturing a 0 pairs setup fall_constraint with hold
-rise_constraint. If the pair passes as it stands, the contour has collapsed onto it and the pair
-is written. Otherwise we solve for the least passing distance along rays from (s_b, h_b) at 15,
-30, 45, 60 and 75 degrees from the setup axis, each to 0.1 ps. The knee is the point of least
-s + h, but where s + h hardly changes along the contour the knee is ill-defined and jumps between
-neighbouring entries. So the written pair is the stated point, the knee with a tie band. One
-natural cubic spline in the angle goes through s + h at all five rays, the band holds the angles
-from 15 to 75 degrees where the spline lies within 1 ps of its own least value, and the stated
-angle is the one in the band nearest 45 degrees. Where that is 45 degrees, the written pair is
-the 45 degree point, solved already; elsewhere it is a band edge, found by bisection on the
-spline, and one more ray there gives the pair. The band's edges move continuously with the roots,
-so the pair does too, except where the curve has two separate dips: when one of them leaves the
-band the pair jumps to the other (a model case in `tests/test_contour.py` moves by 20.3 ps, from
-29.3 to 60.7 degrees, for a change of 0.2 ps in the dips' depths), and the unseen-point gate is
-left to catch it. The plain knee, the vertex of a parabola through s + h at the three rays around
-the least (held to 7.5 to 82.5 degrees), is solved with one more ray only where the report plots,
-at the least slews and at the worst pair. The optimism of method b's pair is the length of the 45
-degree ray, and the worst pair of a cell is the entry and state where it is greatest.
+rise_constraint. The contour is the line of pairs (s, h) at which method b's criterion just holds,
+and (s_b, h_b) is the corner of its asymptotes. At every entry we solve for the least passing
+distance r along the 45 degree ray from the corner, to 0.1 ps, and write
+(s_b + r/√2, h_b + r/√2). Setup and hold each gain the same margin r/√2 over method b's pair, and
+that margin is the optimism of method b's pair at the entry. The ray length r stays in the JSON.
+Because the pair is a root along one fixed ray, it moves continuously with the slews wherever the
+contour does, which the knee (the point of least s + h) does not: where s + h is nearly flat along
+the contour, as for dlxtp_1 capturing a 0, the knee jumps between neighbouring entries.
 
-Each ray's bracket starts from a prediction out of the finished entries around it (a plane
-through three neighbours, a line in log slew along a row, or the last round's table at a new grid
-point or centre), and from the ray before it, scaled by how far this entry's 45 degree root lay
-from its own prediction. The ray at the stated angle starts from a parabola through the three
-solved rays nearest it. One Newton step from the first run, with the slope last found on the nearest
-ray, usually lands just across the root, and Illinois closes the bracket as in method b. Method
-b's values at its own grid points and unseen centres are read from its table job, so a contour
-searches for (s_b, h_b) only where method b never ran.
+The search starts from a prediction out of the finished entries around it (a plane through three
+neighbours, a line in log slew along a row, or the last round's table at a new grid point or
+centre). Pass and fail are monotonic along the ray and the search never goes below the corner, so
+a failing low end also says that the corner fails. The corner is run on its own only where the
+predicted root is within 1 ps of it, and where it passes the contour has collapsed and the pair is
+(s_b, h_b). One Newton step from the first run, with the slope last found, usually lands just
+across the root, and Illinois closes the bracket as in method b.
 
-For a pin with side states the rays start from the greatest s_b and the greatest h_b over the
-states, and each root is the greatest of the states' roots along that ray. The written pair is
-this envelope's stated point, because the greatest setup and greatest hold of the states' own knees lie on
-no contour when neither knee dominates. Each state's optimism is the 45 degree ray from that
-written pair to its own contour, so every state's root is solved along the 45 degree ray, and the
-envelope's root there is the greatest of them. A state's full contour (all rays and its stated
-point) is traced only where the report plots it, at the least slews and at the worst pair's entry. The
-latch's pair is timed from the D edge, and Q must also
-keep its new value after GATE falls. Method c's two tables of a pair share one grid and go through
-the unseen-point gate each on its own, every centre traced to its own stated point. A split that
-either table asks for is made in both, and a cell of the envelope is mixed where the states that
-set the stated rays of its corners differ. A contour job shares
-the rows and centres of each round among up to `ULHC_WORKERS` worker processes, each with a
-session of its own (see Job slots below).
+Method c's start grid is the union of the index points of the two method b tables that its pair
+joins. Method b's values at its own grid points and unseen centres are read from its table job,
+and where method c needs (s_b, h_b) anywhere else, method b's searches run in the contour job and
+count in its runs per contour. The two tables of a pair share one grid and go through the
+unseen-point gate each on its own, and a split that either table asks for is made in both.
+
+For a pin with side states the ray starts from the greatest s_b and the greatest h_b over the
+states, and its root is the greatest of the states' roots along it (the envelope). The state that
+set the root at the neighbouring entry is solved first, and each other state is run once at that
+root plus 0.1 ps and searched only where it fails there. Each entry records the states that set
+s_b, h_b and the root, because the written setup and hold crease where any of the three changes,
+and a failing grid cell whose corners differ in any of them is split along both axes. Taking the
+greatest setup and the greatest hold of the states' own pairs would give a pair that lies on no
+contour when neither dominates, so we never do that. The latch's pair is timed from the D edge,
+and Q must also keep its new value after GATE falls.
+
+At the plotted entries (the least slews, the greatest slews and the worst pair's entry) the whole
+contour is traced for the report: rays at 15, 30, 45, 60 and 75 degrees, each started from its
+neighbour's root, and a natural cubic spline in the angle through s + h at the rays gives the
+knee. Where the least lies on an outer ray, rays at 7.5 and 3.75 degrees (or 82.5 and 86.25) are
+solved in turn, and a knee still on the last ray is reported as a bound. One more ray at the
+knee's angle gives its pair. Each state's own 45 degree root from the written pair, and each
+state's own contour and knee, are solved there too. The knee and its s + h against the written
+pair's go into the run summary, and no knee is ever written to a library.
+
+A contour job shares the rows and centres of each round among up to `ULHC_WORKERS` worker
+processes, each with a session of its own (see Job slots below).
 
 ## Job slots
 
