@@ -106,8 +106,9 @@ def test_one_contour_in_every_side_state(contours, key):
         if line["collapsed"]:
             assert pair == corner and line["optimism"] == 0.0, state
             continue
-        assert len(line["rays"]) in (5, 6), state
-        assert all(0 < ray["root"] < 500 * PS for ray in line["rays"]), state
-        assert pair[0] >= corner[0] and pair[1] >= corner[1], state
-        assert 0 < line["optimism"] < 500 * PS, state
-        assert sum(pair) <= sum(corner) + line["optimism"] * 2 ** 0.5 + 0.2 * PS, state
+        # one entry that the report does not plot: the 45 degree ray alone
+        assert [ray["angle"] for ray in line["rays"]] == [45.0], state
+        assert 0 < line["ray_length"] < 500 * PS, state
+        assert line["optimism"] == pytest.approx(line["ray_length"] / 2 ** 0.5), state
+        for axis in range(2):
+            assert pair[axis] - corner[axis] == pytest.approx(line["optimism"], abs=1e-3 * PS), state
