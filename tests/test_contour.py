@@ -226,37 +226,24 @@ def counted(tracer_table):
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_the_setter_of_the_neighbour_is_solved_first_and_the_other_checked_once(order):
-    # two states whose roots are 28.3 and 14.1 ps: the larger sets the root; solved first,
-    # it leaves the other one check run at its root plus the resolution
+@pytest.mark.parametrize("named", ["larger", "smaller"])
+def test_the_named_setter_is_solved_first_and_the_other_checked_once(order, named):
+    # two states whose roots are 28.3 and 14.1 ps. Where the neighbour named the larger, the other
+    # state takes one check run at its root plus the resolution. Where it named the smaller, the
+    # larger fails that check run and is searched, and the envelope's root is still the larger.
     k = (10 * PS) ** 2
     states = [((100 * PS, 0.0), 4 * k, 1.0), ((100 * PS, 0.0), k, 1.0)]
     table, _ = tracer(*(states[i] for i in order))
     jobs = counted(table)
     larger = order.index(0)
-    predict = lambda angle, state: (28 * PS, 0.03)
-    predict.setter = larger
-    found = table.entry(0.01e-9, 0.01e-9, predict)
-    assert found.setters[2] == larger
-    assert jobs[1 - larger].calls == 1
-    assert jobs[larger].calls >= 2
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_a_swapped_setter_fails_its_check_run_and_is_searched(order):
-    # the neighbour named the state with the smaller root: its root is found first, the other
-    # state fails the check run there and is searched, and the envelope's root is the larger
-    k = (10 * PS) ** 2
-    states = [((100 * PS, 0.0), 4 * k, 1.0), ((100 * PS, 0.0), k, 1.0)]
-    table, _ = tracer(*(states[i] for i in order))
-    jobs = counted(table)
-    larger = order.index(0)
-    predict = lambda angle, state: (14 * PS, 0.03)
-    predict.setter = 1 - larger
+    predict = lambda angle, state: ((28 if named == "larger" else 14) * PS, 0.03)
+    predict.setter = larger if named == "larger" else 1 - larger
     found = table.entry(0.01e-9, 0.01e-9, predict)
     assert found.setters[2] == larger
     assert found.length == pytest.approx(math.sqrt(8 * k), abs=0.15 * PS)
     assert jobs[larger].calls >= 2
+    if named == "larger":
+        assert jobs[1 - larger].calls == 1
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

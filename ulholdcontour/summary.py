@@ -194,8 +194,9 @@ def main(build="build", out=None, record=None, note=None):
                     ["cell", "corner", "pair", "entry", "slews (ns)", "written pair (ps)", "knee (ps)",
                      "knee angle", "s + h over the knee (ps)"],
                     knee_rows(build))
-    text += section("The replay runs every written grid value, and each of method c's contour points, "
-                    "1 ps beyond and 1 ps short in plain ngspice on the netlist that signoff extracts.",
+    text += section("The replay runs every written grid value, and each of method c's contour points off its "
+                    "45 degree ray (the written pair is the point on it), 1 ps beyond and 1 ps short in plain "
+                    "ngspice on the netlist that signoff extracts.",
                     ["cell", "corner", "method", "table", "states", "points", "passed", "missed", "transients"],
                     replay_rows(build))
     signoff = signoff_rows(build)

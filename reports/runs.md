@@ -5,6 +5,9 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-22 dcc26a4 | `.ci/run` on a fresh clone with an empty HOME: 512 tests, dfxtp_1 built afresh by methods a, b and c with method c's 45 degree pair (7,518 constraint transients, 1,901 cache hits), the replay, then the planted faults, ci-a, ci-b and ci-c each last and alone | `taskset -c 0,1`, with the study's table jobs held to the other six cores | 37 min 10 s | green: the replay held 189, 56 and 147 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), the committed samples rebuilt alike, the pending guard true; `reports/summary.md` comes from this run. Timeline from the start: method b's tables 6.5 min, the capture-1 contour 10.6 (8 by 8, round 0, 243 s), the capture-0 contour 11.4 (8 by 7, round 0, 297 s), method a's tables 19.6, the libraries 24.8, the replays b, c and a 26.2, 28.6 and 30.7, the faults 36.8, ci-a, ci-b and ci-c 37.2 |
+| 2026-12-22 1adbf54 | `.ci/run` on a fresh clone with an empty HOME, the first with the 45 degree pair | `taskset -c 0,1`, with the study's table jobs held to the other six cores | stopped by make at 25 min | red: the bench test of method c in every side state still asked for five rays at one entry, where only the 45 degree ray is solved now (mended in dcc26a4). Both contours were done at 11.9 and 13.2 min, with the same tables, value for value, as the run above |
+| 2026-12-22 be0e9c2, sample | `make -j2` of dfxtp_1's two contours, then `make -j2 sample`, in a clone beside the study, for the committed method c sample | two make slots, beside the study's six | about 25 min | capture 1 on 8 by 8 points (unseen worst -4.42 and -2.02 ps), capture 0 on 8 by 7 (+4.90 and -4.54 ps), both in round 0 from the union of method b's grids; methods a and b gave their committed samples byte for byte. A first try of the two contours crashed at the end writing the JSON (a NumPy integer), mended before be0e9c2 |
 | 2026-12-21 eaf0d01, eight cores | `.ci/run` on a fresh clone with an empty HOME, after the PWL fix | all eight cores, nothing else running | 20 min 30 s | green: 491 tests, the replay held 189, 56 and 1,011 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), the committed samples rebuilt alike, the pending guard true; `reports/summary.md` comes from this run |
 | 2026-12-21 e4e703f, contours after the study | dlxtp_1, edfxtp_1 D and dfrtp_4 contours in the stopped study's build (`make -j6` on six cores), then the first column of dlxtp_1's capture-0 contour in a probe | six cores, then one | stopped after 20 min | the capture-0 contour of dlxtp_1 crashed at its first entry, (0.01, 0.01) ns: method b's pair (31.1, -191.7) ps makes a low pulse of no width, whose last two PWL times came out one rounding step apart and were written alike at 9 significant digits, so ngspice refused the deck. PWL times are now kept 1e-15 s apart; after that the probe ran the column's five entries. The other contours were stopped unfinished |
 | 2026-12-21 e4e703f, eight cores | `.ci/run` on a fresh clone with an empty HOME, the same work as the two-core run of 9435a05 below with the method c sample replaced and the two pools made one | all eight cores, nothing else running | 19 min 30 s | green: 489 tests, the replay held 189, 56 and 1,011 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), the pending guard true |
