@@ -11,9 +11,8 @@ compare three definitions on one cell set and show what each costs in slack at -
 | b | as a, and clock-to-Q at most 1.10 times its value at far setup and hold | Illinois on the distance from the limit, bisection where an end does not settle |
 | c | as b, with setup and hold applied together; the Liberty pair is the contour's 45 degree point from method b's pair | the root along the 45 degree ray from method b's pair, started from the neighbouring entries' roots |
 
-Methods a and b are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
-sdfxtp_2, edfxtp_1 and dlxtp_1, and method c for three of them so far (dfxtp_1, dfrtp_4 and
-dlxtp_1). CI characterises dfxtp_1 afresh by all three on every landing,
+Methods a, b and c are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
+sdfxtp_2, edfxtp_1 and dlxtp_1. CI characterises dfxtp_1 afresh by all three on every landing,
 replays every written value in plain ngspice and runs the planted faults. The other four cells
 are characterised in the study run (`make study`) outside CI. Every required part that is not
 built yet, and every measured miss, stands on `signoff/pending`.
@@ -262,8 +261,8 @@ run. Each table job also writes its transients by purpose and round into its JSO
 process, from its own deck template (`decks/replay.sp`) and its own stimulus and measurement code,
 on the netlist that signoff extracts afresh (`build/extracted`). It reads the values back from the
 Liberty file. Each grid value must meet its method's criterion 1 ps beyond the value and miss it
-1 ps short of it. Method c's written pair is replayed along its 45 degree ray and each contour point
-along its own ray. For a pin with side states a value must pass in every state 1 ps beyond and
+1 ps short of it. Method c's written pair is replayed along its 45 degree ray, once, from the library's
+values, and each contour point of a plotted entry along its own ray. For a pin with side states a value must pass in every state 1 ps beyond and
 fail in at least one state 1 ps short. Values between grid points are judged by the unseen-point
 gate alone. A deck that can't run, or whose output lacks a point, fails the replay.
 Each entry's far reference run plays the prior-state cycle from the DC solution, and the deck keeps
@@ -312,66 +311,47 @@ of its library and stands on `signoff/pending` with its figure. Methods a and b 
 table wherever every state of a table is a stay outcome (the latch's hold, DE's setup fall and
 hold rise), because Q flips as soon as either criterion fails.
 
-Method c was first built for dfxtp_1 in the two-core CI run of 2026-12-20 at 47b3ddd. Method b's
-pair is optimistic everywhere on the grid, and no contour collapsed onto it. The 45 degree ray
-from (s_b, h_b) to the contour is 45.6 ps long at the least slews when capturing a 1 and 71.4 ps
-when capturing a 0, and it grows with the data slew, to 375.9 ps at 1.5 ns (capturing a 1, clock
-slew 0.12 ns) and 457.1 ps (capturing a 0, both slews 1.5 ns). The knee lies far from the 45 degree
-ray when capturing a 1. At the least slews, method b gives (73.3, -33.6) ps and the knee is
-(79.8, 15.7) ps, at 82.5 degrees. Both pairs' tables met the 5 ps unseen-point bound in the second
-refinement round (9 by 7 and 9 by 8 points, worst +4.32 and +4.85 ps), and every replayed point
-held. A contour took 28.6 and 36.0 runs (32.1 and 42.6 transients with the method b pairs at new
-points), against a target of 30. That run took 107 min 40 s on two cores, against the 45 minutes
-set for CI, and method c's two jobs took 29.5 and 44.5 minutes of it.
+Method c writes the 45 degree point of the contour since be0e9c2. On the two-core CI build of
+2026-12-22 at dcc26a4 both of dfxtp_1's contours met the 5 ps unseen-point bound in their first
+round, from the union of method b's grids: capturing a 1 on 8 by 8 points (worst -4.42 ps setup,
+-2.02 ps hold) and capturing a 0 on 8 by 7 (+4.90 and -4.54 ps). Method b's pair is optimistic
+everywhere on the grid, and no contour collapsed onto it. At the least slews, capturing a 1, method
+b gives (73.3, -33.6) ps, and the written pair is (105.5, -1.4) ps, so setup and hold each gain
+32.2 ps. The knee there is (79.5, 16.0) ps at 82.91 degrees, found after the rays at 82.5 and
+86.25 degrees, and its s + h is 8.6 ps less than the written pair's. Capturing a 0 the written pair
+is (164.4, 19.0) ps and the knee (169.5, 13.0) ps at 38.71 degrees, 0.9 ps less in s + h. The
+greatest optimism is 265.8 ps at (1.5, 0.1225) ns capturing a 1 and 323.2 ps at (1.5, 1.5) ns
+capturing a 0. A contour job took 243 and 297 s, and both ended 10.6 and 11.4 minutes into the run, where the
+stated pair's ended 18.1 and 29.7 minutes into the run of 9435a05. They took 10.7 and 15.8 runs a contour (9.6 and 14.8 at the entries that are not plotted) with
+method b's searches at method c's own entries counted in. That is still over the plan's target of
+7 runs, and `signoff/pending` lists it. Every replayed point held, and a hand-written deck found
+the same 45 degree root at the least slews within 0.02 ps (`tests/test_second_simulation.py`).
 
-The study of method c ran on 2026-12-20 and 21 at a729d31, from method b's tables of the study run
-at 9960a46 (`reports/study.md`). It traced every pin of dfxtp_1, dfrtp_4 and dlxtp_1, and D of
-edfxtp_1, and stopped there for lack of time, so sdfxtp_2 and edfxtp_1's DE have no method c
-tables yet. dfrtp_4 behaves as dfxtp_1 does (its four tables met the unseen-point bound, with the
-greatest optimism 376.8 and 475.2 ps). The latch's tables missed. Capturing a 0 its contour is
-nearly straight, with s + h within 2% from 30 to 75 degrees, so the knee is hardly defined and
-jumps by up to 153 ps between entries. edfxtp_1's D tables missed by up to 8.39 ps. The replay held
-1,820 of 1,820 points of the written tables, and study-c ended in SIGNOFF PASS.
+Two-core CI is within the plan's 45 minutes again. At dcc26a4 `.ci/run` took 37 min 10 s under
+`taskset -c 0,1` on a fresh clone with an empty HOME, with the study's table jobs held to the
+other six cores. Its timeline is in `reports/runs.md`. It had taken 54 min 41 s at 9435a05 with
+the stated pair, whose contours needed a third refinement round and ended at 29.7 minutes.
 
-The whole tt study at one revision, with the stated pair and the crease splits, was started on
-2026-12-21 at 3477be0 (`make study JOBS=8`) and stopped after 133 minutes, unfinished, so
-`reports/study.md` still holds the study of 9960a46 and a729d31. It finished all 32 method b tables
-and 24 of method a's. Every one of them met the 5 ps unseen-point bound, the DE tables of
-edfxtp_1 and the SCE setup tables of sdfxtp_2 among them, which had missed at 9960a46. The cost
-is in the side-state tables: method b's SCE setup rise and hold rise grew to 11 by 17 points in
-their third round and took 14,363 and 14,492 transients (76 and 107 minutes, each on one core),
-where a table of one state takes 500 to 900. A table over side states now runs its states side by
-side, one worker process a state (Job slots above). On sdfxtp_2's D hold fall that gave the
-serial table bit for bit (probe in `reports/runs.md`); its wall time has not been measured on an
-idle machine yet. Measured on those tables with the project's kit check (no simulation), 20 of method
-b's 32 tables were over the 10% kit median, from 10.0% to 29.0%. dfxtp_1's two contours met the
-bound in their third round: capturing a 1 on 9 by 7 points (worst +4.99 ps, 23.6 runs a
-contour), capturing a 0 on 10 by 9 (worst -4.80 ps, 31.1 runs). At the least slews the stated
-pair capturing a 1 is (88.6, 8.6) ps at 70.1 degrees, where the plain knee is (79.8, 15.7) ps at
-82.5 degrees; capturing a 0 it is (164.6, 18.8) ps at 44.8 degrees against (167.6, 15.0) ps at
-40.9 degrees. The study stopped with 14 of the 16 contour jobs not done, among them both of
-sdfxtp_2 SCE's, and without the replay or signoff; `signoff/pending` lists it.
+The whole tt study at one revision ran on 2026-12-22 at 1adbf54 on eight cores, for all five
+cells and methods a, b and c (`reports/study.md`, run log in `reports/runs.md`). The tables of
+methods a and b were started from ef38434, whose code for them is the same, and the study's
+checkout moved to 1adbf54 before any method c job began. Method c's contours were run by make,
+target by target, beside the a and b tables, so that each could start as soon as its method b
+tables were done. Every one of the 64 tables of methods a and b met the 5 ps unseen-point bound,
+with the same figures as the study at c81ea5c. Method a's replay held 2,296 of 2,296 points and
+method b's 950 of 950, and study-a and study-b ended in SIGNOFF PASS. Of method b's 32 tables, 19
+were over the 10% kit median (10.0% to 29.0%), and they are left out of its library. The merged
+libraries of methods a and b are committed in `lib/samples/study`, headed by the run that made them.
 
-The speed work of 2026-12-21 (runs in `reports/runs.md`) changed no value of methods a and b by
-more than 0.1 ps at any common grid point of the CI sample, and kept their grids. A transient of
-the speed list took 0.56 of the time it took at 296a814, measured side by side, with 488 time
-points instead of 837. The CI sample took 14,959 constraint transients, 16,740 before. Method c's
-pair capturing a 1 moved by up to 1.06 ps at (0.035, 1.5) ns, where s + h is nearly flat along the
-contour. Every ray root there stayed within 0.05 ps, but the knee's angle went from 12.44 to 10.56
-degrees, so the pair slid along the contour while its s + h changed by 0.065 ps. The plan's
-search targets (6 runs an entry for method a, 4 for b, 20 a contour for one state, 38 for four)
-are still missed, and `signoff/pending` lists them with their figures.
-
-Two-core CI is over the plan's 45 minutes again since the stated pair came in, though within the specification's 60. At 9435a05 `.ci/run` took 54 min 41 s under `taskset -c 0,1` on a fresh clone with an empty HOME. Both of dfxtp_1's contours now need a third refinement round (131 and 192 contours, 9,997 transients), and the capture-0 contour alone ended at 29.7 minutes. That run ended red only at ci-c's check of the committed sample, which it then replaced. `signoff/pending` lists the time. Before that, two-core CI came within the 45 minutes on 2026-12-21. `.ci/run` on a fresh clone with an empty
-HOME took 35 min 39 s under `taskset -c 0,1` at fc80d8f (15 min 51 s on all eight cores), where
-it had taken 55 to over 60 minutes before, and no sample of its running processes (every 5 s) found more simulations than
-cores. Four changes did it.
-Every pool takes its slots from make, so no job runs more processes than it has slots. The contours
-start right behind their method b tables instead of after every other job. Runs end a window after
-their last near edge, which gave exactly the values of 834b09b with 0.90 of the time points. And
-the testbench tests, the replay decks and the hold tables share or load less (probes and CI runs
-in `reports/runs.md`). Method b at ss_125C_1v60, which the plan also puts in the CI sample, stays
-out for now. In a probe its four tables, delay and capacitance took 22.5 core-minutes (about 11
-more minutes on two cores), and all four tables missed the unseen-point bound. The chain through
-the capture-0 contour is still longer than a third of the run (19.7 of 35.7 minutes on two cores,
-12.6 of 15.9 on eight), and `signoff/pending` says so.
+Fifteen of method c's 16 contours met the bound in their first round, among them every pin with
+side states except sdfxtp_2 SCE capturing a 1. Capturing a 0, dlxtp_1's tables now meet the bound
+on 8 by 8 points (+4.74 and +4.38 ps), where the stated pair missed by 96 ps at c81ea5c. The
+greatest optimism of a contour is 136.1 to 402.2 ps, and at the plotted entries the knee's s + h
+lies up to 30.4 ps below the written pair's. A contour took 10.7 to 51.4 runs an entry, with method
+b's searches at method c's own entries counted in. Those searches are most of the cost where the
+two method b tables of a pair were refined apart and the pin has side states (sdfxtp_2 SCE
+capturing a 0, 13 by 18 points over four states, 51.4 runs). sdfxtp_2 SCE capturing a 1 missed the
+bound in its first round (+8.33 and +9.91 ps on 11 by 17 points) and was still in its second when
+the run was stopped, so the study wrote no method c library and ran neither method c's replay nor
+study-c. `signoff/pending` lists it. The study's constraint jobs took 214,621 transients and
+49,067 cache hits, without the unfinished contour.
