@@ -116,7 +116,8 @@ def table_rows(build):
                 hits += part["cache_hits"]
             kit = figure.get("kit_median_pct")
             states = len(figure["states"])
-            worst_state = figure["greatest_set_by"] if states > 1 else ""
+            # method c records its setters per entry, not one state for the greatest value
+            worst_state = figure.get("greatest_set_by", "") if states > 1 else ""
             rows.append(f"| {results['cell'].split('__')[-1]} | {results['corner']} | {results['method']} "
                         f"| {pin} {timing_type} {edge.split('_')[0]} | {figure['grid'][0]}x{figure['grid'][1]} "
                         f"| {states} | {worst_state} "

@@ -341,17 +341,15 @@ tables were done. Every one of the 64 tables of methods a and b met the 5 ps uns
 with the same figures as the study at c81ea5c. Method a's replay held 2,296 of 2,296 points and
 method b's 950 of 950, and study-a and study-b ended in SIGNOFF PASS. Of method b's 32 tables, 19
 were over the 10% kit median (10.0% to 29.0%), and they are left out of its library. The merged
-libraries of methods a and b are committed in `lib/samples/study`, headed by the run that made them.
+libraries of all three methods are committed in `lib/samples/study`, headed by the run that made them.
 
-Fifteen of method c's 16 contours met the bound in their first round, among them every pin with
-side states except sdfxtp_2 SCE capturing a 1. Capturing a 0, dlxtp_1's tables now meet the bound
-on 8 by 8 points (+4.74 and +4.38 ps), where the stated pair missed by 96 ps at c81ea5c. The
-greatest optimism of a contour is 136.1 to 402.2 ps, and at the plotted entries the knee's s + h
-lies up to 30.4 ps below the written pair's. A contour took 10.7 to 51.4 runs an entry, with method
-b's searches at method c's own entries counted in. Those searches are most of the cost where the
-two method b tables of a pair were refined apart and the pin has side states (sdfxtp_2 SCE
-capturing a 0, 13 by 18 points over four states, 51.4 runs). sdfxtp_2 SCE capturing a 1 missed the
-bound in its first round (+8.33 and +9.91 ps on 11 by 17 points) and was still in its second when
-the run was stopped, so the study wrote no method c library and ran neither method c's replay nor
-study-c. `signoff/pending` lists it. The study's constraint jobs took 214,621 transients and
-49,067 cache hits, without the unfinished contour.
+All 16 of method c's contours met the bound, 15 in their first round and sdfxtp_2 SCE capturing
+a 1 in its second (12 by 33 points over four states, +4.39 and +4.51 ps, after +8.33 and +9.91 ps
+in the first). Capturing a 0, dlxtp_1's tables now meet the bound on 8 by 8 points (+4.74 and
++4.38 ps), where the stated pair missed by 96 ps at c81ea5c. The greatest optimism of a contour is
+136.1 to 402.2 ps, and at the plotted entries the knee's s + h lies up to 30.4 ps below the
+written pair's. A contour took 10.7 to 72.5 runs an entry, with method b's searches at method c's
+own entries counted in. Those searches are most of the cost where the two method b tables of a
+pair were refined apart and the pin has side states (sdfxtp_2 SCE, four states, 51.4 and 72.5
+runs). Method c's replay held 2,143 of 2,143 points, and study-c ended in SIGNOFF PASS.
+The study's constraint jobs took 248,975 transients and 79,391 cache hits.

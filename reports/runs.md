@@ -5,7 +5,7 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
-| 2026-12-22 1adbf54, study | the whole tt study (`make study` split into its steps): `make -k -j6` of method b's pair tables and the a and b libraries for all five cells (started 01:52 from ef38434, whose code for methods a and b is the same; the checkout moved to 1adbf54 by 02:40, before any method c job), method c's contours by make one target at a time on two cores from 03:43 and on six from 04:42, sdfxtp_2 SCE capturing a 1 started again from its cache with four workers at 05:15, then the replay and signoff of methods a and b by the commands of `make study`, and `ulholdcontour.summary` | eight cores, the two-core CI runs above beside it until 03:43 | a and b tables 2 h 50 min (to 04:42), 15 contours by 05:34, stopped at the end of the session with SCE capturing a 1 in round 1 | 64 of 64 a and b tables met the 5 ps unseen-point bound (19 of method b's over the 10% kit median, 10.0% to 29.0%); the replay held 2,296 of 2,296 points (a) and 950 of 950 (b); study-a and study-b SIGNOFF PASS (5 passed; not applicable: lock, spec, goals, faults); 15 of 16 contours met the bound in round 0, sdfxtp_2 SCE capturing a 1 missed it in round 0 (+8.33 and +9.91 ps, 11 by 17) and was in round 1 when stopped, so no method c library, replay or study-c; 214,621 constraint transients and 49,067 cache hits; `reports/study.md` and `reports/study.json` come from this build |
+| 2026-12-22 1adbf54, study | the whole tt study (`make study` split into its steps): `make -k -j6` of method b's pair tables and the a and b libraries for all five cells (started 01:52 from ef38434, whose code for methods a and b is the same; the checkout moved to 1adbf54 by 02:40, before any method c job), method c's contours by make one target at a time on two cores from 03:43 and on six from 04:42, sdfxtp_2 SCE capturing a 1 started again from its cache with four workers at 05:15, then the replay and signoff of methods a and b by the commands of `make study`, and `ulholdcontour.summary` | eight cores, the two-core CI runs above beside it until 03:43 | a and b tables 2 h 50 min (to 04:42), 15 contours by 05:34, the last at 06:12, the method c replay and study-c by 06:29 | 64 of 64 a and b tables met the 5 ps unseen-point bound (19 of method b's over the 10% kit median, 10.0% to 29.0%); the replay held 2,296 of 2,296 points (a) and 950 of 950 (b); study-a and study-b SIGNOFF PASS (5 passed; not applicable: lock, spec, goals, faults); 15 of 16 contours met the bound in round 0, sdfxtp_2 SCE capturing a 1 missed it in round 0 (+8.33 and +9.91 ps, 11 by 17) and met it in round 1 (12 by 33, +4.39 and +4.51 ps); method c's replay held 2,143 of 2,143 points and study-c SIGNOFF PASS; 248,975 constraint transients and 79,391 cache hits; `reports/study.md` and `reports/study.json` come from this build |
 | 2026-12-22 dcc26a4 | `.ci/run` on a fresh clone with an empty HOME: 512 tests, dfxtp_1 built afresh by methods a, b and c with method c's 45 degree pair (7,518 constraint transients, 1,901 cache hits), the replay, then the planted faults, ci-a, ci-b and ci-c each last and alone | `taskset -c 0,1`, with the study's table jobs held to the other six cores | 37 min 10 s | green: the replay held 189, 56 and 147 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), the committed samples rebuilt alike, the pending guard true; `reports/summary.md` comes from this run. Timeline from the start: method b's tables 6.5 min, the capture-1 contour 10.6 (8 by 8, round 0, 243 s), the capture-0 contour 11.4 (8 by 7, round 0, 297 s), method a's tables 19.6, the libraries 24.8, the replays b, c and a 26.2, 28.6 and 30.7, the faults 36.8, ci-a, ci-b and ci-c 37.2 |
 | 2026-12-22 1adbf54 | `.ci/run` on a fresh clone with an empty HOME, the first with the 45 degree pair | `taskset -c 0,1`, with the study's table jobs held to the other six cores | stopped by make at 25 min | red: the bench test of method c in every side state still asked for five rays at one entry, where only the 45 degree ray is solved now (mended in dcc26a4). Both contours were done at 11.9 and 13.2 min, with the same tables, value for value, as the run above |
 | 2026-12-22 be0e9c2, sample | `make -j2` of dfxtp_1's two contours, then `make -j2 sample`, in a clone beside the study, for the committed method c sample | two make slots, beside the study's six | about 25 min | capture 1 on 8 by 8 points (unseen worst -4.42 and -2.02 ps), capture 0 on 8 by 7 (+4.90 and -4.54 ps), both in round 0 from the union of method b's grids; methods a and b gave their committed samples byte for byte. A first try of the two contours crashed at the end writing the JSON (a NumPy integer), mended before be0e9c2 |
