@@ -70,3 +70,19 @@ def test_a_failed_knee_ray_is_a_row_that_says_so(tmp_path):
     path.write_text(json.dumps(data))
     rows = summary.knee_rows(build)
     assert "knee not found: ray at 82.5 degrees: no bracket" in rows[0]
+
+
+def test_a_method_c_figure_over_side_states_has_no_single_setter(tmp_path):
+    folder = tmp_path / "results" / "c" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    figure = {"item": "SCE setup_rising rise_constraint", "grid": [12, 33], "states": [{}, {}, {}, {}],
+              "unseen_worst_ps": 4.39, "runs_per_entry": 72.5, "kit_median_pct": None}
+    results = {"cell": "sky130_fd_sc_hd__sdfxtp_2", "corner": "tt_025C_1v80", "method": "c",
+               "figures": [figure], "left_out": []}
+    (folder / "sky130_fd_sc_hd__sdfxtp_2.json").write_text(json.dumps(results))
+    contours = tmp_path / "tables" / "c" / "tt_025C_1v80" / "sky130_fd_sc_hd__sdfxtp_2"
+    contours.mkdir(parents=True)
+    (contours / "SCE.contour.rise.json").write_text(json.dumps({"simulations": 10, "cache_hits": 2}))
+    rows, simulations, hits = summary.table_rows(tmp_path)
+    assert rows == ["| sdfxtp_2 | tt_025C_1v80 | c | SCE setup_rising rise | 12x33 | 4 |  | +4.39 | 72.5 |  | written |"]
+    assert (simulations, hits) == (10, 2)
