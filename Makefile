@@ -26,7 +26,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study study-samples speed clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study cold study-samples speed clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -224,19 +224,24 @@ test: venv
 	$(MAKE) summary
 	$(MAKE) pending
 
-# the study at tt: every cell and method, outside CI
+# the study at tt: every cell and method, outside CI; `make cold` runs it for dfxtp_1 at
+# ss_n40C_1v60 with its own signoff configurations and record
 STUDY_METHODS ?= a b c
+STUDY_NAME ?= study
 study: venv
-	$(MAKE) -j$(JOBS) ordered CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)"
+	$(MAKE) -j$(JOBS) ordered CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" CORNERS="$(CORNERS)"
 	rm -f build/extracted.ok
 	$(MAKE) extracted CELLS="$(STUDY_CELLS)"
-	status=0; $(MAKE) replay-check CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" || status=1; \
+	status=0; $(MAKE) replay-check CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" CORNERS="$(CORNERS)" || status=1; \
 	for m in $(STUDY_METHODS); do \
-	  if [ $$m = c ]; then config="signoff/study-c.toml"; else config="signoff/study.toml -D method=$$m"; fi; \
-	  signoff run $$config > build/signoff-study-$$m.txt 2>&1 || status=1; \
-	  tail -n 30 build/signoff-study-$$m.txt; \
+	  if [ $$m = c ]; then config="signoff/$(STUDY_NAME)-c.toml"; else config="signoff/$(STUDY_NAME).toml -D method=$$m"; fi; \
+	  signoff run $$config > build/signoff-$(STUDY_NAME)-$$m.txt 2>&1 || status=1; \
+	  tail -n 30 build/signoff-$(STUDY_NAME)-$$m.txt; \
 	done; \
-	$(PYTHON) -m ulholdcontour.summary build reports/study.md reports/study.json; exit $$status
+	$(PYTHON) -m ulholdcontour.summary build reports/$(STUDY_NAME).md reports/$(STUDY_NAME).json; exit $$status
+
+cold: venv
+	$(MAKE) study STUDY_NAME=cold STUDY_CELLS=sky130_fd_sc_hd__dfxtp_1 CORNERS=ss_n40C_1v60
 
 # the study's merged libraries as committed samples, each headed by the run that made it
 # (STUDY_RUN, say "2026-12-21 at 3477be0"); signoff's rebuilt check does not read them
@@ -245,7 +250,7 @@ study-samples:
 	for m in $(STUDY_METHODS); do for k in $(CORNERS); do \
 	  [ -s build/lib/$$m/$$k.lib ] || { echo "study-samples: no build/lib/$$m/$$k.lib"; exit 1; }; \
 	  mkdir -p lib/samples/study/$$m; \
-	  { echo "/* The study run (make study) of $(STUDY_RUN), copied by make study-samples. */"; \
+	  { echo "/* The study run (make $(STUDY_NAME)) of $(STUDY_RUN), copied by make study-samples. */"; \
 	    cat build/lib/$$m/$$k.lib; } > lib/samples/study/$$m/$$k.lib; done; done
 
 # the speed list from an empty cache of its own, in both prior-state modes

@@ -182,3 +182,29 @@ def test_refusal_loads_no_simulator(tmp_path, corner, data, says, absent):
     assert code == "2" and says in run.stderr, run.stderr
     packages = {name.split(".")[0] for name in modules}
     assert not absent & (packages | set(modules))
+
+
+def partial_pdk(tmp_path, leave_out):
+    """A PDK folder that links the machine's kit Liberty files except one."""
+    real = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder = tmp_path / "pdk" / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder.mkdir(parents=True)
+    for path in real.glob("*.lib"):
+        if path.name != leave_out:
+            (folder / path.name).symlink_to(path)
+    return tmp_path / "pdk"
+
+
+@pytest.mark.parametrize("corner", ["ss_n40C_1v60", "tt_025C_1v80", "ss_125C_1v60"])
+def test_missing_kit_library_fails_before_any_run(tmp_path, corner):
+    pdk = partial_pdk(tmp_path, "sky130_fd_sc_hd__ss_n40C_1v60.lib")
+    env = dict(os.environ, ULHC_BUILD=str(tmp_path / "build"), PDK_ROOT=str(pdk))
+    run = subprocess.run(
+        [sys.executable, "-m", "ulholdcontour.cli", "table", "--cell", "sky130_fd_sc_hd__dfxtp_1",
+         "--corner", corner, "--method", "a", "--pin", "D", "--kind", "setup", "--edge", "rise",
+         "--out", str(tmp_path / "build" / "table.json")],
+        cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 2
+    assert "corner ss_n40C_1v60: kit library" in run.stderr
+    assert "sky130_fd_sc_hd__ss_n40C_1v60.lib is missing" in run.stderr
+    assert not (tmp_path / "build").exists()

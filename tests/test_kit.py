@@ -106,6 +106,43 @@ def test_kit_corners_agree():
     kit.check_agree(kit.load_corner(name).header for name in ("tt_025C_1v80", "ss_n40C_1v60", "ff_125C_1v95"))
 
 
+def small_kit(tmp_path, monkeypatch, edit_cold=lambda text: text, cold=True):
+    """A PDK folder with two kit corners made from the small header, and its corners file."""
+    folder = tmp_path / "sky130A" / "libs.ref" / "smallkit" / "lib"
+    folder.mkdir(parents=True)
+    (folder / "small_typical.lib").write_text(SMALL_HEADER.read_text())
+    if cold:
+        (folder / "small_cold.lib").write_text(edit_cold(SMALL_HEADER.read_text()))
+    corners = tmp_path / "corners.toml"
+    corners.write_text('[typical]\nmodels = "tt"\nkit_lib = "small_typical.lib"\n'
+                       '[cold]\nmodels = "ss"\nkit_lib = "small_cold.lib"\n'
+                       '[hot]\nmodels = "ss"\nranges_from = "cold"\nvoltage = 1.6\n'
+                       'temperature = 125.0\nprocess = 1.0\n')
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return corners
+
+
+def test_small_kit_corners_read(tmp_path, monkeypatch):
+    corners = small_kit(tmp_path, monkeypatch)
+    hot = kit.load_corner("hot", config=corners, library="smallkit")
+    assert hot.header.operating_conditions == kit.OperatingConditions("hot", 1.0, 1.6, 125.0)
+    assert hot.kit_path.name == "small_cold.lib"
+
+
+@pytest.mark.parametrize("name", ["typical", "cold", "hot"])
+def test_missing_kit_library_of_any_corner_fails(tmp_path, monkeypatch, name):
+    corners = small_kit(tmp_path, monkeypatch, cold=False)
+    with pytest.raises(kit.KitError, match=r"corner cold: kit library .*small_cold\.lib is missing"):
+        kit.load_corner(name, config=corners, library="smallkit")
+
+
+def test_corner_whose_header_disagrees_with_another_fails(tmp_path, monkeypatch):
+    corners = small_kit(tmp_path, monkeypatch, lambda text: text.replace(
+        "input_threshold_pct_fall : 50.000000000", "input_threshold_pct_fall : 40.000000000"))
+    with pytest.raises(kit.KitError, match="input_threshold_pct_fall differs"):
+        kit.load_corner("typical", config=corners, library="smallkit")
+
+
 # Small headers
 
 

@@ -42,3 +42,37 @@ def test_unknown_prior_mode_is_refused():
     run = subprocess.run([sys.executable, "-m", "ulholdcontour.cli", "speed", "--prior", "nokit"],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 2 and "invalid choice" in run.stderr
+
+
+def corner_report(corner, items):
+    return {"corner": corner, "items": [{"transients": count, "seconds_per_transient": seconds,
+                                         "points_per_transient": points} for count, seconds, points in items]}
+
+
+def test_seconds_per_transient_weighs_each_item_by_its_transients():
+    # 10 runs at 0.2 s and 30 at 0.6 s: 20 s over 40 runs
+    report = corner_report("tt_025C_1v80", [(10, 0.2, 400), (30, 0.6, 500)])
+    assert speed.seconds_per_transient(report) == pytest.approx(0.5)
+
+
+def test_corners_are_compared_against_the_first():
+    typical = corner_report("tt_025C_1v80", [(10, 0.2, 400), (30, 0.6, 500)])
+    cold = corner_report("ss_n40C_1v60", [(20, 1.0, 700)])
+    lines = speed.compare([typical, cold]).splitlines()
+    assert lines[2] == "| tt_025C_1v80 | 40 | 475 | 0.500 | 1.00 |"
+    assert lines[3] == "| ss_n40C_1v60 | 20 | 700 | 1.000 | 2.00 |"
+    lines = speed.compare([cold, typical]).splitlines()
+    assert lines[3] == "| tt_025C_1v80 | 40 | 475 | 0.500 | 0.50 |"
+
+
+def test_a_list_with_no_transient_fails():
+    with pytest.raises(speed.SpeedError, match="no transient"):
+        speed.seconds_per_transient(corner_report("ss_n40C_1v60", [(0, None, None)]))
+
+
+def test_unknown_corner_is_refused_before_any_run(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "ulholdcontour.cli", "speed", "--corner", "nokit_corner",
+                          "--out", str(tmp_path / "speed")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 2 and "no corner nokit_corner" in run.stderr
+    assert not (tmp_path / "speed").exists()

@@ -455,6 +455,16 @@ def load_corner(name, config=CONFIG, library=LIBRARY):
     entry = corners[name]
     root = kit_root(library)
 
+    # every kit corner's units and thresholds must agree, so a 125 C corner can take them from one
+    try:
+        kit_paths = {corner: root / other["kit_lib"] for corner, other in corners.items() if "kit_lib" in other}
+    except TypeError as error:
+        raise KitError(f"{config}: a kit_lib is garbled: {error}") from None
+    for corner, path in kit_paths.items():
+        if not path.is_file():
+            raise KitError(f"{config}: corner {corner}: kit library {path} is missing")
+    check_agree(read_header(path) for path in kit_paths.values())
+
     try:
         if "kit_lib" in entry:
             path = root / entry["kit_lib"]

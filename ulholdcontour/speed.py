@@ -29,8 +29,8 @@ def speed_points(span, count):
     return [(data[0], clock[0]), (data[len(data) // 2], clock[len(clock) // 2]), (data[-1], clock[-1])]
 
 
-def bench_for(folder, prior):
-    view, corner = config.corner_view(CORNER)
+def bench_for(folder, prior, corner_name=CORNER):
+    view, corner = config.corner_view(corner_name)
     kit_cell = view.cell(CELL)
     if folder.exists():
         shutil.rmtree(folder)
@@ -72,8 +72,8 @@ class Meter:
                 "seconds_per_transient": self.seconds / self.transients if self.transients else None}
 
 
-def run_list(folder, prior):
-    kit_cell, bench, cload = bench_for(folder, prior)
+def run_list(folder, prior, corner_name=CORNER):
+    kit_cell, bench, cload = bench_for(folder, prior, corner_name)
     grids = config.config("grids")["constraint"]
     points = speed_points(kit_cell.constraint_ranges[PIN], grids["points"])
     storage = bench.storage
@@ -109,7 +109,7 @@ def run_list(folder, prior):
                       "clock_slew": clock_slew, "value": found.optimism, "runs": found.runs,
                       "limit_runs": found.limit_runs, "pair": list(found.pair), **meter.figures()})
 
-    return {"cell": CELL, "corner": CORNER, "prior": prior, "session_version": bench.session.version,
+    return {"cell": CELL, "corner": corner_name, "prior": prior, "session_version": bench.session.version,
             "load_seconds": load_seconds, "items": items, "ledger": dict(bench.ledger),
             "transients": bench.simulations, "cache_hits": bench.hits,
             "time_points": bench.time_points, "profile": profile(bench, kit_cell, state, cload, points[0])}
@@ -165,19 +165,55 @@ def render(report):
     return "\n".join(lines)
 
 
+def seconds_per_transient(report):
+    seconds = sum(item["seconds_per_transient"] * item["transients"] for item in report["items"]
+                  if item["transients"])
+    transients = sum(item["transients"] for item in report["items"])
+    if not transients:
+        raise SpeedError(f"the list at {report['corner']} ran no transient")
+    return seconds / transients
+
+
+def compare(reports):
+    """Seconds per transient of each corner's list against the first corner's."""
+    base = seconds_per_transient(reports[0])
+    lines = ["| corner | transients | time points per transient | seconds per transient | against "
+             f"{reports[0]['corner']} |", "|---|---|---|---|---|"]
+    for report in reports:
+        transients = sum(item["transients"] for item in report["items"])
+        points = sum(item["points_per_transient"] * item["transients"] for item in report["items"]
+                     if item["transients"])
+        own = seconds_per_transient(report)
+        lines.append(f"| {report['corner']} | {transients} | {points / transients:.0f} | {own:.3f} | "
+                     f"{own / base:.2f} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ulhc speed")
     parser.add_argument("--prior", choices=("state", "cycle"), default="state")
+    parser.add_argument("--corner", action="append", dest="corners",
+                        help="run the list at each corner named, one after the other (default tt_025C_1v80)")
     parser.add_argument("--out", default=str(config.BUILD / "speed"))
     args = parser.parse_args(argv)
+    corners = args.corners or [CORNER]
+    for name in corners:
+        if name not in config.config("corners"):
+            parser.exit(2, f"ulhc speed: no corner {name} in config/corners.toml\n")
     folder = Path(args.out)
-    try:
-        report = run_list(folder / args.prior, args.prior)
-    except (SpeedError, methods.EntryFailed, contour.ContourError) as error:
-        print(f"ulhc speed: {error}", file=sys.stderr)
-        return 2
-    (folder / args.prior / "report.json").write_text(json.dumps(report, indent=1) + "\n")
-    print(render(report))
+    reports = []
+    for name in corners:
+        place = folder / args.prior if name == CORNER and len(corners) == 1 else folder / name / args.prior
+        try:
+            report = run_list(place, args.prior, name)
+        except (SpeedError, methods.EntryFailed, contour.ContourError) as error:
+            print(f"ulhc speed: {name}: {error}", file=sys.stderr)
+            return 2
+        (place / "report.json").write_text(json.dumps(report, indent=1) + "\n")
+        print(render(report))
+        reports.append(report)
+    if len(reports) > 1:
+        print(compare(reports))
     return 0
 
 
