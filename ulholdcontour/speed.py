@@ -3,6 +3,7 @@
 import argparse
 import json
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -201,21 +202,35 @@ def main(argv=None):
         if name not in config.config("corners"):
             parser.exit(2, f"ulhc speed: no corner {name} in config/corners.toml\n")
     folder = Path(args.out)
+    if len(corners) == 1:
+        return run_one(folder / args.prior if corners[0] == CORNER else folder / corners[0] / args.prior,
+                       args.prior, corners[0])
+
+    # libngspice allows one session a process, so each corner's list runs in a process of its own
     reports = []
     for name in corners:
-        place = folder / args.prior if name == CORNER and len(corners) == 1 else folder / name / args.prior
-        try:
-            report = run_list(place, args.prior, name)
-        except (SpeedError, methods.EntryFailed, contour.ContourError) as error:
-            print(f"ulhc speed: {name}: {error}", file=sys.stderr)
+        place = folder / name / args.prior
+        run = subprocess.run([sys.executable, "-m", "ulholdcontour.speed", "--one", str(place), args.prior, name])
+        if run.returncode != 0:
+            print(f"ulhc speed: the list at {name} failed", file=sys.stderr)
             return 2
-        (place / "report.json").write_text(json.dumps(report, indent=1) + "\n")
-        print(render(report))
-        reports.append(report)
-    if len(reports) > 1:
-        print(compare(reports))
+        reports.append(json.loads((place / "report.json").read_text()))
+    print(compare(reports))
+    return 0
+
+
+def run_one(place, prior, name):
+    try:
+        report = run_list(place, prior, name)
+    except (SpeedError, methods.EntryFailed, contour.ContourError) as error:
+        print(f"ulhc speed: {name}: {error}", file=sys.stderr)
+        return 2
+    (place / "report.json").write_text(json.dumps(report, indent=1) + "\n")
+    print(render(report))
     return 0
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--one"]:
+        sys.exit(run_one(Path(sys.argv[2]), sys.argv[3], sys.argv[4]))
     sys.exit(main())
