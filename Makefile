@@ -74,9 +74,9 @@ endef
 $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
   $(foreach e,rise fall,$(eval $(call contour_rule,$(k),$(c),$(p),$(e)))))))
 
-constraint_files = $(if $(filter c,$(1)),\
+constraint_files = $(if $(filter reference,$(1)),,$(if $(filter c,$(1)),\
   $(foreach p,$(PINS_$(3)),$(foreach e,rise fall,build/tables/c/$(2)/$(3)/$(p).contour.$(e).json)),\
-  $(foreach p,$(PINS_$(3)),$(foreach t,$(TABLES),build/tables/$(1)/$(2)/$(3)/$(p).$(t).json)))
+  $(foreach p,$(PINS_$(3)),$(foreach t,$(TABLES),build/tables/$(1)/$(2)/$(3)/$(p).$(t).json))))
 
 # delay and slew tables of each arc, and pin capacitance
 define delay_rule
@@ -101,10 +101,21 @@ endef
 $(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(call cell_rule,$(m),$(k),$(c))))))
 
 define lib_rule
-build/lib/$(1)/$(2).lib: $(foreach c,$(CELLS),build/cells/$(1)/$(2)/$(c).lib)
+build/lib/$(1)/$(2).lib: $(foreach c,$(or $(3),$(CELLS)),build/cells/$(1)/$(2)/$(c).lib)
 	$$(PYTHON) -m ulholdcontour.liberty merge $$@ $$^
 endef
 $(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(eval $(call lib_rule,$(m),$(k)))))
+
+# The reference library of ff_n40C_1v95: dfxtp_1's delay, slew and capacitance with no
+# constraint arcs, for signoff's reference check alone. The kit's ff tables were not made with
+# the combined models, so the corner is measured but left out; this library is never a sample
+# and never part of a method's library.
+REFERENCE_CORNER := ff_n40C_1v95
+REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1
+$(foreach k,$(filter $(REFERENCE_CORNER),$(CORNERS)),$(foreach c,$(filter $(REFERENCE_CELLS),$(CELLS)),\
+  $(eval $(call cell_rule,reference,$(k),$(c)))))
+$(foreach k,$(filter $(REFERENCE_CORNER),$(CORNERS)),\
+  $(eval $(call lib_rule,reference,$(k),$(filter $(REFERENCE_CELLS),$(CELLS)))))
 
 LIBS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib))
 # method c waits for method b's tables and runs longest, so method b's tables are started first

@@ -23,7 +23,7 @@ PS = 1e-12
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
 METHODS = {"table": ("a", "b"), "entry": ("a", "b"), "probe": ("a", "b", "c"),
-           "reenter": ("a", "b"), "assemble": ("a", "b", "c")}
+           "reenter": ("a", "b"), "assemble": ("a", "b", "c", "reference")}
 
 
 class JobError(RuntimeError):
@@ -572,7 +572,10 @@ def assemble(args):
     clock = storage_of(view.cell(args.cell)).clock
     constraints, left_out, figures = {}, [], []
     kit_bound = config("grids")["constraint"]["kit_median_pct"]
-    for pin in settings["constrained"]:
+    # The reference library holds delay, slew and capacitance only, for signoff's
+    # reference check at a corner whose constraint tables are not built.
+    pins = [] if args.method == "reference" else settings["constrained"]
+    for pin in pins:
         for part in constraint_parts(base, args.method, args.corner, args.cell, pin):
                 timing_type, which = part["timing_type"], part["edge"]
                 name = f"{pin} {timing_type} {which}"
