@@ -26,7 +26,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study study-samples speed clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study study-samples speed ff-reference ff-models-probe clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -111,11 +111,11 @@ $(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(eval $(call lib_rule,$(m),$(k)))
 # the combined models, so the corner is measured but left out; this library is never a sample
 # and never part of a method's library.
 REFERENCE_CORNER := ff_n40C_1v95
-REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1
-$(foreach k,$(filter $(REFERENCE_CORNER),$(CORNERS)),$(foreach c,$(filter $(REFERENCE_CELLS),$(CELLS)),\
+REFERENCE_CELL := sky130_fd_sc_hd__dfxtp_1
+$(foreach k,$(filter $(REFERENCE_CORNER),$(CORNERS)),$(foreach c,$(filter $(REFERENCE_CELL),$(CELLS)),\
   $(eval $(call cell_rule,reference,$(k),$(c)))))
 $(foreach k,$(filter $(REFERENCE_CORNER),$(CORNERS)),\
-  $(eval $(call lib_rule,reference,$(k),$(filter $(REFERENCE_CELLS),$(CELLS)))))
+  $(eval $(call lib_rule,reference,$(k),$(filter $(REFERENCE_CELL),$(CELLS)))))
 
 LIBS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib))
 # method c waits for method b's tables and runs longest, so method b's tables are started first
@@ -178,10 +178,45 @@ samples: $(LIBS)
 summary:
 	$(PYTHON) -m ulholdcontour.summary build build/summary.md
 
+REFERENCE_RECORD := reports/$(REFERENCE_CORNER).reference.json
+
 pending:
 	@echo "signoff/pending, items not met or not built yet:"
 	@grep -v '^#' signoff/pending
-	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results reports/study.json
+	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results reports/study.json \
+	  --reference $(REFERENCE_RECORD)
+
+# ff_n40C_1v95 measured against the kit by signoff's reference check alone, and the record
+# that the pending guard reads. signoff exits 1 when the median misses, which is the
+# measurement and not a failed build, so only a missing report stops make.
+ff-reference: venv
+	$(MAKE) $(REFERENCE_RECORD) CORNERS=$(REFERENCE_CORNER) CELLS=$(REFERENCE_CELL)
+
+build/signoff/ff-reference/report.json: build/lib/reference/$(REFERENCE_CORNER).lib signoff/ff-reference.toml
+	mkdir -p build/signoff
+	printf '{"date": "%s", "revision": "%s"}\n' "$$(date -u +%F)" "$$(git describe --always --dirty)" \
+	  > build/signoff/ff-reference.run
+	signoff run signoff/ff-reference.toml --only reference > build/signoff-ff-reference.txt 2>&1; rc=$$?; \
+	  tail -n 5 build/signoff-ff-reference.txt; [ $$rc -le 1 ] && [ -s $@ ]
+
+$(REFERENCE_RECORD): build/signoff/ff-reference/report.json
+	$(PYTHON) -m ulholdcontour.reference record --report $< --run build/signoff/ff-reference.run \
+	  --corner $(REFERENCE_CORNER) --out $@
+
+# The model probe: the same delay tables with the older per-corner models of libs.tech/ngspice,
+# in a build folder of its own, and both model sets' median error against the kit. It writes
+# no library.
+PROBE_BUILD := build/probe/ngspice
+PROBE_TABLES := tables/delay/$(REFERENCE_CORNER)/$(REFERENCE_CELL).clock.json
+$(PROBE_BUILD)/$(PROBE_TABLES): netlists/$(REFERENCE_CELL).spice config/grids.toml config/cells.toml | venv
+	ULHC_BUILD=$(PROBE_BUILD) ULHC_MODELS=ngspice $(ULHC) delay --cell $(REFERENCE_CELL) \
+	  --corner $(REFERENCE_CORNER) --arc clock --out $@
+
+ff-models-probe: venv
+	$(MAKE) build/$(PROBE_TABLES) $(PROBE_BUILD)/$(PROBE_TABLES) CORNERS=$(REFERENCE_CORNER) CELLS=$(REFERENCE_CELL)
+	$(PYTHON) -m ulholdcontour.reference probe --corner $(REFERENCE_CORNER) --cell $(REFERENCE_CELL) \
+	  --tables combined=build/$(PROBE_TABLES) --tables ngspice=$(PROBE_BUILD)/$(PROBE_TABLES) \
+	  --out build/probe/$(REFERENCE_CORNER).models.json
 
 # pytest, one test file a job with its own temporary folder; a file's pools take their
 # slots from make like every other job's

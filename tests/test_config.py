@@ -47,3 +47,20 @@ def test_build_folder_follows_the_environment(tmp_path):
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     assert run.stdout.split() == [str(tmp_path / "elsewhere")] * 2
+
+
+def test_models_are_the_combined_ones_by_default(monkeypatch):
+    monkeypatch.delenv("ULHC_MODELS", raising=False)
+    assert config.models().parent.name == "combined"
+
+
+def test_older_models_need_a_build_folder_of_their_own(monkeypatch, tmp_path):
+    monkeypatch.setenv("ULHC_MODELS", "ngspice")
+    monkeypatch.setattr(config, "BUILD", ROOT / "build")
+    with pytest.raises(kit.KitError, match="ULHC_BUILD"):
+        config.models()
+    monkeypatch.setattr(config, "BUILD", tmp_path)
+    assert config.models().parent.name == "ngspice"
+    monkeypatch.setenv("ULHC_MODELS", "nokit")
+    with pytest.raises(kit.KitError):
+        config.models()

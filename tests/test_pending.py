@@ -128,3 +128,79 @@ def test_missing_or_garbled_study_record_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(pending.PendingError):
         pending.check(listing(tmp_path, "ulhc:method:c  x\n"), folder, path)
+
+
+FF_ROW = "ulhc:corner:ff_n40C_1v95"
+
+
+def reference_record(tmp_path, median=16.934810751563173, **changes):
+    path = tmp_path / "ff_n40C_1v95.reference.json"
+    found = {"corner": "ff_n40C_1v95", "check": "reference", "item": "ff_n40C_1v95/extracted",
+             "status": "pass" if median <= 10 else "fail", "verdict": "FAIL", "median_pct": median,
+             "bound_pct": 10.0, "date": "2026-12-22", "revision": "99d9b9b"}
+    found.update(changes)
+    path.write_text(json.dumps({key: value for key, value in found.items() if value is not None}))
+    return path
+
+
+def test_true_ff_row_passes(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"{FF_ROW}  left out: kit median 16.9% with the combined models\n")
+    assert pending.check(rows, folder, reference_path=reference_record(tmp_path)) == []
+
+
+def test_ff_row_without_the_median_fails(tmp_path):
+    folder = results(tmp_path, [])
+    for text in ("left out: kit median 17.3%", "left out: kit median 116.9%", "left out"):
+        rows = listing(tmp_path, f"{FF_ROW}  {text}\n")
+        problems = pending.check(rows, folder, reference_path=reference_record(tmp_path))
+        assert any("must give the kit median 16.9%" in problem for problem in problems)
+
+
+def test_ff_row_that_now_passes_fails(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"{FF_ROW}  left out: kit median 9.8%\n")
+    problems = pending.check(rows, folder, reference_path=reference_record(tmp_path, median=9.8))
+    assert any("must be built" in problem for problem in problems)
+
+
+def test_ff_miss_not_listed_fails(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, "ulhc:method:c  not built yet\n")
+    problems = pending.check(rows, folder, reference_path=reference_record(tmp_path))
+    assert any("not listed" in problem for problem in problems)
+
+
+def test_ff_row_without_a_record_fails(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"{FF_ROW}  left out: kit median 16.9%\n")
+    assert any("no reference record" in problem for problem in pending.check(rows, folder))
+    with pytest.raises(pending.PendingError):
+        pending.check(rows, folder, reference_path=tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("changes", [
+    {"median_pct": None}, {"median_pct": "16.9%"}, {"median_pct": float("nan")}, {"bound_pct": None},
+    {"corner": "nokit"}, {"date": None}, {"revision": ""}, {"status": "pass"}])
+def test_ff_record_without_figure_or_garbled_fails(tmp_path, changes):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"{FF_ROW}  left out: kit median 16.9%\n")
+    with pytest.raises(pending.PendingError):
+        pending.check(rows, folder, reference_path=reference_record(tmp_path, **changes))
+
+
+def test_ff_record_that_does_not_parse_fails(tmp_path):
+    folder = results(tmp_path, [])
+    path = tmp_path / "ff_n40C_1v95.reference.json"
+    path.write_text('{"corner": "ff_n40C_1v95", "median_pct": 16.9')
+    with pytest.raises(pending.PendingError):
+        pending.check(listing(tmp_path, f"{FF_ROW}  16.9%\n"), folder, reference_path=path)
+
+
+def test_main_takes_the_reference_record(tmp_path):
+    folder = results(tmp_path, [])
+    rows = str(listing(tmp_path, f"{FF_ROW}  left out: kit median 16.9%\n"))
+    record = str(reference_record(tmp_path))
+    assert pending.main([rows, str(folder), "--reference", record]) == 0
+    assert pending.main([rows, str(folder), "--reference", str(tmp_path / "none.json")]) == 1
+    assert pending.main([rows, str(folder), "--reference"]) == 2

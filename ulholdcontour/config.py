@@ -34,7 +34,15 @@ def models():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise kit.KitError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    # ULHC_MODELS=ngspice picks the older per-corner models for the model probe. Their runs
+    # must never reach a library, so they are refused in the product's build folder.
+    folder = os.environ.get("ULHC_MODELS", "combined")
+    if folder not in ("combined", "ngspice"):
+        raise kit.KitError(f"ULHC_MODELS={folder!r}: the models are combined or ngspice")
+    if folder != "combined" and BUILD.resolve() == (ROOT / "build").resolve():
+        raise kit.KitError(f"ULHC_MODELS={folder} needs a build folder of its own (ULHC_BUILD)")
+    path = Path(root) / "sky130A" / "libs.tech" / folder / "sky130.lib.spice"
     if not path.exists():
         raise kit.KitError(f"{path} is missing")
     return path

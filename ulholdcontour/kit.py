@@ -126,6 +126,15 @@ class ConstraintTable(NamedTuple):
     variables: tuple[str, ...]
 
 
+class DelayTable(NamedTuple):
+    related_pin: str
+    timing_type: str
+    name: str
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: np.ndarray
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -138,6 +147,9 @@ class Corner:
 
     def constraint_tables(self, cell, pin):
         return constraint_tables(self.kit_path, cell, pin)
+
+    def delay_tables(self, cell, pin):
+        return delay_tables(self.kit_path, cell, pin)
 
 
 def kit_root(library=LIBRARY):
@@ -441,6 +453,37 @@ def constraint_tables(path, cell_name, pin_name):
                 index_1, index_2 = (axes[variable] for variable in variables)
                 values = table.get_array("values").reshape(len(index_1), len(index_2)) * time
                 tables.append(ConstraintTable(kind, edge, index_1, index_2, values, variables))
+    return tables
+
+
+def delay_tables(path, cell_name, pin_name):
+    """Return the kit's delay and slew tables of one output pin, in seconds and farads.
+
+    index_1 is always the input transition and index_2 the load, whatever the
+    template's order. As with the constraint tables, they are for comparison only.
+    """
+    path = Path(path)
+    header = read_header(path)
+    time = header.units["time_unit"].scale
+    pin = _cell_group(path, cell_name).get_groups("pin", pin_name)
+    if not pin:
+        raise KitError(f"{path}: cell {cell_name} has no pin {pin_name}")
+
+    tables = []
+    for timing in pin[0].get_groups("timing"):
+        related = _string(timing.get("related_pin"))
+        kind = _string(timing.get("timing_type")) if "timing_type" in timing else "combinational"
+        for name in DELAY_TABLES:
+            for table in timing.get_groups(name):
+                axes = _axes(table, header, path)
+                variables = header.templates[_string(table.args[0])]
+                values = table.get_array("values").reshape(*(len(axes[v]) for v in variables)) * time
+                if variables == ("total_output_net_capacitance", "input_net_transition"):
+                    values = values.T
+                elif variables != ("input_net_transition", "total_output_net_capacitance"):
+                    raise KitError(f"{path}: {cell_name} {pin_name} {name} has axes {variables}")
+                tables.append(DelayTable(related, kind, name, axes["input_net_transition"],
+                                         axes["total_output_net_capacitance"], values))
     return tables
 
 

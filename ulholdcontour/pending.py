@@ -2,7 +2,8 @@
 
 Misses of items that this run builds are judged against this run. Misses of
 items that only the study builds (outside CI) are judged against the study's
-committed record, which `make study` writes.
+committed record, which `make study` writes. The ff_n40C_1v95 row is judged
+against the committed record of signoff's reference run (`make ff-reference`).
 """
 
 import json
@@ -10,9 +11,14 @@ import re
 import sys
 from pathlib import Path
 
+from . import reference
+
 GATES = re.compile(r"(unseen|kit[_-]?median|kitcompare|timed[_-]?path|:reference\b|:arcs\b)", re.I)
 MISS = "ulhc:miss:"
 FIGURE = re.compile(r"[-+]?\d+(\.\d+)?( ?%| ps)")
+REFERENCE_CORNER = "ff_n40C_1v95"
+REFERENCE_ROW = f"ulhc:corner:{REFERENCE_CORNER}"
+REFERENCE_RECORD = Path(__file__).resolve().parent.parent / "reports" / f"{REFERENCE_CORNER}.reference.json"
 
 
 class PendingError(RuntimeError):
@@ -76,7 +82,34 @@ def _judge(rows, key, reason, problems):
         problems.append(f"{key}: the row must give the measured error {figure.group(0)}")
 
 
-def check(pending_path, results_folder, study_path=None):
+def reference_record(path):
+    try:
+        return reference.read_record(path, REFERENCE_CORNER)
+    except reference.KitReferenceError as error:
+        raise PendingError(str(error)) from None
+
+
+def _judge_reference(rows, record_path, problems):
+    if record_path is None:
+        if REFERENCE_ROW in rows:
+            problems.append(f"{REFERENCE_ROW}: no reference record to judge the row by")
+        return
+    found = reference_record(record_path)
+    median = reference.printed(found["median_pct"])
+    run = f"signoff's reference run of {found['date']} at {found['revision']}"
+    passes = found["median_pct"] <= found["bound_pct"]
+    if REFERENCE_ROW not in rows:
+        if not passes:
+            problems.append(f"{REFERENCE_ROW}: the kit median {median} of {run} is over the "
+                            f"{found['bound_pct']:g}% bound but the corner is not listed")
+    elif passes:
+        problems.append(f"{REFERENCE_ROW}: the kit median {median} of {run} meets the "
+                        f"{found['bound_pct']:g}% bound, so the corner passes and must be built")
+    elif not re.search(rf"(?<![\d.]){re.escape(median)}", rows[REFERENCE_ROW]):
+        problems.append(f"{REFERENCE_ROW}: the row must give the kit median {median} of {run}")
+
+
+def check(pending_path, results_folder, study_path=None, reference_path=None):
     """Returns a list of problems; empty when the list is true."""
     rows = read_rows(pending_path)
     found, built = misses(results_folder)
@@ -101,17 +134,26 @@ def check(pending_path, results_folder, study_path=None):
                 problems.append(f"{key}: listed as a miss but it passed in the study run")
         else:
             problems.append(f"{key}: built neither in this run nor in the study, so it can't be judged")
+    _judge_reference(rows, reference_path, problems)
     return problems
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (2, 3):
-        print("usage: python -m ulholdcontour.pending PENDING RESULTS_FOLDER [STUDY_RECORD]",
-              file=sys.stderr)
+    argv = list(sys.argv[1:] if argv is None else argv)
+    record, given = None, "--reference" in argv
+    if given:
+        at = argv.index("--reference")
+        record = argv[at + 1] if at + 1 < len(argv) else ""
+        del argv[at:at + 2]
+    if len(argv) not in (2, 3) or (given and not record):
+        print("usage: python -m ulholdcontour.pending PENDING RESULTS_FOLDER [STUDY_RECORD] "
+              "[--reference RECORD]", file=sys.stderr)
         return 2
     try:
-        problems = check(*argv)
+        # Without --reference the committed record is read wherever the row stands.
+        if record is None and REFERENCE_ROW in read_rows(argv[0]):
+            record = REFERENCE_RECORD
+        problems = check(*argv, reference_path=record)
     except (PendingError, OSError, ValueError, KeyError) as error:
         print(f"pending guard: {error}", file=sys.stderr)
         return 1
