@@ -159,7 +159,8 @@ def main(argv=None):
         return 1
     for problem in problems:
         print(f"pending guard: {problem}")
-    print("pending guard: " + ("FAIL" if problems else "the list is true of this run and the study record"))
+    judged = "this run, the study record and the ff reference record" if record else "this run and the study record"
+    print("pending guard: " + ("FAIL" if problems else f"the list is true of {judged}"))
     return 1 if problems else 0
 
 

@@ -1,4 +1,4 @@
-"""The kit reference of a corner that is measured but left out: signoff's record, and the model probe."""
+"""Signoff's reference record of a corner that is left out, and the model probe against the kit's delay tables."""
 
 import argparse
 import json
@@ -94,7 +94,7 @@ def read_record(path, corner):
             raise KitReferenceError(f"reference record {path} has no {key}")
     if found["status"] != ("pass" if median <= bound else "fail"):
         raise KitReferenceError(f"reference record {path}: status {found['status']} disagrees with "
-                             f"the median {median} against {bound}")
+                                f"the median {median} against {bound}")
     return found
 
 
@@ -111,7 +111,7 @@ def matching(kit_tables, group, name):
              and table.related_pin == group["related_pin"] and table.timing_type == group["timing_type"]]
     if len(found) != 1:
         raise KitReferenceError(f"the kit has {len(found)} {name} tables of {group['related_pin']} "
-                             f"{group['timing_type']}")
+                                f"{group['timing_type']}")
     return found[0]
 
 
@@ -145,12 +145,13 @@ def errors(group, kit_tables, at="kit"):
         kit_table = matching(kit_tables, group, name)
         ours = Table(group["index_1"], group["index_2"], group[name])
         theirs = Table(kit_table.index_1, kit_table.index_2, kit_table.values)
-        reading, read = (ours, theirs) if at == "kit" else (theirs, ours)
+        interpolated, sampled = (ours, theirs) if at == "kit" else (theirs, ours)
         scores = []
-        for row, slew in enumerate(read.index_1):
-            for column, load in enumerate(read.index_2):
-                value = reading.lookup(onto(reading.index_1, slew), onto(reading.index_2, load))
-                own, kit_value = (value, read.values[row, column]) if at == "kit" else (read.values[row, column], value)
+        for row, slew in enumerate(sampled.index_1):
+            for column, load in enumerate(sampled.index_2):
+                value = interpolated.lookup(onto(interpolated.index_1, slew), onto(interpolated.index_2, load))
+                point = sampled.values[row, column]
+                own, kit_value = (value, point) if at == "kit" else (point, value)
                 if kit_value == 0:
                     raise KitReferenceError(f"the kit's {name} is zero at ({slew:.6g}, {load:.6g})")
                 scores.append(abs(own - kit_value) / abs(kit_value) * 100)
