@@ -26,7 +26,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study study-samples speed clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study study-samples speed kit-capture clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -252,6 +252,14 @@ study-samples:
 speed: venv
 	$(ULHC) speed --prior state
 	$(ULHC) speed --prior cycle
+
+# dfxtp_1 at the kit's own constraint values, one run an entry by method a's criterion; a study
+# figure that no check reads, run in one session at a time
+CAPTURE_CELL ?= sky130_fd_sc_hd__dfxtp_1
+CAPTURE_CORNERS ?= tt_025C_1v80 ss_n40C_1v60
+kit-capture: venv
+	$(PYTHON) -m ulholdcontour.kitcapture --cell $(CAPTURE_CELL) $(foreach k,$(CAPTURE_CORNERS),--corner $(k)) \
+	  --out build/kit_capture.json --report reports/kit_capture.md
 
 clean:
 	rm -rf build

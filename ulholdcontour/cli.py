@@ -30,8 +30,8 @@ class JobError(RuntimeError):
     pass
 
 
-def _bench(kind, cell, corner_name, job, **extra):
-    view, corner = corner_view(corner_name)
+def _bench(kind, cell, corner_name, job, library=kit.LIBRARY, **extra):
+    view, corner = corner_view(corner_name, library)
     kit_cell = view.cell(cell)
     source = netlist(cell, NETLISTS)
     cache = Cache(BUILD / "cache" / cell / corner_name, job)

@@ -40,8 +40,8 @@ def models():
     return path
 
 
-def corner_view(name):
-    view = kit.load_corner(name)
+def corner_view(name, library=kit.LIBRARY):
+    view = kit.load_corner(name, library=library)
     header = view.header
     t = header.thresholds
     thresholds = waveform.Thresholds(

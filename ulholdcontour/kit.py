@@ -439,7 +439,11 @@ def constraint_tables(path, cell_name, pin_name):
                 axes = _axes(table, header, path)
                 variables = header.templates[_string(table.args[0])]
                 index_1, index_2 = (axes[variable] for variable in variables)
-                values = table.get_array("values").reshape(len(index_1), len(index_2)) * time
+                try:
+                    values = table.get_array("values").reshape(len(index_1), len(index_2)) * time
+                except (KeyError, ValueError, TypeError) as error:
+                    raise KitError(f"{path}: {cell_name} {pin_name} {kind} {edge}_constraint "
+                                   f"values cannot be read: {error}") from None
                 tables.append(ConstraintTable(kind, edge, index_1, index_2, values, variables))
     return tables
 

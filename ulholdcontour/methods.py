@@ -118,6 +118,11 @@ class TableJob:
         except BenchError as error:
             raise EntryFailed(str(error)) from error
 
+    def trial(self, data_slew, clock_slew, value, far, layout):
+        """One run with the constrained edge at value and the other one at the far value."""
+        setup, hold = (value, far) if self.setup else (far, value)
+        return self.run(data_slew, clock_slew, setup, hold, layout)
+
     def judge(self, outcome, reference):
         """(passes, signed distance from the limit) for this method."""
         if not outcome.run_ok:
@@ -155,9 +160,7 @@ class TableJob:
         runs_before = self.bench.simulations + self.bench.hits
 
         def probe(offset):
-            setup, hold = (offset, far) if self.setup else (far, offset)
-            outcome = self.run(data_slew, clock_slew, setup, hold, layout)
-            return self.judge(outcome, reference)
+            return self.judge(self.trial(data_slew, clock_slew, offset, far, layout), reference)
 
         if guess is None:
             guess, kind = 0.0, None
