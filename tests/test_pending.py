@@ -120,6 +120,44 @@ def test_this_run_outranks_the_study_for_what_it_builds(tmp_path):
     assert any("passed in this run" in problem for problem in pending.check(rows, folder, record))
 
 
+COLD_KEY = f"ulhc:miss:{CELL}/ss_n40C_1v60/b/D.hold_rising.rise_constraint"
+
+
+def cold(tmp_path, misses):
+    path = tmp_path / "cold.json"
+    path.write_text(json.dumps({"built": [f"b/ss_n40C_1v60/{CELL}"], "misses": misses}))
+    return path
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_misses_of_two_study_records_are_each_judged(tmp_path, order):
+    folder = results(tmp_path, [])
+    records = [study(tmp_path, {STUDY_KEY: "kit median error 24.0% over the 10% bound"}),
+               cold(tmp_path, {COLD_KEY: "unseen-point error +18.79 ps over the 5 ps bound"})]
+    records = records[::-1] if order else records
+    both = listing(tmp_path, f"{STUDY_KEY}  24.0%\n{COLD_KEY}  +18.79 ps\n")
+    assert pending.check(both, folder, records) == []
+    only_tt = listing(tmp_path, f"{STUDY_KEY}  24.0%\n")
+    assert any(COLD_KEY in problem and "not listed" in problem for problem in pending.check(only_tt, folder, records))
+
+
+def test_row_of_a_second_record_that_passed_fails(tmp_path):
+    folder = results(tmp_path, [])
+    records = [study(tmp_path, {}), cold(tmp_path, {})]
+    rows = listing(tmp_path, f"{COLD_KEY}  +18.79 ps\n")
+    assert any("passed in the study" in problem for problem in pending.check(rows, folder, records))
+
+
+def test_main_reads_every_study_record(tmp_path):
+    folder = results(tmp_path, [])
+    tt = study(tmp_path, {})
+    other = cold(tmp_path, {COLD_KEY: "unseen-point error +18.79 ps over the 5 ps bound"})
+    rows = listing(tmp_path, f"{COLD_KEY}  +18.79 ps\n")
+    assert pending.main([str(rows), str(folder), str(tt), str(other)]) == 0
+    assert pending.main([str(rows), str(folder), str(tt)]) == 1
+    assert pending.main([str(rows), str(folder), str(tt), str(tmp_path / "nokit.json")]) == 1
+
+
 @pytest.mark.parametrize("text", [None, "{", '{"built": []}', '{"built": ["x"], "misses": {"k": 3}}'])
 def test_missing_or_garbled_study_record_fails(tmp_path, text):
     folder = results(tmp_path, [])

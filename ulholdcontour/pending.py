@@ -1,9 +1,10 @@
 """Guard over signoff/pending: every miss listed, no gate waived, no stale row.
 
 Misses of items that this run builds are judged against this run. Misses of
-items that only the study builds (outside CI) are judged against the study's
-committed record, which `make study` writes. The ff_n40C_1v95 row is judged
-against the committed record of signoff's reference run (`make ff-reference`).
+items that only the study runs build (outside CI) are judged against their
+committed records, which `make study` and `make cold` write. The ff_n40C_1v95
+row is judged against the committed record of signoff's reference run
+(`make ff-reference`).
 """
 
 import json
@@ -113,7 +114,11 @@ def check(pending_path, results_folder, study_path=None, reference_path=None):
     """Returns a list of problems; empty when the list is true."""
     rows = read_rows(pending_path)
     found, built = misses(results_folder)
-    study_found, study_built = study_record(study_path) if study_path else ({}, set())
+    study_found, study_built = {}, set()
+    for path in [study_path] if isinstance(study_path, (str, Path)) else study_path or []:
+        more_found, more_built = study_record(path)
+        study_found.update(more_found)
+        study_built |= more_built
     problems = []
     for key in rows:
         if GATES.search(key) and not key.startswith(MISS):
@@ -145,21 +150,21 @@ def main(argv=None):
         at = argv.index("--reference")
         record = argv[at + 1] if at + 1 < len(argv) else ""
         del argv[at:at + 2]
-    if len(argv) not in (2, 3) or (given and not record):
-        print("usage: python -m ulholdcontour.pending PENDING RESULTS_FOLDER [STUDY_RECORD] "
+    if len(argv) < 2 or (given and not record):
+        print("usage: python -m ulholdcontour.pending PENDING RESULTS_FOLDER [STUDY_RECORD ...] "
               "[--reference RECORD]", file=sys.stderr)
         return 2
     try:
         # Without --reference the committed record is read wherever the row stands.
         if record is None and REFERENCE_ROW in read_rows(argv[0]):
             record = REFERENCE_RECORD
-        problems = check(*argv, reference_path=record)
+        problems = check(argv[0], argv[1], argv[2:], reference_path=record)
     except (PendingError, OSError, ValueError, KeyError) as error:
         print(f"pending guard: {error}", file=sys.stderr)
         return 1
     for problem in problems:
         print(f"pending guard: {problem}")
-    judged = "this run, the study record and the ff reference record" if record else "this run and the study record"
+    judged = "this run, the study records and the ff reference record" if record else "this run and the study records"
     print("pending guard: " + ("FAIL" if problems else f"the list is true of {judged}"))
     return 1 if problems else 0
 
