@@ -499,3 +499,19 @@ def test_pair_whose_partner_is_missing_fails(tmp_path):
     contour_file(contours, index_2=[1e-11], setup_values=[[60e-12]], hold_values=[[-20e-12]])
     with pytest.raises(ReplayError, match="no value at"):
         plan_c(tmp_path, contours)
+
+
+def test_q_is_read_a_window_after_the_clock_or_the_nearer_data_edge():
+    _, corner = corner_view("ss_n40C_1v60")
+    edges = replay.Edges(corner.thresholds)
+    data_slew, clock_slew, t_c = 5e-9, 3.03e-9, 20e-9
+    ramp = 5e-9 / 0.6
+    far = edges.far(data_slew, clock_slew)
+    assert edges.ramp(data_slew, True) == pytest.approx(ramp)
+    # setup runs: the hold edge at the far value can't move Q
+    assert replay.read_after(edges, t_c, far, far, data_slew) == t_c
+    assert replay.read_after(edges, t_c, far + 1e-12, far, data_slew) == t_c
+    # hold runs and contour points: after the data's last edge has ended
+    assert replay.read_after(edges, t_c, far - 1e-12, far, data_slew) == pytest.approx(t_c + far - 1e-12 + ramp)
+    assert replay.read_after(edges, t_c, -1.947e-9, far, data_slew) == pytest.approx(t_c + ramp)
+    assert replay.read_after(edges, t_c, 0.3e-9, far, data_slew) == pytest.approx(t_c + 0.3e-9 + ramp)

@@ -464,6 +464,19 @@ def generous_window(edges, data_slew, clock_slew):
     return max(LEAST_WINDOW, 4 * guess)
 
 
+def read_after(edges, t_c, hold, far, data_slew):
+    """Start of the window after which Q is read: the clock edge, or the end of the data's
+    last edge where that edge comes nearer than the far value.
+
+    A data edge at the far value or beyond can't move Q, so it doesn't push the reading out.
+    Near method a's limit at ss_n40C_1v60 with 5 ns slews, Q was still resolving 2 to 9 ns
+    after the clock, so the reading must come exactly where the method reads it.
+    """
+    if hold >= far:
+        return t_c
+    return t_c + max(hold, 0.0) + edges.ramp(data_slew, True)
+
+
 def build_deck(deck, edges, entries):
     """Runs of a deck: per entry the far reference, then each point beyond and short.
 
@@ -482,7 +495,7 @@ def build_deck(deck, edges, entries):
             t_c = edge_time(times, test, setup)
             origin = t_c - setup if test.reference == "data" else t_c
             sources = stimulus(edges, cell, test, times, data_slew, clock_slew, setup, hold)
-            item = Run(name, role, number, setup, hold, t_c, origin, max(t_c, t_c + hold),
+            item = Run(name, role, number, setup, hold, t_c, origin, read_after(edges, t_c, hold, far, data_slew),
                        parameters(sources), window, mode=times.mode, ready=times.ready)
             deck.runs.append(item)
             return item
