@@ -208,3 +208,34 @@ def test_missing_kit_library_fails_before_any_run(tmp_path, corner):
     assert "corner ss_n40C_1v60: kit library" in run.stderr
     assert "sky130_fd_sc_hd__ss_n40C_1v60.lib is missing" in run.stderr
     assert not (tmp_path / "build").exists()
+
+
+def test_assemble_gives_the_kit_median_of_a_table_that_misses_the_unseen_bound(tmp_path):
+    build = tmp_path / "build"
+    tables = build / "tables"
+    (tables / "delay" / "tt_025C_1v80").mkdir(parents=True)
+    (tables / "delay" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.clock.json").write_text('{"delay": []}')
+    (tables / "capacitance" / "tt_025C_1v80").mkdir(parents=True)
+    (tables / "capacitance" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json").write_text('{"capacitance": {}}')
+    folder = tables / "b" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1"
+    folder.mkdir(parents=True)
+    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        for edge in ("rise", "fall"):
+            unseen = {"passed": kind != "hold", "worst_error": 6.2e-12 if kind == "hold" else 1e-12,
+                      "limit": 5e-12}
+            part = {"timing_type": timing_type, "edge": f"{edge}_constraint", "labels": [""],
+                    "index_1": [1e-11, 1.6e-9], "index_2": [1e-11, 1.6e-9],
+                    "values": [[5e-11, 1e-10], [1e-10, 2e-10]], "unseen": unseen, "runs_per_entry": 4.0}
+            (folder / f"D.{kind}.{edge}.json").write_text(json.dumps(part))
+    out = build / "results.json"
+    run = subprocess.run(
+        [sys.executable, "-m", "ulholdcontour.cli", "assemble", "--cell", "sky130_fd_sc_hd__dfxtp_1",
+         "--corner", "tt_025C_1v80", "--method", "b", "--out", str(out)],
+        cwd=ROOT, env=dict(os.environ, ULHC_BUILD=str(build)), capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    results = json.loads(out.read_text())
+    figures = {figure["item"]: figure for figure in results["figures"]}
+    reasons = {item["item"]: item["reason"] for item in results["left_out"]}
+    assert all(isinstance(figure["kit_median_pct"], float) for figure in figures.values())
+    assert reasons["D hold_rising rise_constraint"] == "unseen-point error +6.20 ps over the 5 ps bound"
+    assert "kit median" in reasons["D setup_rising rise_constraint"]

@@ -590,14 +590,16 @@ def assemble(args):
                 if "worst_pair" in part:
                     figure["worst_pair"] = part["worst_pair"]
                 figures.append(figure)
+                table = Table(part["index_1"], part["index_2"], part["values"])
+                verdict = None
+                if "kit_lib" in config("corners")[args.corner]:
+                    verdict = kit_median(view, args.cell, pin, timing_type, which, table, kit_bound)
+                    figure["kit_median_pct"] = verdict.median
                 if not part["unseen"]["passed"]:
                     left_out.append({"item": name, "reason": f"unseen-point error {figure['unseen_worst_ps']:+.2f} ps "
                                      f"over the {part['unseen']['limit'] / PS:.0f} ps bound"})
                     continue
-                table = Table(part["index_1"], part["index_2"], part["values"])
-                if "kit_lib" in config("corners")[args.corner]:
-                    verdict = kit_median(view, args.cell, pin, timing_type, which, table, kit_bound)
-                    figure["kit_median_pct"] = verdict.median
+                if verdict is not None:
                     # only method b shares the kit's definition, so only it is held to the kit
                     if args.method == "b" and not verdict.passed:
                         left_out.append({"item": name, "reason": f"kit median error {verdict.median:.1f}% "
