@@ -86,3 +86,12 @@ def test_a_method_c_figure_over_side_states_has_no_single_setter(tmp_path):
     rows, simulations, hits = summary.table_rows(tmp_path)
     assert rows == ["| sdfxtp_2 | tt_025C_1v80 | c | SCE setup_rising rise | 12x33 | 4 |  | +4.39 | 72.5 |  | written |"]
     assert (simulations, hits) == (10, 2)
+
+
+def test_a_replay_that_failed_is_a_row_that_says_why(tmp_path):
+    folder = tmp_path / "replay" / "b" / "ss_n40C_1v60"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"failed": ["no constraint value to replay"]}))
+    assert summary.replay_rows(tmp_path) == ["| | ss_n40C_1v60 | b | failed: no constraint value to replay | | | | | |"]
+    (folder / "report.json").write_text("{}")
+    assert "failed: no tables in the report" in summary.replay_rows(tmp_path)[0]

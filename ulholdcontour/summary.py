@@ -134,6 +134,11 @@ def replay_rows(build):
     rows = []
     for path in sorted(build.glob("replay/*/*/report.json")):
         report = json.loads(path.read_text())
+        if "tables" not in report:
+            method, corner = path.parent.parent.name, path.parent.name
+            reasons = "; ".join(report.get("failed") or ["no tables in the report"])
+            rows.append(f"| | {corner} | {method} | failed: {reasons} | | | | | |")
+            continue
         for table in report["tables"]:
             rows.append(f"| {table['cell'].split('__')[-1]} | {report['corner']} | {report['method']} "
                         f"| {table['table']} | {len(table['states'])} | {table['points']} | {table['passed']} "
