@@ -183,7 +183,7 @@ REFERENCE_RECORD := reports/$(REFERENCE_CORNER).reference.json
 pending:
 	@echo "signoff/pending, items not met or not built yet:"
 	@grep -v '^#' signoff/pending
-	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results reports/study.json \
+	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results reports/study.json reports/cold.json \
 	  --reference $(REFERENCE_RECORD)
 
 # ff_n40C_1v95 measured against the kit by signoff's reference check alone, and the record

@@ -261,7 +261,13 @@ run. Each table job also writes its transients by purpose and round into its JSO
 process, from its own deck template (`decks/replay.sp`) and its own stimulus and measurement code,
 on the netlist that signoff extracts afresh (`build/extracted`). It reads the values back from the
 Liberty file. Each grid value must meet its method's criterion 1 ps beyond the value and miss it
-1 ps short of it. Method c's written pair is replayed along its 45 degree ray, once, from the library's
+1 ps short of it. Q is read where the characteriser reads it, a window of max(2 ns, 4 times the
+reference delay) after the clock edge, or after the end of the data's last edge where that edge
+comes nearer than the far value. Until 8c8eccd the replay read Q a far hold after the clock on
+setup runs and without the data ramp on hold runs. At tt that made no difference, but at
+ss_n40C_1v60 with 5 ns slews Q was still resolving 2 to 9 ns after the clock near method a's
+limit, and 164 of 332 points of method a missed (replay of 2026-12-22 in `reports/runs.md`).
+Method c's written pair is replayed along its 45 degree ray, once, from the library's
 values, and each contour point of a plotted entry along its own ray. For a pin with side states a value must pass in every state 1 ps beyond and
 fail in at least one state 1 ps short. Values between grid points are judged by the unseen-point
 gate alone. A deck that can't run, or whose output lacks a point, fails the replay.
