@@ -12,9 +12,10 @@ compare three definitions on one cell set and show what each costs in slack at -
 | c | as b, with setup and hold applied together; the Liberty pair is the contour's 45 degree point from method b's pair | the root along the 45 degree ray from method b's pair, started from the neighbouring entries' roots |
 
 Methods a, b and c are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
-sdfxtp_2, edfxtp_1 and dlxtp_1. CI characterises dfxtp_1 afresh by all three on every landing,
-replays every written value in plain ngspice and runs the planted faults. The other four cells
-are characterised in the study run (`make study`) outside CI. Every required part that is not
+sdfxtp_2, edfxtp_1 and dlxtp_1, and for dfxtp_1 at the cold corner ss_n40C_1v60. CI characterises
+dfxtp_1 at tt afresh by all three on every landing, replays every written value in plain ngspice
+and runs the planted faults. The other four cells are characterised in the study run
+(`make study`), and the cold corner in `make cold`, both outside CI. Every required part that is not
 built yet, and every measured miss, stands on `signoff/pending`.
 
 ## Set-up
@@ -94,11 +95,16 @@ that moved last, so that two runs can close a good bracket.
 | `signoff/ci.toml`, `signoff/ci-c.toml` | the sign-off configurations of the CI sample, methods a and b, and method c with `differs` for setup and hold |
 | `signoff/faults.toml`, `tests/faults/` | the planted faults and their patches |
 | `signoff/study.toml`, `signoff/study-c.toml` | the same for the study run |
+| `signoff/cold.toml`, `signoff/cold-c.toml` | the same for dfxtp_1 at ss_n40C_1v60 (`make cold`) |
+| `signoff/ff-reference.toml` | dfxtp_1's delay, slew and capacitance at ff_n40C_1v95, for signoff's reference check alone (`make ff-reference`) |
 | `signoff/pending` | every item not met or not built yet, with its reason |
 
 Slews, delay thresholds, units and operating conditions come from the kit's Liberty header of the
 corner. The reader fails on a missing or garbled attribute and never falls back to a typed-in
-value. Each edge is a straight ramp over the full swing, lasting the transition divided by the
+value. Every kit corner of `config/corners.toml` must have its Liberty file, and their headers
+must agree on units and thresholds, so a corner is refused before any run when one file is missing
+or disagrees. The 125 C corners take their units, thresholds and index ranges from the same
+process at -40 C. Each edge is a straight ramp over the full swing, lasting the transition divided by the
 span between the slew thresholds (20% and 80%), with its mid point at the stated time. Where the
 two ramps of a short data pulse overlap, the pulse follows the lower of them (the upper for a low
 pulse).
@@ -253,7 +259,8 @@ points and seconds per transient of each item, the transients by purpose (prior 
 self-check, search), and how one run's time points split between the prior state, the lead-in,
 the measured edge and the window after it. The counts are exact. The seconds depend on what else
 the machine is doing, so a change in them is quoted only as a ratio of two lists measured in one
-run. Each table job also writes its transients by purpose and round into its JSON file.
+run. `--corner` may be given more than once, and the list then runs at each corner in turn, each
+in a process of its own, and ends with seconds per transient against the first corner. Each table job also writes its transients by purpose and round into its JSON file.
 
 ## Replay
 
@@ -359,3 +366,51 @@ own entries counted in. Those searches are most of the cost where the two method
 pair were refined apart and the pin has side states (sdfxtp_2 SCE, four states, 51.4 and 72.5
 runs). Method c's replay held 2,143 of 2,143 points, and study-c ended in SIGNOFF PASS.
 The study's constraint jobs took 248,975 transients and 79,391 cache hits.
+
+## Corners
+
+`make cold` characterises dfxtp_1 at ss_n40C_1v60 by all three methods, on grids that span the
+kit's range at that corner (0.01 to 5 ns), replays every written value, runs `signoff/cold.toml`
+for methods a and b and `signoff/cold-c.toml` for method c, and writes `reports/cold.md` and the
+record `reports/cold.json`, which the pending guard reads in CI. The run of 2026-12-22 (tables
+from 1ab7af4, 32,377 constraint transients and 6,656 cache hits, 26 minutes on six make slots)
+gave these tables. Unseen worst errors are in ps, and the kit median is method b's, scored on the
+magnitude of the kit's value.
+
+| table | a: grid, unseen | b: grid, unseen, kit median | c: grid, unseen |
+|---|---|---|---|
+| setup rise | 10x9, +4.70 | 10x9, -4.70, 13.7% | 15x14, +4.96 |
+| setup fall | 11x12, +4.10 | 10x11, -4.55, 15.9% | 17x15, +4.67 |
+| hold rise | 14x14, +16.80 | 14x14, +18.79, 31.7% | 17x15, +4.92 |
+| hold fall | 10x11, +5.00 | 14x14, +5.79, 10.1% | 15x14, +5.00 |
+
+Method a's hold rise and all four tables of method b are left out and listed, so method b's
+library at this corner holds no constraint arc. The hold rise surface of methods a and b has a
+sharp valley along a diagonal of the slew plane at large slews, and three rounds of splits did
+not follow it. Method c's contours met the bound in their second round, capturing a 1 on 15 by 14
+points (12.6 runs a contour) and capturing a 0 on 17 by 15 (20.8). Method b's pair is optimistic
+by up to 1,492.6 ps capturing a 1, at (5, 0.8489) ns, and by 1,795.8 ps capturing a 0, at (5, 5) ns.
+There the data pulse that method b's pair leaves (1.3 ns) is far shorter than the 8.3 ns ramp of
+a 5 ns slew. The replay held 332 of 332 points of method a and 492 of 492 of method c, and
+cold-a, cold-b and cold-c ended in SIGNOFF PASS, with delay and slew 6.02% from the kit's at the
+median. On the speed list of 2026-12-22 at fbccc48 a transient took 0.195 s at ss_n40C_1v60 against
+0.172 s at tt_025C_1v80 (1.13 times), with 532 time points against 435.
+
+ff_n40C_1v95 is measured and left out. `make ff-reference` characterises dfxtp_1's delay, slew and
+pin capacitance there, writes a library with no constraint arc, runs
+`signoff run signoff/ff-reference.toml --only reference` and copies the median into
+`reports/ff_n40C_1v95.reference.json`. The pending guard reads that record, and fails when it is
+missing or garbled, when the ff row does not quote its median, or when the median meets the
+bound. In the run of 2026-12-22 at 557a898 the median was 16.9% against the 10% bound.
+`make ff-models-probe` builds the same delay tables with the older per-corner models of
+libs.tech/ngspice in a build folder of its own and writes no library. Against the kit's tables at
+the kit's own index points, those came within 5.98% at the median, and the combined models' tables
+within 16.26%, so the kit's ff tables follow the older models. The 125 C corners are not built yet.
+
+`make kit-capture` simulates every constraint entry of dfxtp_1 in the kit's Liberty once, at the
+kit's own value and index point, with method a's criterion and the other constraint held far, and
+writes `reports/kit_capture.md`. It is a study figure, and no check reads it. In the run of
+2026-12-22 at 1c1da32 the cell did not store the right value at 14 of 36 entries at tt_025C_1v80
+(38.9%) and 13 of 36 at ss_n40C_1v60 (36.1%), most of them setup fall entries, and no hold fall
+entry failed. A hand-written deck agrees with the product at one passing and one failing entry
+(`tests/test_kitcapture.py`).

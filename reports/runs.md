@@ -5,6 +5,11 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-22 cold | `make cold` in its steps for dfxtp_1 at ss_n40C_1v60: `make -j6 ordered` of methods a, b and c at 1ab7af4 (07:00 to 07:26), then at fbccc48 the extraction, the replay and cold-a, cold-b and cold-c; the replay of methods a and c again at 8c8eccd, and the results assembled again and `reports/cold.md` and `reports/cold.json` written at 8a7b1bb (the libraries came out byte for byte the same) | six make slots, beside two helpers' runs | 26 min for the tables, 4 min for the rest | 32,377 constraint transients and 6,656 cache hits. Every table of method c and three of method a met the 5 ps unseen-point bound; method a's hold rise (+16.80 ps) and method b's hold rise (+18.79 ps) and hold fall (+5.79 ps) missed it after three rounds, and method b's setup rise and fall missed the kit median (13.7% and 15.9%). Greatest optimism 1,492.6 ps capturing a 1 and 1,795.8 ps capturing a 0. Replay at fbccc48: method a 164 of 332 points missed, because the replay read Q later or earlier than the characteriser; at 8c8eccd, which reads Q where the methods do, 332 of 332 held. Method c 492 of 492 at both. Method b wrote no constraint value, so its replay failed with nothing to replay. cold-a, cold-b and cold-c SIGNOFF PASS (delay and slew 6.02% from the kit at the median); the samples in `lib/samples/study` at ss_n40C_1v60 come from this run |
+| 2026-12-22 fbccc48 speed | `ulhc speed --corner tt_025C_1v80 --corner ss_n40C_1v60`, one process a corner, one after the other, from empty caches | one core, beside the cold corner's tables | under 5 min (ended 07:26) | seconds per transient 0.172 at tt_025C_1v80 (312 transients, 435 time points each) and 0.195 at ss_n40C_1v60 (360 transients, 532 time points), 1.13 times |
+| 2026-12-22 557a898, ff reference | `make ff-reference` from an empty build folder: dfxtp_1's clock-to-Q delay and slew tables (113 transients) and pin capacitance at ff_n40C_1v95 with the combined models, the reference library with no constraint arcs, `signoff run signoff/ff-reference.toml --only reference`, and `reports/ff_n40C_1v95.reference.json` written from its report.json | one make slot, beside other jobs | 1 min 16 s | SIGNOFF FAIL at the reference check alone: 16.935% (printed 16.9%) from the kit's tables at the median of 256 entries, against the 10% bound; `reports/ff_n40C_1v95.reference.json` comes from this run |
+| 2026-12-22 557a898, ff model probe | `make ff-models-probe`: the same delay tables with the older per-corner models of libs.tech/ngspice (`ULHC_MODELS=ngspice`, section ff) in build/probe/ngspice, and the median of \|ours - kit\| / \|kit\| over cell_rise, cell_fall, rise_transition and fall_transition with our tables interpolated at the kit's 196 index points; no library written. Beside it, dfxtp_1's tt_025C_1v80 delay tables with the combined models and the same median | two processes | 1 min 36 s | per-corner models 5.98% (5.52% at our 256 points), combined models 16.26% (16.93% at our points, where signoff compares, equal to signoff's 16.935% to rounding); tt_025C_1v80 with the combined models 5.03% (5.33% at our points) |
+| 2026-12-22 1c1da32, kit capture | `make kit-capture`: dfxtp_1's 72 kit constraint entries at tt_025C_1v80 and ss_n40C_1v60, one run each by method a's criterion | one ngspice session at a time, beside other jobs | 46 s | 84 transients and 48 cache hits at tt, 84 and 60 at ss. 14 of 36 entries not stored at tt (38.9%) and 13 of 36 at ss (36.1%), in each case with Q at the other rail; `reports/kit_capture.md` comes from this run |
 | 2026-12-22 1adbf54, study | the whole tt study (`make study` split into its steps): `make -k -j6` of method b's pair tables and the a and b libraries for all five cells (started 01:52 from ef38434, whose code for methods a and b is the same; the checkout moved to 1adbf54 by 02:40, before any method c job), method c's contours by make one target at a time on two cores from 03:43 and on six from 04:42, sdfxtp_2 SCE capturing a 1 started again from its cache with four workers at 05:15, then the replay and signoff of methods a and b by the commands of `make study`, and `ulholdcontour.summary` | eight cores, the two-core CI runs above beside it until 03:43 | a and b tables 2 h 50 min (to 04:42), 15 contours by 05:34, the last at 06:12, the method c replay and study-c by 06:29 | 64 of 64 a and b tables met the 5 ps unseen-point bound (19 of method b's over the 10% kit median, 10.0% to 29.0%); the replay held 2,296 of 2,296 points (a) and 950 of 950 (b); study-a and study-b SIGNOFF PASS (5 passed; not applicable: lock, spec, goals, faults); 15 of 16 contours met the bound in round 0, sdfxtp_2 SCE capturing a 1 missed it in round 0 (+8.33 and +9.91 ps, 11 by 17) and met it in round 1 (12 by 33, +4.39 and +4.51 ps); method c's replay held 2,143 of 2,143 points and study-c SIGNOFF PASS; 248,975 constraint transients and 79,391 cache hits; `reports/study.md` and `reports/study.json` come from this build |
 | 2026-12-22 dcc26a4 | `.ci/run` on a fresh clone with an empty HOME: 512 tests, dfxtp_1 built afresh by methods a, b and c with method c's 45 degree pair (7,518 constraint transients, 1,901 cache hits), the replay, then the planted faults, ci-a, ci-b and ci-c each last and alone | `taskset -c 0,1`, with the study's table jobs held to the other six cores | 37 min 10 s | green: the replay held 189, 56 and 147 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), the committed samples rebuilt alike, the pending guard true; `reports/summary.md` comes from this run. Timeline from the start: method b's tables 6.5 min, the capture-1 contour 10.6 (8 by 8, round 0, 243 s), the capture-0 contour 11.4 (8 by 7, round 0, 297 s), method a's tables 19.6, the libraries 24.8, the replays b, c and a 26.2, 28.6 and 30.7, the faults 36.8, ci-a, ci-b and ci-c 37.2 |
 | 2026-12-22 1adbf54 | `.ci/run` on a fresh clone with an empty HOME, the first with the 45 degree pair | `taskset -c 0,1`, with the study's table jobs held to the other six cores | stopped by make at 25 min | red: the bench test of method c in every side state still asked for five rays at one entry, where only the 45 degree ray is solved now (mended in dcc26a4). Both contours were done at 11.9 and 13.2 min, with the same tables, value for value, as the run above |
