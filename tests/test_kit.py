@@ -221,3 +221,25 @@ def test_unset_pdk_root_fails_clearly(monkeypatch):
 def test_missing_cell_fails_clearly():
     with pytest.raises(kit.KitError, match="no_such_cell"):
         kit.load_corner("tt_025C_1v80").cell("no_such_cell")
+
+
+def test_kit_delay_tables_read_transition_then_load():
+    corner = kit.load_corner("tt_025C_1v80")
+    tables = kit.delay_tables(corner.kit_path, DFF, "Q")
+    names = sorted({table.name for table in tables})
+    assert names == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    rise = next(table for table in tables if table.name == "cell_rise")
+    assert rise.values.shape == (len(rise.index_1), len(rise.index_2))
+    assert rise.index_1[0] < 1e-10 and rise.index_2[-1] < 1e-12
+
+
+def test_garbled_kit_delay_values_raise(tmp_path):
+    text = kit.load_corner("tt_025C_1v80").kit_path.read_text()
+    start = text.index(f'cell ("{DFF}")')
+    at = text.index("cell_rise", start)
+    values = text.index("values(", at)
+    garbled = text[:values] + 'values("0.1, 0.2, soon"); /* garbled */ ' + text[text.index(";", values) + 1:]
+    path = tmp_path / "garbled.lib"
+    path.write_text(garbled)
+    with pytest.raises(kit.KitError, match="cell_rise values cannot be read"):
+        kit.delay_tables(path, DFF, "Q")

@@ -428,21 +428,31 @@ def _read_cell(path, name):
     )
 
 
+def _timings(path, cell_name, pin_name):
+    path = Path(path)
+    header = read_header(path)
+    pin = _cell_group(path, cell_name).get_groups("pin", pin_name)
+    if not pin:
+        raise KitError(f"{path}: cell {cell_name} has no pin {pin_name}")
+    return path, header, header.units["time_unit"].scale, pin[0].get_groups("timing")
+
+
+def _values(table, shape, time, what):
+    try:
+        return table.get_array("values").reshape(*shape) * time
+    except (KeyError, ValueError, TypeError) as error:
+        raise KitError(f"{what} values cannot be read: {error}") from None
+
+
 def constraint_tables(path, cell_name, pin_name):
     """Return the kit's setup and hold tables of one pin, in seconds.
 
     These are for comparison with our own results only and are never
     written into a library of ours.
     """
-    path = Path(path)
-    header = read_header(path)
-    time = header.units["time_unit"].scale
-    pin = _cell_group(path, cell_name).get_groups("pin", pin_name)
-    if not pin:
-        raise KitError(f"{path}: cell {cell_name} has no pin {pin_name}")
-
+    path, header, time, timings = _timings(path, cell_name, pin_name)
     tables = []
-    for timing in pin[0].get_groups("timing"):
+    for timing in timings:
         kind = _string(timing.get("timing_type"))
         if kind not in CONSTRAINT_TYPES:
             continue
@@ -451,11 +461,8 @@ def constraint_tables(path, cell_name, pin_name):
                 axes = _axes(table, header, path)
                 variables = header.templates[_string(table.args[0])]
                 index_1, index_2 = (axes[variable] for variable in variables)
-                try:
-                    values = table.get_array("values").reshape(len(index_1), len(index_2)) * time
-                except (KeyError, ValueError, TypeError) as error:
-                    raise KitError(f"{path}: {cell_name} {pin_name} {kind} {edge}_constraint "
-                                   f"values cannot be read: {error}") from None
+                values = _values(table, (len(index_1), len(index_2)), time,
+                                 f"{path}: {cell_name} {pin_name} {kind} {edge}_constraint")
                 tables.append(ConstraintTable(kind, edge, index_1, index_2, values, variables))
     return tables
 
@@ -466,22 +473,17 @@ def delay_tables(path, cell_name, pin_name):
     index_1 is always the input transition and index_2 the load, whatever the
     template's order. As with the constraint tables, they are for comparison only.
     """
-    path = Path(path)
-    header = read_header(path)
-    time = header.units["time_unit"].scale
-    pin = _cell_group(path, cell_name).get_groups("pin", pin_name)
-    if not pin:
-        raise KitError(f"{path}: cell {cell_name} has no pin {pin_name}")
-
+    path, header, time, timings = _timings(path, cell_name, pin_name)
     tables = []
-    for timing in pin[0].get_groups("timing"):
+    for timing in timings:
         related = _string(timing.get("related_pin"))
         kind = _string(timing.get("timing_type")) if "timing_type" in timing else "combinational"
         for name in DELAY_TABLES:
             for table in timing.get_groups(name):
                 axes = _axes(table, header, path)
                 variables = header.templates[_string(table.args[0])]
-                values = table.get_array("values").reshape(*(len(axes[v]) for v in variables)) * time
+                values = _values(table, tuple(len(axes[v]) for v in variables), time,
+                                 f"{path}: {cell_name} {pin_name} {name}")
                 if variables == ("total_output_net_capacitance", "input_net_transition"):
                     values = values.T
                 elif variables != ("input_net_transition", "total_output_net_capacitance"):
