@@ -340,7 +340,8 @@ method b's searches at method c's own entries counted in. That is still over the
 7 runs, and `signoff/pending` lists it. Every replayed point held, and a hand-written deck found
 the same 45 degree root at the least slews within 0.02 ps (`tests/test_second_simulation.py`).
 
-Two-core CI is within the plan's 45 minutes again. At dcc26a4 `.ci/run` took 37 min 10 s under
+On 2026-12-22 `.ci/run` of ed1da37 took 28 min 14 s on two cores of an otherwise idle machine,
+with 581 tests. Two-core CI is within the plan's 45 minutes again. At dcc26a4 `.ci/run` took 37 min 10 s under
 `taskset -c 0,1` on a fresh clone with an empty HOME, with the study's table jobs held to the
 other six cores. Its timeline is in `reports/runs.md`. It had taken 54 min 41 s at 9435a05 with
 the stated pair, whose contours needed a third refinement round and ended at 29.7 minutes.

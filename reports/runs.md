@@ -5,6 +5,7 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-22 ed1da37 | `.ci/run` on a fresh clone with an empty HOME, the first with the replay reading Q where the methods do, the kit capture and ff tests, and the cold record in the pending guard | `taskset -c 0,1`, nothing else running on the machine | 28 min 14 s | green: 581 tests, the replay held 189, 56 and 147 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), 7,519 constraint transients and 1,906 cache hits, the pending guard true of this run, both study records and the ff record |
 | 2026-12-22 cold | `make cold` in its steps for dfxtp_1 at ss_n40C_1v60: `make -j6 ordered` of methods a, b and c at 1ab7af4 (07:00 to 07:26), then at fbccc48 the extraction, the replay and cold-a, cold-b and cold-c; the replay of methods a and c again at 8c8eccd, and the results assembled again and `reports/cold.md` and `reports/cold.json` written at 8a7b1bb (the libraries came out byte for byte the same) | six make slots, beside two helpers' runs | 26 min for the tables, 4 min for the rest | 32,377 constraint transients and 6,656 cache hits. Every table of method c and three of method a met the 5 ps unseen-point bound; method a's hold rise (+16.80 ps) and method b's hold rise (+18.79 ps) and hold fall (+5.79 ps) missed it after three rounds, and method b's setup rise and fall missed the kit median (13.7% and 15.9%). Greatest optimism 1,492.6 ps capturing a 1 and 1,795.8 ps capturing a 0. Replay at fbccc48: method a 164 of 332 points missed, because the replay read Q later or earlier than the characteriser; at 8c8eccd, which reads Q where the methods do, 332 of 332 held. Method c 492 of 492 at both. Method b wrote no constraint value, so its replay failed with nothing to replay. cold-a, cold-b and cold-c SIGNOFF PASS (delay and slew 6.02% from the kit at the median); the samples in `lib/samples/study` at ss_n40C_1v60 come from this run |
 | 2026-12-22 fbccc48 speed | `ulhc speed --corner tt_025C_1v80 --corner ss_n40C_1v60`, one process a corner, one after the other, from empty caches | one core, beside the cold corner's tables | under 5 min (ended 07:26) | seconds per transient 0.172 at tt_025C_1v80 (312 transients, 435 time points each) and 0.195 at ss_n40C_1v60 (360 transients, 532 time points), 1.13 times |
 | 2026-12-22 557a898, ff reference | `make ff-reference` from an empty build folder: dfxtp_1's clock-to-Q delay and slew tables (113 transients) and pin capacitance at ff_n40C_1v95 with the combined models, the reference library with no constraint arcs, `signoff run signoff/ff-reference.toml --only reference`, and `reports/ff_n40C_1v95.reference.json` written from its report.json | one make slot, beside other jobs | 1 min 16 s | SIGNOFF FAIL at the reference check alone: 16.935% (printed 16.9%) from the kit's tables at the median of 256 entries, against the 10% bound; `reports/ff_n40C_1v95.reference.json` comes from this run |
