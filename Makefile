@@ -15,6 +15,12 @@ C_WORKERS ?= $(shell echo $$(( $(JOBS) < 4 ? $(JOBS) : 4 )))
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
 CORNERS ?= tt_025C_1v80
 METHODS ?= a b c
+# The sample's corner with no kit table, where method b alone is built (dfxtp_1 at ss_125C_1v60).
+# `make sample` and `make test` set HOT to it, every other target leaves it empty.
+SAMPLE_HOT := ss_125C_1v60
+HOT ?=
+HOT_LIBS := $(foreach k,$(HOT),build/lib/b/$(k).lib)
+RULE_CORNERS := $(sort $(CORNERS) $(HOT))
 # the study's cells, those with the most side states first, so that their long jobs start first
 STUDY_CELLS := sky130_fd_sc_hd__sdfxtp_2 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 \
                sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxtp_1
@@ -26,7 +32,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study cold study-samples speed ff-reference ff-models-probe kit-capture clean
+.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study cold hot study-samples speed ff-reference ff-models-probe kit-capture clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -62,7 +68,7 @@ build/tables/$(1)/$(2)/$(3)/$(4).$(5).json: netlists/$(3).spice config/grids.tom
 	ULHC_WORKERS=$(C_WORKERS) $$(RUN) $$(ULHC) table --cell $(3) --corner $(2) --method $(1) --pin $(4) \
 	  --kind $(basename $(5)) --edge $(subst .,,$(suffix $(5))) --out $$@
 endef
-$(foreach m,a b,$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
+$(foreach m,a b,$(foreach k,$(RULE_CORNERS),$(foreach c,$(CELLS),$(foreach p,$(PINS_$(c)),\
   $(foreach t,$(TABLES),$(eval $(call table_rule,$(m),$(k),$(c),$(p),$(t))))))))
 
 other = $(if $(filter rise,$(1)),fall,rise)
@@ -87,8 +93,8 @@ define capacitance_rule
 build/tables/capacitance/$(1)/$(2).json: netlists/$(2).spice config/grids.toml config/cells.toml | venv
 	$$(RUN) $$(ULHC) capacitance --cell $(2) --corner $(1) --out $$@
 endef
-$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(foreach a,$(ARCS_$(c)),$(eval $(call delay_rule,$(k),$(c),$(a))))))
-$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(call capacitance_rule,$(k),$(c)))))
+$(foreach k,$(RULE_CORNERS),$(foreach c,$(CELLS),$(foreach a,$(ARCS_$(c)),$(eval $(call delay_rule,$(k),$(c),$(a))))))
+$(foreach k,$(RULE_CORNERS),$(foreach c,$(CELLS),$(eval $(call capacitance_rule,$(k),$(c)))))
 
 # results, one-cell libraries and merged libraries
 define cell_rule
@@ -98,13 +104,13 @@ build/results/$(1)/$(2)/$(3).json: $(foreach a,$(ARCS_$(3)),build/tables/delay/$
 build/cells/$(1)/$(2)/$(3).lib: build/results/$(1)/$(2)/$(3).json templates/cell.lib.j2 templates/header.lib.j2
 	$$(ULHC) liberty --corner $(2) --results $$< --out $$@
 endef
-$(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(call cell_rule,$(m),$(k),$(c))))))
+$(foreach m,$(METHODS),$(foreach k,$(RULE_CORNERS),$(foreach c,$(CELLS),$(eval $(call cell_rule,$(m),$(k),$(c))))))
 
 define lib_rule
 build/lib/$(1)/$(2).lib: $(foreach c,$(or $(3),$(CELLS)),build/cells/$(1)/$(2)/$(c).lib)
 	$$(PYTHON) -m ulholdcontour.liberty merge $$@ $$^
 endef
-$(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(eval $(call lib_rule,$(m),$(k)))))
+$(foreach m,$(METHODS),$(foreach k,$(RULE_CORNERS),$(eval $(call lib_rule,$(m),$(k)))))
 
 # The reference library of ff_n40C_1v95: dfxtp_1's delay, slew and capacitance with no
 # constraint arcs, for signoff's reference check alone. The kit's ff tables were not made with
@@ -117,11 +123,14 @@ $(foreach k,$(filter $(REFERENCE_CORNER),$(CORNERS)),$(foreach c,$(filter $(REFE
 $(foreach k,$(filter $(REFERENCE_CORNER),$(CORNERS)),\
   $(eval $(call lib_rule,reference,$(k),$(filter $(REFERENCE_CELL),$(CELLS)))))
 
-LIBS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib))
+LIBS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib)) $(HOT_LIBS)
 # method c waits for method b's tables and runs longest, so method b's tables are started first
 LIBS_FIRST := $(foreach m,$(filter c,$(METHODS)) $(filter b,$(METHODS)) $(filter a,$(METHODS)),\
-  $(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib))
-libs sample: $(LIBS)
+  $(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib) $(if $(filter b,$(m)),$(HOT_LIBS)))
+libs: $(LIBS)
+
+sample: venv
+	$(MAKE) libs HOT=$(SAMPLE_HOT)
 
 # the replay: every written grid value and contour point again in plain `ngspice -b`, on the
 # netlist that signoff extracts afresh; replay-check alone (no prerequisites) serves the planted faults
@@ -130,8 +139,9 @@ build/replay/$(1)/$(2)/report.json: build/lib/$(1)/$(2).lib build/extracted.ok
 	$$(PYTHON) -m ulholdcontour.replay --lib $$< --method $(1) --corner $(2) \
 	  $$(foreach c,$$(CELLS),--cell $$(c)) --jobs $$(JOBS) --out $$@
 endef
-$(foreach m,$(METHODS),$(foreach k,$(CORNERS),$(eval $(call replay_rule,$(m),$(k)))))
-REPLAYS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/replay/$(m)/$(k)/report.json))
+$(foreach m,$(METHODS),$(foreach k,$(RULE_CORNERS),$(eval $(call replay_rule,$(m),$(k)))))
+REPLAYS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/replay/$(m)/$(k)/report.json)) \
+  $(foreach k,$(HOT),build/replay/b/$(k)/report.json)
 
 replay: $(REPLAYS)
 
@@ -159,20 +169,25 @@ reenter:
 	$(MAKE) relib
 
 # each signoff run as soon as what it reads is built; a stamp marks a whole run that passed
-signoff_config = $(if $(filter c,$(1)),signoff/ci-c.toml,$(if $(filter faults,$(1)),signoff/faults.toml,signoff/ci.toml -D method=$(1)))
+signoff_config = $(if $(filter c,$(1)),signoff/ci-c.toml,$(if $(filter faults,$(1)),signoff/faults.toml,\
+  $(if $(filter hot,$(1)),signoff/ci-hot.toml,signoff/ci.toml -D method=$(1))))
 define signoff_rule
 build/signoff-$(1).ok: $(2) build/extracted.ok
 	signoff run $$(call signoff_config,$(1)) > build/signoff-$(1).txt 2>&1; rc=$$$$?; \
 	  tail -n 30 build/signoff-$(1).txt; [ $$$$rc -eq 0 ] && touch $$@
 endef
-$(foreach m,$(METHODS),$(eval $(call signoff_rule,$(m),$(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib))))
+# method b's run also waits for the sample's hot library, which its rebuilt check reads
+$(foreach m,$(METHODS),$(eval $(call signoff_rule,$(m),$(foreach k,$(CORNERS),build/lib/$(m)/$(k).lib) \
+  $(if $(filter b,$(m)),$(HOT_LIBS)))))
 $(eval $(call signoff_rule,faults,$(foreach k,$(CORNERS),build/lib/a/$(k).lib)))
-SIGNOFFS := $(foreach m,$(METHODS) faults,build/signoff-$(m).ok)
+$(eval $(call signoff_rule,hot,$(HOT_LIBS)))
+SIGNOFFS := $(foreach m,$(METHODS) faults $(if $(HOT_LIBS),hot),build/signoff-$(m).ok)
 
 signoff: $(SIGNOFFS)
 
 # committed Liberty samples, held to the build by signoff's rebuilt check
-samples: $(LIBS)
+samples: venv
+	$(MAKE) libs HOT=$(SAMPLE_HOT)
 	for m in $(METHODS); do mkdir -p lib/samples/$$m && cp build/lib/$$m/*.lib lib/samples/$$m/; done
 
 summary:
@@ -183,7 +198,7 @@ REFERENCE_RECORD := reports/$(REFERENCE_CORNER).reference.json
 pending:
 	@echo "signoff/pending, items not met or not built yet:"
 	@grep -v '^#' signoff/pending
-	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results reports/study.json reports/cold.json \
+	$(PYTHON) -m ulholdcontour.pending signoff/pending build/results reports/study.json reports/cold.json reports/hot.json \
 	  --reference $(REFERENCE_RECORD)
 
 # ff_n40C_1v95 measured against the kit by signoff's reference check alone, and the record
@@ -265,13 +280,13 @@ ordered: $(CONTOUR_INPUTS) $(CONTOURS) $(LIBS_FIRST)
 
 test: venv
 	rm -rf build
-	$(MAKE) -j$(JOBS) graph
+	$(MAKE) -j$(JOBS) graph HOT=$(SAMPLE_HOT)
 	$(MAKE) pytest
 	$(MAKE) summary
 	$(MAKE) pending
 
 # the study at tt: every cell and method, outside CI; `make cold` runs it for dfxtp_1 at
-# ss_n40C_1v60 with its own signoff configurations and record
+# ss_n40C_1v60 with its own signoff configurations and record, `make hot` at the 125 C corners
 STUDY_METHODS ?= a b c
 STUDY_NAME ?= study
 study: venv
@@ -288,6 +303,10 @@ study: venv
 
 cold: venv
 	$(MAKE) study STUDY_NAME=cold STUDY_CELLS=sky130_fd_sc_hd__dfxtp_1 CORNERS=ss_n40C_1v60
+
+# the 125 C corners, which have no kit table, with their own signoff configurations and record
+hot: venv
+	$(MAKE) study STUDY_NAME=hot STUDY_CELLS=sky130_fd_sc_hd__dfxtp_1 CORNERS="ss_125C_1v60 ff_125C_1v95"
 
 # the study's merged libraries as committed samples, each headed by the run that made it
 # (STUDY_RUN, say "2026-12-21 at 3477be0"); signoff's rebuilt check does not read them

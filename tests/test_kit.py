@@ -136,6 +136,30 @@ def test_missing_kit_library_of_any_corner_fails(tmp_path, monkeypatch, name):
         kit.load_corner(name, config=corners, library="smallkit")
 
 
+@pytest.mark.parametrize("hot_entry, message", [
+    ('ranges_from = "warm"', r"corner hot takes its index ranges from warm, which is not a corner of"),
+    ('ranges_from = "hotter"', r"corner hot takes its index ranges from hotter, which has no kit library"),
+    ("", r"corner hot has neither a kit_lib nor a ranges_from corner"),
+    ("ranges_from = 7", r"corner hot takes its index ranges from 7, which is not a corner of"),
+])
+def test_hot_corner_without_its_range_source_fails(tmp_path, monkeypatch, hot_entry, message):
+    corners = small_kit(tmp_path, monkeypatch)
+    text = corners.read_text().replace('ranges_from = "cold"', hot_entry)
+    corners.write_text(text + '[hotter]\nmodels = "ss"\nranges_from = "cold"\nvoltage = 1.6\n'
+                       'temperature = 150.0\nprocess = 1.0\n')
+    with pytest.raises(kit.KitError, match=message):
+        kit.load_corner("hot", config=corners, library="smallkit")
+    assert kit.load_corner("hotter", config=corners, library="smallkit").kit_path.name == "small_cold.lib"
+
+
+def test_hot_corner_of_the_project_names_its_range_source(tmp_path):
+    text = kit.CONFIG.read_text().replace('ranges_from = "ss_n40C_1v60"', 'ranges_from = "ss_n40C_1v70"')
+    corners = tmp_path / "corners.toml"
+    corners.write_text(text)
+    with pytest.raises(kit.KitError, match="ss_125C_1v60 takes its index ranges from ss_n40C_1v70, which is not"):
+        kit.load_corner("ss_125C_1v60", config=corners)
+
+
 def test_corner_whose_header_disagrees_with_another_fails(tmp_path, monkeypatch):
     corners = small_kit(tmp_path, monkeypatch, lambda text: text.replace(
         "input_threshold_pct_fall : 50.000000000", "input_threshold_pct_fall : 40.000000000"))

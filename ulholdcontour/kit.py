@@ -521,8 +521,14 @@ def load_corner(name, config=CONFIG, library=LIBRARY):
 
         # A 125 C corner keeps the source file's units and ranges but must
         # state its own conditions, so the rails are moved to its voltage.
-        source = corners[entry["ranges_from"]]
-        path = root / source["kit_lib"]
+        if "ranges_from" not in entry:
+            raise KitError(f"{config}: corner {name} has neither a kit_lib nor a ranges_from corner")
+        source = entry["ranges_from"]
+        if source not in kit_paths:
+            known = "is not a corner" if source not in corners else "has no kit library"
+            raise KitError(f"{config}: corner {name} takes its index ranges from {source}, "
+                           f"which {known} of this file")
+        path = kit_paths[source]
         base = read_header(path)
         conditions = OperatingConditions(
             name, float(entry["process"]), float(entry["voltage"]), float(entry["temperature"])
