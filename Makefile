@@ -19,7 +19,7 @@ METHODS ?= a b c
 # `make sample` and `make test` set HOT to it, every other target leaves it empty.
 SAMPLE_HOT := ss_125C_1v60
 HOT ?=
-HOT_LIBS := $(foreach k,$(HOT),build/lib/b/$(k).lib)
+HOT_LIBS := $(if $(filter b,$(METHODS)),$(foreach k,$(HOT),build/lib/b/$(k).lib))
 RULE_CORNERS := $(sort $(CORNERS) $(HOT))
 # the study's cells, those with the most side states first, so that their long jobs start first
 STUDY_CELLS := sky130_fd_sc_hd__sdfxtp_2 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 \
@@ -141,7 +141,7 @@ build/replay/$(1)/$(2)/report.json: build/lib/$(1)/$(2).lib build/extracted.ok
 endef
 $(foreach m,$(METHODS),$(foreach k,$(RULE_CORNERS),$(eval $(call replay_rule,$(m),$(k)))))
 REPLAYS := $(foreach m,$(METHODS),$(foreach k,$(CORNERS),build/replay/$(m)/$(k)/report.json)) \
-  $(foreach k,$(HOT),build/replay/b/$(k)/report.json)
+  $(patsubst build/lib/b/%.lib,build/replay/b/%/report.json,$(HOT_LIBS))
 
 replay: $(REPLAYS)
 

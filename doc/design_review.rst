@@ -90,8 +90,8 @@ finding does not exist yet, the finding is listed on signoff/pending.
        once in CI, and each fault's build rewrites only method a's library
        (the feedback fault characterises one setup entry again). Every pool
        inside a job takes its slots from make's jobserver
-       (tests/test_slots.py). Method b at ss_125C_1v60 is not in the sample
-       yet, and signoff/pending says why.
+       (tests/test_slots.py). Method b's dfxtp_1 at ss_125C_1v60 is in the
+       sample, with signoff/ci-hot.toml of its own.
    * - 7
      - A contour needs 13 root solves rather than 5, and the kit's 3 by 3
        tables miss the 5 ps bound at cell centres by 15 to 20 ps, so grids
@@ -122,7 +122,9 @@ finding does not exist yet, the finding is listed on signoff/pending.
        the -40 C range of the same process.
      - Grids span the kit range of each corner as read by
        ulholdcontour/kit.py. tests/test_kitcompare.py fails a kit point
-       outside our grid rather than extrapolating.
+       outside our grid rather than extrapolating. tests/test_kit.py holds a
+       125 C corner to the ranges of its -40 C source and fails one whose
+       source is missing.
    * - 10
      - A missed dfxtp_1 setup arc that is left out removes the setup check at
        its endpoints, and the study's WNS improves by the whole setup time.
@@ -293,9 +295,10 @@ The numbers follow the plan's own list.
        on every landing.
      - minor
      - One configuration per set of cells and corners.
-     - signoff/ci.toml builds dfxtp_1 at tt_025C_1v80, and signoff/study.toml
-       the five cells at tt_025C_1v80. Each names only what its build writes,
-       so CI and the study run cover it.
+     - signoff/ci.toml builds dfxtp_1 at tt_025C_1v80, signoff/ci-hot.toml
+       method b's dfxtp_1 at ss_125C_1v60, and signoff/study.toml the five
+       cells at tt_025C_1v80. Each names only what its build writes, so CI
+       and the study run cover it.
 
 
 Findings of the review after the study at tt

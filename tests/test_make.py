@@ -55,3 +55,31 @@ def test_a_missing_result_file_fails(tmp_path):
     run = tally(tmp_path, {"test_one": counts(16), "test_two": None})
     assert run.returncode != 0
     assert "passed" not in run.stdout
+
+
+def variables(*settings):
+    """The Makefile's expanded lists, read by make -p in question mode, which runs no recipe."""
+    env = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
+    run = subprocess.run(["make", "-pq", "-f", str(ROOT / "Makefile"), "libs", *settings],
+                         cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    found = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(" := ")
+        if name in ("LIBS", "REPLAYS", "SIGNOFFS"):
+            found[name] = value.split()
+    assert set(found) == {"LIBS", "REPLAYS", "SIGNOFFS"}, run.stderr
+    return found
+
+
+def test_sample_holds_method_b_at_the_hot_corner():
+    found = variables("HOT=ss_125C_1v60")
+    assert "build/lib/b/ss_125C_1v60.lib" in found["LIBS"]
+    assert "build/replay/b/ss_125C_1v60/report.json" in found["REPLAYS"]
+    assert "build/signoff-hot.ok" in found["SIGNOFFS"]
+    assert not [name for name in found["LIBS"] if "ss_125C" in name and "/b/" not in name]
+
+
+@pytest.mark.parametrize("settings", [(), ("HOT=ss_125C_1v60", "METHODS=a c")])
+def test_other_builds_hold_no_hot_library(settings):
+    found = variables(*settings)
+    assert not [name for names in found.values() for name in names if "ss_125C" in name or "hot" in name]

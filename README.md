@@ -12,10 +12,11 @@ compare three definitions on one cell set and show what each costs in slack at -
 | c | as b, with setup and hold applied together; the Liberty pair is the contour's 45 degree point from method b's pair | the root along the 45 degree ray from method b's pair, started from the neighbouring entries' roots |
 
 Methods a, b and c are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
-sdfxtp_2, edfxtp_1 and dlxtp_1, and for dfxtp_1 at the cold corner ss_n40C_1v60. CI characterises
-dfxtp_1 at tt afresh by all three on every landing, replays every written value in plain ngspice
-and runs the planted faults. The other four cells are characterised in the study run
-(`make study`), and the cold corner in `make cold`, both outside CI. Every required part that is not
+sdfxtp_2, edfxtp_1 and dlxtp_1, and for dfxtp_1 at the cold corner ss_n40C_1v60 and the hot
+corners ss_125C_1v60 and ff_125C_1v95. CI characterises dfxtp_1 at tt afresh by all three, and at
+ss_125C_1v60 by method b, on every landing, replays every written value in plain ngspice and runs
+the planted faults. The other four cells are characterised in the study run (`make study`), the
+cold corner in `make cold` and the hot corners in `make hot`, all outside CI. Every required part that is not
 built yet, and every measured miss, stands on `signoff/pending`.
 
 ## Set-up
@@ -25,7 +26,8 @@ Python 3.13, the sky130A PDK in `$PDK_ROOT` (default `/opt/pdk`) and the sign-of
 `signoff`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
 
 ```
-make            # the main job on its default: dfxtp_1 at tt_025C_1v80, libraries in build/lib/
+make            # the main job on its default: dfxtp_1 at tt_025C_1v80 by methods a, b and c and at
+                # ss_125C_1v60 by method b, libraries in build/lib/
 make test       # unit and testbench tests, the sample built afresh, signoff, the pending list
 ```
 
@@ -95,7 +97,9 @@ that moved last, so that two runs can close a good bracket.
 | `signoff/ci.toml`, `signoff/ci-c.toml` | the sign-off configurations of the CI sample, methods a and b, and method c with `differs` for setup and hold |
 | `signoff/faults.toml`, `tests/faults/` | the planted faults and their patches |
 | `signoff/study.toml`, `signoff/study-c.toml` | the same for the study run |
+| `signoff/ci-hot.toml` | the CI sample's method b library of dfxtp_1 at ss_125C_1v60 |
 | `signoff/cold.toml`, `signoff/cold-c.toml` | the same for dfxtp_1 at ss_n40C_1v60 (`make cold`) |
+| `signoff/hot.toml`, `signoff/hot-c.toml` | the same for dfxtp_1 at ss_125C_1v60 and ff_125C_1v95 (`make hot`) |
 | `signoff/ff-reference.toml` | dfxtp_1's delay, slew and capacitance at ff_n40C_1v95, for signoff's reference check alone (`make ff-reference`) |
 | `signoff/pending` | every item not met or not built yet, with its reason |
 
@@ -340,8 +344,9 @@ method b's searches at method c's own entries counted in. That is still over the
 7 runs, and `signoff/pending` lists it. Every replayed point held, and a hand-written deck found
 the same 45 degree root at the least slews within 0.02 ps (`tests/test_second_simulation.py`).
 
-On 2026-12-22 `.ci/run` of ed1da37 took 28 min 14 s on two cores of an otherwise idle machine,
-with 581 tests. Two-core CI is within the plan's 45 minutes again. At dcc26a4 `.ci/run` took 37 min 10 s under
+On 2026-12-22 `.ci/run` of 9b7a2ce, the first with method b at ss_125C_1v60 in the sample, took
+33 min 44 s on two cores of an otherwise idle machine, with 588 tests, and that of ed1da37 28 min
+14 s. Two-core CI is within the plan's 45 minutes. At dcc26a4 `.ci/run` took 37 min 10 s under
 `taskset -c 0,1` on a fresh clone with an empty HOME, with the study's table jobs held to the
 other six cores. Its timeline is in `reports/runs.md`. It had taken 54 min 41 s at 9435a05 with
 the stated pair, whose contours needed a third refinement round and ended at 29.7 minutes.
@@ -406,7 +411,39 @@ bound. In the run of 2026-12-22 at 557a898 the median was 16.9% against the 10% 
 `make ff-models-probe` builds the same delay tables with the older per-corner models of
 libs.tech/ngspice in a build folder of its own and writes no library. Against the kit's tables at
 the kit's own index points, those came within 5.98% at the median, and the combined models' tables
-within 16.26%, so the kit's ff tables follow the older models. The 125 C corners are not built yet.
+within 16.26%, so the kit's ff tables follow the older models.
+
+`make hot` characterises dfxtp_1 at ss_125C_1v60 and ff_125C_1v95 by all three methods. The kit
+ships no 125 C library, so the operating conditions come from `config/corners.toml`, and units,
+thresholds and index ranges from the same process at -40 C (0.01 to 5 ns at ss, to 1.5 ns at ff).
+A 125 C corner whose range source is missing, or has no kit library, is refused before any run.
+There is no kit table to compare with, so these tables rest on the unseen-point gate, the replay
+and signoff's own runs. The run of 2026-12-22 at 75af6fb (29,300 constraint transients and 6,795
+cache hits, 10 minutes for the tables on six make slots) gave these tables, with the unseen worst
+errors in ps.
+
+| corner | table | a: grid, unseen | b: grid, unseen | c: grid, unseen |
+|---|---|---|---|---|
+| ss_125C_1v60 | setup rise | 11x8, +4.30 | 11x11, +4.15 | 13x12, -4.85 |
+| ss_125C_1v60 | setup fall | 11x12, +4.20 | 11x11, +4.33 | 16x12, +4.08 |
+| ss_125C_1v60 | hold rise | 11x8, -3.90 | 11x8, -3.95 | 16x12, -3.13 |
+| ss_125C_1v60 | hold fall | 11x11, -4.20 | 11x11, +4.75 | 13x12, -3.83 |
+| ff_125C_1v95 | setup rise | 6x6, +4.70 | 6x6, +4.88 | 8x6, +4.16 |
+| ff_125C_1v95 | setup fall | 6x6, -4.70 | 6x6, -4.74 | 8x6, +3.87 |
+| ff_125C_1v95 | hold rise | 6x5, -4.50 | 6x5, -4.39 | 8x6, -3.70 |
+| ff_125C_1v95 | hold fall | 6x6, +4.90 | 6x6, -4.75 | 8x6, -3.97 |
+
+Every table met the 5 ps bound and is written. Method a took 7.6 to 8.2 runs an entry and method b
+4.5 to 6.5. Method c's contours took 11.5 runs capturing a 1 and 19.7 capturing a 0 at
+ss_125C_1v60, and 12.4 and 17.6 at ff_125C_1v95. Method b's pair is optimistic by up to 771.1 ps
+capturing a 1 (at (5, 0.432) ns) and 959.1 ps capturing a 0 (at (5, 5) ns) at ss_125C_1v60, and by
+139.8 and 189.5 ps at ff_125C_1v95. The replay held 429 of 429 points of method a at ss_125C_1v60
+and 138 of 138 at ff_125C_1v95, 451 and 138 of method b, and 375 and 122 of method c.
+hot-a, hot-b and hot-c ended in SIGNOFF PASS. Their rebuilt, liberty, logic and arcs checks ran at
+both corners (delay and slew against signoff's own ngspice runs, and each setup and hold at one grid
+point), while the reference check had no kit table and reported N/A. On the speed list of
+2026-12-22 at 75af6fb a transient took 0.129 s at ss_125C_1v60 and 0.130 s at ff_125C_1v95 against
+0.145 s at tt_025C_1v80 in the same run (0.89 and 0.90 times).
 
 `make kit-capture` simulates every constraint entry of dfxtp_1 in the kit's Liberty once, at the
 kit's own value and index point, with method a's criterion and the other constraint held far, and

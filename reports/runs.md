@@ -5,6 +5,9 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-22 9b7a2ce | `.ci/run` on a fresh clone with an empty HOME, the first with method b's dfxtp_1 at ss_125C_1v60 in the sample (its four tables, delay and capacitance, the replay and ci-hot) | `taskset -c 0,1`, nothing else running on the machine | 33 min 44 s | green: 588 tests, the replay held 189, 56 and 147 points at tt_025C_1v80 and 451 of method b at ss_125C_1v60, ci-a, ci-b, ci-c, ci-hot and faults SIGNOFF PASS (4 of 4 caught), the committed samples rebuilt alike (ci-hot's sample among them), 13,976 constraint transients and 2,915 cache hits, the pending guard true of this run, the three study records and the ff record; `reports/summary.md` comes from this run. Timeline from the start: method b's tt tables 3.5 min, the contours 5.5 and 6.0, method b's ss_125C_1v60 tables 10.2 to 14.9, the libraries 21.6, the replays b, c, b at ss_125C_1v60 and a 22.2, 23.6, 28.0 and 29.3, the faults 33.3, ci-a, ci-b, ci-c and ci-hot 33.7 |
+| 2026-12-22 75af6fb, hot | `make -j6 ordered` of dfxtp_1 at ss_125C_1v60 and ff_125C_1v95 by methods a, b and c (14:19 to 14:29), then `make study STUDY_NAME=hot` for the extraction, the replay, hot-a, hot-b and hot-c and the summary (15:29 to 15:34), which `make hot` runs in one go; `reports/hot.md` and `reports/hot.json` and the samples in `lib/samples/study` at both corners come from this run, and `lib/samples/b/ss_125C_1v60.lib` is its method b library | six make slots, nothing else running | 10 min for the tables, 5 min for the rest | 29,300 constraint transients and 6,795 cache hits. All 24 tables met the 5 ps unseen-point bound (worst +4.90 ps, method a's hold fall at ff_125C_1v95), so every library holds all four constraint arcs. Greatest optimism of method b's pair 771.1 and 959.1 ps at ss_125C_1v60, 139.8 and 189.5 ps at ff_125C_1v95. The replay held a 429 and 138, b 451 and 138, c 375 and 122 points (ss, ff), none missed. hot-a, hot-b and hot-c SIGNOFF PASS (4 passed each): rebuilt, liberty, logic and arcs ran at both corners, arcs with 28 of 28 items in hot-b; reference N/A, because the kit ships no 125 C library, and lock, spec, goals and faults N/A |
+| 2026-12-22 75af6fb speed, hot | `ulhc speed --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ff_125C_1v95`, one process a corner, from empty caches | one core (`taskset -c 7`), after the hot run, nothing else running | a few minutes | seconds per transient 0.145 at tt_025C_1v80 (312 transients, 435 time points each), 0.129 at ss_125C_1v60 (339, 507) and 0.130 at ff_125C_1v95 (287, 431), so 0.89 and 0.90 times tt |
 | 2026-12-22 ed1da37 | `.ci/run` on a fresh clone with an empty HOME, the first with the replay reading Q where the methods do, the kit capture and ff tests, and the cold record in the pending guard | `taskset -c 0,1`, nothing else running on the machine | 28 min 14 s | green: 581 tests, the replay held 189, 56 and 147 points, ci-a, ci-b, ci-c and faults SIGNOFF PASS (4 of 4 caught), 7,519 constraint transients and 1,906 cache hits, the pending guard true of this run, both study records and the ff record |
 | 2026-12-22 cold | `make cold` in its steps for dfxtp_1 at ss_n40C_1v60: `make -j6 ordered` of methods a, b and c at 1ab7af4 (07:00 to 07:26), then at fbccc48 the extraction, the replay and cold-a, cold-b and cold-c; the replay of methods a and c again at 8c8eccd, and the results assembled again and `reports/cold.md` and `reports/cold.json` written at 8a7b1bb (the libraries came out byte for byte the same) | six make slots, beside two helpers' runs | 26 min for the tables, 4 min for the rest | 32,377 constraint transients and 6,656 cache hits. Every table of method c and three of method a met the 5 ps unseen-point bound; method a's hold rise (+16.80 ps) and method b's hold rise (+18.79 ps) and hold fall (+5.79 ps) missed it after three rounds, and method b's setup rise and fall missed the kit median (13.7% and 15.9%). Greatest optimism 1,492.6 ps capturing a 1 and 1,795.8 ps capturing a 0. Replay at fbccc48: method a 164 of 332 points missed, because the replay read Q later or earlier than the characteriser; at 8c8eccd, which reads Q where the methods do, 332 of 332 held. Method c 492 of 492 at both. Method b wrote no constraint value, so its replay failed with nothing to replay. cold-a, cold-b and cold-c SIGNOFF PASS (delay and slew 6.02% from the kit at the median); the samples in `lib/samples/study` at ss_n40C_1v60 come from this run |
 | 2026-12-22 fbccc48 speed | `ulhc speed --corner tt_025C_1v80 --corner ss_n40C_1v60`, one process a corner, one after the other, from empty caches | one core, beside the cold corner's tables | under 5 min (ended 07:26) | seconds per transient 0.172 at tt_025C_1v80 (312 transients, 435 time points each) and 0.195 at ss_n40C_1v60 (360 transients, 532 time points), 1.13 times |
