@@ -314,6 +314,7 @@ the fault re-characterises that setup fall entry.
 `reports/summary.md` holds the figures of the CI sample, written by `make summary`, and
 `reports/study.md` those of the study, written by `make study` together with
 `reports/study.json`, the record of its misses that the pending guard reads in CI.
+`reports/cold.md` and `reports/hot.md` hold the cold and hot corners, with their records.
 `reports/runs.md` lists the runs that the documents quote.
 
 The study run of 2026-12-20 at 9960a46 characterised all five cells at tt_025C_1v80 with methods a
@@ -413,7 +414,10 @@ libs.tech/ngspice in a build folder of its own and writes no library. Against th
 the kit's own index points, those came within 5.98% at the median, and the combined models' tables
 within 16.26%, so the kit's ff tables follow the older models.
 
-`make hot` characterises dfxtp_1 at ss_125C_1v60 and ff_125C_1v95 by all three methods. The kit
+`make hot` characterises dfxtp_1 at ss_125C_1v60 and ff_125C_1v95 by all three methods, replays
+every written value, runs `signoff/hot.toml` for methods a and b and `signoff/hot-c.toml` for
+method c, and writes `reports/hot.md` and the record `reports/hot.json`, which the pending guard
+reads in CI. The kit
 ships no 125 C library, so the operating conditions come from `config/corners.toml`, and units,
 thresholds and index ranges from the same process at -40 C (0.01 to 5 ns at ss, to 1.5 ns at ff).
 A 125 C corner whose range source is missing, or has no kit library, is refused before any run.
