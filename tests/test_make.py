@@ -59,7 +59,9 @@ def test_a_missing_result_file_fails(tmp_path):
 
 def variables(*settings):
     """The Makefile's expanded lists, read by make -p in question mode, which runs no recipe."""
-    env = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
+    # Under `make test` the sample's settings are in the environment, and make would take them.
+    env = {key: value for key, value in os.environ.items()
+           if not key.startswith("MAKE") and key not in ("HOT", "METHODS", "CORNERS", "CELLS")}
     run = subprocess.run(["make", "-pq", "-f", str(ROOT / "Makefile"), "libs", *settings],
                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     found = {}
