@@ -11,14 +11,14 @@ PS = 1e-12
 
 PRODUCT = """
 import json, sys
-from ulholdcontour import cli
+from ulholdcontour.bench import bench_for
 from ulholdcontour.delay import ClearBench, LatchDelayBench
 cell, arc = sys.argv[1], sys.argv[2]
 if arc == "clear":
     kind, extra = ClearBench, {"clear_pin": "RESET_B", "fixed_slew": 10e-12}
 else:
     kind, extra = LatchDelayBench, {"data_pin": "D"}
-_, _, bench = cli._bench(kind, cell, "tt_025C_1v80", "delay-" + arc, **extra)
+_, _, bench = bench_for(kind, cell, "tt_025C_1v80", "delay-" + arc, **extra)
 state = {"CLK": 1, "D": 1} if arc == "clear" else {}
 record = bench.transient(state, 10e-12, 0.5e-15)
 print(json.dumps({key: float(value) for key, value in record.items() if key not in ("converged", "remedy")}))

@@ -11,8 +11,9 @@ import jinja2
 import numpy as np
 
 from . import states, waveform
-from .cache import deck_key
-from .config import Corner
+from . import kit
+from .cache import Cache, deck_key
+from .config import BUILD, Corner, cell_config, corner_view, models, netlist, storage_of
 from .session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +31,16 @@ SETTLE_AFTER_PRIOR = 0.5 * NS
 
 class BenchError(RuntimeError):
     pass
+
+
+def bench_for(kind, cell, corner_name, job, library=kit.LIBRARY, **extra):
+    """A bench of one kind on the committed netlist of a cell at a corner, with the job's own cache file."""
+    view, corner = corner_view(corner_name, library)
+    kit_cell = view.cell(cell)
+    cache = Cache(BUILD / "cache" / cell / corner_name, job)
+    bench = kind(cell, corner, netlist(cell, ROOT / "netlists"), models(), cache, storage_of(kit_cell),
+                 cell_config(cell)["output"], **extra)
+    return view, kit_cell, bench
 
 
 def subckt_ports(netlist, cell):
@@ -132,28 +143,31 @@ class Bench:
     # which fails the reference self-check on noise alone.
 
     def __init__(self, cell, corner, netlist, models, cache, storage, output,
-                 options="reltol=1e-6 trtol=1", max_step=100 * PS):
+                 options="reltol=1e-6 trtol=1", max_step=100 * PS, session=None):
         self.cell = cell
         self.corner = corner
         self.netlist = Path(netlist)
         self.models = models
         self.cache = cache
         self.storage = storage
-        self.clock = storage.clock
+        # a combinational gate has no storage and no clock
+        self.clock = storage.clock if storage is not None else None
         self.output = output
         self.max_step = max_step
         self.options = options
         self.ports = subckt_ports(self.netlist, cell)
         self.inputs = [port for port in self.ports
                        if supply_net(port) is None and port != output]
-        if self.clock not in self.inputs:
+        if storage is not None and self.clock not in self.inputs:
             raise BenchError(f"{cell} has no input {self.clock}")
         self.points = {port: 2 for port in self.inputs}
         self.template = jinja2.Template((DECKS / self.deck).read_text(),
                                         undefined=jinja2.StrictUndefined)
         self.netlist_bytes = self.netlist.read_bytes()
         self.initial = []
-        self.session = Session()
+        # a process holds one session; a second bench may share it where its deck is the same
+        self.session = session if session is not None else Session()
+        self.session_checked = False
         self.simulations = 0
         self.hits = 0
         self.time_points = 0
@@ -181,8 +195,13 @@ class Bench:
         return params
 
     def _session(self):
-        if not self.session.loaded:
-            self.session.load(self.render(self.default_params()))
+        if not self.session_checked:
+            deck = self.render(self.default_params())
+            if not self.session.loaded:
+                self.session.load(deck)
+            elif self.session.deck != deck:
+                raise BenchError(f"{type(self).__name__} shares a session that holds another deck")
+            self.session_checked = True
         return self.session
 
     def _put(self, params, pin, points):

@@ -11,13 +11,11 @@ from pathlib import Path
 # use them, because InSpice brings in matplotlib and the Liberty parser brings
 # in sympy. A refused command line would otherwise wait over a second for them.
 from . import kit, kitcompare, states
-from .cache import Cache
-from .config import (BUILD, ROOT, ConfigError, cell_config, config, corner_view, kit_inputs,
-                     least_load, models, netlist, storage_of)
+from .gates import GateError, gate_cells
+from .config import BUILD, ConfigError, cell_config, config, corner_view, least_load, storage_of
 from .lookup import Table
 from .slots import SlotError, Slots, job_count
 
-NETLISTS = ROOT / "netlists"
 NS = 1e-9
 PS = 1e-12
 KINDS = ("setup", "hold")
@@ -28,26 +26,6 @@ METHODS = {"table": ("a", "b"), "entry": ("a", "b"), "probe": ("a", "b", "c"),
 
 class JobError(RuntimeError):
     pass
-
-
-def _bench(kind, cell, corner_name, job, library=kit.LIBRARY, **extra):
-    view, corner = corner_view(corner_name, library)
-    kit_cell = view.cell(cell)
-    source = netlist(cell, NETLISTS)
-    cache = Cache(BUILD / "cache" / cell / corner_name, job)
-    bench = kind(cell, corner, source, models(), cache, storage_of(kit_cell),
-                 cell_config(cell)["output"], **extra)
-    return view, kit_cell, bench
-
-
-def search_settings():
-    from . import methods
-
-    grid = config("grids")["search"]
-    return methods.Settings(resolution=grid["resolution_ps"] * PS,
-                            bracket_steps=grid["bracket_steps"],
-                            narrow_steps=grid["narrow_steps"], pushout=grid["pushout"],
-                            settle_fraction=grid["settle_fraction"])
 
 
 def write_json(path, data):
@@ -64,29 +42,15 @@ def table_names(storage, kind, edge):
     return storage.timing_type(kind), f"{edge}_constraint"
 
 
-def pin_states(kit_cell, pin):
-    if pin not in kit_cell.constraint_ranges:
-        raise JobError(f"{kit_cell.name} has no setup or hold on {pin} in the kit")
-    return states.side_states(storage_of(kit_cell), pin, kit_inputs(kit_cell))
-
-
-def table_jobs(bench, kit_cell, method, pin, names):
-    from . import methods
-
-    output = cell_config(kit_cell.name)["output"]
-    return [methods.TableJob(bench, method, pin, names, state, least_load(kit_cell, output),
-                             search_settings())
-            for state in pin_states(kit_cell, pin)]
-
-
 def state_jobs(spec, worker=None):
     """Every side state's job of one table on a bench of its own (a worker's, where numbered)."""
-    from .bench import ConstraintBench
+    from . import methods
+    from .bench import ConstraintBench, bench_for
 
     job = f"{spec['method']}-{spec['pin']}-{spec['kind']}-{spec['edge']}" + (f"-{worker}" if worker else "")
-    view, kit_cell, bench = _bench(ConstraintBench, spec["cell"], spec["corner"], job, moved=spec["pin"])
+    view, kit_cell, bench = bench_for(ConstraintBench, spec["cell"], spec["corner"], job, moved=spec["pin"])
     names = table_names(bench.storage, spec["kind"], spec["edge"])
-    return kit_cell, bench, table_jobs(bench, kit_cell, spec["method"], spec["pin"], names)
+    return kit_cell, bench, methods.table_jobs(bench, kit_cell, spec["method"], spec["pin"], names)
 
 
 def worker_state_jobs(spec, number):
@@ -184,16 +148,16 @@ def b_tables(cell, corner, pin, edge, count):
 def contour_tracer(spec, worker=None):
     """Method c's tracer of one pin and captured value on a bench of its own."""
     from . import contour
-    from .bench import ConstraintBench
+    from .bench import ConstraintBench, bench_for
 
     job = f"c-{spec['pin']}-{spec['edge']}" + (f"-{worker}" if worker else "")
-    view, kit_cell, bench = _bench(ConstraintBench, spec["cell"], spec["corner"], job, moved=spec["pin"])
+    view, kit_cell, bench = bench_for(ConstraintBench, spec["cell"], spec["corner"], job, moved=spec["pin"])
     setup_names = table_names(bench.storage, "setup", spec["edge"])
     hold_names = table_names(bench.storage, "hold", opposite(spec["edge"]))
     output = cell_config(spec["cell"])["output"]
     jobs = [contour.PairJob(bench, spec["pin"], setup_names, hold_names, state,
-                            least_load(kit_cell, output), search_settings())
-            for state in pin_states(kit_cell, spec["pin"])]
+                            least_load(kit_cell, output), methods.search_settings())
+            for state in methods.pin_states(kit_cell, spec["pin"])]
     tables, measured = b_tables(spec["cell"], spec["corner"], spec["pin"], spec["edge"], len(jobs))
     return contour.ContourTable(jobs, tables, measured)
 
@@ -325,11 +289,11 @@ def reenter_job(args):
     i, j = rows[0], columns[0]
 
     from . import methods
-    from .bench import ConstraintBench
+    from .bench import ConstraintBench, bench_for
 
     job = f"reenter-{args.method}-{args.pin}-{args.kind}-{args.edge}"
-    _, kit_cell, bench = _bench(ConstraintBench, results["cell"], results["corner"], job, moved=args.pin)
-    worst = methods.WorstOverStates(table_jobs(bench, kit_cell, args.method, args.pin, (timing_type, which)))
+    _, kit_cell, bench = bench_for(ConstraintBench, results["cell"], results["corner"], job, moved=args.pin)
+    worst = methods.WorstOverStates(methods.table_jobs(bench, kit_cell, args.method, args.pin, (timing_type, which)))
     try:
         found = worst.entry(table["index_1"][i], table["index_2"][j], table["values"][i][j], "plane")
     except methods.EntryFailed as error:
@@ -364,12 +328,13 @@ def entry_job(args):
     data_slew = slew_in_range(args.data_slew, span.constrained, "data")
     clock_slew = slew_in_range(args.clock_slew, span.related, "clock")
 
-    from .bench import ConstraintBench
+    from . import methods
+    from .bench import ConstraintBench, bench_for
 
     job = f"{args.method}-{args.pin}-{args.kind}-{args.edge}"
-    _, kit_cell, bench = _bench(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
+    _, kit_cell, bench = bench_for(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
     names = table_names(bench.storage, args.kind, args.edge)
-    for table in table_jobs(bench, kit_cell, args.method, args.pin, names):
+    for table in methods.table_jobs(bench, kit_cell, args.method, args.pin, names):
         entry = table.entry(data_slew, clock_slew)
         print(json.dumps({"state": table.state, "outcome": "edge" if table.edge else "stay",
                           "value": entry.value, "reference": entry.reference, "runs": entry.runs}))
@@ -378,17 +343,17 @@ def entry_job(args):
 def probe_job(args):
     """Every table of one pin in every side state, at the kit's least slews; bench tests."""
     from . import methods
-    from .bench import ConstraintBench
+    from .bench import ConstraintBench, bench_for
 
     job = f"probe-{args.method}-{args.pin}"
-    view, kit_cell, bench = _bench(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
+    view, kit_cell, bench = bench_for(ConstraintBench, args.cell, args.corner, job, moved=args.pin)
     span = kit_cell.constraint_ranges[args.pin]
     if args.method == "c":
         return probe_contours(bench, kit_cell, args.pin, span)
     for kind in KINDS:
         for edge in EDGES:
             names = table_names(bench.storage, kind, edge)
-            for table in table_jobs(bench, kit_cell, args.method, args.pin, names):
+            for table in methods.table_jobs(bench, kit_cell, args.method, args.pin, names):
                 line = {"pin": args.pin, "timing_type": names[0], "edge": names[1],
                         "state": table.state, "outcome": "edge" if table.edge else "stay",
                         "stored": table.test.stored, "prior": table.test.prior,
@@ -408,9 +373,9 @@ def probe_contours(bench, kit_cell, pin, span):
     output = cell_config(kit_cell.name)["output"]
     setup_names = table_names(bench.storage, "setup", "rise")
     hold_names = table_names(bench.storage, "hold", "fall")
-    for state in pin_states(kit_cell, pin):
+    for state in methods.pin_states(kit_cell, pin):
         pair = contour.PairJob(bench, pin, setup_names, hold_names, state,
-                               least_load(kit_cell, output), search_settings())
+                               least_load(kit_cell, output), methods.search_settings())
         line = {"pin": pin, "setup": setup_names, "hold": hold_names, "state": state,
                 "outcome": "edge" if pair.setup_job.edge else "stay"}
         try:
@@ -470,6 +435,7 @@ def delay_job(args):
     elif args.arc not in ("clock", "latch"):
         raise JobError(f"no delay arc {args.arc!r}")
 
+    from .bench import bench_for
     from .delay import ClearBench, DelayBench, LatchDelayBench
 
     if args.arc == "clock":
@@ -478,7 +444,7 @@ def delay_job(args):
         kind, extra = ClearBench, {"clear_pin": pins[0], "fixed_slew": least}
     else:
         kind, extra = LatchDelayBench, {"data_pin": states.names(storage.function)[0]}
-    _, _, bench = _bench(kind, args.cell, args.corner, f"delay-{args.arc}", **extra)
+    _, _, bench = bench_for(kind, args.cell, args.corner, f"delay-{args.arc}", **extra)
     every = list(bench.delay_states)
     parts = bench.by_clock_level() if args.arc == "clear" else [(None, every)]
     groups, splits = [], []
@@ -497,19 +463,20 @@ def delay_job(args):
 
 def capacitance_job(args):
     """Pin capacitance at the kit's third input transition, other pins at a side state."""
+    from . import methods
+    from .bench import bench_for
+    from .delay import CapacitanceBench, geometric
+
     grids = config("grids")["delay"]
     view, _ = corner_view(args.corner)
     kit_cell = view.cell(args.cell)
     settings = cell_config(args.cell)
-    side = pin_states(kit_cell, settings["constrained"][0])[0]
+    side = methods.pin_states(kit_cell, settings["constrained"][0])[0]
     side = {pin: level for pin, level in side.items() if pin != states.STORED}
     span = kit_cell.delay_ranges[settings["output"]]
-
-    from .delay import CapacitanceBench, geometric
-
     slew = geometric(*span.transition, grids["transitions"])[2]
-    _, _, bench = _bench(CapacitanceBench, args.cell, args.corner, "capacitance",
-                         slew=slew, side_levels=side)
+    _, _, bench = bench_for(CapacitanceBench, args.cell, args.corner, "capacitance",
+                            slew=slew, side_levels=side)
     result = {"slew": bench.slew, "side_levels": side,
               "capacitance": {pin: {edge: float(value) for edge, value in values.items()}
                               for pin, values in bench.measure_pins().items()}}
@@ -618,6 +585,21 @@ def assemble(args):
         print(f"left out: {args.cell} {args.corner} {args.method} {item['item']}: {item['reason']}")
 
 
+def gate_command(args):
+    """Delay, slew and pin capacitance of one of the design's gates at one corner."""
+    from . import gates
+    from .bench import BenchError
+
+    try:
+        results = gates.gate_job(args.cell, args.corner, args.out, write_json)
+    except BenchError as error:
+        raise JobError(str(error)) from None
+    groups = ", ".join(f"{item['item']} {item['grid'][0]}x{item['grid'][1]}" for item in results["groups"])
+    print(f"{args.out}: {groups}; {results['simulations']} transients, {results['seconds']} s")
+    for item in results["left_out"]:
+        print(f"left out: {args.cell} {args.corner} {item['item']}: {item['reason']}")
+
+
 def liberty_job(args):
     from . import liberty
 
@@ -650,6 +632,10 @@ def check_names(args):
         return
     cell = named["cell"]
     cells = config("cells")
+    if args.command == "gate" or (args.command == "liberty" and cell in gate_cells()):
+        if cell not in gate_cells():
+            raise JobError(f"{cell} is not in config/gates.toml")
+        return
     if cell not in cells:
         raise JobError(f"{cell} is not in config/cells.toml")
 
@@ -686,6 +672,7 @@ def main(argv=None):
         "capacitance": (capacitance_job, ("cell", "corner", "out")),
         "assemble": (assemble, ("cell", "corner", "method", "out")),
         "liberty": (liberty_job, ("corner", "results", "out")),
+        "gate": (gate_command, ("cell", "corner", "out")),
     }
     parser = Parser(prog="ulhc")
     subparsers = parser.add_subparsers(dest="command", required=True)
@@ -700,7 +687,7 @@ def main(argv=None):
     try:
         check_names(args)
         commands[args.command][0](args)
-    except (JobError, ConfigError, states.StateError, kit.KitError, SlotError) as error:
+    except (JobError, ConfigError, states.StateError, kit.KitError, SlotError, GateError) as error:
         print(f"ulhc {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

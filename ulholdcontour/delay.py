@@ -28,13 +28,35 @@ class EdgeBench(Bench):
         raise NotImplementedError
 
     def point(self, slew, cload):
+        """The slowest state's delay and that same state's slew, for each output edge."""
         records = [self.transient(state, slew, cload) for state in self.delay_states]
-        result = {}
+        result, set_by = {}, {}
         for names in self.groups:
             index, _ = states.worst(record[names[0]] for record in records)
             for name in names:
                 result[name] = records[index][name]
+                set_by[name] = index
+        self.seen[(slew, cload)] = (set_by, records)
         return result
+
+    @property
+    def seen(self):
+        """(state that set each figure, every state's record) at each point run, for the report."""
+        if not hasattr(self, "_seen"):
+            self._seen = {}
+        return self._seen
+
+    def setters(self, slews, loads):
+        """The index of the state that set each entry of each table, on a grid already run."""
+        names = [name for group in self.groups for name in group]
+        return {name: [[self.seen[(x, y)][0][name] for y in loads] for x in slews] for name in names}
+
+    def per_state(self, slews, loads, labels):
+        """Each state's own tables on a grid already run."""
+        names = [name for group in self.groups for name in group]
+        return {label: {name: [[float(self.seen[(x, y)][1][k][name]) for y in loads] for x in slews]
+                        for name in names}
+                for k, label in enumerate(labels)}
 
     def run_measured(self, params, stop, events):
         record = self.simulate(params, stop, [self.output.lower()],
@@ -124,6 +146,54 @@ class DelayBench(EdgeBench):
     def transient(self, state, clock_slew, cload):
         params, times, stop = self.params(state, clock_slew, cload)
         events = [(True, times[1], times[2], *RISE), (False, times[2], stop, *FALL)]
+        return self.run_measured(params, stop, events)
+
+
+class GateDelayBench(EdgeBench):
+    """A combinational gate: the related input ramps up and then down, the others sit at a state's levels.
+
+    One transient gives both output edges. A positive_unate group's output rises
+    with the input, a negative_unate group's falls.
+    """
+
+    groups = (RISE, FALL)
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        # as many points as the capacitance bench's pulse, so that both share one deck and session
+        self.points = {port: 6 for port in self.inputs}
+        self.group = None
+        self.delay_states = []
+
+    def use(self, group):
+        """Moves the bench to one timing group; the points run so far are forgotten."""
+        if group.pin not in self.inputs:
+            raise BenchError(f"{group.pin} is not an input of {self.cell}")
+        self.group = group
+        self.delay_states = [dict(state) for state in group.states]
+        self.seen.clear()
+
+    def transient(self, state, slew, cload):
+        th = self.corner.thresholds
+        phase = phase_length(th, slew, cload)
+        up = 0.1 * NS + th.ramp(slew, True)
+        down = up + phase
+        stop = round((down + phase) / PS) * PS
+        params = {"cload": cload}
+        pin = self.group.pin
+        self._put(params, pin, [(0.0, 0.0)] + waveform.edge(th, up, slew, True)
+                  + waveform.edge(th, down, slew, False))
+        for other in self.inputs:
+            if other == pin:
+                continue
+            if other not in state:
+                raise BenchError(f"state {states.label(state)} gives {other} no level")
+            level = float(state[other])
+            self._put(params, other, [(0.0, level), (1 * NS, level)])
+        positive = self.group.sense == "positive_unate"
+        first, second = (RISE, FALL) if positive else (FALL, RISE)
+        # the first edge is judged up to the start of the input's fall, before which the output can't move
+        events = [(positive, up, th.start(down, slew, False), *first), (not positive, down, stop, *second)]
         return self.run_measured(params, stop, events)
 
 
@@ -277,15 +347,23 @@ class CapacitanceBench(Bench):
         self.side_levels = dict(side_levels)
         self.points = {port: 6 for port in self.inputs}
 
-    def measure_pins(self):
+    def measure_pins(self, pins=None):
+        """Rise and fall capacitance of each pin named (default: every input), one pin after another."""
         th = self.corner.thresholds
         ramp = th.ramp(self.slew, True)
         period = ramp + 1 * NS
         params = {"cload": 0.5 * FF}
         windows = {}
         start = 0.2 * NS
+        pins = list(self.inputs) if pins is None else list(pins)
+        for pin in pins:
+            if pin not in self.inputs:
+                raise BenchError(f"{pin} is not an input of {self.cell}")
         for pin in self.inputs:
             idle = float(self.side_levels.get(pin, 0))
+            if pin not in pins:
+                self._put(params, pin, [(0.0, idle), (0.1 * NS, idle)])
+                continue
             first, second = start + ramp / 2, start + period + ramp / 2
             points = [(0.0, idle)] + waveform.pulse(th, first, second, self.slew, self.slew, not idle)
             points.append((start + 2 * period + ramp, idle))
@@ -293,11 +371,11 @@ class CapacitanceBench(Bench):
             start += 2 * period + 0.2 * NS
             self._put(params, pin, points)
         stop = round(start / PS) * PS
-        names = [f"v{pin.lower()}#branch" for pin in self.inputs]
+        names = [f"v{pin.lower()}#branch" for pin in pins]
         record = self.simulate(params, stop, names, lambda vectors: self._charges(vectors, windows))
         if not record.get("converged"):
             raise BenchError("capacitance run did not converge")
-        return {pin: {"rise": record[pin][0], "fall": record[pin][1]} for pin in self.inputs}
+        return {pin: {"rise": record[pin][0], "fall": record[pin][1]} for pin in pins}
 
     def _charges(self, vectors, windows):
         time = vectors["time"]
@@ -312,3 +390,9 @@ class CapacitanceBench(Bench):
             # a pin idling high falls first
             result[pin] = charges[::-1] if idles_high else charges
         return result
+
+
+class GateCapacitanceBench(CapacitanceBench):
+    """Charge over swing of a gate's input on the gate's delay deck, so that it shares the delay bench's session."""
+
+    deck = "delay.sp"

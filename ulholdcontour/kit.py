@@ -493,6 +493,14 @@ def delay_tables(path, cell_name, pin_name):
     return tables
 
 
+def timing_senses(path, cell_name, pin_name):
+    """(related_pin, timing_sense) of each timing group of one pin, for comparing structure only."""
+    _, _, _, timings = _timings(path, cell_name, pin_name)
+    return [(_string(timing.get("related_pin")),
+             _string(timing.get("timing_sense")) if "timing_sense" in timing else None)
+            for timing in timings]
+
+
 # Corners
 
 

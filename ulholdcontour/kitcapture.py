@@ -187,8 +187,7 @@ def select(entries, wanted):
 
 def corner_capture(cell, corner_name, library, wanted=None):
     from . import methods
-    from .bench import BenchError, ConstraintBench
-    from .cli import _bench, table_jobs
+    from .bench import BenchError, ConstraintBench, bench_for
 
     view, corner = corner_view(corner_name, library)
     kit_cell = view.cell(cell)
@@ -201,12 +200,12 @@ def corner_capture(cell, corner_name, library, wanted=None):
     entries = select(entries, wanted)
 
     for pin in dict.fromkeys(entry.pin for entry in entries):
-        _, _, bench = _bench(ConstraintBench, cell, corner_name, f"kit-capture-{pin}", library, moved=pin)
+        _, _, bench = bench_for(ConstraintBench, cell, corner_name, f"kit-capture-{pin}", library, moved=pin)
         jobs = {}
         for entry in (entry for entry in entries if entry.pin == pin):
             names = (entry.timing_type, f"{entry.edge}_constraint")
             if names not in jobs:
-                jobs[names] = table_jobs(bench, kit_cell, "a", pin, names)
+                jobs[names] = methods.table_jobs(bench, kit_cell, "a", pin, names)
             try:
                 with bench.charged("kit capture"):
                     verdict = capture(jobs[names], entry)

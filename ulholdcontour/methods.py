@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 
 from . import search, states, unseen
 from .bench import NS, PS, BenchError
+from .config import ConfigError, cell_config, config, kit_inputs, least_load, storage_of
 from .lookup import Table
 from .slots import SessionPool
 
@@ -397,3 +398,26 @@ def characterise(job, data_slews, clock_slews, limit, rounds):
         # a single state's entry has no state of its own, and one state sets every value
         setters = [[getattr(known[(x, y)], "state", 0) for y in clock_slews] for x in data_slews]
         data_slews, clock_slews = unseen.refine_grid(table, records, limit, setters)
+
+
+# Table jobs as the configuration sets them up
+
+
+def search_settings():
+    grid = config("grids")["search"]
+    return Settings(resolution=grid["resolution_ps"] * PS, bracket_steps=grid["bracket_steps"],
+                    narrow_steps=grid["narrow_steps"], pushout=grid["pushout"],
+                    settle_fraction=grid["settle_fraction"])
+
+
+def pin_states(kit_cell, pin):
+    if pin not in kit_cell.constraint_ranges:
+        raise ConfigError(f"{kit_cell.name} has no setup or hold on {pin} in the kit")
+    return states.side_states(storage_of(kit_cell), pin, kit_inputs(kit_cell))
+
+
+def table_jobs(bench, kit_cell, method, pin, names):
+    """One table's job in each side state of the pin, on one bench."""
+    output = cell_config(kit_cell.name)["output"]
+    return [TableJob(bench, method, pin, names, state, least_load(kit_cell, output), search_settings())
+            for state in pin_states(kit_cell, pin)]

@@ -45,6 +45,7 @@ class Session:
         self.spice = NgSpiceShared.new_instance()
         self.version = str(self.spice.ngspice_version)
         self.loaded = False
+        self.deck = None
         # parameter values as the circuit holds them, so that a run alters only what changed
         self.values = {}
 
@@ -61,6 +62,7 @@ class Session:
         if errors:
             raise SimulationError("deck did not load:\n" + "\n".join(errors))
         self.values = {}
+        self.deck = deck_text
         self.loaded = True
 
     def _command(self, text):

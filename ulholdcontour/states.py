@@ -6,7 +6,6 @@ from dataclasses import dataclass, field
 
 STORED = "IQ"
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-_ALLOWED = re.compile(r"^[A-Za-z0-9_!&|^*+() \t]*$")
 
 
 class StateError(ValueError):
@@ -17,21 +16,88 @@ def names(expression):
     return list(dict.fromkeys(_NAME.findall(expression or "")))
 
 
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def _tokens(expression):
+    found = []
+    for name, constant, operator in _TOKEN.findall(expression):
+        if operator and operator not in "!'^&*|+()":
+            raise StateError(f"function {expression!r} cannot be read: {operator!r}")
+        found.append(("name", name) if name else ("constant", int(constant)) if constant else ("op", operator))
+    return found
+
+
 def evaluate(expression, levels):
-    """Value (0 or 1) of a Liberty function string for pin levels."""
-    if not isinstance(expression, str) or not expression.strip() or not _ALLOWED.match(expression):
+    """Value (0 or 1) of a Liberty function string for pin levels.
+
+    Liberty's operators, tightest first: ! and a trailing ' invert, ^ is
+    exclusive or, & or * or a space is and, | or + is or.
+    """
+    if not isinstance(expression, str) or not expression.strip():
         raise StateError(f"function {expression!r} cannot be read")
+    tokens = [token for token in _tokens(expression) if token != ("op", " ")]
     missing = [name for name in names(expression) if name not in levels]
     if missing:
         raise StateError(f"function {expression!r} reads {', '.join(missing)}, which has no level")
-    python = expression.replace("!", " not ").replace("&", " and ").replace("*", " and ")
-    python = python.replace("|", " or ").replace("+", " or ").replace("^", " != ")
-    try:
-        value = eval(python, {"__builtins__": {}},
-                     {name: bool(levels[name]) for name in names(expression)})
-    except SyntaxError as error:
-        raise StateError(f"function {expression!r} cannot be read: {error.msg}") from None
-    return int(bool(value))
+    at = 0
+
+    def peek():
+        return tokens[at] if at < len(tokens) else (None, None)
+
+    def take(op):
+        nonlocal at
+        if peek() == ("op", op):
+            at += 1
+            return True
+        return False
+
+    def primary():
+        nonlocal at
+        kind, value = peek()
+        if take("!"):
+            value = 1 - primary()
+        elif take("("):
+            value = either()
+            if not take(")"):
+                raise StateError(f"function {expression!r} cannot be read: a ( is not closed")
+        elif kind == "name":
+            at += 1
+            value = int(bool(levels[value]))
+        elif kind == "constant":
+            at += 1
+        else:
+            raise StateError(f"function {expression!r} cannot be read: an operand is missing")
+        while take("'"):
+            value = 1 - value
+        return value
+
+    def exclusive():
+        value = primary()
+        while take("^"):
+            value ^= primary()
+        return value
+
+    def both():
+        value = exclusive()
+        while True:
+            if take("&") or take("*"):
+                value &= exclusive()
+            elif peek()[0] in ("name", "constant") or peek() in (("op", "!"), ("op", "(")):
+                value &= exclusive()  # a space between operands is and
+            else:
+                return value
+
+    def either():
+        value = both()
+        while take("|") or take("+"):
+            value |= both()
+        return value
+
+    value = either()
+    if at != len(tokens):
+        raise StateError(f"function {expression!r} cannot be read: {tokens[at][1]!r} is left over")
+    return value
 
 
 def label(state):

@@ -1,0 +1,183 @@
+"""The gates' timing groups from the function, the slowest state at an entry, and a kit without a gate."""
+
+import numpy as np
+import pytest
+
+from ulholdcontour import gates, kit, states
+from ulholdcontour.bench import BenchError
+from ulholdcontour.config import corner_view
+from ulholdcontour.delay import CapacitanceBench, GateDelayBench
+from ulholdcontour.gates import GateError, Group, timing_groups
+
+PS = 1e-12
+FF = 1e-15
+
+
+def test_derived_groups_of_the_nine_gates_match_the_kit():
+    """Related pin and sense of every timing group, against the kit's (structure only)."""
+    view, _ = corner_view("tt_025C_1v80")
+    for cell in gates.gate_cells():
+        inputs, output, function = gates.gate_pins(view.cell(cell))
+        derived = sorted((group.pin, group.sense) for group in timing_groups(function, inputs))
+        assert derived == sorted(kit.timing_senses(view.kit_path, cell, output)), cell
+
+
+def test_groups_and_states_of_the_plan():
+    groups = {(g.pin, g.sense): g.labels for g in timing_groups("(!A1&!B1) | (!A2&!B1)", ["A1", "A2", "B1"])}
+    assert groups == {("A1", "negative_unate"): ["A2=1 B1=0"], ("A2", "negative_unate"): ["A1=1 B1=0"],
+                      ("B1", "negative_unate"): ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"]}
+    groups = {(g.pin, g.sense): g.labels for g in timing_groups("(A0&!S) | (A1&S)", ["A0", "A1", "S"])}
+    assert groups[("S", "positive_unate")] == ["A0=0 A1=1"]
+    assert groups[("S", "negative_unate")] == ["A0=1 A1=0"]
+    assert groups[("A0", "positive_unate")] == ["A1=0 S=0", "A1=1 S=0"]
+
+
+def test_made_up_input_with_both_senses():
+    # P follows X in one state of Y and inverts it in the other, and Y does the same for X
+    groups = timing_groups("X&!Y | !X&Y&Z", ["X", "Y", "Z"])
+    senses = {(g.pin, g.sense): g.labels for g in groups}
+    assert senses[("X", "positive_unate")] == ["Y=0 Z=0", "Y=0 Z=1"]
+    assert senses[("X", "negative_unate")] == ["Y=1 Z=1"]
+    assert ("Z", "negative_unate") not in senses and senses[("Z", "positive_unate")] == ["X=0 Y=1"]
+
+
+def test_made_up_input_with_three_states_in_one_group():
+    groups = timing_groups("P & (Q | R)", ["P", "Q", "R"])
+    assert [(g.pin, g.sense, g.labels) for g in groups if g.pin == "P"] == [
+        ("P", "positive_unate", ["Q=0 R=1", "Q=1 R=0", "Q=1 R=1"])]
+
+
+@pytest.mark.parametrize("function", ["A &| B", "(A & B", "A ; B", ""])
+def test_function_that_does_not_parse_fails(function):
+    with pytest.raises((GateError, states.StateError)):
+        timing_groups(function, ["A", "B"])
+
+
+def test_input_that_the_output_never_depends_on_fails():
+    with pytest.raises(GateError, match="never depends on B"):
+        timing_groups("A | (B & !B)", ["A", "B"])
+
+
+def test_function_reading_a_pin_that_is_no_input_fails():
+    with pytest.raises(GateError, match="not an input"):
+        timing_groups("A & C", ["A", "B"])
+
+
+class Recorded(GateDelayBench):
+    """The gate bench with given records for each state, in place of ngspice."""
+
+    def __init__(self, records):
+        self.records = records
+        self.inputs = ["A", "B"]
+        self.cell = "made_up"
+        self.use(Group("A", "negative_unate", tuple({"B": k} for k in range(len(records)))))
+
+    def transient(self, state, slew, cload):
+        record = self.records[state["B"]]
+        if "error" in record:
+            raise BenchError(record["error"])
+        return record
+
+
+FAST = {"cell_rise": 100 * PS, "rise_transition": 60 * PS, "cell_fall": 80 * PS, "fall_transition": 50 * PS}
+SLOW = {"cell_rise": 130 * PS, "rise_transition": 40 * PS, "cell_fall": 70 * PS, "fall_transition": 55 * PS}
+
+
+@pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)])
+def test_slowest_state_sets_the_entry_and_its_slew_in_both_orders(order):
+    bench = Recorded(list(order))
+    point = bench.point(0.1e-9, 2 * FF)
+    slow_rise = order.index(SLOW)
+    slow_fall = order.index(FAST)
+    assert point == {"cell_rise": 130 * PS, "rise_transition": 40 * PS,
+                     "cell_fall": 80 * PS, "fall_transition": 50 * PS}
+    setters = bench.setters([0.1e-9], [2 * FF])
+    assert setters["cell_rise"] == [[slow_rise]] and setters["rise_transition"] == [[slow_rise]]
+    assert setters["cell_fall"] == [[slow_fall]] and setters["fall_transition"] == [[slow_fall]]
+    labels = [f"B={k}" for k in range(2)]
+    spread = bench.per_state([0.1e-9], [2 * FF], labels)
+    assert spread[labels[order.index(SLOW)]]["cell_rise"] == [[130 * PS]]
+
+
+def test_state_with_no_clean_edge_fails_the_entry_with_no_value():
+    bench = Recorded([FAST, {"error": "cell_fall: output did not make one clean edge"}])
+    with pytest.raises(BenchError, match="clean edge"):
+        bench.point(0.1e-9, 2 * FF)
+    assert (0.1e-9, 2 * FF) not in bench.seen
+
+
+class Edges(GateDelayBench):
+    """The gate bench's edge measurement on a made-up output waveform."""
+
+    def __init__(self):
+        from ulholdcontour.config import corner_view as view_of
+        _, self.corner = view_of("tt_025C_1v80")
+        self.output = "Y"
+
+
+def test_output_with_two_crossings_gives_no_value():
+    bench = Edges()
+    time = np.linspace(0, 2e-9, 2001)
+    vdd = bench.corner.vdd
+    # a glitch: the output falls, comes back and falls again
+    y = np.where(time < 0.5e-9, vdd, np.where(time < 0.8e-9, 0.0, np.where(time < 1.0e-9, vdd, 0.0)))
+    record = bench.measure_edges({"time": time, "y": y}, [(False, 0.3e-9, 2e-9, "cell_fall", "fall_transition")])
+    assert "error" in record and "cell_fall" not in record
+
+
+def test_capacitance_side_is_the_first_state_of_the_first_group():
+    groups = timing_groups("(A0&!S) | (A1&S)", ["A0", "A1", "S"])
+    assert gates.capacitance_side(groups, "S") == {"A0": 0, "A1": 1}
+    assert gates.capacitance_side(groups, "A0") == {"A1": 0, "S": 0}
+    with pytest.raises(GateError):
+        gates.capacitance_side(groups, "B")
+
+
+class Charges(CapacitanceBench):
+    def __init__(self, vdd):
+        self.corner = type("C", (), {"vdd": vdd})()
+
+
+@pytest.mark.parametrize("idles_high", [False, True])
+def test_charge_over_swing_against_a_hand_calculation(idles_high):
+    """A made-up input current whose rise and fall charges differ: 3 fC and 5 fC over a 1.8 V swing."""
+    time = np.linspace(0, 4e-9, 4001)
+    current = np.zeros_like(time)
+    first = (time >= 0.5e-9) & (time < 0.6e-9)
+    second = (time >= 2.5e-9) & (time < 2.6e-9)
+    # the source's branch current: the pin takes charge on its first edge and gives it back on its second
+    current[first] = -3e-15 / 0.1e-9
+    current[second] = 5e-15 / 0.1e-9
+    found = Charges(1.8)._charges({"time": time, "va#branch": current}, {"A": (0.0, 2e-9, 4e-9, idles_high)})
+    first_fF, second_fF = 3 / 1.8, 5 / 1.8
+    rise, fall = (second_fF, first_fF) if idles_high else (first_fF, second_fF)
+    assert found["A"][0] / FF == pytest.approx(rise, rel=2e-3)
+    assert found["A"][1] / FF == pytest.approx(fall, rel=2e-3)
+
+
+def small_corner(tmp_path, monkeypatch, drop):
+    """A kit corner whose Liberty lacks one gate; the project's corner file points at it."""
+    source = kit.kit_root() / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    text = source.read_text()
+    start = text.index(f'cell ("{drop}")')
+    end = kit.group_end(text, text.index("{", start))
+    folder = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder.mkdir(parents=True)
+    for name in ("tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"):
+        path = folder / f"sky130_fd_sc_hd__{name}.lib"
+        if name == "tt_025C_1v80":
+            path.write_text(text[:start] + text[end:])
+        else:
+            path.symlink_to(kit.kit_root() / path.name)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_kit_corner_without_a_gate_fails_before_any_run(tmp_path, monkeypatch):
+    import ulholdcontour.gates as module
+
+    small_corner(tmp_path, monkeypatch, "sky130_fd_sc_hd__o21ai_1")
+    ran = []
+    monkeypatch.setattr("ulholdcontour.delay.GateDelayBench.transient", lambda *args: ran.append(args))
+    with pytest.raises(GateError, match="o21ai_1"):
+        module.gate_job("sky130_fd_sc_hd__inv_1", "tt_025C_1v80", tmp_path / "out.json", lambda *a: None)
+    assert not ran and not (tmp_path / "out.json").exists()
