@@ -181,3 +181,30 @@ def test_kit_corner_without_a_gate_fails_before_any_run(tmp_path, monkeypatch):
     with pytest.raises(GateError, match="o21ai_1"):
         module.gate_job("sky130_fd_sc_hd__inv_1", "tt_025C_1v80", tmp_path / "out.json", lambda *a: None)
     assert not ran and not (tmp_path / "out.json").exists()
+
+
+class Settling(GateDelayBench):
+    """A state whose edge settles only once its phases are long enough."""
+
+    def __init__(self, needs):
+        self.needs = needs
+        self.runs = []
+
+    def stretched(self, state, slew, cload, stretch):
+        self.runs.append(stretch)
+        if stretch < self.needs:
+            raise BenchError("cell_rise: output did not make one clean edge")
+        return {"cell_rise": 1.0}
+
+
+def test_edge_that_settles_in_the_last_window_passes():
+    bench = Settling(needs=4)
+    assert bench.transient({}, 0.1e-9, 2 * FF) == {"cell_rise": 1.0}
+    assert bench.runs == [1, 2, 4]
+
+
+def test_edge_that_never_settles_fails_after_the_last_window():
+    bench = Settling(needs=8)
+    with pytest.raises(BenchError, match="clean edge"):
+        bench.transient({}, 0.1e-9, 2 * FF)
+    assert bench.runs == [1, 2, 4]

@@ -1,5 +1,6 @@
 import os
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -61,15 +62,15 @@ def variables(*settings):
     """The Makefile's expanded lists, read by make -p in question mode, which runs no recipe."""
     # Under `make test` the sample's settings are in the environment, and make would take them.
     env = {key: value for key, value in os.environ.items()
-           if not key.startswith("MAKE") and key not in ("HOT", "METHODS", "CORNERS", "CELLS")}
+           if not key.startswith("MAKE") and key not in ("HOT", "METHODS", "CORNERS", "CELLS", "GATE_CORNERS")}
     run = subprocess.run(["make", "-pq", "-f", str(ROOT / "Makefile"), "libs", *settings],
                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     found = {}
     for line in run.stdout.splitlines():
         name, _, value = line.partition(" := ")
-        if name in ("LIBS", "REPLAYS", "SIGNOFFS"):
+        if name in ("LIBS", "REPLAYS", "SIGNOFFS", "SAMPLE_GATE_CORNERS", "SIGNED_GATE_CORNERS", "GATES"):
             found[name] = value.split()
-    assert set(found) == {"LIBS", "REPLAYS", "SIGNOFFS"}, run.stderr
+    assert {"LIBS", "REPLAYS", "SIGNOFFS", "GATES"} <= set(found), run.stderr
     return found
 
 
@@ -84,4 +85,32 @@ def test_sample_holds_method_b_at_the_hot_corner():
 @pytest.mark.parametrize("settings", [(), ("HOT=ss_125C_1v60", "METHODS=a c")])
 def test_other_builds_hold_no_hot_library(settings):
     found = variables(*settings)
-    assert not [name for names in found.values() for name in names if "ss_125C" in name or "hot" in name]
+    built = found["LIBS"] + found["REPLAYS"] + found["SIGNOFFS"]
+    assert not [name for name in built if "ss_125C" in name or "hot" in name]
+
+
+def test_sample_holds_the_gates_at_its_corners_with_their_signoff_run():
+    found = variables("GATE_CORNERS=tt_025C_1v80 ss_125C_1v60")
+    assert {"build/lib/gates/tt_025C_1v80.lib", "build/lib/gates/ss_125C_1v60.lib"} <= set(found["LIBS"])
+    assert "build/signoff-gates.ok" in found["SIGNOFFS"]
+
+
+def test_other_builds_hold_no_gates_library():
+    found = variables()
+    built = found["LIBS"] + found["REPLAYS"] + found["SIGNOFFS"]
+    assert not [name for name in built if "/gates/" in name or "signoff-gates" in name]
+
+
+def corners_and_cells(config):
+    text = tomllib.loads((ROOT / "signoff" / config).read_text())
+    return [corner["name"] for corner in text["corner"]], text["library"]["cells"]
+
+
+def test_gates_signoff_configurations_name_what_make_builds():
+    found = variables()
+    gates = tomllib.loads((ROOT / "config" / "gates.toml").read_text())["cells"]
+    assert found["GATES"] == gates
+    for config, corners in (("ci-gates.toml", found["SAMPLE_GATE_CORNERS"]),
+                            ("gates.toml", found["SIGNED_GATE_CORNERS"])):
+        named, cells = corners_and_cells(config)
+        assert named == corners and cells == gates, config

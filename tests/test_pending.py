@@ -242,3 +242,43 @@ def test_main_takes_the_reference_record(tmp_path):
     assert pending.main([rows, str(folder), "--reference", record]) == 0
     assert pending.main([rows, str(folder), "--reference", str(tmp_path / "none.json")]) == 1
     assert pending.main([rows, str(folder), "--reference"]) == 2
+
+
+GATES_ROW = "ulhc:gates:ff_n40C_1v95"
+
+
+def test_gates_ff_row_is_judged_by_its_own_record(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"{FF_ROW}  left out: kit median 16.9%\n{GATES_ROW}  left out: kit median 18.2%\n")
+    (tmp_path / "gates").mkdir()
+    gates = reference_record(tmp_path / "gates", median=18.2)
+    assert pending.check(rows, folder, reference_path=reference_record(tmp_path), gates_reference_path=gates) == []
+    # each row is held to its own record, not to the other's
+    swapped = pending.check(rows, folder, reference_path=gates, gates_reference_path=reference_record(tmp_path))
+    assert any(problem.startswith(GATES_ROW) for problem in swapped)
+    assert any(problem.startswith(FF_ROW) for problem in swapped)
+
+
+def test_gates_ff_row_without_a_record_or_now_passing_fails(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, f"{GATES_ROW}  left out: kit median 9.9%\n")
+    assert any(problem.startswith(GATES_ROW) and "no reference record" in problem
+               for problem in pending.check(rows, folder))
+    passing = reference_record(tmp_path, median=9.9)
+    assert any("must be built" in problem for problem in pending.check(rows, folder, gates_reference_path=passing))
+
+
+def test_gates_ff_miss_not_listed_fails(tmp_path):
+    folder = results(tmp_path, [])
+    rows = listing(tmp_path, "ulhc:method:c  not built yet\n")
+    problems = pending.check(rows, folder, gates_reference_path=reference_record(tmp_path, median=18.2))
+    assert any(problem.startswith(GATES_ROW) and "not listed" in problem for problem in problems)
+
+
+def test_main_takes_the_gates_reference_record(tmp_path):
+    folder = results(tmp_path, [])
+    rows = str(listing(tmp_path, f"{GATES_ROW}  left out: kit median 16.9%\n"))
+    record = str(reference_record(tmp_path))
+    assert pending.main([rows, str(folder), "--gates-reference", record]) == 0
+    assert pending.main([rows, str(folder), "--gates-reference", str(tmp_path / "none.json")]) == 1
+    assert pending.main([rows, str(folder), "--gates-reference"]) == 2

@@ -173,9 +173,22 @@ class GateDelayBench(EdgeBench):
         self.delay_states = [dict(state) for state in group.states]
         self.seen.clear()
 
+    # A slow gate at an ss corner can take longer than a flip-flop's output stage to settle at its
+    # largest loads (nor2_1 rising into 38 fF at ss_n40C_1v60 reached 96% of the rail in the flip-flop's
+    # window), so a run whose edge has not settled is run again with each phase twice as long.
+    stretches = (1, 2, 4)
+
     def transient(self, state, slew, cload):
+        for stretch in self.stretches:
+            try:
+                return self.stretched(state, slew, cload, stretch)
+            except BenchError as error:
+                if "clean edge" not in str(error) or stretch == self.stretches[-1]:
+                    raise
+
+    def stretched(self, state, slew, cload, stretch):
         th = self.corner.thresholds
-        phase = phase_length(th, slew, cload)
+        phase = stretch * phase_length(th, slew, cload)
         up = 0.1 * NS + th.ramp(slew, True)
         down = up + phase
         stop = round((down + phase) / PS) * PS

@@ -20,6 +20,10 @@ FIGURE = re.compile(r"[-+]?\d+(\.\d+)?( ?%| ps)")
 REFERENCE_CORNER = "ff_n40C_1v95"
 REFERENCE_ROW = f"ulhc:corner:{REFERENCE_CORNER}"
 REFERENCE_RECORD = Path(__file__).resolve().parent.parent / "reports" / f"{REFERENCE_CORNER}.reference.json"
+# the design's gates at the same corner have a record and a row of their own, so that their
+# entries are not pooled with dfxtp_1's in one median
+GATES_REFERENCE_ROW = f"ulhc:gates:{REFERENCE_CORNER}"
+GATES_REFERENCE_RECORD = REFERENCE_RECORD.with_name(f"{REFERENCE_CORNER}.gates.reference.json")
 
 
 class PendingError(RuntimeError):
@@ -90,27 +94,27 @@ def reference_record(path):
         raise PendingError(str(error)) from None
 
 
-def _judge_reference(rows, record_path, problems):
+def _judge_reference(rows, record_path, problems, row=REFERENCE_ROW):
     if record_path is None:
-        if REFERENCE_ROW in rows:
-            problems.append(f"{REFERENCE_ROW}: no reference record to judge the row by")
+        if row in rows:
+            problems.append(f"{row}: no reference record to judge the row by")
         return
     found = reference_record(record_path)
     median = reference.printed(found["median_pct"])
     run = f"signoff's reference run of {found['date']} at {found['revision']}"
     passes = found["median_pct"] <= found["bound_pct"]
-    if REFERENCE_ROW not in rows:
+    if row not in rows:
         if not passes:
-            problems.append(f"{REFERENCE_ROW}: the kit median {median} of {run} is over the "
+            problems.append(f"{row}: the kit median {median} of {run} is over the "
                             f"{found['bound_pct']:g}% bound but the corner is not listed")
     elif passes:
-        problems.append(f"{REFERENCE_ROW}: the kit median {median} of {run} meets the "
+        problems.append(f"{row}: the kit median {median} of {run} meets the "
                         f"{found['bound_pct']:g}% bound, so the corner passes and must be built")
-    elif not re.search(rf"(?<![\d.]){re.escape(median)}", rows[REFERENCE_ROW]):
-        problems.append(f"{REFERENCE_ROW}: the row must give the kit median {median} of {run}")
+    elif not re.search(rf"(?<![\d.]){re.escape(median)}", rows[row]):
+        problems.append(f"{row}: the row must give the kit median {median} of {run}")
 
 
-def check(pending_path, results_folder, study_path=None, reference_path=None):
+def check(pending_path, results_folder, study_path=None, reference_path=None, gates_reference_path=None):
     """Returns a list of problems; empty when the list is true."""
     rows = read_rows(pending_path)
     found, built = misses(results_folder)
@@ -140,25 +144,36 @@ def check(pending_path, results_folder, study_path=None, reference_path=None):
         else:
             problems.append(f"{key}: built neither in this run nor in the study, so it can't be judged")
     _judge_reference(rows, reference_path, problems)
+    _judge_reference(rows, gates_reference_path, problems, GATES_REFERENCE_ROW)
     return problems
+
+
+def _option(argv, name):
+    """(value, given) of an option and its value, taken out of argv."""
+    if name not in argv:
+        return None, False
+    at = argv.index(name)
+    value = argv[at + 1] if at + 1 < len(argv) else ""
+    del argv[at:at + 2]
+    return value, True
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    record, given = None, "--reference" in argv
-    if given:
-        at = argv.index("--reference")
-        record = argv[at + 1] if at + 1 < len(argv) else ""
-        del argv[at:at + 2]
-    if len(argv) < 2 or (given and not record):
+    record, given = _option(argv, "--reference")
+    gates_record, gates_given = _option(argv, "--gates-reference")
+    if len(argv) < 2 or (given and not record) or (gates_given and not gates_record):
         print("usage: python -m ulholdcontour.pending PENDING RESULTS_FOLDER [STUDY_RECORD ...] "
-              "[--reference RECORD]", file=sys.stderr)
+              "[--reference RECORD] [--gates-reference RECORD]", file=sys.stderr)
         return 2
     try:
-        # Without --reference the committed record is read wherever the row stands.
-        if record is None and REFERENCE_ROW in read_rows(argv[0]):
+        # Without the options the committed records are read wherever their rows stand.
+        rows = read_rows(argv[0])
+        if record is None and REFERENCE_ROW in rows:
             record = REFERENCE_RECORD
-        problems = check(argv[0], argv[1], argv[2:], reference_path=record)
+        if gates_record is None and GATES_REFERENCE_ROW in rows:
+            gates_record = GATES_REFERENCE_RECORD
+        problems = check(argv[0], argv[1], argv[2:], reference_path=record, gates_reference_path=gates_record)
     except (PendingError, OSError, ValueError, KeyError) as error:
         print(f"pending guard: {error}", file=sys.stderr)
         return 1
