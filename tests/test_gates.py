@@ -208,3 +208,18 @@ def test_edge_that_never_settles_fails_after_the_last_window():
     with pytest.raises(BenchError, match="clean edge"):
         bench.transient({}, 0.1e-9, 2 * FF)
     assert bench.runs == [1, 2, 4]
+
+
+def test_edge_that_starts_before_the_input_crosses_half_is_measured_from_the_ramp_start():
+    """A slow input ramp into a light load: the output passes 80% before the input's 50% point."""
+    bench = Edges()
+    vdd = bench.corner.vdd
+    time = np.linspace(0, 20e-9, 20001)
+    # the output falls linearly from 4 to 6 ns; the input ramp starts at 2 ns and crosses half at 6 ns
+    y = vdd * np.clip((6e-9 - time) / 2e-9, 0, 1)
+    events = [(False, 6e-9, 20e-9, "cell_fall", "fall_transition", 2e-9)]
+    record = bench.measure_edges({"time": time, "y": y}, events)
+    assert record["cell_fall"] == pytest.approx(-1e-9, abs=2e-12)
+    assert record["fall_transition"] == pytest.approx(1.2e-9, abs=4e-12)
+    # looked for only from 0.2 ns before the input's half point, the edge is cut and gives no value
+    assert "error" in bench.measure_edges({"time": time, "y": y}, [events[0][:5]])

@@ -68,13 +68,14 @@ class EdgeBench(Bench):
         return record
 
     def measure_edges(self, vectors, events):
-        """events: (rising, start, end, delay name, slew name) for each output edge."""
+        """events: (rising, start, end, delay name, slew name) for each output edge, and where an
+        event has a sixth entry, the time from which its edge is looked for (else 0.2 ns before start)."""
         th = self.corner.thresholds
         time = vectors["time"]
         q = vectors[self.output.lower()] / self.corner.vdd
         record = {}
-        for rising, start, end, delay_name, slew_name in events:
-            span = (time > start - 0.2 * NS) & (time <= end)
+        for rising, start, end, delay_name, slew_name, *opening in events:
+            span = (time > (opening[0] if opening else start - 0.2 * NS)) & (time <= end)
             t, v = time[span], q[span]
             level = th.output_rise if rising else th.output_fall
             lower = th.slew_lower_rise if rising else th.slew_lower_fall
@@ -205,8 +206,10 @@ class GateDelayBench(EdgeBench):
             self._put(params, other, [(0.0, level), (1 * NS, level)])
         positive = self.group.sense == "positive_unate"
         first, second = (RISE, FALL) if positive else (FALL, RISE)
-        # the first edge is judged up to the start of the input's fall, before which the output can't move
-        events = [(positive, up, th.start(down, slew, False), *first), (not positive, down, stop, *second)]
+        # Each output edge is looked for from the start of its input ramp to the start of the next. At a
+        # slow ramp and a light load the output passes its 80% point before the input reaches 50%.
+        rise_start, fall_start = th.start(up, slew, True), th.start(down, slew, False)
+        events = [(positive, up, fall_start, *first, rise_start), (not positive, down, stop, *second, fall_start)]
         return self.run_measured(params, stop, events)
 
 
