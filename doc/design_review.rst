@@ -477,3 +477,102 @@ and findings 27 to 31 are the reviewer's.
        is solved only at the plotted entries.
      - The signoff runs in CI; tests/test_contour.py: state roots and own
        contours only at the plotted entries.
+
+Findings of the review of the gates, the small design and six rounds
+--------------------------------------------------------------------
+
+The plan gained the design's nine gates, a small design timed by OpenSTA
+with its worst paths rebuilt at transistor level, and six refinement rounds
+in place of three, because dfxtp_1's hold rise at ss_n40C_1v60 has a
+diagonal valley that three rounds did not follow. One reviewer read the
+change against the requirements and the project as built, by reading only.
+The cover column names what covers each finding today. Where that part is
+not built yet, it says so, and its row stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Two buf_1 on the shift register's capture clock, timed with an ideal
+       clock: OpenSTA ignores them, and every method's hold slack is
+       dfxtp_1's whole clock to Q less its hold.
+     - serious
+     - The clock is propagated, each stage of the shift register takes one
+       more buf_1 chain than the stage before, and the path deck drives
+       every flip-flop's clock through its real chain.
+     - Not built yet: the small design, its slack and its timed paths stand
+       on signoff/pending (ulhc:design, ulhc:slack). The buf_1 that the
+       chains use is characterised at every corner (the gates' run in
+       reports/gates.md).
+   * - 34
+     - Six rounds on method b also grow method c's start grid, the union of
+       its pair's method b tables, by some 7,700 runs at ss_n40C_1v60.
+     - serious
+     - The plan states the cost and keeps the union, and the cold run
+       measures method c's runs per contour against the corner's budget.
+     - Not measured yet: the cold run of the five cells with six rounds
+       stands on the ss_n40C_1v60 row of signoff/pending.
+   * - 35
+     - 33 min 1 s of two-core CI at 146848c plus about 10 min of gates at two
+       corners leaves 2 min for ci-gates, the maps, the timing and the path
+       decks.
+     - serious
+     - The gates' cost is measured at one corner before they enter CI, and
+       CI builds them at tt_025C_1v80 alone where both corners would pass
+       45 minutes.
+     - The gates' run in reports/gates.md (cost per corner) and the two-core
+       CI run with its timeline in reports/runs.md.
+   * - 36
+     - signoff gives one median a corner over every cell of a configuration,
+       so the gates' entries at ff_n40C_1v95 would bury dfxtp_1's 256.
+     - serious
+     - The gates get their own ff_n40C_1v95 configuration, record and
+       pending row.
+     - signoff/gates-ff-reference.toml, reports/ff_n40C_1v95.gates.reference.json
+       and the row ulhc:gates:ff_n40C_1v95; tests/test_pending.py holds each
+       ff row to its own record, in both orders.
+   * - 37
+     - A path net drives nand2_1 A with B tied low, so A takes no Miller
+       charge, while the library measured A's capacitance with the output
+       switching.
+     - serious
+     - Each fanout cell's other inputs are held in the state in which that
+       pin's capacitance was measured.
+     - The state is recorded per pin (capacitance_sides in each gate's
+       results, the first state of the pin's first timing group,
+       tests/test_gates.py). The path deck that uses it is not built yet.
+   * - 38
+     - Yosys maps only against tt_025C_1v80's gates, so the gates library
+       written at ss_125C_1v60 is never mapped.
+     - minor
+     - Every gates library that a build writes also maps the design with
+       `abc`.
+     - Not built yet: the mapping comes with the small design
+       (ulhc:design on signoff/pending).
+   * - 39
+     - A hold path through a21oi_1 B1 takes the slowest of its three states,
+       as the table holds, so it is optimistic by their spread.
+     - minor
+     - The report gives each multi-state group's spread and names the hold
+       paths through one.
+     - The spread of each group with several states, per corner, in
+       reports/gates.md. Naming the hold paths comes with the slack study.
+   * - 40
+     - The round ratios were 2.05, 1.15 and 2.24, and one more 1.15 among
+       the next three rounds leaves about 6 ps, not 3.
+     - minor
+     - The plan gives the ratios and lets the cold run decide, with a miss
+       listed after six rounds.
+     - Not measured yet: the cold run with six rounds.
+   * - 41
+     - The sign-off section named CI's runs without ci-hot and ci-gates, and
+       the layout left out cold-c and hot-c.
+     - minor
+     - Both lists were updated in the plan.
+     - None needed.

@@ -179,7 +179,9 @@ def main(argv=None):
         return 1
     for problem in problems:
         print(f"pending guard: {problem}")
-    judged = "this run, the study records and the ff reference record" if record else "this run and the study records"
+    records = [name for name, found in (("dfxtp_1's", record), ("the gates'", gates_record)) if found]
+    judged = "this run and the study records" + (f", and {' and '.join(records)} ff reference record"
+                                                   f"{'s' if len(records) > 1 else ''}" if records else "")
     print("pending guard: " + ("FAIL" if problems else f"the list is true of {judged}"))
     return 1 if problems else 0
 

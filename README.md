@@ -27,7 +27,7 @@ Python 3.13, the sky130A PDK in `$PDK_ROOT` (default `/opt/pdk`) and the sign-of
 
 ```
 make            # the main job on its default: dfxtp_1 at tt_025C_1v80 by methods a, b and c and at
-                # ss_125C_1v60 by method b, libraries in build/lib/
+                # ss_125C_1v60 by method b, and the design's gates at both corners, libraries in build/lib/
 make test       # unit and testbench tests, the sample built afresh, signoff, the pending list
 ```
 
@@ -456,3 +456,63 @@ writes `reports/kit_capture.md`. It is a study figure, and no check reads it. In
 (38.9%) and 13 of 36 at ss_n40C_1v60 (36.1%), most of them setup fall entries, and no hold fall
 entry failed. A hand-written deck agrees with the product at one passing and one failing entry
 (`tests/test_kitcapture.py`).
+
+## Gates
+
+The small design needs combinational cells, and the kit ships no 125 C library, so we
+characterise nine kit gates ourselves: sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nor2_1, xor2_1,
+xnor2_1, a21oi_1, o21ai_1 and mux2_1 (`config/gates.toml`). They have no constraint, so one
+library a corner, `build/lib/gates/CORNER.lib`, serves all three methods. Their netlists are
+extracted like the flip-flops' and committed under `netlists/`.
+
+The timing groups come from each gate's function, never from the kit's timing groups. For each
+input, a state is a set of levels of the other inputs under which the output follows the input
+(its Boolean difference is 1). The states of an input are grouped by sense into one combinational
+group each, with no `when`, so o21ai_1's B1 has one negative_unate group over three states and
+mux2_1's S has a positive_unate and a negative_unate group of one state each. A test derives the
+groups of all nine gates and compares their related pins and senses with the kit's.
+
+`ulhc gate --cell CELL --corner CORNER` runs one gate at one corner in one libngspice session on
+`decks/delay.sp`. The related pin ramps up and then down with the other inputs at a state's
+levels, and one transient gives both output edges. Each delay entry is the slowest state's, and the
+transition entry is that same state's slew, as signoff expects of a group with no `when`. The
+results file names the state that set every entry and keeps each state's own tables where a group
+has several, so the spread that a hold path through such a gate hides can be read off. Grids are
+those of the flip-flops' delay tables: 8 input transitions over the kit's range by 8 loads from
+0.5 fF to the output's max_capacitance in the kit, with an interval split where linear
+interpolation at a cell centre is off by more than 4% or 1.5 ps, for up to two rounds. An edge is
+looked for from the start of its input ramp, because at a 5 ns ramp into a light load the output
+passes its 80% point before the input reaches 50%. A run whose edge has not settled is run again
+with phases twice and four times as long (nor2_1 rising into 38 fF at ss_n40C_1v60 reached only 96%
+of the rail in the flip-flops' window). Pin capacitance is charge over swing, rise and fall, with
+the other inputs at the first state of the pin's first group, so the output switches as in use. A
+hand-written deck agrees with it within 0.004 fF on xor2_1's B, whose rise and fall differ by
+0.07 fF (`tests/test_gate_capacitance_sim.py`). A corner whose kit Liberty lacks one of the gates
+fails before any run.
+
+`make gates` builds the gates at all five corners, runs `signoff/gates.toml` at tt_025C_1v80,
+ss_n40C_1v60, ss_125C_1v60 and ff_125C_1v95, runs `signoff/gates-ff-reference.toml` with
+`--only reference` at ff_n40C_1v95, and writes `reports/gates.md` and the record
+`reports/gates.json`, which the pending guard reads. In the run of 2026-12-22 at f2a3e17 on six make
+slots (5.5 minutes, 30.6 core-minutes) every group of every gate was written at every corner:
+
+| corner | transients | job minutes | kit median of delay and slew |
+|---|---|---|---|
+| tt_025C_1v80 | 5,659 | 6.0 | 6.26% |
+| ss_n40C_1v60 | 5,517 | 5.0 | 8.69% |
+| ss_125C_1v60 | 7,319 | 6.1 | no kit table |
+| ff_125C_1v95 | 5,653 | 5.3 | no kit table |
+| ff_n40C_1v95 | 7,698 | 6.4 | 18.97%, left out |
+
+signoff's gates run ended in SIGNOFF PASS, with 844 of 844 arcs items and 124 of 124 liberty items.
+At ff_n40C_1v95 the gates' tables lie 18.97% from the kit's at the median of 11,900 entries (inv_1
+furthest, at 25%), for the same reason as dfxtp_1's 16.9% there: the kit's ff tables follow the
+older per-corner models. So that corner's gates library is characterised and measured but not
+signed, and `signoff/pending` lists it with its median in a row of its own, which the pending guard
+holds to `reports/ff_n40C_1v95.gates.reference.json`. A group with several states can hide a wide
+spread. a21oi_1's B1 rises up to 360.8 ps faster with A1 and A2 both low than in the slowest state
+at ss_n40C_1v60, and mux2_1's A0 falls up to 154.2 ps faster at ss_125C_1v60.
+
+CI builds the gates at both of the sample's corners, tt_025C_1v80 and ss_125C_1v60, and runs
+`signoff/ci-gates.toml`, which also holds `lib/samples/gates/tt_025C_1v80.lib` to the library just
+built.

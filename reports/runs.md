@@ -5,6 +5,10 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-22 f2a3e17, gates | `make gates` in a fresh clone from an empty build folder: the nine gates at all five corners (one job a gate and corner), the extraction, `signoff run signoff/gates.toml`, `signoff run signoff/gates-ff-reference.toml --only reference` and the summary; `reports/gates.md`, `reports/gates.json`, `reports/ff_n40C_1v95.gates.reference.json` and `lib/samples/gates/tt_025C_1v80.lib` come from this run | six make slots, nothing else running | 5 min 32 s (30.6 core-minutes) | every timing group of every gate written at every corner; 5,659, 5,517, 7,319, 5,653 and 7,698 transients and 6.0, 5.0, 6.1, 5.3 and 6.4 job-minutes at tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60, ff_125C_1v95 and ff_n40C_1v95; gates SIGNOFF PASS (rebuilt 9 of 9, liberty 124 of 124, logic 36 of 36, reference 2 of 2 with 6.26% at tt_025C_1v80 and 8.69% at ss_n40C_1v60, arcs 844 of 844; no kit table at 125 C); gates-ff-reference SIGNOFF FAIL at 18.97% over 11,900 entries, inv_1 furthest at 25% |
+| 2026-12-22 fa20cc2, gates, stopped | `make gates` as above, one revision earlier | six make slots | stopped after 31 of 45 jobs | inv_1 A and nor2_1 B at ss_125C_1v60 and a21oi_1 B1 at ff_n40C_1v95 were left out: at a 5 ns input ramp into a light load the output had passed its 80% point before the window opened 0.2 ns ahead of the input's 50% point. f2a3e17 opens the window at the start of the input ramp |
+| 2026-12-22 be34f02, gates, stopped | `make gates` as above, two revisions earlier | six make slots | stopped after 13 jobs | nor2_1 and xor2_1 at ss_n40C_1v60 were left out, because the output had not settled within 1% of its rail by the end of the flip-flops' phase (nor2_1 rising into 38 fF reached 96%). fa20cc2 runs such an edge again with phases twice and four times as long |
+| 2026-12-22 gates at one corner | the nine gates at tt_025C_1v80 by `make -j4 build/lib/gates/tt_025C_1v80.lib`, on the work tree that became be34f02, then `signoff run` of the nine gates at that corner in a configuration that was not committed | four make slots | 2 min 32 s (6.2 core-minutes), signoff 5 s | 5,659 transients; the signoff run passed with 211 of 211 arcs items and the reference median at 6.26% of 8,620 entries, buf_1 furthest at 10.5%. From these figures the gates entered CI at both of the sample's corners |
 | 2026-12-22 9b7a2ce | `.ci/run` on a fresh clone with an empty HOME, the first with method b's dfxtp_1 at ss_125C_1v60 in the sample (its four tables, delay and capacitance, the replay and ci-hot) | `taskset -c 0,1`, nothing else running on the machine | 33 min 44 s | green: 588 tests, the replay held 189, 56 and 147 points at tt_025C_1v80 and 451 of method b at ss_125C_1v60, ci-a, ci-b, ci-c, ci-hot and faults SIGNOFF PASS (4 of 4 caught), the committed samples rebuilt alike (ci-hot's sample among them), 13,976 constraint transients and 2,915 cache hits, the pending guard true of this run, the three study records and the ff record; `reports/summary.md` comes from this run. Timeline from the start: method b's tt tables 3.5 min, the contours 5.5 and 6.0, method b's ss_125C_1v60 tables 10.2 to 14.9, the libraries 21.6, the replays b, c, b at ss_125C_1v60 and a 22.2, 23.6, 28.0 and 29.3, the faults 33.3, ci-a, ci-b, ci-c and ci-hot 33.7 |
 | 2026-12-22 75af6fb, hot | `make -j6 ordered` of dfxtp_1 at ss_125C_1v60 and ff_125C_1v95 by methods a, b and c (14:19 to 14:29), then `make study STUDY_NAME=hot` for the extraction, the replay, hot-a, hot-b and hot-c and the summary (15:29 to 15:34), which `make hot` runs in one go; `reports/hot.md` and `reports/hot.json` and the samples in `lib/samples/study` at both corners come from this run, and `lib/samples/b/ss_125C_1v60.lib` is its method b library | six make slots, nothing else running | 10 min for the tables, 5 min for the rest | 29,300 constraint transients and 6,795 cache hits. All 24 tables met the 5 ps unseen-point bound (worst +4.90 ps, method a's hold fall at ff_125C_1v95), so every library holds all four constraint arcs. Greatest optimism of method b's pair 771.1 and 959.1 ps at ss_125C_1v60, 139.8 and 189.5 ps at ff_125C_1v95. The replay held a 429 and 138, b 451 and 138, c 375 and 122 points (ss, ff), none missed. hot-a, hot-b and hot-c SIGNOFF PASS (4 passed each): rebuilt, liberty, logic and arcs ran at both corners, arcs with 28 of 28 items in hot-b; reference N/A, because the kit ships no 125 C library, and lock, spec, goals and faults N/A |
 | 2026-12-22 75af6fb speed, hot | `ulhc speed --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ff_125C_1v95`, one process a corner, from empty caches | one core (`taskset -c 7`), after the hot run, nothing else running | a few minutes | seconds per transient 0.145 at tt_025C_1v80 (312 transients, 435 time points each), 0.129 at ss_125C_1v60 (339, 507) and 0.130 at ff_125C_1v95 (287, 431), so 0.89 and 0.90 times tt |
