@@ -78,8 +78,9 @@ GOOD = {
     "capacitance": {"cell": CELL, "corner": CORNER},
     "assemble": {"cell": CELL, "corner": CORNER, "method": "a"},
     "liberty": {"corner": CORNER},
+    "gate": {"cell": "sky130_fd_sc_hd__nand2_1", "corner": CORNER},
 }
-WRITES = ("table", "contour", "delay", "capacitance", "assemble", "liberty")
+WRITES = ("table", "contour", "delay", "capacitance", "assemble", "liberty", "gate")
 
 
 def refused(tmp_path, command, bad, options=None, results=None, environment=None):
@@ -239,3 +240,11 @@ def test_assemble_gives_the_kit_median_of_a_table_that_misses_the_unseen_bound(t
     assert all(isinstance(figure["kit_median_pct"], float) for figure in figures.values())
     assert reasons["D hold_rising rise_constraint"] == "unseen-point error +6.20 ps over the 5 ps bound"
     assert "kit median" in reasons["D setup_rising rise_constraint"]
+
+
+@pytest.mark.parametrize("field, bad, listing", [
+    ("cell", CELL, "config/gates.toml"), ("cell", "nokit", "config/gates.toml"),
+    ("corner", "nokit", "config/corners.toml")])
+def test_gate_outside_the_gate_list_or_unknown_corner_is_refused(tmp_path, field, bad, listing):
+    line = refused(tmp_path, "gate", bad, {field: bad})
+    assert listing in line

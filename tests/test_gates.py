@@ -223,3 +223,49 @@ def test_edge_that_starts_before_the_input_crosses_half_is_measured_from_the_ram
     assert record["fall_transition"] == pytest.approx(1.2e-9, abs=4e-12)
     # looked for only from 0.2 ns before the input's half point, the edge is cut and gives no value
     assert "error" in bench.measure_edges({"time": time, "y": y}, [events[0][:5]])
+
+
+@pytest.mark.parametrize("listing", [{}, {"cells": []}, {"cells": "sky130_fd_sc_hd__inv_1"}, {"cells": [1]}])
+def test_missing_or_garbled_gate_list_fails(monkeypatch, listing):
+    from ulholdcontour.config import ConfigError
+
+    monkeypatch.setattr(gates, "config", lambda name: listing)
+    with pytest.raises(ConfigError, match="lists no gates"):
+        gates.gate_cells()
+
+
+def test_a_flip_flop_is_no_gate():
+    view, _ = corner_view("tt_025C_1v80")
+    with pytest.raises(GateError, match="stores a state"):
+        gates.gate_pins(view.cell("sky130_fd_sc_hd__dfxtp_1"))
+
+
+class Unloaded(GateDelayBench):
+    def __init__(self):
+        self.inputs = ["A", "B"]
+        self.cell = "made_up"
+
+
+def test_group_on_a_pin_that_is_no_input_fails():
+    with pytest.raises(BenchError, match="not an input"):
+        Unloaded().use(Group("C", "negative_unate", ({"A": 1},)))
+
+
+def test_state_without_a_level_for_every_other_input_fails():
+    bench = Edges()
+    bench.inputs, bench.cell, bench.points = ["A", "B", "C"], "made_up", {pin: 6 for pin in "ABC"}
+    bench.use(Group("A", "negative_unate", ({"B": 1},)))
+    with pytest.raises(BenchError, match="gives C no level"):
+        bench.stretched({"B": 1}, 0.1e-9, 2 * FF, 1)
+
+
+def test_bench_sharing_a_session_with_another_deck_fails():
+    class Loaded:
+        loaded, deck = True, "* another deck"
+
+    bench = Unloaded()
+    bench.session, bench.session_checked = Loaded(), False
+    bench.render = lambda params: "* this deck"
+    bench.default_params = lambda: {}
+    with pytest.raises(BenchError, match="another deck"):
+        bench._session()

@@ -110,8 +110,18 @@ def test_evaluate_plain_and_enable_functions():
     assert states.evaluate("(D&!SCE) | (SCD&SCE)", {"D": 0, "SCD": 1, "SCE": 1}) == 1
 
 
+@pytest.mark.parametrize("expression, levels, value", [
+    ("A B", {"A": 1, "B": 1}, 1), ("A B", {"A": 1, "B": 0}, 0), ("A'", {"A": 1}, 0), ("!A'", {"A": 1}, 1),
+    ("A & B ^ C", {"A": 1, "B": 1, "C": 1}, 0), ("A | B & C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("A + B * C", {"A": 0, "B": 1, "C": 1}, 1), ("(A | B) & C", {"A": 1, "B": 0, "C": 0}, 0),
+    ("A & 1", {"A": 1}, 1), ("A | 0", {"A": 0}, 0), ("!(A ^ B)", {"A": 1, "B": 1}, 1)])
+def test_evaluate_follows_liberty_precedence(expression, levels, value):
+    assert states.evaluate(expression, levels) == value
+
+
 @pytest.mark.parametrize("expression, levels", [
-    ("D &", {"D": 1}), ("E", {"D": 1}), ("D; import os", {"D": 1}), ("", {}), (None, {})])
+    ("D &", {"D": 1}), ("E", {"D": 1}), ("D; import os", {"D": 1}), ("", {}), (None, {}),
+    ("(D", {"D": 1}), ("D)", {"D": 1}), ("& D", {"D": 1}), ("D !", {"D": 1}), ("D $ D", {"D": 1})])
 def test_garbled_or_unlevelled_function_fails(expression, levels):
     with pytest.raises(StateError):
         states.evaluate(expression, levels)

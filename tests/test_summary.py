@@ -95,3 +95,54 @@ def test_a_replay_that_failed_is_a_row_that_says_why(tmp_path):
     assert summary.replay_rows(tmp_path) == ["| | ss_n40C_1v60 | b | failed: no constraint value to replay | | | | | |"]
     (folder / "report.json").write_text("{}")
     assert "failed: no tables in the report" in summary.replay_rows(tmp_path)[0]
+
+
+def gate_results(tmp_path, per_state, corner="tt_025C_1v80"):
+    """A made-up gate results file with one group of two states on a 2 by 2 grid."""
+    labels = list(per_state)
+    set_by = {name: [[max(labels, key=lambda label: per_state[label][name][i][j]) for j in range(2)]
+                     for i in range(2)] for name in ("cell_rise", "cell_fall")}
+    group = {"item": "B1 negative_unate", "related_pin": "B1", "sense": "negative_unate", "states": labels,
+             "grid": [2, 2], "split_worst": {"ratio": 0.5, "at": None}, "set_by": set_by, "per_state": per_state}
+    path = tmp_path / "results" / "gates" / corner / "sky130_fd_sc_hd__a21oi_1.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": "sky130_fd_sc_hd__a21oi_1", "corner": corner, "method": "gates",
+                                "groups": [group], "left_out": [], "figures": [], "simulations": 10,
+                                "cache_hits": 2, "seconds": 30.0,
+                                "capacitance": {"B1": {"rise": 2.5e-15, "fall": 2.4e-15}}}))
+    return tmp_path
+
+
+PS_ = 1e-12
+
+
+@pytest.mark.parametrize("widest", [(0, 0), (1, 1)])
+def test_gate_spread_and_setters_against_a_hand_count(tmp_path, widest):
+    """Spread: greatest slowest-less-fastest at one entry, wherever it lies; setters: entries a state set."""
+    fast = [[100 * PS_, 110 * PS_], [120 * PS_, 130 * PS_]]
+    slow = [[150 * PS_, 115 * PS_], [125 * PS_, 135 * PS_]]
+    if widest == (1, 1):
+        fast, slow = [row[::-1] for row in fast[::-1]], [row[::-1] for row in slow[::-1]]
+    fall = [[80 * PS_, 80 * PS_], [80 * PS_, 80 * PS_]]
+    later = [[81 * PS_, 79 * PS_], [79 * PS_, 79 * PS_]]
+    per_state = {"A1=0 A2=0": {"cell_rise": fast, "cell_fall": later},
+                 "A1=1 A2=0": {"cell_rise": slow, "cell_fall": fall}}
+    rows, costs = summary.gate_rows(gate_results(tmp_path, per_state))
+    row = rows[0]
+    # by hand: rise 150 - 100 = 50 ps at the widest entry, fall 81 - 80 = 1 ps
+    assert "rise 50.0, fall 1.0" in row
+    assert "rise: A1=1 A2=0 4" in row
+    assert "fall: A1=0 A2=0 1, A1=1 A2=0 3" in row
+    assert costs == ["| tt_025C_1v80 | 1 | 10 | 2 | 0.5 |"]
+    assert "B1 2.500/2.400" in rows[1]
+
+
+def test_gate_results_without_their_groups_fail(tmp_path):
+    path = gate_results(tmp_path, {"A1=0 A2=0": {"cell_rise": [[1, 1], [1, 1]], "cell_fall": [[1, 1], [1, 1]]},
+                                   "A1=1 A2=0": {"cell_rise": [[2, 2], [2, 2]], "cell_fall": [[2, 2], [2, 2]]}})
+    results = path / "results" / "gates" / "tt_025C_1v80" / "sky130_fd_sc_hd__a21oi_1.json"
+    found = json.loads(results.read_text())
+    del found["groups"]
+    results.write_text(json.dumps(found))
+    with pytest.raises(KeyError):
+        summary.gate_rows(path)
