@@ -248,3 +248,20 @@ def test_assemble_gives_the_kit_median_of_a_table_that_misses_the_unseen_bound(t
 def test_gate_outside_the_gate_list_or_unknown_corner_is_refused(tmp_path, field, bad, listing):
     line = refused(tmp_path, "gate", bad, {field: bad})
     assert listing in line
+
+
+TRACER = """
+import sys
+from ulholdcontour import cli
+tracer = cli.contour_tracer({"cell": sys.argv[1], "corner": sys.argv[2], "pin": "D", "edge": "rise"})
+print(len(tracer.jobs), tracer.jobs[0].setup_job.table, tracer.jobs[0].hold_job.table)
+"""
+
+
+def test_contour_tracer_sets_up_its_pair_jobs(tmp_path):
+    """Method c's tracer builds its pair jobs from the configuration, with no run."""
+    env = dict(os.environ, ULHC_BUILD=str(tmp_path / "build"))
+    run = subprocess.run([sys.executable, "-c", TRACER, CELL, CORNER], cwd=ROOT, env=env,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr[-2000:]
+    assert run.stdout.split() == ["1", "('setup_rising',", "'rise_constraint')", "('hold_rising',", "'fall_constraint')"]

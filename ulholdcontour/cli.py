@@ -147,7 +147,7 @@ def b_tables(cell, corner, pin, edge, count):
 
 def contour_tracer(spec, worker=None):
     """Method c's tracer of one pin and captured value on a bench of its own."""
-    from . import contour
+    from . import contour, methods
     from .bench import ConstraintBench, bench_for
 
     job = f"c-{spec['pin']}-{spec['edge']}" + (f"-{worker}" if worker else "")

@@ -1,13 +1,4 @@
-"""The small design's combinational gates: timing groups from the function, delay, slew and capacitance.
-
-Arcs come from the cell's function, never from the kit's timing groups. For
-each input, a state is an assignment of the other inputs under which the
-output follows that input; its sense is positive where the output equals the
-input and negative where it is the inverse. The states of one input are
-grouped by sense, one combinational timing group each, with no `when`, so a
-delay entry is the slowest of the group's states and the transition entry is
-that state's slew.
-"""
+"""The small design's combinational gates: timing groups from the function, delay, slew and capacitance."""
 
 import itertools
 import time
@@ -17,8 +8,6 @@ from . import states
 from .config import BUILD, ROOT, ConfigError, config, corner_view, models, netlist
 
 SENSES = ("positive_unate", "negative_unate")
-NS = 1e-9
-PS = 1e-12
 
 
 class GateError(RuntimeError):
@@ -36,13 +25,13 @@ class Group:
     def labels(self):
         return [states.label(state) for state in self.states]
 
-    @property
-    def name(self):
-        return f"{self.pin} {self.sense}"
-
 
 def timing_groups(function, inputs):
-    """The timing groups of a combinational function of the inputs, input by input, positive first."""
+    """For each input, the other inputs' levels under which the output follows it, grouped by sense.
+
+    Each group becomes one combinational timing group with no `when`, so its
+    delay entries are the slowest state's.
+    """
     inputs = list(inputs)
     if len(set(inputs)) != len(inputs) or not inputs:
         raise GateError(f"inputs {inputs} are empty or repeat a name")
