@@ -515,4 +515,5 @@ at ss_n40C_1v60, and mux2_1's A0 falls up to 154.2 ps faster at ss_125C_1v60.
 
 CI builds the gates at both of the sample's corners, tt_025C_1v80 and ss_125C_1v60, and runs
 `signoff/ci-gates.toml`, which also holds `lib/samples/gates/tt_025C_1v80.lib` to the library just
-built.
+built. With them, two-core CI took 39 min 1 s at 3b99649, against 33 min 1 s without them at
+146848c (`reports/runs.md`).

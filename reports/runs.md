@@ -5,6 +5,8 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-22 3b99649 | `.ci/run` on a fresh clone with an empty HOME, the first with the design's gates in the sample (the nine gates at tt_025C_1v80 and ss_125C_1v60 and ci-gates) | `taskset -c 0,1`, with light work (Yosys, OpenSTA and pytest runs of a few seconds) on cores 2 to 7 | 39 min 1 s | green: 651 tests, the replay held 189, 56 and 147 points at tt_025C_1v80 and 451 of method b at ss_125C_1v60, ci-a, ci-b, ci-c, ci-hot, ci-gates and faults SIGNOFF PASS (4 of 4 caught; ci-gates 422 of 422 arcs items, the reference median 6.26% at tt_025C_1v80), the committed samples rebuilt alike (the gates' among them), 13,975 constraint transients and 2,912 cache hits, and 5,659 and 7,319 gate transients; the pending guard true of this run, the four study records and both ff records; `reports/summary.md` comes from this run. Timeline from the start: method b's tt tables 3.5 min, the contours 5.6 and 6.1, method b's ss_125C_1v60 tables 10.2 to 14.1, method a's tables 14.3 to 18.0, the gates at tt_025C_1v80 16.2 to 20.3 and at ss_125C_1v60 19.1 to 24.0, the test files 24.6 to 26.9 (test_second_simulation 33.0), the libraries 27.4, the replays b, c, b at ss_125C_1v60 and a 28.2, 29.7, 34.0 and 34.9, the faults 38.5, ci-a, ci-b, ci-c, ci-hot and ci-gates 38.6 to 39.0 |
+| 2026-12-22 5f91a6b | `.ci/run` on a fresh clone with an empty HOME, as above one revision earlier | `taskset -c 0,1` | stopped by make at 7 min | red: method c's two contour jobs failed at once, because the tracer still called pin_states and search_settings through a name that the move of table_jobs out of cli.py had left unimported; 3b99649 imports it and a test builds the tracer |
 | 2026-12-22 f2a3e17, gates | `make gates` in a fresh clone from an empty build folder: the nine gates at all five corners (one job a gate and corner), the extraction, `signoff run signoff/gates.toml`, `signoff run signoff/gates-ff-reference.toml --only reference` and the summary; `reports/gates.md`, `reports/gates.json`, `reports/ff_n40C_1v95.gates.reference.json` and `lib/samples/gates/tt_025C_1v80.lib` come from this run | six make slots, nothing else running | 5 min 32 s (30.6 core-minutes) | every timing group of every gate written at every corner; 5,659, 5,517, 7,319, 5,653 and 7,698 transients and 6.0, 5.0, 6.1, 5.3 and 6.4 job-minutes at tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60, ff_125C_1v95 and ff_n40C_1v95; gates SIGNOFF PASS (rebuilt 9 of 9, liberty 124 of 124, logic 36 of 36, reference 2 of 2 with 6.26% at tt_025C_1v80 and 8.69% at ss_n40C_1v60, arcs 844 of 844; no kit table at 125 C); gates-ff-reference SIGNOFF FAIL at 18.97% over 11,900 entries, inv_1 furthest at 25% |
 | 2026-12-22 fa20cc2, gates, stopped | `make gates` as above, one revision earlier | six make slots | stopped after 31 of 45 jobs | inv_1 A and nor2_1 B at ss_125C_1v60 and a21oi_1 B1 at ff_n40C_1v95 were left out: at a 5 ns input ramp into a light load the output had passed its 80% point before the window opened 0.2 ns ahead of the input's 50% point. f2a3e17 opens the window at the start of the input ramp |
 | 2026-12-22 be34f02, gates, stopped | `make gates` as above, two revisions earlier | six make slots | stopped after 13 jobs | nor2_1 and xor2_1 at ss_n40C_1v60 were left out, because the output had not settled within 1% of its rail by the end of the flip-flops' phase (nor2_1 rising into 38 fF reached 96%). fa20cc2 runs such an edge again with phases twice and four times as long |
