@@ -43,7 +43,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study cold hot gates study-samples speed ff-reference ff-models-probe kit-capture clean
+.PHONY: all sample venv extracted netlists libs design slack slack-report replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study cold hot gates study-samples speed ff-reference ff-models-probe kit-capture clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -152,6 +152,60 @@ libs: $(LIBS)
 
 sample: venv
 	$(MAKE) libs HOT=$(SAMPLE_HOT) GATE_CORNERS="$(SAMPLE_GATE_CORNERS)"
+
+# The small design (design/). Yosys maps it against every method library in DESIGN_LIBS (dfflibmap)
+# with tt_025C_1v80's gates (abc), and all those maps must give one netlist, which OpenSTA times at
+# each of DESIGN_CORNERS with every method library there and writes and reads back its SDF. Every
+# other gates library that the build writes maps the design too, untimed.
+DESIGN_LIBS ?= $(filter-out build/lib/gates/%,$(LIBS))
+DESIGN_CORNERS ?= $(filter $(RULE_CORNERS),$(GATE_CORNERS))
+lib_method = $(notdir $(patsubst %/,%,$(dir $(1))))
+lib_corner = $(basename $(notdir $(1)))
+MAPS := $(foreach l,$(DESIGN_LIBS),$(call lib_method,$(l))-$(call lib_corner,$(l)))
+GATE_MAPS := $(foreach k,$(filter-out tt_025C_1v80,$(GATE_CORNERS)),gates-$(k))
+
+define map_rule
+build/design/map/$(1)/netlist.v: design/registers.v design/synth.ys $(2) $(3)
+	rm -rf $$(@D) && mkdir -p $$(@D) && cp design/registers.v $$(@D)/
+	ln -s $$(abspath $(2)) $$(@D)/flops.lib && ln -s $$(abspath $(3)) $$(@D)/gates.lib
+	cd $$(@D) && yosys -q -l yosys.log -s $$(abspath design/synth.ys)
+endef
+$(foreach l,$(DESIGN_LIBS),$(eval $(call map_rule,$(call lib_method,$(l))-$(call lib_corner,$(l)),$(l),build/lib/gates/tt_025C_1v80.lib)))
+$(foreach k,$(filter-out tt_025C_1v80,$(GATE_CORNERS)),$(eval $(call map_rule,gates-$(k),$(firstword $(DESIGN_LIBS)),build/lib/gates/$(k).lib)))
+
+build/design/netlist.v: $(foreach m,$(MAPS),build/design/map/$(m)/netlist.v)
+	for map in $(MAPS); do cmp build/design/map/$(firstword $(MAPS))/netlist.v build/design/map/$$map/netlist.v \
+	  || { echo "design: the map against $$map differs"; exit 1; }; done
+	cp $< $@
+
+define slack_rule
+build/slack/$(1)/slack.json: build/design/netlist.v build/lib/gates/$(1).lib $(2) design/sta.tcl design/sdf.tcl | venv
+	rm -rf $$(@D)
+	$$(PYTHON) -m ulholdcontour.slack --corner $(1) --gates build/lib/gates/$(1).lib --netlist build/design/netlist.v \
+	  $(foreach l,$(2),--method $(call lib_method,$(l))=$(l)) --out $$(@D)
+endef
+$(foreach k,$(DESIGN_CORNERS),$(eval $(call slack_rule,$(k),$(filter %/$(k).lib,$(DESIGN_LIBS)))))
+SLACKS := $(foreach k,$(DESIGN_CORNERS),build/slack/$(k)/slack.json)
+SLACK_REPORT = $(PYTHON) -m ulholdcontour.slack report --run "$(1) of $$(date -u +%F) at $$(git describe --always --dirty)" \
+  --md $(2).md --json $(2).json $(foreach k,$(DESIGN_CORNERS),--gate-results build/results/gates/$(k)) $(SLACKS)
+build/slack/slack.json: $(SLACKS)
+	$(call SLACK_REPORT,the build,build/slack/slack)
+DESIGN := build/design/netlist.v $(foreach m,$(GATE_MAPS),build/design/map/$(m)/netlist.v) \
+  $(if $(SLACKS),build/slack/slack.json)
+
+design: $(DESIGN)
+
+# The slack study: the committed study libraries of every method at the four signed corners, with
+# the gates built there; reports/slack.md and reports/slack.json come from it.
+SLACK_STUDY_LIBS := $(foreach m,a b c,$(foreach k,$(SIGNED_GATE_CORNERS),lib/samples/study/$(m)/$(k).lib))
+slack: venv
+	$(MAKE) -j$(JOBS) $(foreach k,$(SIGNED_GATE_CORNERS),build/lib/gates/$(k).lib)
+	$(MAKE) -j$(JOBS) design DESIGN_LIBS="$(SLACK_STUDY_LIBS)" GATE_CORNERS="$(SIGNED_GATE_CORNERS)" \
+	  DESIGN_CORNERS="$(SIGNED_GATE_CORNERS)"
+	$(MAKE) slack-report DESIGN_CORNERS="$(SIGNED_GATE_CORNERS)"
+
+slack-report:
+	$(call SLACK_REPORT,make slack,reports/slack)
 
 # the replay: every written grid value and contour point again in plain `ngspice -b`, on the
 # netlist that signoff extracts afresh; replay-check alone (no prerequisites) serves the planted faults
@@ -296,7 +350,8 @@ CONTOUR_INPUTS := $(foreach x,$(CONTOUR_PAIRS),build/tables/b/$(basename $(x)).s
 PYTESTS_FIRST := $(filter %_sim.ok,$(PYTESTS)) $(filter-out %_sim.ok,$(PYTESTS))
 SIGNOFFS_ALONE := $(foreach s,$(filter %faults.ok,$(SIGNOFFS)) $(filter-out %faults.ok,$(SIGNOFFS)),.WAIT $(s))
 
-graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(GATE_LIBS) $(PYTESTS_FIRST) $(REPLAYS) $(SIGNOFFS_ALONE)
+graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(GATE_LIBS) $(DESIGN) $(PYTESTS_FIRST) $(REPLAYS) \
+  $(SIGNOFFS_ALONE)
 
 # the study's libraries in the same order but with no barrier: there the last method b tables over
 # four side states took up to 107 minutes, and a barrier behind them left most cores idle (study

@@ -6,3 +6,4 @@ read_verilog $::env(NETLIST)
 link_design registers
 read_sdf $::env(SDF)
 report_annotated_delay -report_unannotated -max_lines 20
+report_annotated_check -setup -hold -report_unannotated -max_lines 20

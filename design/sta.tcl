@@ -1,8 +1,10 @@
 # Times the mapped design with the gates' library and one method's library at one corner.
 # Environment: CORNER, GATES_LIB, FLOPS_LIB, NETLIST, OUT (a folder), COUNT (endpoints a check),
-# and PINS (a file of endpoint pins) for the second pass.
+# and PINS (a file of endpoint pins) and CHECK (max or min) for the second pass.
 
-# Clock period a corner, set once a little above the worst setup path of the first run.
+# Clock period a corner (ns), set once a little above method c's worst setup path in the first
+# slack run (2026-12-22, on the work tree that became d062c57), where periods of 2.0, 4.0, 4.0 and
+# 1.5 ns left 0.234, 0.760, 1.225 and 0.146 ns; never moved after a later result.
 set periods {
   tt_025C_1v80 1.80
   ss_n40C_1v60 3.25
@@ -28,11 +30,10 @@ if {[info exists ::env(PINS)]} {
   set stream [open $::env(PINS)]
   set pins [split [string trim [read $stream]] "\n"]
   close $stream
-  foreach check {max min} {
-    file delete $out/at_$check.txt
-    foreach pin $pins {
-      report_checks -path_delay $check -to [get_pins $pin] -format end -digits 4 >> $out/at_$check.txt
-    }
+  set check $::env(CHECK)
+  file delete $out/at_$check.txt
+  foreach pin $pins {
+    report_checks -path_delay $check -to [get_pins $pin] -format end -digits 4 >> $out/at_$check.txt
   }
 } else {
   set count $::env(COUNT)

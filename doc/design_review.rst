@@ -506,10 +506,11 @@ not built yet, it says so, and its row stands on signoff/pending.
      - The clock is propagated, each stage of the shift register takes one
        more buf_1 chain than the stage before, and the path deck drives
        every flip-flop's clock through its real chain.
-     - Not built yet: the small design, its slack and its timed paths stand
-       on signoff/pending (ulhc:design, ulhc:slack). The buf_1 that the
-       chains use is characterised at every corner (the gates' run in
-       reports/gates.md).
+     - The slack table's hold rows in reports/slack.md (make slack): the
+       shift register's hold checks carry one chain's delay as skew, and
+       method a's hold slack there at ff_125C_1v95 is +21.3 ps with chains
+       of three buf_1. The timed hold path's clock arrival is not built yet
+       (ulhc:paths on signoff/pending).
    * - 34
      - Six rounds on method b also grow method c's start grid, the union of
        its pair's method b tables, by some 7,700 runs at ss_n40C_1v60.
@@ -553,8 +554,9 @@ not built yet, it says so, and its row stands on signoff/pending.
      - minor
      - Every gates library that a build writes also maps the design with
        `abc`.
-     - Not built yet: the mapping comes with the small design
-       (ulhc:design on signoff/pending).
+     - CI maps the design with abc against every gates library that it
+       writes (ss_125C_1v60's among them), and make slack against each of
+       the four signed corners'.
    * - 39
      - A hold path through a21oi_1 B1 takes the slowest of its three states,
        as the table holds, so it is optimistic by their spread.
@@ -562,7 +564,8 @@ not built yet, it says so, and its row stands on signoff/pending.
      - The report gives each multi-state group's spread and names the hold
        paths through one.
      - The spread of each group with several states, per corner, in
-       reports/gates.md. Naming the hold paths comes with the slack study.
+       reports/gates.md and reports/slack.md, which also names the hold
+       paths that pass one (the LFSR's load muxes at every corner).
    * - 40
      - The round ratios were 2.05, 1.15 and 2.24, and one more 1.15 among
        the next three rounds leaves about 6 ps, not 3.

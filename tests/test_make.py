@@ -68,7 +68,8 @@ def variables(*settings):
     found = {}
     for line in run.stdout.splitlines():
         name, _, value = line.partition(" := ")
-        if name in ("LIBS", "REPLAYS", "SIGNOFFS", "SAMPLE_GATE_CORNERS", "SIGNED_GATE_CORNERS", "GATES"):
+        if name in ("LIBS", "REPLAYS", "SIGNOFFS", "SAMPLE_GATE_CORNERS", "SIGNED_GATE_CORNERS", "GATES", "MAPS",
+                    "GATE_MAPS", "SLACKS"):
             found[name] = value.split()
     assert {"LIBS", "REPLAYS", "SIGNOFFS", "GATES"} <= set(found), run.stderr
     return found
@@ -114,3 +115,15 @@ def test_gates_signoff_configurations_name_what_make_builds():
                             ("gates.toml", found["SIGNED_GATE_CORNERS"])):
         named, cells = corners_and_cells(config)
         assert named == corners and cells == gates, config
+
+
+def test_sample_maps_the_design_against_every_library_it_writes_and_times_it_where_gates_are():
+    found = variables("HOT=ss_125C_1v60", "GATE_CORNERS=tt_025C_1v80 ss_125C_1v60")
+    assert found["MAPS"] == ["a-tt_025C_1v80", "b-tt_025C_1v80", "c-tt_025C_1v80", "b-ss_125C_1v60"]
+    assert found["GATE_MAPS"] == ["gates-ss_125C_1v60"]
+    assert found["SLACKS"] == ["build/slack/tt_025C_1v80/slack.json", "build/slack/ss_125C_1v60/slack.json"]
+
+
+def test_a_build_without_gates_times_nothing():
+    found = variables()
+    assert not found.get("SLACKS") and not found.get("GATE_MAPS")

@@ -250,7 +250,8 @@ def corner_slack(corner, gates_library, libraries, netlist, out, count=COUNT):
         worst[method] = {check: [row[0] for row in read_report(folder / f"worst_{kind}.txt", check, count)]
                          for check, kind in CHECKS.items() if not missing[method][check]}
         totals[method] = read_totals(folder / "totals.txt")
-        read_back(folder / "design.sdf", gates_library, libraries[method], netlist, folder / "sdf.log")
+        read_back(folder / "design.sdf", gates_library, libraries[method], netlist, folder / "sdf.log",
+                  [check for check in CHECKS if not missing[method][check]])
 
     record = {"corner": corner, "gates": str(gates_library), "netlist": str(netlist), "cells": cells,
               "libraries": {method: str(path) for method, path in libraries.items()},
@@ -263,7 +264,7 @@ def corner_slack(corner, gates_library, libraries, netlist, out, count=COUNT):
             folder = out / method
             (folder / f"pins_{check}.txt").write_text("\n".join(pins) + "\n")
             environment = {"CORNER": corner, "GATES_LIB": gates_library, "FLOPS_LIB": libraries[method],
-                           "NETLIST": netlist, "OUT": folder, "PINS": folder / f"pins_{check}.txt"}
+                           "NETLIST": netlist, "OUT": folder, "PINS": folder / f"pins_{check}.txt", "CHECK": kind}
             run_sta(DESIGN / "sta.tcl", environment, folder / f"sta_{check}.log")
             rows = read_report(folder / f"at_{kind}.txt", check, pins=pins)
             slacks[method] = {row[0]: row[4] for row in rows}
@@ -271,12 +272,16 @@ def corner_slack(corner, gates_library, libraries, netlist, out, count=COUNT):
         table["wns"] = {method: totals[method][f"wns_{kind}"] for method in complete}
         table["tns"] = {method: totals[method][f"tns_{kind}"] for method in complete}
         record["checks"][check] = table
+    reference = record["checks"]["hold"]["reference"]
+    record["multi_state"] = (multi_state_paths((out / reference / "paths_min.txt").read_text())
+                             if reference else {})
     (out / "slack.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     return record
 
 
-def read_back(sdf, gates_library, flops_library, netlist, log):
-    """A fresh OpenSTA reads the SDF back onto the netlist; an error or warning fails."""
+def read_back(sdf, gates_library, flops_library, netlist, log, checks=("setup", "hold")):
+    """A fresh OpenSTA reads the SDF back onto the netlist; an error or warning fails, and so does a cell
+    arc, or a setup or hold arc of a check that the library holds, left without its annotation."""
     if not Path(sdf).is_file() or Path(sdf).stat().st_size == 0:
         raise SlackError(f"{sdf} is missing or empty")
     output = run_sta(DESIGN / "sdf.tcl", {"GATES_LIB": gates_library, "FLOPS_LIB": flops_library,
@@ -284,12 +289,149 @@ def read_back(sdf, gates_library, flops_library, netlist, log):
     found = re.search(r"^cell arcs\s+(\d+)\s+(\d+)\s+(\d+)$", output, re.M)
     if not found or int(found.group(1)) == 0 or int(found.group(3)) != 0:
         raise SlackError(f"{sdf}: not every cell arc was annotated (log {log})")
+    for check in checks:
+        found = re.search(rf"^cell {check} arcs\s+(\d+)\s+(\d+)\s+(\d+)$", output, re.M)
+        if not found or int(found.group(1)) == 0 or int(found.group(3)) != 0:
+            raise SlackError(f"{sdf}: not every {check} arc was annotated (log {log})")
+
+
+# Registers, multi-state gates and the record of every corner
+
+MULTI_STATE = {("a21oi_1", "B1"), ("o21ai_1", "B1"), ("mux2_1", "A0"), ("mux2_1", "A1")}
+PATH_PIN = re.compile(r"\s(\S+)/(\w+) \((sky130_fd_sc_hd__\w+)\)")
+
+
+def registers(netlist):
+    """{instance: the net on its Q}, so that an endpoint reads as the register it belongs to."""
+    text = Path(netlist).read_text()
+    found = {}
+    for match in re.finditer(r"sky130_fd_sc_hd__df\w+\s+(\S+)\s*\((.*?)\);", text, re.S):
+        q = re.search(r"\.Q\(([^)]*)\)", match.group(2))
+        if q:
+            found[match.group(1)] = q.group(1).strip()
+    return found
+
+
+def multi_state_paths(paths_text):
+    """{endpoint: [instance/pin (gate)]} of each path whose data part passes a gate input with several states."""
+    found = {}
+    for block in paths_text.split("Startpoint:")[1:]:
+        endpoint = re.search(r"Endpoint: (\S+)", block)
+        data = block.split("data arrival time")[0]
+        passed = [f"{instance}/{pin} ({cell.split('__')[-1]})" for instance, pin, cell in PATH_PIN.findall(data)
+                  if (cell.split("__")[-1], pin) in MULTI_STATE]
+        if endpoint and passed:
+            found[endpoint.group(1)] = passed
+    return found
+
+
+def spreads(results_folder):
+    """The greatest spread between the states of each gate group with several states, rise and fall, in ns."""
+    found = {}
+    for path in sorted(Path(results_folder).glob("*.json")):
+        results = json.loads(path.read_text())
+        for group in results["groups"]:
+            if "per_state" not in group:
+                continue
+            widths = {}
+            for name in ("cell_rise", "cell_fall"):
+                tables = [state[name] for state in group["per_state"].values()]
+                widths[name] = max(max(column) - min(column) for rows in zip(*tables) for column in zip(*rows)) / NS
+            found[f"{results['cell'].split('__')[-1]} {group['related_pin']} {group['sense']}"] = widths
+    return found
+
+
+LEFT_OUT_CORNER = ("ff_n40C_1v95", "no figure: the kit's ff tables follow the older per-corner models, so "
+                   "dfxtp_1's delay and slew tables there are 16.9% and the gates' 19.0% from the kit's at the "
+                   "median (over the 10% bound), and neither library is signed at this corner")
+
+
+def report(records, out_markdown, out_json, run, gate_results=None):
+    """The study table of every corner, in Markdown and JSON, generated from the corners' records."""
+    corners = []
+    text = [f"# Slack of the small design", "",
+            f"Generated by ulholdcontour.slack from {run}. Not edited by hand.", "",
+            "Each figure is OpenSTA's slack at one endpoint, in ns, with the clock propagated through "
+            "the shift register's buf_1 chains. The endpoints of a check are the union of the worst "
+            f"{COUNT} endpoints of every method whose library holds all the arcs that the check needs. "
+            "A difference is a method's slack less the reference method's at the same pin, so a positive "
+            "difference is slack that the method claims and the reference does not.", ""]
+    for path in records:
+        record = json.loads(Path(path).read_text())
+        names = registers(record["netlist"])
+        corners.append(record)
+        text += [f"## {record['corner']}", ""]
+        for check in ("setup", "hold"):
+            table = record["checks"][check]
+            methods = table["complete"]
+            if not methods:
+                text += [f"{check.capitalize()}: no method is complete.", ""]
+            else:
+                against = table["reference"] + ("" if table["reference"] == "c" else f", {table['reference_is']}")
+                others = [m for m in methods if m != table["reference"]]
+                columns = ["endpoint", "register", *(f"{m} slack" for m in methods),
+                           *(f"{m} - {table['reference']}" for m in others)]
+                text += [f"{check.capitalize()}, against method {against}:", "",
+                         "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+                for pin in table["endpoints"]:
+                    cells = [pin, names.get(pin.split("/")[0], ""),
+                             *(f"{table['slack'][m][pin]:+.4f}" for m in methods),
+                             *(f"{table['difference'][m][pin]:+.4f}" for m in others)]
+                    text.append("| " + " | ".join(cells) + " |")
+                text += ["", "WNS " + ", ".join(f"{m} {table['wns'][m]:+.4f}" for m in methods)
+                         + "; TNS " + ", ".join(f"{m} {table['tns'][m]:+.4f}" for m in methods) + " (ns).", ""]
+            for method, reasons in table["no_figure"].items():
+                text.append(f"Method {method} has no {check} figure here, because its library lacks "
+                            + "; ".join(reasons) + ".")
+            if table["no_figure"]:
+                text.append("")
+        if record.get("multi_state"):
+            text += ["Hold paths through a gate input whose table holds the slowest of several states:", ""]
+            text += [f"- the path to {endpoint} ({names.get(endpoint, 'no register')}) passes {', '.join(passed)}"
+                     for endpoint, passed in record["multi_state"].items()]
+            text.append("")
+    text += [f"## {LEFT_OUT_CORNER[0]}", "", LEFT_OUT_CORNER[1][0].upper() + LEFT_OUT_CORNER[1][1:] + ".", ""]
+    data = {"generated": f"by ulholdcontour.slack from {run}; not edited by hand", "corners": corners,
+            "left_out": {LEFT_OUT_CORNER[0]: LEFT_OUT_CORNER[1]}}
+    if gate_results:
+        data["spreads"] = {}
+        text += ["## Gate groups with several states", "",
+                 "Each delay entry of such a group is the slowest state's, so a hold path through one is "
+                 "optimistic by up to the spread below (ns, the greatest over the table).", "",
+                 "| corner | group | rise spread | fall spread |", "|---|---|---|---|"]
+        for folder in gate_results:
+            corner = Path(folder).name
+            data["spreads"][corner] = spreads(folder)
+            for group, widths in data["spreads"][corner].items():
+                text.append(f"| {corner} | {group} | {widths['cell_rise']:.4f} | {widths['cell_fall']:.4f} |")
+        text.append("")
+    Path(out_markdown).write_text("\n".join(text))
+    Path(out_json).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
 # Command line
 
 
+def report_main(argv):
+    parser = argparse.ArgumentParser(prog="python -m ulholdcontour.slack report")
+    parser.add_argument("--run", required=True)
+    parser.add_argument("--md", required=True)
+    parser.add_argument("--json", required=True)
+    parser.add_argument("--gate-results", action="append", default=[])
+    parser.add_argument("records", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        report(args.records, args.md, args.json, args.run, args.gate_results)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"slack report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv[:1] == ["report"]:
+        return report_main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ulholdcontour.slack")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--gates", required=True)

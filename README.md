@@ -517,3 +517,53 @@ CI builds the gates at both of the sample's corners, tt_025C_1v80 and ss_125C_1v
 `signoff/ci-gates.toml`, which also holds `lib/samples/gates/tt_025C_1v80.lib` to the library just
 built. With them, two-core CI took 39 min 1 s at 3b99649, against 33 min 1 s without them at
 146848c (`reports/runs.md`).
+
+## Small design and slack
+
+`design/registers.v` holds 44 flip-flops: a 16-bit LFSR with a load input, an 8-bit adder from
+registers to registers, and a 4-stage shift register. Stage k of the shift register takes its clock
+through k chains of three buf_1, so each of its hold checks sees one chain's delay as skew. The
+chain length was set once, from the first slack run, so that method a's hold slack there at
+ff_125C_1v95 lies within 100 ps of zero (+21.3 ps). Yosys maps the design with `design/synth.ys`:
+`dfflibmap` against a method's library and `abc` against tt_025C_1v80's gates. Every method
+library that a build writes maps the design, and all those maps must give the same netlist
+(`cmp` in make, and `tests/test_design.py`). Every other gates library maps it too, untimed.
+
+`design/sta.tcl` times the netlist in OpenSTA with the gates' library and one method's library at
+one corner. The clock is propagated, because an ideal clock would ignore the chains, and the clock
+and data inputs have a 0.1 ns transition, inside every corner's tables. There are no wire
+parasitics. Each corner's period was set once, a little above method c's worst setup path in the
+first slack run: 1.80 ns at tt_025C_1v80, 3.25 ns at ss_n40C_1v60, 2.80 ns at ss_125C_1v60 and
+1.40 ns at ff_125C_1v95. `ulholdcontour.slack` judges setup and hold apart. A method is complete
+for a check at a corner when its library holds every arc of the cells that the design uses that
+the check needs, and only complete methods get a figure. The endpoints are the union of the worst
+five endpoints of every complete method, and each complete method's slack is read at those pins.
+Differences are taken against method c, or against the most pessimistic complete method where
+method c is not complete. OpenSTA writes each method's SDF, and a fresh OpenSTA reads it back with
+no error or warning and every cell arc annotated.
+
+`make slack` times the committed study libraries (`lib/samples/study`) with the gates built at the
+four signed corners and writes `reports/slack.md` and `reports/slack.json`. In its run of
+2026-12-22 the methods claimed this much more slack than method c at the union's endpoints:
+
+| corner | setup, a | setup, b | hold, a | hold, b |
+|---|---|---|---|---|
+| tt_025C_1v80 | +73.0 to +79.4 ps | no figure | +58.5 to +61.5 ps | no figure |
+| ss_n40C_1v60 | +161.1 to +179.7 ps | no figure | no figure | no figure |
+| ss_125C_1v60 | +131.5 to +153.2 ps | +88.7 to +118.2 ps | +110.0 to +134.2 ps | +59.6 to +108.0 ps |
+| ff_125C_1v95 | +51.8 to +56.2 ps | +38.9 to +49.7 ps | +40.9 to +48.9 ps | +28.5 to +44.0 ps |
+
+Method b has no figure at tt_025C_1v80, because its setup tables and hold rise_constraint missed
+the kit median, and none at ss_n40C_1v60, where all four of its tables missed. Method a has no hold
+figure at ss_n40C_1v60, where its hold rise_constraint missed the unseen-point bound. At the hot
+hold corner the choice decides the verdict: on the shift register method c's hold slack is
+-21.2 ps, while methods a and b give +21.3 and +19.6 ps. ff_n40C_1v95 has no figure, because
+neither dfxtp_1 nor the gates are signed there. The gates' tables hold the slowest state of each
+group, so a hold path through a21oi_1 B1, o21ai_1 B1 or mux2_1 A0 and A1 is optimistic by up to
+that group's spread. The report gives each spread and names the hold paths that pass one (the
+LFSR's load muxes).
+
+CI maps the design against each library that it writes, times it at tt_025C_1v80 with methods a,
+b and c and at ss_125C_1v60 with method b, writes and reads back the SDF, and fails on any mapping,
+timing or SDF error. The worst setup and hold paths are not yet rebuilt at transistor level, and
+`signoff/pending` lists them.
