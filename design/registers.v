@@ -2,8 +2,8 @@
 // registers, and a 4-stage shift register whose stage k takes its clock through k chains of buf_1,
 // so that each of its hold checks sees one chain's delay as skew.
 module registers #(
-  // buf_1 a chain, set once from the first slack run (2026-12-22, on the work tree that became
-  // d062c57): with six, method a's hold slack on the shift register at ff_125C_1v95 was -177 ps,
+  // buf_1 a chain, set once from the first slack run (2026-12-22, on 3b99649 with the design's
+  // first files): with six, method a's hold slack on the shift register at ff_125C_1v95 was -177 ps,
   // with three +21 ps
   parameter CHAIN = 3
 ) (

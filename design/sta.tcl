@@ -3,8 +3,8 @@
 # and PINS (a file of endpoint pins) and CHECK (max or min) for the second pass.
 
 # Clock period a corner (ns), set once a little above method c's worst setup path in the first
-# slack run (2026-12-22, on the work tree that became d062c57), where periods of 2.0, 4.0, 4.0 and
-# 1.5 ns left 0.234, 0.760, 1.225 and 0.146 ns; never moved after a later result.
+# slack run (2026-12-22, on 3b99649 with the design's first files), where periods of 2.0, 4.0,
+# 4.0 and 1.5 ns left 0.234, 0.760, 1.225 and 0.146 ns; never moved after a later result.
 set periods {
   tt_025C_1v80 1.80
   ss_n40C_1v60 3.25
