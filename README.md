@@ -544,7 +544,8 @@ no error or warning and every cell arc annotated.
 
 `make slack` times the committed study libraries (`lib/samples/study`) with the gates built at the
 four signed corners and writes `reports/slack.md` and `reports/slack.json`. In its run of
-2026-12-22 the methods claimed this much more slack than method c at the union's endpoints:
+2026-12-22 at d20b963 the methods claimed this much more slack than method c at the union's
+endpoints:
 
 | corner | setup, a | setup, b | hold, a | hold, b |
 |---|---|---|---|---|
