@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GATES = ROOT / "lib" / "samples" / "gates" / "tt_025C_1v80.lib"
 
 
-def mapped(tmp_path, flops, gates=GATES, name="map"):
+def map_run(tmp_path, flops, gates=GATES, name="map"):
     folder = tmp_path / name
     folder.mkdir()
     shutil.copy(ROOT / "design" / "registers.v", folder)
@@ -18,8 +18,13 @@ def mapped(tmp_path, flops, gates=GATES, name="map"):
     (folder / "gates.lib").symlink_to(gates)
     run = subprocess.run(["yosys", "-q", "-s", str(ROOT / "design" / "synth.ys")], cwd=folder,
                          capture_output=True, text=True, timeout=120)
+    return run, folder / "netlist.v"
+
+
+def mapped(tmp_path, flops, name="map"):
+    run, netlist = map_run(tmp_path, flops, name=name)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return (folder / "netlist.v").read_text()
+    return netlist.read_text()
 
 
 def test_every_method_library_maps_to_one_netlist(tmp_path):
@@ -33,14 +38,8 @@ def test_every_method_library_maps_to_one_netlist(tmp_path):
 
 
 def test_a_library_without_the_flip_flop_does_not_map(tmp_path):
-    folder = tmp_path / "map"
-    folder.mkdir()
-    shutil.copy(ROOT / "design" / "registers.v", folder)
-    (folder / "flops.lib").symlink_to(GATES)
-    (folder / "gates.lib").symlink_to(GATES)
-    run = subprocess.run(["yosys", "-q", "-s", str(ROOT / "design" / "synth.ys")], cwd=folder,
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode != 0 and not (folder / "netlist.v").exists()
+    run, netlist = map_run(tmp_path, GATES)
+    assert run.returncode != 0 and not netlist.exists()
 
 
 PATHS = """
