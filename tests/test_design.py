@@ -4,8 +4,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 GATES = ROOT / "lib" / "samples" / "gates" / "tt_025C_1v80.lib"
 
