@@ -186,9 +186,22 @@ build/slack/$(1)/slack.json: build/design/netlist.v build/lib/gates/$(1).lib $(2
 endef
 $(foreach k,$(DESIGN_CORNERS),$(eval $(call slack_rule,$(k),$(filter %/$(k).lib,$(DESIGN_LIBS)))))
 SLACKS := $(foreach k,$(DESIGN_CORNERS),build/slack/$(k)/slack.json)
+
+# the worst setup and hold paths of each timed corner rebuilt at transistor level; a path whose
+# arrival misses OpenSTA's by more than the bound fails the build
+define paths_rule
+build/paths/$(1)/paths.json: build/slack/$(1)/slack.json decks/path.sp | venv
+	rm -rf $$(@D)
+	$$(PYTHON) -m ulholdcontour.paths --corner $(1) --slack build/slack/$(1) --netlist build/design/netlist.v \
+	  --gates build/results/gates/$(1) --out $$(@D)
+endef
+$(foreach k,$(DESIGN_CORNERS),$(eval $(call paths_rule,$(k))))
+PATHS := $(foreach k,$(DESIGN_CORNERS),build/paths/$(k)/paths.json)
+
 SLACK_REPORT = $(PYTHON) -m ulholdcontour.slack report --run "$(1) of $$(date -u +%F) at $$(git describe --always --dirty)" \
-  --md $(2).md --json $(2).json $(foreach k,$(DESIGN_CORNERS),--gate-results build/results/gates/$(k)) $(SLACKS)
-build/slack/slack.json: $(SLACKS)
+  --md $(2).md --json $(2).json $(foreach k,$(DESIGN_CORNERS),--gate-results build/results/gates/$(k)) \
+  $(foreach p,$(PATHS),--paths $(p)) $(SLACKS)
+build/slack/slack.json: $(SLACKS) $(PATHS)
 	$(call SLACK_REPORT,the build,build/slack/slack)
 DESIGN := build/design/netlist.v $(foreach m,$(GATE_MAPS),build/design/map/$(m)/netlist.v) \
   $(if $(SLACKS),build/slack/slack.json)

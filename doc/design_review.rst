@@ -509,8 +509,9 @@ not built yet, it says so, and its row stands on signoff/pending.
      - The slack table's hold rows in reports/slack.md (make slack): the
        shift register's hold checks carry one chain's delay as skew, and
        method a's hold slack there at ff_125C_1v95 is +21.3 ps with chains
-       of three buf_1. The timed hold path's clock arrival is not built yet
-       (ulhc:paths on signoff/pending).
+       of three buf_1. The timed hold path at each corner drives both
+       flip-flops' clocks through their real chains, and its clock arrival
+       at the capture flip-flop is held to OpenSTA's (reports/slack.md).
    * - 34
      - Six rounds on method b also grow method c's start grid, the union of
        its pair's method b tables, by some 7,700 runs at ss_n40C_1v60.
@@ -547,7 +548,9 @@ not built yet, it says so, and its row stands on signoff/pending.
        pin's capacitance was measured.
      - The state is recorded per pin (capacitance_sides in each gate's
        results, the first state of the pin's first timing group,
-       tests/test_gates.py). The path deck that uses it is not built yet.
+       tests/test_gates.py), and the path deck ties each fanout copy's other
+       inputs to it; tests/test_paths.py shows that another state changes the
+       arrival and that the deck uses the measured one.
    * - 38
      - Yosys maps only against tt_025C_1v80's gates, so the gates library
        written at ss_125C_1v60 is never mapped.

@@ -454,6 +454,7 @@ def corner_paths(corner, slack_folder, netlist, gate_results, out, netlists=ROOT
         measured = run_deck(deck, Path(out) / check)
         verdict = judge(path, measured)
         verdict.update({"check": check, "method": method, "cells": deck.instances,
+                        "register": instances[path.endpoint][1].get("Q", ""),
                         "stages": [f"{point.pin} {'^' if point.rising else 'v'}" for point in path.launch]})
         report["paths"].append(verdict)
     Path(out).mkdir(parents=True, exist_ok=True)

@@ -566,5 +566,28 @@ LFSR's load muxes).
 
 CI maps the design against each library that it writes, times it at tt_025C_1v80 with methods a,
 b and c and at ss_125C_1v60 with method b, writes and reads back the SDF, and fails on any mapping,
-timing or SDF error. The worst setup and hold paths are not yet rebuilt at transistor level, and
-`signoff/pending` lists them.
+timing or SDF error.
+
+## Timed paths
+
+The slack figures stand on the libraries' delays along whole paths, so `ulholdcontour.paths`
+rebuilds the worst setup path and the worst hold path of each timed corner at transistor level
+and runs them in plain `ngspice -b`. It reads OpenSTA's full path report of the reference method
+(`paths_max.txt` and `paths_min.txt` in the corner's slack folder) with its own parser, which fails
+on a line that it can't read, and writes `decks/path.sp` from the mapped netlist and the
+extracted cells:
+
+- an ideal clock source with the SDC's 0.1 ns ramp, and the launch and capture flip-flops' real
+  clock paths from it, the buf_1 chains and every other pin on their nets;
+- the launch flip-flop, whose D is switched between a first clock edge and the launch edge so
+  that Q makes the reported edge;
+- each gate on the path, its side inputs tied at a state that gives the reported sense, the one
+  that set the table entry nearest the path's slew and load where a group has several;
+- every other pin that a path net drives, as a copy of its cell with the other inputs where that
+  pin's capacitance was measured, so each net carries the load that the library gives it;
+- the capture flip-flop, whose D is the path's end.
+
+The deck measures the data arrival at the capture D and the clock arrival at the capture CLK from
+the source's 50% crossing. Both must lie within 10% of OpenSTA's data arrival, and a path over it,
+over 60 cells, or with a cell or sense that the deck can't set up fails the build, in CI too.
+reports/slack.md gives each corner's two paths.
