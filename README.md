@@ -592,6 +592,7 @@ the source's 50% crossing. Both must lie within 10% of OpenSTA's data arrival, a
 over 60 cells, or with a cell or sense that the deck can't set up fails the build, in CI too.
 In `make slack` at c011ab6 every path was within the bound. The setup path to sum[7] through the
 adder's carry chain (17 cells in the deck) came within 0.0% to 1.0% of OpenSTA's arrival at the
-four corners, and the hold paths along the shift register within 1.3% to 2.7%. There the error is
-the capture clock's arrival, which the deck puts 8 to 13 ps ahead of OpenSTA's through three or six
-buf_1. `reports/slack.md` gives each corner's two paths.
+four corners, and the hold paths along the shift register within 1.3% to 2.7%. At three corners the
+larger hold error is the capture clock's arrival, which the deck puts 8 to 13 ps ahead of OpenSTA's
+through three or six buf_1, and at ss_125C_1v60 it is the data arrival, 12 ps later than OpenSTA's.
+`reports/slack.md` gives each corner's two paths.
