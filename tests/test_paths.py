@@ -234,3 +234,20 @@ def test_fanout_copy_held_where_its_capacitance_was_measured(tmp_path, kit):
     # with B high the copy's Y follows A, and the Miller charge slows the net
     assert effect > 1 * PS
     assert effect > 10 * noise
+
+
+@pytest.mark.parametrize("spare, fails", [(0, False), (-1, True)])
+def test_deck_just_past_its_cell_limit_fails(kit, monkeypatch, spare, fails):
+    cells = len(deck_of(first_path(two_cell_report()), kit).instances)
+    monkeypatch.setattr(paths, "CELL_LIMIT", cells + spare)
+    if fails:
+        with pytest.raises(paths.PathError, match="over"):
+            deck_of(first_path(two_cell_report()), kit)
+    else:
+        assert len(deck_of(first_path(two_cell_report()), kit).instances) == cells
+
+
+def test_period_of_a_corner_that_sta_tcl_does_not_time_fails():
+    assert paths.design_settings("tt_025C_1v80") == (1.80, 0.1)
+    with pytest.raises(PathError, match="no period at nokit"):
+        paths.design_settings("nokit")
