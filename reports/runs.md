@@ -5,6 +5,8 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-22 508cb6e | `.ci/run` on a fresh clone with an empty HOME, the first that maps the design against every library that CI writes (methods a, b and c at tt_025C_1v80, method b at ss_125C_1v60, and the untimed map against ss_125C_1v60's gates) and times it at tt_025C_1v80 and ss_125C_1v60 with its SDF read back | `taskset -c 0,1`, with a six-slot `make test` and a `make slack` on cores 2 to 7 for part of the run | 38 min 11 s | green: 679 tests, the replay held 189, 56 and 147 points at tt_025C_1v80 and 451 of method b at ss_125C_1v60, ci-a, ci-b, ci-c, ci-hot, ci-gates and faults SIGNOFF PASS (4 of 4 caught), all four maps one netlist, slack at tt_025C_1v80 against method c (method b no figure) and at ss_125C_1v60 against method b, the only method built there, every SDF read back; the pending guard true. Timeline from the start: the contours 6.4 min, the gates at ss_125C_1v60 done 23.9, the libraries 28.0, the replay of method a 29.9, test_second_simulation 32.0, the design's maps, slack and SDF 34.2, the faults 37.8, the last signoff run 38.2 |
+| 2026-12-22 d8b5273 | `.ci/run` on a fresh clone with an empty HOME: 3b99649 with the run log and summary | `taskset -c 0,1`, with a six-slot `make test` and `make slack` on cores 2 to 7 for part of the run | 39 min 22 s | green: 651 tests, the replay and every signoff run as at 3b99649 |
 | 2026-12-22 d20b963, slack | `make slack` in the checkout from an empty build folder: the nine gates at the four signed corners, twelve maps of the design (each method's study library at each corner, all one netlist) and three untimed maps against the other corners' gates, OpenSTA at each corner with every method's study library in two passes, the SDF of each method and corner read back, and the report; `reports/slack.md` and `reports/slack.json` come from this run | six make slots on cores 2 to 7, beside a two-core CI run on cores 0 and 1 | 4 min 4 s | every map gave the same netlist, every SDF read back with each cell arc and each setup and hold arc of a complete method annotated. Against method c, method a claimed +73.0 to +79.4 ps of setup and +58.5 to +61.5 ps of hold slack at tt_025C_1v80, +161.1 to +179.7 ps of setup at ss_n40C_1v60, +131.5 to +153.2 and +110.0 to +134.2 ps at ss_125C_1v60 and +51.8 to +56.2 and +40.9 to +48.9 ps at ff_125C_1v95; method b +88.7 to +118.2 and +59.6 to +108.0 ps at ss_125C_1v60 and +38.9 to +49.7 and +28.5 to +44.0 ps at ff_125C_1v95, and no figure at tt_025C_1v80 or ss_n40C_1v60; method a no hold figure at ss_n40C_1v60. Method c's hold slack on the shift register at ff_125C_1v95 is -21.2 ps where a and b give +21.3 and +19.6 ps |
 | 2026-12-22 first slack run | the design's first files on 3b99649: one map against method a's tt_025C_1v80 sample, OpenSTA with each method's study library at the four signed corners, chains of six buf_1 and periods of 2.0, 4.0, 4.0 and 1.5 ns | one core | seconds | method c's worst setup slack 0.234, 0.760, 1.225 and 0.146 ns, so the periods were set to 1.80, 3.25, 2.80 and 1.40 ns; method a's hold slack on the shift register at ff_125C_1v95 -177.4 ps with six buf_1 a chain, and +21.3 ps with three, which the design keeps |
 | 2026-12-22 3b99649 | `.ci/run` on a fresh clone with an empty HOME, the first with the design's gates in the sample (the nine gates at tt_025C_1v80 and ss_125C_1v60 and ci-gates) | `taskset -c 0,1`, with light work (Yosys, OpenSTA and pytest runs of a few seconds) on cores 2 to 7 | 39 min 1 s | green: 651 tests, the replay held 189, 56 and 147 points at tt_025C_1v80 and 451 of method b at ss_125C_1v60, ci-a, ci-b, ci-c, ci-hot, ci-gates and faults SIGNOFF PASS (4 of 4 caught; ci-gates 422 of 422 arcs items, the reference median 6.26% at tt_025C_1v80), the committed samples rebuilt alike (the gates' among them), 13,975 constraint transients and 2,912 cache hits, and 5,659 and 7,319 gate transients; the pending guard true of this run, the four study records and both ff records; `reports/summary.md` comes from this run. Timeline from the start: method b's tt tables 3.5 min, the contours 5.6 and 6.1, method b's ss_125C_1v60 tables 10.2 to 14.1, method a's tables 14.3 to 18.0, the gates at tt_025C_1v80 16.2 to 20.3 and at ss_125C_1v60 19.1 to 24.0, the test files 24.6 to 26.9 (test_second_simulation 33.0), the libraries 27.4, the replays b, c, b at ss_125C_1v60 and a 28.2, 29.7, 34.0 and 34.9, the faults 38.5, ci-a, ci-b, ci-c, ci-hot and ci-gates 38.6 to 39.0 |
