@@ -5,6 +5,8 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-23 695d7fc | `.ci/run` on a fresh clone with an empty HOME, the first with the timed paths: the worst setup and hold path at tt_025C_1v80 and ss_125C_1v60 rebuilt at transistor level from the timed design | `taskset -c 2,3`, beside the two-core CI run of b6207a9 on cores 0 and 1 | 39 min 30 s | green: 702 tests, the replay and all six signoff runs as at 508cb6e (4 of 4 faults caught), the four paths within the 10% bound (setup 0.2% and 1.0%, hold 1.3% and 1.1% of the path; at ss_125C_1v60 from method b's report, the only method built there), the pending guard true. Timeline from the start: the contours 6.0 min, the gates at ss_125C_1v60 done 23.9, the libraries 28.4, the replay of method a 30.3, test_second_simulation 33.7, the maps 35.1, the paths at tt_025C_1v80 35.4 and at ss_125C_1v60 35.6, the faults 39.1, the last signoff run 39.5 |
+| 2026-12-22 b6207a9 | `.ci/run` on a fresh clone with an empty HOME: 508cb6e with its run log | `taskset -c 0,1`, beside the run above on cores 2 and 3 | 38 min 22 s | green: 679 tests, the replay and every signoff run as at 508cb6e |
 | 2026-12-22 c011ab6, slack with timed paths | `make slack` in the checkout from an empty build folder, as at d20b963, now with the worst setup and hold path of each of the four corners rebuilt at transistor level and run in `ngspice -b`; `reports/slack.md` and `reports/slack.json` come from this run | six make slots on cores 2 to 7, beside a two-core CI run and a six-slot `make test` | 8 min 33 s | the slack figures as at d20b963, value for value. Every path within the 10% bound: setup to sum[7] 0.2%, 1.0%, 1.0% and 0.0% of the path at tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60 and ff_125C_1v95 (17 cells a deck), hold to stage[2] or stage[1] 1.3%, 2.4%, 1.3% and 2.7% (6 to 9 cells); the larger hold error is the capture clock's arrival, 8 to 13 ps ahead of OpenSTA's, at three corners, and the data arrival, 12 ps later, at ss_125C_1v60 |
 | 2026-12-22 508cb6e | `.ci/run` on a fresh clone with an empty HOME, the first that maps the design against every library that CI writes (methods a, b and c at tt_025C_1v80, method b at ss_125C_1v60, and the untimed map against ss_125C_1v60's gates) and times it at tt_025C_1v80 and ss_125C_1v60 with its SDF read back | `taskset -c 0,1`, with a six-slot `make test` and a `make slack` on cores 2 to 7 for part of the run | 38 min 11 s | green: 679 tests, the replay held 189, 56 and 147 points at tt_025C_1v80 and 451 of method b at ss_125C_1v60, ci-a, ci-b, ci-c, ci-hot, ci-gates and faults SIGNOFF PASS (4 of 4 caught), all four maps one netlist, slack at tt_025C_1v80 against method c (method b no figure) and at ss_125C_1v60 against method b, the only method built there, every SDF read back; the pending guard true. Timeline from the start: the contours 6.4 min, the gates at ss_125C_1v60 done 23.9, the libraries 28.0, the replay of method a 29.9, test_second_simulation 32.0, the design's maps, slack and SDF 34.2, the faults 37.8, the last signoff run 38.2 |
 | 2026-12-22 d8b5273 | `.ci/run` on a fresh clone with an empty HOME: 3b99649 with the run log and summary | `taskset -c 0,1`, with a six-slot `make test` and `make slack` on cores 2 to 7 for part of the run | 39 min 22 s | green: 651 tests, the replay and every signoff run as at 3b99649 |
