@@ -43,7 +43,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs design slack slack-report replay replay-check relib reenter signoff samples summary pytest graph ordered test pending study cold hot gates study-samples speed ff-reference ff-models-probe kit-capture clean
+.PHONY: all sample venv extracted netlists libs design slack slack-report replay replay-check relib reenter signoff samples summary pytest graph ordered cells-ordered test pending study cold hot gates study-samples speed ff-reference ff-models-probe kit-capture clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -371,6 +371,13 @@ graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(GATE_LIBS) $(DESIGN) 
 # run of 2026-12-21 at 3477be0), while every job that waits is still started as a slot frees
 ordered: $(CONTOUR_INPUTS) $(CONTOURS) $(LIBS_FIRST)
 
+# each cell's method b pair tables, contours and one-cell libraries before the next cell's, in the
+# order of CELLS, so that a run stopped short leaves whole cells behind it (make cold)
+CELL_GOALS := $(foreach c,$(CELLS),$(filter %/$(c)/%,$(CONTOUR_INPUTS)) $(filter %/$(c)/%,$(CONTOURS)) \
+  $(foreach m,$(filter c,$(METHODS)) $(filter b,$(METHODS)) $(filter a,$(METHODS)),\
+    $(foreach k,$(CORNERS),build/cells/$(m)/$(k)/$(c).lib)))
+cells-ordered: $(CELL_GOALS) $(LIBS_FIRST)
+
 test: venv
 	rm -rf build
 	$(MAKE) -j$(JOBS) graph HOT=$(SAMPLE_HOT) GATE_CORNERS="$(SAMPLE_GATE_CORNERS)"
@@ -382,8 +389,9 @@ test: venv
 # ss_n40C_1v60 with its own signoff configurations and record, `make hot` at the 125 C corners
 STUDY_METHODS ?= a b c
 STUDY_NAME ?= study
+STUDY_GOAL ?= ordered
 study: venv
-	$(MAKE) -j$(JOBS) ordered CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" CORNERS="$(CORNERS)"
+	$(MAKE) -j$(JOBS) $(STUDY_GOAL) CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" CORNERS="$(CORNERS)"
 	rm -f build/extracted.ok
 	$(MAKE) extracted CELLS="$(STUDY_CELLS)"
 	status=0; $(MAKE) replay-check CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" CORNERS="$(CORNERS)" || status=1; \
@@ -394,8 +402,12 @@ study: venv
 	done; \
 	$(PYTHON) -m ulholdcontour.summary build reports/$(STUDY_NAME).md reports/$(STUDY_NAME).json; exit $$status
 
+# the cold corner's cells in the order that the plan builds them when the corner can't be built
+# whole in one go: dfxtp_1, which the small design uses, then dfrtp_4, edfxtp_1, sdfxtp_2, dlxtp_1
+COLD_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1 \
+              sky130_fd_sc_hd__sdfxtp_2 sky130_fd_sc_hd__dlxtp_1
 cold: venv
-	$(MAKE) study STUDY_NAME=cold STUDY_CELLS=sky130_fd_sc_hd__dfxtp_1 CORNERS=ss_n40C_1v60
+	$(MAKE) study STUDY_NAME=cold STUDY_CELLS="$(COLD_CELLS)" CORNERS=ss_n40C_1v60 STUDY_GOAL=cells-ordered
 
 # the 125 C corners, which have no kit table, with their own signoff configurations and record
 hot: venv
