@@ -258,8 +258,12 @@ class ClearBench(EdgeBench):
         th = self.corner.thresholds
         fixed = th.ramp(self.fixed_slew, True)
         load_edge = 0.1 * NS + fixed / 2
-        settle = load_edge + fixed + 1 * NS
-        clear_at = settle + fixed + 1 * NS + th.ramp(slew, True) / 2
+        # Q must be settled before the clear: into the largest load at ss_n40C_1v60 it had
+        # reached only 0.59 of the rail 1 ns after the loading edge, so the wait grows with
+        # the load as a clock-to-Q phase does
+        settle = load_edge + phase_length(th, self.fixed_slew, cload)
+        ramp_start = settle + fixed + 1 * NS
+        clear_at = ramp_start + th.ramp(slew, True) / 2
         stop = round((clear_at + phase_length(th, slew, cload)) / PS) * PS
         params = {"cload": cload}
 
@@ -282,7 +286,9 @@ class ClearBench(EdgeBench):
             else:
                 points += [(settle, float(before)), (settle + 0.05 * NS, float(before))]
             self._put(params, pin, points)
-        return self.run_measured(params, stop, [(False, clear_at, stop, *FALL)])
+        # the window opens where the clear's ramp starts: on a 5 ns ramp Q may fall well
+        # before the ramp's 50% point
+        return self.run_measured(params, stop, [(False, clear_at, stop, *FALL, ramp_start)])
 
 
 class LatchDelayBench(EdgeBench):
