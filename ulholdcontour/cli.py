@@ -107,7 +107,7 @@ def table_job(args):
             "greatest_set_by": entries[max(keys, key=lambda key: entries[key].value)].state,
             "unseen": {"passed": verdict.passed, "worst_error": verdict.worst.error,
                        "worst_at": [verdict.worst.x, verdict.worst.y],
-                       "limit": verdict.limit, "points": len(records)},
+                       "limit": verdict.limit, "points": len(records), "rounds": verdict.rounds},
             "entries": len(entries),
             "runs_per_entry": runs / (len(entries) * len(jobs)),
             "transients_per_entry": counted.simulations / (len(entries) * len(jobs)),
@@ -220,7 +220,7 @@ def contour_job(args):
             "hold_values": [list(map(float, row)) for row in hold.values],
             "unseen": {name: {"passed": verdict.passed, "worst_error": verdict.worst.error,
                               "worst_at": [verdict.worst.x, verdict.worst.y],
-                              "limit": verdict.limit, "points": len(found)}
+                              "limit": verdict.limit, "points": len(found), "rounds": verdict.rounds}
                        for name, verdict, found in zip(("setup", "hold"), verdicts, records)},
             "contours": [item.as_json(key in grid) for key, item in zip(ordered, written)],
             "worst_pair": {"data_slew": on_grid[at].data_slew, "clock_slew": on_grid[at].clock_slew,

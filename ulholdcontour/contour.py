@@ -720,7 +720,7 @@ def characterise(runner, data_slews, clock_slews, limit, rounds):
         measured = ([(x, y, known[(x, y)].setup) for x, y in centres],
                     [(x, y, known[(x, y)].hold) for x, y in centres])
         records = (unseen.errors(setup, measured[0]), unseen.errors(hold, measured[1]))
-        verdicts = tuple(unseen.judge(found, limit) for found in records)
+        verdicts = tuple(unseen.judge(found, limit, round_number) for found in records)
         print(f"c {tracer.pin} {' '.join(tracer.table)}: round {round_number}, "
               f"{len(data_slews)}x{len(clock_slews)}, unseen worst setup "
               f"{verdicts[0].worst.error / PS:+.2f} ps, hold {verdicts[1].worst.error / PS:+.2f} ps",

@@ -389,7 +389,7 @@ def characterise(job, data_slews, clock_slews, limit, rounds):
                     known[(x, y)] = job.entry(x, y, table.lookup(x, y), "lookup")
                 measured.append((x, y, known[(x, y)].value))
         records = unseen.errors(table, measured)
-        verdict = unseen.judge(records, limit)
+        verdict = unseen.judge(records, limit, round_number)
         print(f"{job.method} {job.pin} {' '.join(job.table)}: round {round_number}, "
               f"{len(data_slews)}x{len(clock_slews)}, unseen worst {verdict.worst.error / PS:+.2f} ps",
               file=sys.stderr, flush=True)

@@ -21,6 +21,8 @@ class Verdict:
     passed: bool
     worst: Record
     limit: float
+    # the refinement round that gave this verdict, 0 for the first grid
+    rounds: int = 0
 
 
 def _midpoints(index):
@@ -62,10 +64,10 @@ def worst(records):
     return max(records, key=lambda record: abs(record.error))
 
 
-def judge(records, limit):
+def judge(records, limit, rounds=0):
     limit = _limit(limit)
     largest = worst(records)
-    return Verdict(abs(largest.error) <= limit, largest, limit)
+    return Verdict(abs(largest.error) <= limit, largest, limit, rounds)
 
 
 def curvature(table, i, j, axis):
