@@ -339,7 +339,7 @@ def test_deck_includes_the_netlist_of_the_extracted_folder(tmp_path):
     extracted.mkdir()
     shutil.copy(ROOT / "netlists" / f"{CELL}.spice", extracted)
     view, corner = corner_view(CORNER)
-    edges = replay.Edges(corner.thresholds)
+    edges = replay.Edges(corner.thresholds, corner.far_margin)
     library = replay.read_library(FIXTURE, corner.thresholds)
     cell = replay.load_cell(view, CELL, extracted)
     _, decks = replay.plan_table(cell, library.cells[CELL][0], edges, tmp_path / "runs")
@@ -385,7 +385,7 @@ def method_c_library(tmp_path):
 
 def plan_c(tmp_path, contours):
     view, corner = corner_view(CORNER)
-    edges = replay.Edges(corner.thresholds)
+    edges = replay.Edges(corner.thresholds, corner.far_margin)
     library = replay.read_library(method_c_library(tmp_path), corner.thresholds)
     cell = replay.load_cell(view, CELL, ROOT / "netlists")
     tables = {(t.pin, t.timing_type, t.which): t for t in library.cells[CELL]}
@@ -503,7 +503,7 @@ def test_pair_whose_partner_is_missing_fails(tmp_path):
 
 def test_q_is_read_a_window_after_the_clock_or_the_nearer_data_edge():
     _, corner = corner_view("ss_n40C_1v60")
-    edges = replay.Edges(corner.thresholds)
+    edges = replay.Edges(corner.thresholds, corner.far_margin)
     data_slew, clock_slew, t_c = 5e-9, 3.03e-9, 20e-9
     ramp = 5e-9 / 0.6
     far = edges.far(data_slew, clock_slew)

@@ -72,11 +72,15 @@ def test_a_failed_knee_ray_is_a_row_that_says_so(tmp_path):
     assert "knee not found: ray at 82.5 degrees: no bracket" in rows[0]
 
 
-def test_a_method_c_figure_over_side_states_has_no_single_setter(tmp_path):
+@pytest.mark.parametrize("rounds, shown", [(1, "1"), (None, "")])
+def test_a_method_c_figure_over_side_states_has_no_single_setter(tmp_path, rounds, shown):
+    # a figure made before the round was recorded shows none
     folder = tmp_path / "results" / "c" / "tt_025C_1v80"
     folder.mkdir(parents=True)
     figure = {"item": "SCE setup_rising rise_constraint", "grid": [12, 33], "states": [{}, {}, {}, {}],
               "unseen_worst_ps": 4.39, "runs_per_entry": 72.5, "kit_median_pct": None}
+    if rounds is not None:
+        figure["rounds"] = rounds
     results = {"cell": "sky130_fd_sc_hd__sdfxtp_2", "corner": "tt_025C_1v80", "method": "c",
                "figures": [figure], "left_out": []}
     (folder / "sky130_fd_sc_hd__sdfxtp_2.json").write_text(json.dumps(results))
@@ -84,7 +88,8 @@ def test_a_method_c_figure_over_side_states_has_no_single_setter(tmp_path):
     contours.mkdir(parents=True)
     (contours / "SCE.contour.rise.json").write_text(json.dumps({"simulations": 10, "cache_hits": 2}))
     rows, simulations, hits = summary.table_rows(tmp_path)
-    assert rows == ["| sdfxtp_2 | tt_025C_1v80 | c | SCE setup_rising rise | 12x33 | 4 |  | +4.39 | 72.5 |  | written |"]
+    assert rows == [f"| sdfxtp_2 | tt_025C_1v80 | c | SCE setup_rising rise | 12x33 | {shown} | 4 |  | +4.39 | 72.5 "
+                    "|  | written |"]
     assert (simulations, hits) == (10, 2)
 
 

@@ -551,7 +551,9 @@ def assemble(args):
                     continue
                 figure = {"item": name, "unseen_worst_ps": part["unseen"]["worst_error"] / PS,
                           "runs_per_entry": part["runs_per_entry"],
-                          "grid": [len(part["index_1"]), len(part["index_2"])], "states": part["labels"]}
+                          "grid": [len(part["index_1"]), len(part["index_2"])], "states": part["labels"],
+                          # the round that judged the table; results made before it was recorded have none
+                          "rounds": part["unseen"].get("rounds")}
                 if "greatest_set_by" in part:
                     figure["greatest_set_by"] = part["labels"][part["greatest_set_by"]]
                 if "worst_pair" in part:
@@ -563,8 +565,10 @@ def assemble(args):
                     verdict = kit_median(view, args.cell, pin, timing_type, which, table, kit_bound)
                     figure["kit_median_pct"] = verdict.median
                 if not part["unseen"]["passed"]:
+                    rounds = figure["rounds"]
+                    after = "" if rounds is None else f" after {rounds} round{'s' * (rounds != 1)} of splits"
                     left_out.append({"item": name, "reason": f"unseen-point error {figure['unseen_worst_ps']:+.2f} ps "
-                                     f"over the {part['unseen']['limit'] / PS:.0f} ps bound"})
+                                     f"over the {part['unseen']['limit'] / PS:.0f} ps bound{after}"})
                     continue
                 if verdict is not None:
                     # only method b shares the kit's definition, so only it is held to the kit

@@ -23,6 +23,8 @@ class Corner:
     vdd: float
     temperature: float
     thresholds: waveform.Thresholds
+    # seconds that the far setup and hold lie beyond the half ramps of both edges
+    far_margin: float
 
 
 def config(name):
@@ -59,7 +61,16 @@ def corner_view(name, library=kit.LIBRARY):
         t["slew_lower_threshold_pct_fall"] / 100, t["slew_upper_threshold_pct_fall"] / 100,
         header.slew_derate_from_library)
     conditions = header.operating_conditions
-    return view, Corner(name, view.models, conditions.voltage, conditions.temperature, thresholds)
+    return view, Corner(name, view.models, conditions.voltage, conditions.temperature, thresholds,
+                        far_margin(name))
+
+
+def far_margin(name):
+    """The far values' margin in seconds: the corner's far_margin_ns, else the search section's."""
+    value = config("corners")[name].get("far_margin_ns", config("grids")["search"].get("far_margin_ns"))
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise ConfigError(f"corner {name}: far_margin_ns {value!r} is not a positive number")
+    return value * 1e-9
 
 
 def netlist(cell, source):

@@ -69,8 +69,9 @@ class TableJob:
         self.slope = None
 
     def far(self, data_slew, clock_slew):
-        th = self.bench.corner.thresholds
-        return th.ramp(data_slew, True) / 2 + th.ramp(clock_slew, True) / 2 + 1 * NS
+        corner = self.bench.corner
+        th = corner.thresholds
+        return th.ramp(data_slew, True) / 2 + th.ramp(clock_slew, True) / 2 + corner.far_margin
 
     def reference(self, data_slew, clock_slew):
         """Delay at far setup and hold, and the layout that later runs share.

@@ -227,8 +227,9 @@ def load_cell(view, name, extracted):
 class Edges:
     """Straight input ramps of one corner, in fractions of the supply."""
 
-    def __init__(self, thresholds):
+    def __init__(self, thresholds, far_margin):
         self.th = thresholds
+        self.far_margin = far_margin
 
     def ramp(self, slew, rising):
         th = self.th
@@ -236,7 +237,7 @@ class Edges:
         return slew * th.derate / span
 
     def far(self, data_slew, clock_slew):
-        return self.ramp(data_slew, True) / 2 + self.ramp(clock_slew, True) / 2 + 1 * NS
+        return self.ramp(data_slew, True) / 2 + self.ramp(clock_slew, True) / 2 + self.far_margin
 
     def lead(self, rising):
         """Share of the ramp that has passed when it crosses the input threshold."""
@@ -1108,7 +1109,7 @@ def replay(args):
         model_path = models()
     except kit.KitError as error:
         raise ReplayError(str(error)) from None
-    edges = Edges(corner.thresholds)
+    edges = Edges(corner.thresholds, corner.far_margin)
     library = read_library(args.lib, corner.thresholds)
     version = ngspice_version()
     cells = args.cell or sorted(library.cells)

@@ -48,13 +48,15 @@ def contour_rows(build):
     for path in sorted(build.glob("tables/c/*/*/*.contour.*.json")):
         part = json.loads(path.read_text())
         if "failed" in part:
-            rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair_name(part)} | | | | | "
+            rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair_name(part)} | | | | | | "
                         f"failed: {part['failed']} |")
             continue
         worst = part["worst_pair"]
         state = f" {worst['label']}" if len(part["labels"]) > 1 and worst["label"] else ""
+        rounds = part["unseen"]["setup"].get("rounds")
         rows.append(f"| {part['cell'].split('__')[-1]} | {part['corner']} | {pair_name(part)} "
-                    f"| {len(part['index_1'])}x{len(part['index_2'])} | {part['runs_per_contour']:.1f} "
+                    f"| {len(part['index_1'])}x{len(part['index_2'])} | {'' if rounds is None else rounds} "
+                    f"| {part['runs_per_contour']:.1f} "
                     f"| {part['runs_per_unplotted']:.1f} | {part['collapsed']} of {part['entries']} "
                     f"| {worst['optimism'] / PS:.1f} at ({worst['data_slew'] * 1e9:.4g}, "
                     f"{worst['clock_slew'] * 1e9:.4g}) ns{state} |")
@@ -120,15 +122,16 @@ def table_rows(build):
             states = len(figure["states"])
             # method c records its setters per entry, not one state for the greatest value
             worst_state = figure.get("greatest_set_by", "") if states > 1 else ""
+            rounds = figure.get("rounds")
             rows.append(f"| {results['cell'].split('__')[-1]} | {results['corner']} | {results['method']} "
                         f"| {pin} {timing_type} {edge.split('_')[0]} | {figure['grid'][0]}x{figure['grid'][1]} "
-                        f"| {states} | {worst_state} "
+                        f"| {'' if rounds is None else rounds} | {states} | {worst_state} "
                         f"| {figure['unseen_worst_ps']:+.2f} | {figure['runs_per_entry']:.1f} "
                         f"| {'' if kit is None else f'{kit:.1f}'} | {left} |")
         for item in results["left_out"]:
             if not any(figure["item"] == item["item"] for figure in results["figures"]):
                 rows.append(f"| {results['cell'].split('__')[-1]} | {results['corner']} | {results['method']} "
-                            f"| {item['item']} | | | | | | | {item['reason']} |")
+                            f"| {item['item']} | | | | | | | | {item['reason']} |")
     return rows, simulations, hits
 
 
@@ -240,9 +243,9 @@ def main(build="build", out=None, record=None, note=None):
             "Not edited by hand.", "", *([note, ""] if note else [])]
     if rows:
         text += [f"Constraint tables took {simulations} transients and {hits} cache hits.", "",
-                 "| cell | corner | method | table | grid | states | state of the greatest entry "
+                 "| cell | corner | method | table | grid | rounds | states | state of the greatest entry "
                  "| unseen worst (ps) | runs per entry | kit median (%) | library |",
-                 "|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
+                 "|---|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
     text += section("The design's gates: one timing group a related pin and sense, each delay entry the "
                     "slowest state's and each transition entry that state's slew. The worst centre is "
                     "the greatest error of linear interpolation at a cell centre over the split bound "
@@ -257,7 +260,7 @@ def main(build="build", out=None, record=None, note=None):
     text += section("Method c writes the 45 degree point of the contour at every table entry. The optimism "
                     "is the margin that this pair adds to both method b's setup and its hold. Runs per "
                     "contour count method b's searches at method c's own entries.",
-                    ["cell", "corner", "pair", "grid", "runs per contour", "runs per entry not plotted",
+                    ["cell", "corner", "pair", "grid", "rounds", "runs per contour", "runs per entry not plotted",
                      "collapsed", "greatest optimism (ps)"],
                     contour_rows(build))
     text += section("At the plotted entries the whole contour is traced, and the knee is the least s + h on "
