@@ -373,7 +373,9 @@ ordered: $(CONTOUR_INPUTS) $(CONTOURS) $(LIBS_FIRST)
 
 # each cell's method b pair tables, contours and one-cell libraries before the next cell's, in the
 # order of CELLS, so that a run stopped short leaves whole cells behind it (make cold)
-CELL_GOALS := $(foreach c,$(CELLS),$(filter %/$(c)/%,$(CONTOUR_INPUTS)) $(filter %/$(c)/%,$(CONTOURS)) \
+# (make's filter takes one % a pattern, so a cell's files are picked by findstring)
+of_cell = $(foreach g,$(2),$(if $(findstring /$(1)/,$(g)),$(g)))
+CELL_GOALS := $(foreach c,$(CELLS),$(call of_cell,$(c),$(CONTOUR_INPUTS)) $(call of_cell,$(c),$(CONTOURS)) \
   $(foreach m,$(filter c,$(METHODS)) $(filter b,$(METHODS)) $(filter a,$(METHODS)),\
     $(foreach k,$(CORNERS),build/cells/$(m)/$(k)/$(c).lib)))
 cells-ordered: $(CELL_GOALS) $(LIBS_FIRST)

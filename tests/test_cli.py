@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from ulholdcontour import pending
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -224,6 +226,9 @@ def test_assemble_gives_the_kit_median_of_a_table_that_misses_the_unseen_bound(t
         for edge in ("rise", "fall"):
             unseen = {"passed": kind != "hold", "worst_error": 6.2e-12 if kind == "hold" else 1e-12,
                       "limit": 5e-12}
+            if edge == "rise":
+                # the last round of six; the fall tables stand for results made before the round was recorded
+                unseen["rounds"] = 6
             part = {"timing_type": timing_type, "edge": f"{edge}_constraint", "labels": [""],
                     "index_1": [1e-11, 1.6e-9], "index_2": [1e-11, 1.6e-9],
                     "values": [[5e-11, 1e-10], [1e-10, 2e-10]], "unseen": unseen, "runs_per_entry": 4.0}
@@ -238,8 +243,24 @@ def test_assemble_gives_the_kit_median_of_a_table_that_misses_the_unseen_bound(t
     figures = {figure["item"]: figure for figure in results["figures"]}
     reasons = {item["item"]: item["reason"] for item in results["left_out"]}
     assert all(isinstance(figure["kit_median_pct"], float) for figure in figures.values())
-    assert reasons["D hold_rising rise_constraint"] == "unseen-point error +6.20 ps over the 5 ps bound"
+    assert reasons["D hold_rising rise_constraint"] == ("unseen-point error +6.20 ps over the 5 ps bound "
+                                                        "after 6 rounds of splits")
+    assert reasons["D hold_rising fall_constraint"] == "unseen-point error +6.20 ps over the 5 ps bound"
+    assert figures["D hold_rising rise_constraint"]["rounds"] == 6
+    assert figures["D hold_rising fall_constraint"]["rounds"] is None
     assert "kit median" in reasons["D setup_rising rise_constraint"]
+    # the table still failing after the last round stands on the pending list by name with its error
+    folder = build / "results" / "b" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd__dfxtp_1.json").write_text(out.read_text())
+    rows = {pending.miss_key(results, item): reason for item, reason in reasons.items()}
+    listed = tmp_path / "pending"
+    listed.write_text("".join(f"{key} {reason}\n" for key, reason in rows.items()))
+    assert pending.check(listed, build / "results") == []
+    key = pending.miss_key(results, "D hold_rising rise_constraint")
+    listed.write_text("".join(f"{other} {reason}\n" for other, reason in rows.items() if other != key))
+    assert pending.check(listed, build / "results") == [f"{key}: left out ({reasons['D hold_rising rise_constraint']}) "
+                                                        "but not listed"]
 
 
 @pytest.mark.parametrize("field, bad, listing", [

@@ -535,6 +535,7 @@ def test_a_setter_of_s_b_along_a_diagonal_passes_within_three_rounds(order):
     runner = crease_table(contour.ContourTable, order)
     _, _, _, verdicts, known = contour.characterise(runner, CREASE_SLEWS, CREASE_SLEWS, 5 * PS, 3)
     assert all(verdict.passed for verdict in verdicts)
+    assert 0 < verdicts[0].rounds == verdicts[1].rounds <= 3
     assert len({item.setters[0] for item in known.values()}) == 2
     assert {item.setters[2] for item in known.values()} == {order.index(0)}
 
@@ -543,6 +544,8 @@ def test_the_root_setter_alone_misses_the_same_table_after_three_rounds():
     runner = crease_table(RootSetterOnly, (0, 1))
     _, _, _, verdicts, _ = contour.characterise(runner, CREASE_SLEWS, CREASE_SLEWS, 5 * PS, 3)
     assert not verdicts[0].passed
+    # both tables are judged in the last round, the one that gave the miss
+    assert [verdict.rounds for verdict in verdicts] == [3, 3]
 
 
 class LatchStub:

@@ -72,3 +72,58 @@ def test_clear_split_without_a_clock_level_fails():
     bench.delay_states = [{"CLK": 1, "D": 0}]
     with pytest.raises(BenchError):
         bench.by_clock_level()
+
+
+# the clear bench's timing: Q settles before the clear, and the window opens at the clear's ramp start
+
+from ulholdcontour import waveform  # noqa: E402
+from ulholdcontour.delay import phase_length  # noqa: E402
+
+THRESHOLDS = waveform.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+NS, FF = 1e-9, 1e-15
+
+
+class TimedClear(Clear):
+    """A clear bench that hands back its sources and events instead of running them."""
+
+    def __init__(self):
+        super().__init__("!RESET_B")
+        self.inputs = ["CLK", "D", "RESET_B"]
+        self.clock = "CLK"
+        self.corner = type("Corner", (), {"thresholds": THRESHOLDS})()
+        self.fixed_slew = 0.01 * NS
+        self.loader = {"D": 1}
+        self.active = 0
+
+    def _put(self, params, pin, points):
+        params[pin] = points
+
+    def run_measured(self, params, stop, events):
+        return params, stop, events
+
+
+@pytest.mark.parametrize("cload", [0.5 * FF, 262.8 * FF])
+def test_clear_waits_a_load_scaled_phase_after_the_loading_edge(cload):
+    params, stop, events = TimedClear().transient({"CLK": 0, "D": 1}, 0.01 * NS, cload)
+    clock = params["CLK"]
+    assert [level for _, level in clock] == [0.0, 0.0, 1.0, 1.0, 0.0]
+    loading = (clock[1][0] + clock[2][0]) / 2
+    falling = (clock[3][0] + clock[4][0]) / 2
+    # the state's clock level is set one clock-to-Q phase after the loading edge, however heavy the load
+    assert falling - loading == pytest.approx(phase_length(THRESHOLDS, 0.01 * NS, cload))
+    assert falling - loading > 40e-12 / FF * cload
+    reset = params["RESET_B"]
+    assert reset[0] == (0.0, 1.0) and reset[-1][1] == 0.0
+    assert reset[1][0] > falling
+
+
+@pytest.mark.parametrize("slew", [0.01 * NS, 5 * NS])
+def test_clear_window_opens_where_the_clear_ramp_starts(slew):
+    params, stop, events = TimedClear().transient({"CLK": 1, "D": 1}, slew, 2 * FF)
+    (rising, start, end, delay, transition, opening), = events
+    ramp_start = params["RESET_B"][1][0]
+    assert not rising and (delay, transition) == ("cell_fall", "fall_transition")
+    assert opening == pytest.approx(ramp_start)
+    # the delay is measured from the ramp's 50% point, half a ramp after its start
+    assert start - opening == pytest.approx(THRESHOLDS.ramp(slew, True) / 2)
+    assert end == stop

@@ -69,7 +69,7 @@ def variables(*settings):
     for line in run.stdout.splitlines():
         name, _, value = line.partition(" := ")
         if name in ("LIBS", "REPLAYS", "SIGNOFFS", "SAMPLE_GATE_CORNERS", "SIGNED_GATE_CORNERS", "GATES", "MAPS",
-                    "GATE_MAPS", "SLACKS"):
+                    "GATE_MAPS", "SLACKS", "CELL_GOALS", "COLD_CELLS"):
             found[name] = value.split()
     assert {"LIBS", "REPLAYS", "SIGNOFFS", "GATES"} <= set(found), run.stderr
     return found
@@ -127,3 +127,23 @@ def test_sample_maps_the_design_against_every_library_it_writes_and_times_it_whe
 def test_a_build_without_gates_times_nothing():
     found = variables()
     assert not found.get("SLACKS") and not found.get("GATE_MAPS")
+
+
+COLD_ORDER = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__edfxtp_1",
+              "sky130_fd_sc_hd__sdfxtp_2", "sky130_fd_sc_hd__dlxtp_1"]
+
+
+def test_cold_builds_all_five_cells_in_the_plans_order():
+    assert variables()["COLD_CELLS"] == COLD_ORDER
+
+
+@pytest.mark.parametrize("order", [COLD_ORDER, COLD_ORDER[::-1]])
+def test_each_cells_goals_come_before_the_next_cells(order):
+    goals = variables(f"CELLS={' '.join(order)}", "CORNERS=ss_n40C_1v60", "METHODS=a b c")["CELL_GOALS"]
+    owners = [next(cell for cell in order if f"/{cell}/" in goal or goal.endswith(f"/{cell}.lib")) for goal in goals]
+    # one run of goals a cell, in the order given
+    assert [cell for k, cell in enumerate(owners) if k == 0 or owners[k - 1] != cell] == order
+    first = [goal for goal, cell in zip(goals, owners) if cell == order[0]]
+    # within a cell: method b's pair tables, then the contours, then the one-cell libraries c, b, a
+    assert [goal.split("/")[2] for goal in first] == ["b"] * 4 + ["c"] * 2 + ["c", "b", "a"]
+    assert first[-3:] == [f"build/cells/{m}/ss_n40C_1v60/{order[0]}.lib" for m in "cba"]

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ulholdcontour import methods
+from ulholdcontour import config, methods
 from ulholdcontour.slots import Slots
 from ulholdcontour.bench import BenchError, Outcome
 
@@ -266,6 +266,44 @@ def test_a_crease_table_takes_no_fourth_round():
     wrapper = methods.WorstOverStates([FixedJob(bowl), FixedJob(slope)])
     _, _, two_rounds, _ = methods.characterise(wrapper, CREASE_SLEWS, CREASE_SLEWS, 5 * PS, 2)
     assert not two_rounds.passed
+
+
+# A V-shaped valley along a diagonal of the slew plane, steep on both sides, as dfxtp_1's hold
+# rise_constraint at ss_n40C_1v60 has at large slews; the steeper, the more rounds it needs.
+
+VALLEY_SLEWS = [float(value) for value in np.geomspace(0.01e-9, 5e-9, 5)]
+
+
+def valley(steepness):
+    return lambda x, y: (steepness * abs(y * 1e9 - (0.3 * x * 1e9 + 0.7)) + 20 * x * 1e9) * PS
+
+
+def configured_rounds():
+    return config.config("grids")["constraint"]["refine_rounds"]
+
+
+def test_the_configured_cap_is_six_rounds():
+    assert configured_rounds() == 6
+
+
+def test_a_valley_that_passes_in_round_five():
+    table, _, verdict, _ = methods.characterise(FixedJob(valley(40)), VALLEY_SLEWS, VALLEY_SLEWS, 5 * PS,
+                                                configured_rounds())
+    assert verdict.passed and verdict.rounds == 5
+    assert abs(verdict.worst.error) <= 5 * PS
+    # the old cap of three and one of four both leave it over the bound
+    for cap in (3, 4):
+        _, _, short, _ = methods.characterise(FixedJob(valley(40)), VALLEY_SLEWS, VALLEY_SLEWS, 5 * PS, cap)
+        assert not short.passed and short.rounds == cap
+
+
+def test_a_valley_still_failing_in_round_six_is_returned_as_a_miss():
+    table, _, verdict, _ = methods.characterise(FixedJob(valley(150)), VALLEY_SLEWS, VALLEY_SLEWS, 5 * PS,
+                                                configured_rounds())
+    assert not verdict.passed and verdict.rounds == 6
+    # just past the bound: 5.10 ps
+    assert 5 * PS < abs(verdict.worst.error) < 5.2 * PS
+    assert len(table.index_1) > 5 and len(table.index_2) > 5
 
 
 # side states run side by side: the same table as the serial run
