@@ -387,8 +387,9 @@ test: venv
 	$(MAKE) summary
 	$(MAKE) pending
 
-# the study at tt: every cell and method, outside CI; `make cold` runs it for dfxtp_1 at
-# ss_n40C_1v60 with its own signoff configurations and record, `make hot` at the 125 C corners
+# the study at tt: every cell and method, outside CI; `make cold` runs it for the five cells at
+# ss_n40C_1v60 a cell at a time, with its own signoff configurations and record, `make hot` for
+# dfxtp_1 at the 125 C corners
 STUDY_METHODS ?= a b c
 STUDY_NAME ?= study
 STUDY_GOAL ?= ordered

@@ -346,8 +346,8 @@ to 22 are the reviewer's arithmetic on model contours.
      - serious
      - One natural cubic spline through s + h at all five rays; the stated
        point is the angle nearest 45 degrees in the band where the spline is
-       within 1 ps of its own least. Every table is capped at three rounds,
-       and a failing cell whose corners were set by more than one state is
+       within 1 ps of its own least. Every table was capped at three rounds
+       (six since finding 40), and a failing cell whose corners were set by more than one state is
        split along both axes.
      - Replaced by finding 26: the written pair is now the 45 degree point.
        tests/test_contour.py: the two entries, traced on model contours,

@@ -147,3 +147,10 @@ def test_each_cells_goals_come_before_the_next_cells(order):
     # within a cell: method b's pair tables, then the contours, then the one-cell libraries c, b, a
     assert [goal.split("/")[2] for goal in first] == ["b"] * 4 + ["c"] * 2 + ["c", "b", "a"]
     assert first[-3:] == [f"build/cells/{m}/ss_n40C_1v60/{order[0]}.lib" for m in "cba"]
+
+
+@pytest.mark.parametrize("name", ["cold", "cold-c"])
+def test_cold_signoff_configurations_name_the_cells_that_make_cold_builds(name):
+    settings = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    assert settings["library"]["cells"] == variables()["COLD_CELLS"]
+    assert [corner["name"] for corner in settings["corner"]] == ["ss_n40C_1v60"]

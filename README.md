@@ -141,6 +141,12 @@ latch's setup is timed from the D edge (D to Q while GATE is high), with that ed
 after the gate opens and GATE's falling edge moved instead, because the D to Q delay drifts by
 about 0.15 ps for every ns that the gate has been open (probe of 2026-12-20). The reference delay is measured at far
 setup and hold, and the entry fails when it moves by 0.1 ps or more with both far values doubled.
+The far values are half of each edge's ramp plus a margin: 1 ns (`far_margin_ns` in
+`config/grids.toml`), and 2 ns at ss_n40C_1v60 (`config/corners.toml`), where dfrtp_4's clock-to-Q
+at the least slews is 909 ps and a far hold 1 ns after the clock met Q still moving (the reference
+delay moved 0.109 ps on dfrtp_4 and 1.353 ps on edfxtp_1; with 2 ns it moved at most 0.05 ps on all
+five cells, probe of 2026-12-23 in `reports/runs.md`). The replay takes the same far values from
+the same configuration.
 A stay outcome must also hold at the far values. Searches work to a 0.1 ps bracket within 12 steps to find a
 bracket and 20 to close it, and a search that runs out of steps fails.
 
@@ -148,11 +154,14 @@ Constraint grids start at 5 by 5 transitions, geometric over the kit's range for
 (index_1 the constrained pin, index_2 the clock, as in "Timing abstraction of custom macros",
 section 2.1). Every grid-cell centre is then characterised directly and compared with the bilinear
 lookup of the table (section 2.3 of the same thesis). Where an error exceeds 5 ps, the intervals
-around it are split, in at most three rounds. A cell is split along each axis whose own
+around it are split, in at most six rounds (`refine_rounds` in `config/grids.toml`; three before
+the cold run of 2026-12-23, see below). A cell is split along each axis whose own
 curvature estimate is at least half the other's, and along both where its four corners were set
 by more than one side state: the greatest over states creases along the line where the state that
 sets it changes, and splits along one axis do not follow a diagonal crease (a model table in
-`tests/test_methods.py` passes within three rounds so and misses after three without). Method b's tables are also compared with the kit's own tables
+`tests/test_methods.py` passes within three rounds so and misses after three without; a model
+valley along a diagonal there passes in round five and a steeper one still misses in round six,
+by 5.10 ps, and is left out and listed). Method b's tables are also compared with the kit's own tables
 at the kit's index points, scored relative where the kit's value exceeds 20 ps in magnitude and as
 absolute error over 10 ps otherwise, with a median bound of 10% because the netlists are extracted.
 A table that misses either bound is left out of the library and listed on `signoff/pending` with
