@@ -5,8 +5,8 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
-| 2026-12-23 fa2b5e2 far probe | the reference delay and its self-check (far values doubled) of method b at the four corner entries of a 5 by 5 grid at ss_n40C_1v60, in the first side state, with a far margin of 1 ns and of 2 ns: dfxtp_1 D, dfrtp_4 D and dlxtp_1 D setup fall, edfxtp_1 D setup fall and DE setup rise, sdfxtp_2 SCE setup rise (a probe script on the code of cd78b16 with the far value replaced, build folder of its own) | five processes beside the first cold run's eight | about 4 min | with 1 ns the self-check failed at the least slews on dfrtp_4 (moved 0.109 ps; clock-to-Q 909.5 ps) and edfxtp_1 (1.353 ps on D, 1.098 ps on DE; clock-to-Q 632.9 ps), as the first cold run's tables had; with 2 ns every entry passed, moving at most 0.05 ps. The far margin at ss_n40C_1v60 is 2 ns from fa2b5e2 |
-| 2026-12-23 cd78b16 clear probe | dfrtp_4's clear bench at ss_n40C_1v60 in its four states at the least and greatest RESET_B slews and loads, before and after the bench waited a load-scaled phase for Q to settle before the clear | one process beside the first cold run | about 5 min | at 8d5e1b6, into 262.8 fF with a 0.01 ns ramp, Q had reached only 0.59 of the rail when the window opened, and the job failed (the first cold run's clear table); at cd78b16 all 16 points gave one clean edge, and the light-load delays were the same to 0.01 ps |
+| 2026-12-23 fa2b5e2 far probe | the reference delay and its self-check (far values doubled) of method b at the four corner entries of a 5 by 5 grid at ss_n40C_1v60, in the first side state, with a far margin of 1 ns and of 2 ns: dfxtp_1 D, dfrtp_4 D and dlxtp_1 D setup fall, edfxtp_1 D setup fall and DE setup rise, sdfxtp_2 SCE setup rise (a probe script on the code of bb60d1f with the far value replaced, build folder of its own) | five processes beside the first cold run's eight | about 4 min | with 1 ns the self-check failed at the least slews on dfrtp_4 (moved 0.109 ps; clock-to-Q 909.5 ps) and edfxtp_1 (1.353 ps on D, 1.098 ps on DE; clock-to-Q 632.9 ps), as the first cold run's tables had; with 2 ns every entry passed, moving at most 0.05 ps. The far margin at ss_n40C_1v60 is 2 ns from fa2b5e2 |
+| 2026-12-23 8d5e1b6 and cd78b16 clear probe | dfrtp_4's clear bench at ss_n40C_1v60 in its four states at the least and greatest RESET_B slews and loads, before and after the bench waited a load-scaled phase for Q to settle before the clear | one process beside the first cold run | about 5 min | at 8d5e1b6, into 262.8 fF with a 0.01 ns ramp, Q had reached only 0.59 of the rail when the window opened, and the job failed (the first cold run's clear table); in the work tree that became cd78b16 all 16 points gave one clean edge, and the light-load delays were the same to 0.01 ps |
 | 2026-12-23 695d7fc | `.ci/run` on a fresh clone with an empty HOME, the first with the timed paths: the worst setup and hold path at tt_025C_1v80 and ss_125C_1v60 rebuilt at transistor level from the timed design | `taskset -c 2,3`, beside the two-core CI run of b6207a9 on cores 0 and 1 | 39 min 30 s | green: 702 tests, the replay and all six signoff runs as at 508cb6e (4 of 4 faults caught), the four paths within the 10% bound (setup 0.2% and 1.0%, hold 1.3% and 1.1% of the path; at ss_125C_1v60 from method b's report, the only method built there), the pending guard true. Timeline from the start: the contours 6.0 min, the gates at ss_125C_1v60 done 23.9, the libraries 28.4, the replay of method a 30.3, test_second_simulation 33.7, the maps 35.1, the paths at tt_025C_1v80 35.4 and at ss_125C_1v60 35.6, the faults 39.1, the last signoff run 39.5 |
 | 2026-12-22 b6207a9 | `.ci/run` on a fresh clone with an empty HOME: 508cb6e with its run log | `taskset -c 0,1`, beside the run above on cores 2 and 3 | 38 min 22 s | green: 679 tests, the replay and every signoff run as at 508cb6e |
 | 2026-12-22 c011ab6, slack with timed paths | `make slack` in the checkout from an empty build folder, as at d20b963, now with the worst setup and hold path of each of the four corners rebuilt at transistor level and run in `ngspice -b`; `reports/slack.md` and `reports/slack.json` come from this run | six make slots on cores 2 to 7, beside a two-core CI run and a six-slot `make test` | 8 min 33 s | the slack figures as at d20b963, value for value. Every path within the 10% bound: setup to sum[7] 0.2%, 1.0%, 1.0% and 0.0% of the path at tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60 and ff_125C_1v95 (17 cells a deck), hold to stage[2] or stage[1] 1.3%, 2.4%, 1.3% and 2.7% (6 to 9 cells); the larger hold error is the capture clock's arrival, 8 to 13 ps ahead of OpenSTA's, at three corners, and the data arrival, 12 ps later, at ss_125C_1v60 |
