@@ -151,6 +151,13 @@ def test_each_cells_goals_come_before_the_next_cells(order):
 
 @pytest.mark.parametrize("name", ["cold", "cold-c"])
 def test_cold_signoff_configurations_name_the_cells_that_make_cold_builds(name):
+    # every cell of make cold that the configuration leaves out is named on the corner's pending row
     settings = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
-    assert settings["library"]["cells"] == variables()["COLD_CELLS"]
+    cells, built = settings["library"]["cells"], variables()["COLD_CELLS"]
+    assert cells == [cell for cell in built if cell in cells]
+    row = next(line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+               if line.startswith("ulhc:corner:ss_n40C_1v60 "))
+    for cell in built:
+        short = cell.split("__")[-1]
+        assert (cell in cells) != (f"{short} is not built" in row), short
     assert [corner["name"] for corner in settings["corner"]] == ["ss_n40C_1v60"]
