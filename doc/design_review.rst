@@ -518,7 +518,16 @@ not built yet, it says so, and its row stands on signoff/pending.
      - serious
      - The plan states the cost and keeps the union, and the cold run
        measures method c's runs per contour against the corner's budget.
-     - Not measured yet: the cold run of the five cells with six rounds
+     - The cold run of 2026-12-23 (make cold, tables from fa2b5e2 and
+       0dd6735, reports/runs.md and reports/cold.md): on dfxtp_1 method c
+       took 12.5 runs a contour capturing a 1 and 18.5 capturing a 0, on 16
+       by 15 and 14 by 12 points, against 12.6 and 20.8 in the cold run of
+       2026-12-22. Method b's hold rise there needed five rounds (14 by 11),
+       but its pair's union grid stayed about the size it was. dlxtp_1's
+       setup fall needed six rounds (29 by 28) and its contour from that
+       union grid did not converge (stopped in round 2 on 33 by 42 points),
+       and edfxtp_1's DE tables grew to 39 by 22 by round 4, so the corner
+       did not fit the plan's two hours on eight cores; what is missing
        stands on the ss_n40C_1v60 row of signoff/pending.
    * - 35
      - 33 min 1 s of two-core CI at 146848c plus about 10 min of gates at two
@@ -575,7 +584,15 @@ not built yet, it says so, and its row stands on signoff/pending.
      - minor
      - The plan gives the ratios and lets the cold run decide, with a miss
        listed after six rounds.
-     - Not measured yet: the cold run with six rounds.
+     - The cold run of 2026-12-23 (reports/cold.md): tables passed in
+       rounds 3 to 6, dlxtp_1's setup fall by methods a and b in round 6,
+       and edfxtp_1's D hold rise by method a still missed after round 6
+       (+5.10 ps on 20 by 23 points; the cell is not built at this corner).
+       dfxtp_1's hold rise by method a met the bound in round 3 with the far
+       margin at 2 ns, where with 1 ns it stood at +16.80 ps after round 3;
+       the far margin is the only change to that table's decks between the
+       two runs. tests/test_methods.py: a model valley passes in round 5 and
+       a steeper one misses in round 6 and is listed.
    * - 41
      - The sign-off section named CI's runs without ci-hot and ci-gates, and
        the layout left out cold-c and hot-c.

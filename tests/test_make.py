@@ -151,13 +151,17 @@ def test_each_cells_goals_come_before_the_next_cells(order):
 
 @pytest.mark.parametrize("name", ["cold", "cold-c"])
 def test_cold_signoff_configurations_name_the_cells_that_make_cold_builds(name):
-    # every cell of make cold that the configuration leaves out is named on the corner's pending row
+    # every cell of make cold that a configuration leaves out is named on the corner's pending row,
+    # and no cell that it names is
     settings = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     cells, built = settings["library"]["cells"], variables()["COLD_CELLS"]
-    assert cells == [cell for cell in built if cell in cells]
+    assert cells and cells == [cell for cell in built if cell in cells]
     row = next(line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                if line.startswith("ulhc:corner:ss_n40C_1v60 "))
     for cell in built:
         short = cell.split("__")[-1]
-        assert (cell in cells) != (f"{short} is not built" in row), short
+        phrases = [f"{short} is not built at this corner", f"{short} is left out at this corner"]
+        if name == "cold-c":
+            phrases.append(f"{short} is not built by method c")
+        assert (cell in cells) != any(phrase in row for phrase in phrases), short
     assert [corner["name"] for corner in settings["corner"]] == ["ss_n40C_1v60"]

@@ -12,8 +12,8 @@ compare three definitions on one cell set and show what each costs in slack at -
 | c | as b, with setup and hold applied together; the Liberty pair is the contour's 45 degree point from method b's pair | the root along the 45 degree ray from method b's pair, started from the neighbouring entries' roots |
 
 Methods a, b and c are built for five cells at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_1, dfrtp_4,
-sdfxtp_2, edfxtp_1 and dlxtp_1, and for dfxtp_1 at the cold corner ss_n40C_1v60 and the hot
-corners ss_125C_1v60 and ff_125C_1v95. CI characterises dfxtp_1 at tt afresh by all three, and at
+sdfxtp_2, edfxtp_1 and dlxtp_1, for dfxtp_1 and (by methods a and b) dlxtp_1 at the cold corner
+ss_n40C_1v60, and for dfxtp_1 at the hot corners ss_125C_1v60 and ff_125C_1v95. CI characterises dfxtp_1 at tt afresh by all three, and at
 ss_125C_1v60 by method b, on every landing, replays every written value in plain ngspice and runs
 the planted faults. The other four cells are characterised in the study run (`make study`), the
 cold corner in `make cold` and the hot corners in `make hot`, all outside CI. Every required part that is not
@@ -98,7 +98,7 @@ that moved last, so that two runs can close a good bracket.
 | `signoff/faults.toml`, `tests/faults/` | the planted faults and their patches |
 | `signoff/study.toml`, `signoff/study-c.toml` | the same for the study run |
 | `signoff/ci-hot.toml` | the CI sample's method b library of dfxtp_1 at ss_125C_1v60 |
-| `signoff/cold.toml`, `signoff/cold-c.toml` | the same for dfxtp_1 at ss_n40C_1v60 (`make cold`) |
+| `signoff/cold.toml`, `signoff/cold-c.toml` | the same for the cells that the cold run writes at ss_n40C_1v60 (`make cold`) |
 | `signoff/hot.toml`, `signoff/hot-c.toml` | the same for dfxtp_1 at ss_125C_1v60 and ff_125C_1v95 (`make hot`) |
 | `signoff/ff-reference.toml` | dfxtp_1's delay, slew and capacitance at ff_n40C_1v95, for signoff's reference check alone (`make ff-reference`) |
 | `signoff/pending` | every item not met or not built yet, with its reason |
@@ -385,31 +385,41 @@ The study's constraint jobs took 248,975 transients and 79,391 cache hits.
 
 ## Corners
 
-`make cold` characterises dfxtp_1 at ss_n40C_1v60 by all three methods, on grids that span the
-kit's range at that corner (0.01 to 5 ns), replays every written value, runs `signoff/cold.toml`
-for methods a and b and `signoff/cold-c.toml` for method c, and writes `reports/cold.md` and the
-record `reports/cold.json`, which the pending guard reads in CI. The run of 2026-12-22 (tables
-from 1ab7af4, 32,377 constraint transients and 6,656 cache hits, 26 minutes on six make slots)
-gave these tables. Unseen worst errors are in ps, and the kit median is method b's, scored on the
-magnitude of the kit's value.
+`make cold` characterises the five cells at ss_n40C_1v60 by all three methods, a cell at a time
+in the order dfxtp_1, dfrtp_4, edfxtp_1, sdfxtp_2, dlxtp_1, on grids that span the kit's range at
+that corner (0.01 to 5 ns) with up to six rounds of splits, replays every written value, runs
+`signoff/cold.toml` for methods a and b and `signoff/cold-c.toml` for method c, and writes
+`reports/cold.md` and the record `reports/cold.json`, which the pending guard reads in CI.
 
-| table | a: grid, unseen | b: grid, unseen, kit median | c: grid, unseen |
+The run of 2026-12-23 (tables from fa2b5e2 and, after make was started again from the cache,
+0dd6735, whose characterisation code is the same; `reports/runs.md`) did not fit in the plan's
+time. It ran its tables for 2 h 19 min on eight make slots and was stopped then; the completed
+jobs took 164,503 transients and 49,293 cache hits. What it wrote and left out:
+
+| cell | a | b | c |
 |---|---|---|---|
-| setup rise | 10x9, +4.70 | 10x9, -4.70, 13.7% | 15x14, +4.96 |
-| setup fall | 11x12, +4.10 | 10x11, -4.55, 15.9% | 17x15, +4.67 |
-| hold rise | 14x14, +16.80 | 14x14, +18.79, 31.7% | 17x15, +4.92 |
-| hold fall | 10x11, +5.00 | 14x14, +5.79, 10.1% | 15x14, +5.00 |
+| dfxtp_1 | written, all four tables within the bound by round 3 | constraint tables left out: kit median 13.7%, 15.9%, 16.1%, 10.1% | written, rounds 0 and 1 |
+| dlxtp_1 | written, setup fall in round 6 on 29 by 27 points | setup fall written (10.0%), three tables over the kit median (55.5%, 50.1%, 12.0%) | not built: one contour met the bound in round 2, the other was stopped in round 2 with -143.20 and +141.06 ps |
+| dfrtp_4 | measured, left out | measured, left out | measured, left out |
+| edfxtp_1 | D only: hold rise +5.10 ps after six rounds | D only | D only |
+| sdfxtp_2 | not built | not built | not built |
 
-Method a's hold rise and all four tables of method b are left out and listed, so method b's
-library at this corner holds no constraint arc. The hold rise surface of methods a and b has a
-sharp valley along a diagonal of the slew plane at large slews, and three rounds of splits did
-not follow it. Method c's contours met the bound in their second round, capturing a 1 on 15 by 14
-points (12.6 runs a contour) and capturing a 0 on 17 by 15 (20.8). Method b's pair is optimistic
-by up to 1,492.6 ps capturing a 1, at (5, 0.8489) ns, and by 1,795.8 ps capturing a 0, at (5, 5) ns.
-There the data pulse that method b's pair leaves (1.3 ns) is far shorter than the 8.3 ns ramp of
-a 5 ns slew. The replay held 332 of 332 points of method a and 492 of 492 of method c, and
-cold-a, cold-b and cold-c ended in SIGNOFF PASS, with delay and slew 6.02% from the kit's at the
-median. On the speed list of 2026-12-22 at fbccc48 a transient took 0.195 s at ss_n40C_1v60 against
+dfrtp_4's delay and slew tables are 14.8% from the kit's at the median of its 868 entries in the
+signoff reference check of the first cold-a run (2026-12-23), over the 10% bound, so the cell is
+left out at this corner though each of its twelve constraint tables met the unseen-point bound by
+round 5. edfxtp_1's four method b DE tables were stopped after rounds 3 and 4, on up to 39 by 22
+points with +5.54 to +11.57 ps unseen worst, so its DE contours and method a's DE tables never ran.
+sdfxtp_2 was left for last. `signoff/pending` holds all of this on the corner's row.
+
+Six rounds were needed: dlxtp_1's setup fall_constraint passed in round 6 by methods a and b, and
+dfxtp_1's hold rise_constraint by method b in round 5 (14 by 11 points, +4.06 ps). With the far
+margin at 2 ns, method a's hold rise_constraint of dfxtp_1 met the bound in round 3 (13 by 10,
++4.80 ps), where the run of 2026-12-22 with a 1 ns margin stood at +16.80 ps after round 3; the far
+margin is the only change to that table's decks between the two runs. Method c took 12.5 runs a
+contour capturing a 1 and 18.5 capturing a 0 on dfxtp_1 (12.6 and 20.8 in the run of 2026-12-22),
+and method b's pair is optimistic by up to 1,492.6 ps capturing a 1, at (5, 0.8489) ns, and
+1,795.8 ps capturing a 0, at (5, 5) ns. `reports/cold.md` has every table, contour and replay
+point. On the speed list of 2026-12-22 at fbccc48 a transient took 0.195 s at ss_n40C_1v60 against
 0.172 s at tt_025C_1v80 (1.13 times), with 532 time points against 435.
 
 ff_n40C_1v95 is measured and left out. `make ff-reference` characterises dfxtp_1's delay, slew and
