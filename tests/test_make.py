@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -163,5 +164,6 @@ def test_cold_signoff_configurations_name_the_cells_that_make_cold_builds(name):
         phrases = [f"{short} is not built at this corner", f"{short} is left out at this corner"]
         if name == "cold-c":
             phrases.append(f"{short} is not built by method c")
-        assert (cell in cells) != any(phrase in row for phrase in phrases), short
+        # edfxtp_1's phrase holds dfxtp_1's, so a name counts only where no letter comes before it
+        assert (cell in cells) != any(re.search(rf"(?<![a-z]){phrase}", row) for phrase in phrases), short
     assert [corner["name"] for corner in settings["corner"]] == ["ss_n40C_1v60"]

@@ -563,21 +563,20 @@ no error or warning and every cell arc annotated.
 
 `make slack` times the committed study libraries (`lib/samples/study`) with the gates built at the
 four signed corners and writes `reports/slack.md` and `reports/slack.json`. In its run of
-2026-12-22 at d20b963 the methods claimed this much more slack than method c at the union's
-endpoints:
+2026-12-23 at f17b4b9, with the cold samples of the cold run of 2026-12-23, the methods claimed this much more slack than method c at the union's endpoints:
 
 | corner | setup, a | setup, b | hold, a | hold, b |
 |---|---|---|---|---|
 | tt_025C_1v80 | +73.0 to +79.4 ps | no figure | +58.5 to +61.5 ps | no figure |
-| ss_n40C_1v60 | +161.1 to +179.7 ps | no figure | no figure | no figure |
+| ss_n40C_1v60 | +161.1 to +181.8 ps | no figure | +135.1 to +139.6 ps | no figure |
 | ss_125C_1v60 | +131.5 to +153.2 ps | +88.7 to +118.2 ps | +110.0 to +134.2 ps | +59.6 to +108.0 ps |
 | ff_125C_1v95 | +51.8 to +56.2 ps | +38.9 to +49.7 ps | +40.9 to +48.9 ps | +28.5 to +44.0 ps |
 
 Method b has no figure at tt_025C_1v80, because its setup tables and hold rise_constraint missed
-the kit median, and none at ss_n40C_1v60, where all four of its tables missed. Method a has no hold
-figure at ss_n40C_1v60, where its hold rise_constraint missed the unseen-point bound. At the hot
-hold corner the choice decides the verdict: on the shift register method c's hold slack is
--21.2 ps, while methods a and b give +21.3 and +19.6 ps. ff_n40C_1v95 has no figure, because
+the kit median, and none at ss_n40C_1v60, where all four of its tables missed the kit median. At
+both hold corners the choice decides the verdict on the shift register: at ss_n40C_1v60 method c's
+hold slack is -33.6 ps, while method a gives +105.9 ps, and at ff_125C_1v95 method c's is -21.2 ps,
+while methods a and b give +21.3 and +19.6 ps. ff_n40C_1v95 has no figure, because
 neither dfxtp_1 nor the gates are signed there. The gates' tables hold the slowest state of each
 group, so a hold path through a21oi_1 B1, o21ai_1 B1 or mux2_1 A0 and A1 is optimistic by up to
 that group's spread. The report gives each spread and names the hold paths that pass one (the

@@ -5,6 +5,8 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-23 f17b4b9, slack | `make slack` in a fresh clone: the committed study libraries with the new cold samples, the gates at the four signed corners, the maps, OpenSTA at each corner, the SDF read back and the timed paths; `reports/slack.md` and `reports/slack.json` come from this run | four make slots on cores beside the cold run's replay | 8 min | every map gave the same netlist and every SDF read back; at ss_n40C_1v60 method a now has a hold figure: +105.9 ps on stage[1] where method c gives -33.6 ps (a - c +135.1 to +139.6 ps), setup a - c +161.1 to +181.8 ps; method b has no figure there (kit median); the other corners as in the run of 2026-12-22 at d20b963 |
+| 2026-12-23 cold | `make cold` in its steps for the five cells at ss_n40C_1v60 with up to six rounds: `make -k -j8 cells-ordered` of methods a, b and c from fa2b5e2 at 02:19:43, started again from the cache at 02:43 (0dd6735, the goals of each cell in order), at 03:15 (dlxtp_1 before sdfxtp_2) and at 03:58 (without sdfxtp_2), whose characterisation code is that of fa2b5e2; edfxtp_1's four method b DE jobs stopped at 04:10 and dlxtp_1's last contour at 04:39; then at 38e6699 and 17e11df the extraction, the replay of the written libraries, cold-a, cold-b and cold-c, and `reports/cold.md`, `reports/cold.json` and the samples in `lib/samples/study` at ss_n40C_1v60 | eight make slots; until 02:54 beside 21 worker processes orphaned by the stopped starts of 01:50 and 02:07, which then were stopped | 2 h 19 min of tables, stopped; 12 min for the rest | the completed jobs took 164,503 constraint transients and 49,293 cache hits (dfxtp_1 26,940, dfrtp_4 27,270, edfxtp_1's D pin 37,613, dlxtp_1 72,680); the stopped jobs' counts were not recorded. Written: dfxtp_1 by a, b and c and dlxtp_1 by a and b. dfxtp_1: a within the 5 ps bound by round 3, b by round 5 (hold rise 14 by 11) with all four tables over the kit median (13.7, 15.9, 16.1 and 10.1%), c 12.5 and 18.5 runs a contour (round 1 and 0), greatest optimism 1,492.6 and 1,795.8 ps. dlxtp_1: setup fall by a and b in round 6 (29 by 27 and 29 by 28), b's setup rise and hold tables over the kit median (55.5, 50.1, 12.0%), its contour capturing a 1 in round 2 (23 by 26, 22.2 runs a contour), the one capturing a 0 stopped in round 2 on 33 by 42 points (-143.20 and +141.06 ps). dfrtp_4: all twelve constraint tables within the bound by round 5, left out for its delay and slew tables (14.8% from the kit's at the median of 868 entries, in a first cold-a run with dfxtp_1, dfrtp_4 and dlxtp_1 at 38e6699, which failed reference at 11.31% of 1,636). edfxtp_1: D pin built (a's hold rise +5.10 ps after six rounds on 20 by 23), DE b tables stopped after rounds 3 and 4 (up to 39 by 22, +5.54 to +11.57 ps). sdfxtp_2: two b tables started and stopped. Replay: a 1,755 of 1,755, b 812 of 812, c 435 of 435. cold-a, cold-b and cold-c SIGNOFF PASS (reference 5.97% at the median) |
 | 2026-12-23 fa2b5e2 far probe | the reference delay and its self-check (far values doubled) of method b at the four corner entries of a 5 by 5 grid at ss_n40C_1v60, in the first side state, with a far margin of 1 ns and of 2 ns: dfxtp_1 D, dfrtp_4 D and dlxtp_1 D setup fall, edfxtp_1 D setup fall and DE setup rise, sdfxtp_2 SCE setup rise (a probe script on the code of bb60d1f with the far value replaced, build folder of its own) | five processes beside the first cold run's eight | about 4 min | with 1 ns the self-check failed at the least slews on dfrtp_4 (moved 0.109 ps; clock-to-Q 909.5 ps) and edfxtp_1 (1.353 ps on D, 1.098 ps on DE; clock-to-Q 632.9 ps), as the first cold run's tables had; with 2 ns every entry passed, moving at most 0.05 ps. The far margin at ss_n40C_1v60 is 2 ns from fa2b5e2 |
 | 2026-12-23 8d5e1b6 and cd78b16 clear probe | dfrtp_4's clear bench at ss_n40C_1v60 in its four states at the least and greatest RESET_B slews and loads, before and after the bench waited a load-scaled phase for Q to settle before the clear | one process beside the first cold run | about 5 min | at 8d5e1b6, into 262.8 fF with a 0.01 ns ramp, Q had reached only 0.59 of the rail when the window opened, and the job failed (the first cold run's clear table); in the work tree that became cd78b16 all 16 points gave one clean edge, and the light-load delays were the same to 0.01 ps |
 | 2026-12-23 695d7fc | `.ci/run` on a fresh clone with an empty HOME, the first with the timed paths: the worst setup and hold path at tt_025C_1v80 and ss_125C_1v60 rebuilt at transistor level from the timed design | `taskset -c 2,3`, beside the two-core CI run of b6207a9 on cores 0 and 1 | 39 min 30 s | green: 702 tests, the replay and all six signoff runs as at 508cb6e (4 of 4 faults caught), the four paths within the 10% bound (setup 0.2% and 1.0%, hold 1.3% and 1.1% of the path; at ss_125C_1v60 from method b's report, the only method built there), the pending guard true. Timeline from the start: the contours 6.0 min, the gates at ss_125C_1v60 done 23.9, the libraries 28.4, the replay of method a 30.3, test_second_simulation 33.7, the maps 35.1, the paths at tt_025C_1v80 35.4 and at ss_125C_1v60 35.6, the faults 39.1, the last signoff run 39.5 |
