@@ -4,6 +4,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON := .venv/bin/python
+# Matplotlib's cache and configuration stay in the build, never in HOME
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 ULHC := $(PYTHON) -m ulholdcontour.cli
 RUN ?=
 JOBS ?= $(shell nproc)
@@ -43,7 +45,7 @@ cell_list = $(shell /usr/bin/python3.13 -c 'import sys, tomllib; \
 $(foreach c,$(CELLS),$(eval PINS_$(c) := $(call cell_list,$(c),constrained)))
 $(foreach c,$(CELLS),$(eval ARCS_$(c) := $(call cell_list,$(c),delay)))
 
-.PHONY: all sample venv extracted netlists libs design slack slack-report replay replay-check relib reenter signoff samples summary pytest graph ordered cells-ordered test pending study cold hot gates study-samples speed ff-reference ff-models-probe kit-capture clean
+.PHONY: all sample venv report report-index extracted netlists libs design slack slack-report replay replay-check relib reenter signoff samples summary pytest graph ordered cells-ordered test pending study cold hot gates study-samples speed ff-reference ff-models-probe kit-capture clean
 .DELETE_ON_ERROR:
 
 all: sample
@@ -325,6 +327,34 @@ ff-models-probe: venv
 	  --tables combined=build/$(PROBE_TABLES) --tables ngspice=$(PROBE_BUILD)/$(PROBE_TABLES) \
 	  --out build/probe/$(REFERENCE_CORNER).models.json
 
+# The report: the CI sample's figure files from this build, drawn into build/report/ci and held to
+# build/lib, and every committed figure file drawn into build/report and held to the study samples.
+# Only a study run writes reports/figures, in study-samples.
+FIGURE_CELLS := $(CELLS)
+FIGURE_CORNERS := $(RULE_CORNERS)
+build/figures/figures.ok: $(LIBS) $(REPLAYS) $(if $(SLACKS),build/slack/slack.json) | venv
+	rm -rf build/figures
+	$(PYTHON) -m ulholdcontour.figures --build build $(foreach k,$(FIGURE_CORNERS),--corner $(k)) \
+	  $(foreach c,$(FIGURE_CELLS),--cell $(c)) --run "the build of $$(date -u +%F) at $$(git describe --always --dirty)" \
+	  --libraries build/lib --out build/figures
+	touch $@
+build/report/ci/report.ok: build/figures/figures.ok
+	rm -rf build/report/ci
+	$(PYTHON) -m ulholdcontour.report --figures build/figures --libraries build/lib \
+	  $(if $(SLACKS),--slack build/slack/slack.json) --out build/report/ci
+	touch $@
+
+STUDY_REPORT = $(PYTHON) -m ulholdcontour.report --figures reports/figures --libraries lib/samples/study --samples \
+  --slack reports/slack.json --out build/report --index $(1)
+report: venv
+	mkdir -p build/report
+	$(call STUDY_REPORT,build/report/report.md)
+	diff -u reports/report.md build/report/report.md || \
+	  { echo "report: reports/report.md is not the index of the committed figure files (make report-index)"; exit 1; }
+
+report-index: venv
+	$(call STUDY_REPORT,reports/report.md)
+
 # pytest, one test file a job with its own temporary folder; a file's pools take their
 # slots from make like every other job's
 TESTS := $(sort $(wildcard tests/test_*.py))
@@ -364,7 +394,7 @@ PYTESTS_FIRST := $(filter %_sim.ok,$(PYTESTS)) $(filter-out %_sim.ok,$(PYTESTS))
 SIGNOFFS_ALONE := $(foreach s,$(filter %faults.ok,$(SIGNOFFS)) $(filter-out %faults.ok,$(SIGNOFFS)),.WAIT $(s))
 
 graph: $(CONTOUR_INPUTS) .WAIT $(CONTOURS) $(LIBS_FIRST) $(GATE_LIBS) $(DESIGN) $(PYTESTS_FIRST) $(REPLAYS) \
-  $(SIGNOFFS_ALONE)
+  build/report/ci/report.ok $(SIGNOFFS_ALONE)
 
 # the study's libraries in the same order but with no barrier: there the last method b tables over
 # four side states took up to 107 minutes, and a barrier behind them left most cores idle (study
@@ -380,12 +410,19 @@ CELL_GOALS := $(foreach c,$(CELLS),$(call of_cell,$(c),$(CONTOUR_INPUTS)) $(call
     $(foreach k,$(CORNERS),build/cells/$(m)/$(k)/$(c).lib)))
 cells-ordered: $(CELL_GOALS) $(LIBS_FIRST)
 
+# what a test run must leave as it found it
+COMMITTED_SUMS = find reports/figures lib/samples/study reports/report.md -type f | LC_ALL=C sort | xargs sha256sum
 test: venv
 	rm -rf build
+	mkdir -p build && $(COMMITTED_SUMS) > build/committed.before
 	$(MAKE) -j$(JOBS) graph HOT=$(SAMPLE_HOT) GATE_CORNERS="$(SAMPLE_GATE_CORNERS)"
 	$(MAKE) pytest
+	$(MAKE) report
 	$(MAKE) summary
 	$(MAKE) pending
+	$(COMMITTED_SUMS) > build/committed.after
+	diff build/committed.before build/committed.after || \
+	  { echo "test: the run changed reports/figures or lib/samples/study"; exit 1; }
 
 # the study at tt: every cell and method, outside CI; `make cold` runs it for the five cells at
 # ss_n40C_1v60 a cell at a time, with its own signoff configurations and record, `make hot` for

@@ -107,7 +107,8 @@ def table_job(args):
             "greatest_set_by": entries[max(keys, key=lambda key: entries[key].value)].state,
             "unseen": {"passed": verdict.passed, "worst_error": verdict.worst.error,
                        "worst_at": [verdict.worst.x, verdict.worst.y],
-                       "limit": verdict.limit, "points": len(records), "rounds": verdict.rounds},
+                       "limit": verdict.limit, "points": len(records), "rounds": verdict.rounds,
+                       "errors": unseen_errors(records)},
             "entries": len(entries),
             "runs_per_entry": runs / (len(entries) * len(jobs)),
             "transients_per_entry": counted.simulations / (len(entries) * len(jobs)),
@@ -123,6 +124,11 @@ def table_job(args):
     result["seconds"] = round(time.time() - started, 1)
     write_json(args.out, result)
     print(f"{args.out}: {summary(result)}")
+
+
+def unseen_errors(records):
+    """Each unseen centre's signed error (lookup less measured), as [data slew, clock slew, error]."""
+    return [[record.x, record.y, float(record.error)] for record in records]
 
 
 def opposite(edge):
@@ -220,7 +226,8 @@ def contour_job(args):
             "hold_values": [list(map(float, row)) for row in hold.values],
             "unseen": {name: {"passed": verdict.passed, "worst_error": verdict.worst.error,
                               "worst_at": [verdict.worst.x, verdict.worst.y],
-                              "limit": verdict.limit, "points": len(found), "rounds": verdict.rounds}
+                              "limit": verdict.limit, "points": len(found), "rounds": verdict.rounds,
+                              "errors": unseen_errors(found)}
                        for name, verdict, found in zip(("setup", "hold"), verdicts, records)},
             "contours": [item.as_json(key in grid) for key, item in zip(ordered, written)],
             "worst_pair": {"data_slew": on_grid[at].data_slew, "clock_slew": on_grid[at].clock_slew,
@@ -497,7 +504,7 @@ def kit_median(view, cell, pin, timing_type, edge, table, bound):
     elif tuple(kit_table.variables) != ("related_pin_transition", "constrained_pin_transition"):
         raise JobError(f"kit table axes {kit_table.variables}")
     records = kitcompare.compare(table, index_1, index_2, values, bound)
-    return kitcompare.median_judge(records, bound)
+    return kitcompare.median_judge(records, bound), records
 
 
 def part_path(base, method, corner, cell, pin, kind, edge):
@@ -553,7 +560,8 @@ def assemble(args):
                           "runs_per_entry": part["runs_per_entry"],
                           "grid": [len(part["index_1"]), len(part["index_2"])], "states": part["labels"],
                           # the round that judged the table; results made before it was recorded have none
-                          "rounds": part["unseen"].get("rounds")}
+                          "rounds": part["unseen"].get("rounds"),
+                          "unseen_errors": part["unseen"].get("errors")}
                 if "greatest_set_by" in part:
                     figure["greatest_set_by"] = part["labels"][part["greatest_set_by"]]
                 if "worst_pair" in part:
@@ -562,8 +570,9 @@ def assemble(args):
                 table = Table(part["index_1"], part["index_2"], part["values"])
                 verdict = None
                 if "kit_lib" in config("corners")[args.corner]:
-                    verdict = kit_median(view, args.cell, pin, timing_type, which, table, kit_bound)
+                    verdict, kit_points = kit_median(view, args.cell, pin, timing_type, which, table, kit_bound)
                     figure["kit_median_pct"] = verdict.median
+                    figure["kit_errors_pct"] = [point.score for point in kit_points]
                 if not part["unseen"]["passed"]:
                     rounds = figure["rounds"]
                     after = "" if rounds is None else f" after {rounds} round{'s' * (rounds != 1)} of splits"
