@@ -1,5 +1,7 @@
 """The gates' timing groups from the function, the slowest state at an entry, and a kit without a gate."""
 
+import copy
+
 import numpy as np
 import pytest
 
@@ -269,3 +271,59 @@ def test_bench_sharing_a_session_with_another_deck_fails():
     bench.default_params = lambda: {}
     with pytest.raises(BenchError, match="another deck"):
         bench._session()
+
+
+# spread over the states
+
+def spread_group(tables):
+    """A results group with one state a (cell_rise, cell_fall) pair of tables."""
+    labels = [f"A1={k // 2} A2={k % 2}" for k in range(len(tables))]
+    per_state = {label: {"cell_rise": rise, "cell_fall": fall} for label, (rise, fall) in zip(labels, tables)}
+    return {"item": "B1 negative_unate", "states": labels, "per_state": copy.deepcopy(per_state)}
+
+
+QUICK = ([[100 * PS, 110 * PS], [120 * PS, 130 * PS]], [[80 * PS, 80 * PS], [80 * PS, 80 * PS]])
+SLUGGISH = ([[105 * PS, 150 * PS], [121 * PS, 131 * PS]], [[79 * PS, 80 * PS], [86 * PS, 81 * PS]])
+
+
+@pytest.mark.parametrize("order", [(QUICK, SLUGGISH), (SLUGGISH, QUICK)])
+def test_spread_of_two_states_is_the_same_in_both_orders(order):
+    spread = gates.state_spread(spread_group(list(order)))
+    # by hand: rise 150 - 110 at (0, 1), fall 86 - 80 at (1, 0), both off the diagonal
+    assert spread == pytest.approx({"cell_rise": 40 * PS, "cell_fall": 6 * PS}, abs=1e-18)
+    assert spread["cell_rise"] > 0 and spread["cell_fall"] > 0
+
+
+def test_spread_of_three_states_is_the_slowest_less_the_fastest():
+    middle = ([[102 * PS, 160 * PS], [120 * PS, 130 * PS]], [[80 * PS, 70 * PS], [80 * PS, 80 * PS]])
+    spread = gates.state_spread(spread_group([QUICK, middle, SLUGGISH]))
+    assert spread == pytest.approx({"cell_rise": 50 * PS, "cell_fall": 10 * PS}, abs=1e-18)
+
+
+def test_group_of_one_state_has_no_spread():
+    group = spread_group([QUICK])
+    assert gates.state_spread(group) is None
+    del group["per_state"]
+    assert gates.state_spread(group) is None
+
+
+@pytest.mark.parametrize("damage", ["shape", "row", "cell_fall", "per_state", "state", "none", "nan"])
+def test_garbled_per_state_fails(damage):
+    group = spread_group([QUICK, SLUGGISH])
+    second = group["per_state"][group["states"][1]]
+    if damage == "shape":
+        second["cell_rise"] = [[105 * PS, 150 * PS, 160 * PS], [121 * PS, 131 * PS, 140 * PS]]
+    elif damage == "row":
+        second["cell_rise"] = [[105 * PS, 150 * PS], [121 * PS]]
+    elif damage == "cell_fall":
+        del second["cell_fall"]
+    elif damage == "per_state":
+        del group["per_state"]
+    elif damage == "state":
+        del group["per_state"][group["states"][1]]
+    elif damage == "none":
+        second["cell_fall"][0][0] = None
+    else:
+        second["cell_fall"][0][0] = float("nan")
+    with pytest.raises(GateError):
+        gates.state_spread(group)

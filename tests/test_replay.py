@@ -209,6 +209,19 @@ def test_faulty_log_fails(stdout, stderr):
         replay.check_log(stdout, stderr, NAMES)
 
 
+# report rows
+
+@pytest.mark.parametrize("labels", [["SCE=0", "SCE=0", "SCE=1"], ["SCE=1", "SCE=0", "SCE=0"]])
+def test_a_row_counts_states_once_and_every_deck(labels):
+    decks = [replay.Deck(None, "SCE setup_rising rise_constraint", {}, label, rising_test(), False, Path("runs"))
+             for label in labels]
+    group = replay.Group(CELL, "SCE setup_rising rise_constraint", [], decks)
+    rows, records, _ = replay.summarise([group], {}, {})
+    assert rows[0]["states"] == list(dict.fromkeys(labels)) and len(rows[0]["states"]) == 2
+    assert rows[0]["decks"] == 3
+    assert records == []
+
+
 # the whole command with a stand-in for ngspice
 
 FAKE = """#!{python}

@@ -9,6 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ulholdcontour import slack
+from ulholdcontour.gates import GateError
 from ulholdcontour.lookup import Table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -412,3 +413,44 @@ def test_slack_by_hand_at_one_setup_and_one_hold_endpoint(tmp_path, netlist, met
     assert abs(setup_by_hand(timing, setup_endpoint, period, swap=True)[0] - setup_sta) > PS
     assert abs(hold_by_hand(timing, hold_endpoint, swap=True)[0] - hold_sta) > PS
     assert abs(hold_by_hand(timing, hold_endpoint, sign=-1)[0] - hold_sta) > PS
+
+
+# Gate groups with several states
+
+def gate_group(pin, tables):
+    labels = [f"S={k}" for k in range(len(tables))]
+    per_state = {label: {"cell_rise": rise, "cell_fall": fall} for label, (rise, fall) in zip(labels, tables)}
+    return {"item": f"{pin} positive_unate", "related_pin": pin, "sense": "positive_unate", "states": labels,
+            "per_state": per_state}
+
+
+def test_spreads_are_given_in_ns_and_a_garbled_group_fails(tmp_path):
+    quick = ([[0.10e-9, 0.11e-9]], [[0.08e-9, 0.08e-9]])
+    sluggish = ([[0.12e-9, 0.46e-9]], [[0.09e-9, 0.08e-9]])
+    groups = [gate_group("A0", [quick, sluggish]), gate_group("S", [quick])]
+    (tmp_path / "mux2_1.json").write_text(json.dumps({"cell": "sky130_fd_sc_hd__mux2_1", "groups": groups}))
+    found = slack.spreads(tmp_path)
+    assert list(found) == ["mux2_1 A0 positive_unate"]
+    assert found["mux2_1 A0 positive_unate"] == pytest.approx({"cell_rise": 0.35, "cell_fall": 0.01})
+
+    del groups[0]["per_state"]["S=1"]["cell_fall"]
+    (tmp_path / "mux2_1.json").write_text(json.dumps({"cell": "sky130_fd_sc_hd__mux2_1", "groups": groups}))
+    with pytest.raises(GateError, match="cell_fall"):
+        slack.spreads(tmp_path)
+
+
+def test_report_lists_the_spreads_and_a_garbled_group_fails_it(tmp_path, corner, capsys):
+    _, out = corner
+    folder = tmp_path / "gates" / CORNER
+    folder.mkdir(parents=True)
+    groups = [gate_group("A0", [([[0.10e-9]], [[0.08e-9]]), ([[0.46e-9]], [[0.09e-9]])])]
+    (folder / "mux2_1.json").write_text(json.dumps({"cell": "sky130_fd_sc_hd__mux2_1", "groups": groups}))
+    argv = ["--run", "a test", "--md", str(tmp_path / "slack.md"), "--json", str(tmp_path / "slack.json"),
+            "--gate-results", str(folder), str(out / "slack.json")]
+    assert slack.report_main(argv) == 0
+    assert f"| {CORNER} | mux2_1 A0 positive_unate | 0.3600 | 0.0100 |" in (tmp_path / "slack.md").read_text()
+
+    groups[0]["per_state"]["S=1"]["cell_rise"] = [[0.46e-9, 0.47e-9]]
+    (folder / "mux2_1.json").write_text(json.dumps({"cell": "sky130_fd_sc_hd__mux2_1", "groups": groups}))
+    assert slack.report_main(argv) == 1
+    assert "cell_rise tables do not match (S=0 1x1, S=1 1x2)" in capsys.readouterr().err

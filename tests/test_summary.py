@@ -3,6 +3,7 @@ import json
 import pytest
 
 from ulholdcontour import summary
+from ulholdcontour.gates import GateError
 
 PS = 1e-12
 
@@ -97,9 +98,25 @@ def test_a_replay_that_failed_is_a_row_that_says_why(tmp_path):
     folder = tmp_path / "replay" / "b" / "ss_n40C_1v60"
     folder.mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps({"failed": ["no constraint value to replay"]}))
-    assert summary.replay_rows(tmp_path) == ["| | ss_n40C_1v60 | b | failed: no constraint value to replay | | | | | |"]
+    assert summary.replay_rows(tmp_path) == ["| | ss_n40C_1v60 | b | failed: no constraint value to replay "
+                                             "| | | | | | |"]
     (folder / "report.json").write_text("{}")
     assert "failed: no tables in the report" in summary.replay_rows(tmp_path)[0]
+
+
+def test_a_replay_row_counts_states_and_decks_apart(tmp_path):
+    folder = tmp_path / "replay" / "a" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    table = {"cell": "sky130_fd_sc_hd__sdfxtp_2", "table": "SCE setup_rising rise_constraint",
+             "states": ["D=0 SCD=1", "D=1 SCD=0"], "decks": 3, "points": 12, "passed": 12, "missed": 0,
+             "runs": 80}
+    (folder / "report.json").write_text(json.dumps({"corner": "tt_025C_1v80", "method": "a", "tables": [table]}))
+    assert summary.replay_rows(tmp_path) == [
+        "| sdfxtp_2 | tt_025C_1v80 | a | SCE setup_rising rise_constraint | 2 | 3 | 12 | 12 | 0 | 80 |"]
+    del table["decks"]
+    (folder / "report.json").write_text(json.dumps({"corner": "tt_025C_1v80", "method": "a", "tables": [table]}))
+    with pytest.raises(KeyError):
+        summary.replay_rows(tmp_path)
 
 
 def gate_results(tmp_path, per_state, corner="tt_025C_1v80"):
@@ -142,12 +159,21 @@ def test_gate_spread_and_setters_against_a_hand_count(tmp_path, widest):
     assert "B1 2.500/2.400" in rows[1]
 
 
-def test_gate_results_without_their_groups_fail(tmp_path):
+def lose_groups(found):
+    del found["groups"]
+
+
+def lose_a_fall_table(found):
+    del found["groups"][0]["per_state"]["A1=1 A2=0"]["cell_fall"]
+
+
+@pytest.mark.parametrize("damage, error", [(lose_groups, KeyError), (lose_a_fall_table, GateError)])
+def test_gate_results_without_their_groups_or_tables_fail(tmp_path, damage, error):
     path = gate_results(tmp_path, {"A1=0 A2=0": {"cell_rise": [[1, 1], [1, 1]], "cell_fall": [[1, 1], [1, 1]]},
                                    "A1=1 A2=0": {"cell_rise": [[2, 2], [2, 2]], "cell_fall": [[2, 2], [2, 2]]}})
     results = path / "results" / "gates" / "tt_025C_1v80" / "sky130_fd_sc_hd__a21oi_1.json"
     found = json.loads(results.read_text())
-    del found["groups"]
+    damage(found)
     results.write_text(json.dumps(found))
-    with pytest.raises(KeyError):
+    with pytest.raises(error):
         summary.gate_rows(path)

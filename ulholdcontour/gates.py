@@ -1,6 +1,7 @@
 """The small design's combinational gates: timing groups from the function, delay, slew and capacitance."""
 
 import itertools
+import math
 import time
 from dataclasses import dataclass
 
@@ -8,6 +9,7 @@ from . import states
 from .config import BUILD, ROOT, ConfigError, config, corner_view, models, netlist
 
 SENSES = ("positive_unate", "negative_unate")
+DELAY_TABLES = ("cell_rise", "cell_fall")
 
 
 class GateError(RuntimeError):
@@ -161,3 +163,39 @@ def gate_job(cell, corner_name, out, write):
     write(out, results)
     return results
 
+
+def table_shape(table):
+    """(rows, columns) of a table given as equal rows of finite numbers, else None."""
+    if not isinstance(table, list) or not table or not all(isinstance(row, list) and row for row in table):
+        return None
+    if len({len(row) for row in table}) != 1:
+        return None
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for row in table for value in row):
+        return None
+    return len(table), len(table[0])
+
+
+def state_spread(group):
+    """Greatest difference between the slowest and the fastest state at one entry, of each delay table (s).
+
+    group is one of the "groups" of a gate results file. None where it has one state.
+    """
+    labels = group["states"]
+    if len(labels) < 2:
+        return None
+    item = group.get("item", "gate group")
+    per_state = group.get("per_state")
+    if (not isinstance(per_state, dict) or sorted(per_state) != sorted(labels)
+            or not all(isinstance(tables, dict) for tables in per_state.values())):
+        raise GateError(f"{item}: per_state does not hold the tables of exactly the states {labels}")
+    spread = {}
+    for name in DELAY_TABLES:
+        tables = [per_state[label].get(name) for label in labels]
+        shapes = [table_shape(table) for table in tables]
+        if None in shapes or len(set(shapes)) > 1:
+            shown = ", ".join(f"{label} {'missing or garbled' if shape is None else '%dx%d' % shape}"
+                              for label, shape in zip(labels, shapes))
+            raise GateError(f"{item}: the states' {name} tables do not match ({shown})")
+        spread[name] = max(max(column) - min(column) for rows in zip(*tables) for column in zip(*rows))
+    return spread

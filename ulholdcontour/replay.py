@@ -1080,8 +1080,9 @@ def summarise(groups, results, errors):
     for group in groups:
         failed = [errors[id(deck)] for deck in group.decks if id(deck) in errors]
         row = {"cell": group.cell, "table": group.title,
-               "states": [deck.label for deck in group.decks], "points": len(group.points),
-               "runs": sum(len(deck.runs) for deck in group.decks), "notes": group.notes}
+               "states": list(dict.fromkeys(deck.label for deck in group.decks)), "decks": len(group.decks),
+               "points": len(group.points), "runs": sum(len(deck.runs) for deck in group.decks),
+               "notes": group.notes}
         rows.append(row)
         if failed:
             row["failed"] = failed

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .gates import GateError, state_spread
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
 CHECKS = {"setup": "max", "hold": "min"}
@@ -326,18 +328,15 @@ def multi_state_paths(paths_text):
 
 
 def spreads(results_folder):
-    """The greatest spread between the states of each gate group with several states, rise and fall, in ns."""
+    """The state spread of each gate group with several states, rise and fall, in ns."""
     found = {}
     for path in sorted(Path(results_folder).glob("*.json")):
         results = json.loads(path.read_text())
         for group in results["groups"]:
-            if "per_state" not in group:
-                continue
-            widths = {}
-            for name in ("cell_rise", "cell_fall"):
-                tables = [state[name] for state in group["per_state"].values()]
-                widths[name] = max(max(column) - min(column) for rows in zip(*tables) for column in zip(*rows)) / NS
-            found[f"{results['cell'].split('__')[-1]} {group['related_pin']} {group['sense']}"] = widths
+            widths = state_spread(group)
+            if widths is not None:
+                found[f"{results['cell'].split('__')[-1]} {group['related_pin']} {group['sense']}"] = {
+                    name: width / NS for name, width in widths.items()}
     return found
 
 
@@ -443,7 +442,7 @@ def report_main(argv):
     args = parser.parse_args(argv)
     try:
         report(args.records, args.md, args.json, args.run, args.gate_results, args.paths)
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, GateError) as error:
         print(f"slack report: {error}", file=sys.stderr)
         return 1
     return 0

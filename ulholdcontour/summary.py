@@ -6,6 +6,7 @@ import sys
 from datetime import date
 from pathlib import Path
 
+from .gates import state_spread
 from .pending import miss_key
 
 PS = 1e-12
@@ -150,15 +151,11 @@ def setters(group):
 
 
 def spread(group):
-    """Greatest difference between the slowest and the fastest state of a group, of each delay table, in ps."""
-    if "per_state" not in group:
+    """The state spread of a group's delay tables in ps, where it has more than one state."""
+    widths = state_spread(group)
+    if widths is None:
         return ""
-    widths = []
-    for name in ("cell_rise", "cell_fall"):
-        tables = [state[name] for state in group["per_state"].values()]
-        width = max(max(column) - min(column) for rows in zip(*tables) for column in zip(*rows))
-        widths.append(f"{name.split('_')[1]} {width / PS:.1f}")
-    return ", ".join(widths)
+    return ", ".join(f"{name.split('_')[1]} {width / PS:.1f}" for name, width in widths.items())
 
 
 def gate_rows(build):
@@ -193,12 +190,12 @@ def replay_rows(build):
         if "tables" not in report:
             method, corner = path.parent.parent.name, path.parent.name
             reasons = "; ".join(report.get("failed") or ["no tables in the report"])
-            rows.append(f"| | {corner} | {method} | failed: {reasons} | | | | | |")
+            rows.append(f"| | {corner} | {method} | failed: {reasons} | | | | | | |")
             continue
         for table in report["tables"]:
             rows.append(f"| {table['cell'].split('__')[-1]} | {report['corner']} | {report['method']} "
-                        f"| {table['table']} | {len(table['states'])} | {table['points']} | {table['passed']} "
-                        f"| {table['missed']} | {table['runs']} |")
+                        f"| {table['table']} | {len(table['states'])} | {table['decks']} | {table['points']} "
+                        f"| {table['passed']} | {table['missed']} | {table['runs']} |")
     return rows
 
 
@@ -271,8 +268,11 @@ def main(build="build", out=None, record=None, note=None):
                     knee_rows(build))
     text += section("The replay runs every written grid value, and each of method c's contour points off its "
                     "45 degree ray (the written pair is the point on it), 1 ps beyond and 1 ps short in plain "
-                    "ngspice on the netlist that signoff extracts.",
-                    ["cell", "corner", "method", "table", "states", "points", "passed", "missed", "transients"],
+                    "ngspice on the netlist that signoff extracts. A table's entries in one side state can be "
+                    "split over several decks, so the states column counts the distinct side states and the "
+                    "decks column counts the ngspice processes that ran them.",
+                    ["cell", "corner", "method", "table", "states", "decks", "points", "passed", "missed",
+                     "transients"],
                     replay_rows(build))
     signoff = signoff_rows(build)
     if signoff:
