@@ -126,7 +126,8 @@ def make_build(root, corner=HOT, methods="abc", errors=(1.0, 0.99, 1.01, -5.01),
             part = contour_file("D", edge, worst_first)
             part["corner"] = corner
             if failed_contour and edge == "fall":
-                part = {key: part[key] for key in ("cell", "corner", "method", "pin", "setup", "hold", "labels")}
+                part = {key: part[key] for key in ("cell", "corner", "method", "pin", "setup", "hold", "labels",
+                                                   "simulations", "cache_hits")}
                 part["failed"] = "round 2: search ran out of steps"
             write(build / "tables" / "c" / corner / CELL / f"D.contour.{edge}.json", part)
     return build
@@ -183,8 +184,7 @@ def test_contour_point_and_histogram_count_by_hand(tmp_path):
     column = least["envelope"]["angle"].index(30.0)
     assert least["envelope"]["setup"][column] == 134.64
     assert least["envelope"]["hold"][column] == 0.0
-    bins = data["methods"]["b"]["unseen_bins"]
-    counts = dict(zip(bins["bin"], bins["count"]))
+    counts = figures.bin_counts(data["methods"]["b"]["unseen_bins"])
     # four tables, each with 1.0 and 0.99 in (0.5, 1.0], 1.01 in (1.0, 1.5] and -5.01 in [-5.5, -5.0)
     assert counts == {1: 8, 2: 4, -11: 4}
     assert data["methods"]["b"]["tables"]["unseen_worst"] == [-5.01] * 4
@@ -264,46 +264,48 @@ def sdfxtp_2_figure(rays_each=7):
         for edge in ("rise", "fall"):
             entries = []
             for at in ("least slews", "greatest slews", "worst pair"):
-                columns = lambda: {"angle": [45.0 + k * 1.2345 for k in range(rays_each)],
+                columns = lambda: {"angle": [round(45.0 + k * 12.34, 2) for k in range(rays_each)],
                                    "setup": [123.45 + k for k in range(rays_each)],
-                                   "hold": [-23.45 - k for k in range(rays_each)],
-                                   "state": [f"SCE=0 SCD={k % 2}" for k in range(rays_each)]}
-                own = [{"label": f"state {k}", "corner": [101.23, -12.34], "written": [111.11, -2.22],
-                        **columns()} for k in range(count)]
+                                   "hold": [-23.45 - k for k in range(rays_each)]}
+                own = [{"corner": [101.23, -12.34], **columns()} for k in range(count)]
+                envelope = {**columns(), "state": [k % count for k in range(rays_each)]}
                 points += rays_each * (count + 1)
                 entries.append({"at": [at], "slews": [0.0123456, 1.23456], "corner": [101.23, -12.34],
-                                "written": [111.11, -2.22], "setters": ["a", "b", "c"], "optimism": 9.88,
+                                "written": [111.11, -2.22], "setters": [0, 1, 1], "optimism": 9.88,
                                 "knee": {"setup": 105.5, "hold": -6.6, "angle": 37.5, "bound": False},
-                                "envelope": columns(), "own": own})
+                                "envelope": envelope, "own": own})
             pairs.append({"name": f"{pin} {edge} setup", "setup": "x", "hold": "y", "entries": entries,
                           "worst": {"slews": [0.0123456, 1.23456], "b": [1.0, 2.0], "b_set_by": ["a", "b"],
                                     "c": [3.0, 4.0], "c_set_by": "c", "optimism": 1.41, "ray_length": 2.0},
                           "states": [f"state {k}" for k in range(count)]})
     methods = {}
     for method in "abc":
-        tables = {name: [] for name in ("item", "status", "reason", "grid", "rounds", "states", "set_by",
+        tables = {name: [] for name in ("item", "reason", "grid", "rounds", "states", "set_by",
                                         "unseen_count", "unseen_median", "unseen_worst", "kit_count",
                                         "kit_median")}
         bins = {"item": [], "median": [], "bins": []}
         for pin in states:
             for item in ITEMS:
                 name = item.replace("D ", f"{pin} ")
-                for key, value in (("item", name), ("status", "left out"),
-                                   ("reason", "kit median error 24.5% over the 10% bound"), ("grid", "23x26"),
+                # method b leaves five of its twelve tables out, as at tt
+                left = method == "b" and len(tables["item"]) < 5
+                for key, value in (("item", name),
+                                   ("reason", "kit median error 24.5% over the 10% bound" if left else ""),
+                                   ("grid", "23x26"),
                                    ("rounds", 3), ("states", states[pin]), ("set_by", "SCE=0 SCD=1"),
                                    ("unseen_count", 598), ("unseen_median", -0.12), ("unseen_worst", 4.99),
                                    ("kit_count", 49), ("kit_median", 24.5)):
                     tables[key].append(value)
                 bins["item"].append(name)
                 bins["median"].append(24.5)
-                bins["bins"].append({"width": 1.0, "bin": list(range(0, 60, 2)), "count": [3] * 30})
+                bins["bins"].append({"width": 1.0, "first": 0, "count": [3, 0] * 30})
         methods[method] = {"run": RUN, "digest": "0" * 64, "tables": tables,
-                           "unseen_bins": {"width": 0.5, "bin": list(range(-10, 10)), "count": [40] * 20},
+                           "unseen_bins": {"width": 0.5, "first": -10, "count": [40] * 20},
                            "kit_bins": bins,
                            "replay": {"table": [p["name"] for p in pairs], "states": [2] * 6, "decks": [4] * 6,
                                       "points": [598] * 6, "held": [598] * 6, "missed": [0] * 6, "failed": [""] * 6},
-                           "manifest": {"transients": 14492, "cache_hits": 1000, "grids": ["SCE.setup.rise 23x26"] * 12,
-                                        "revision": "1adbf54", "ngspice": "ngspice-45", "pdk": "open_pdks 1.0.493"}}
+                           "manifest": {"transients": 14492, "cache_hits": 1000, "revision": "1adbf54",
+                                        "ngspice": "ngspice-45", "pdk": "open_pdks 1.0.493"}}
     methods["c"]["pairs"] = pairs
     data = {"generator": figures.GENERATOR, "runs": {m: RUN for m in "abc"},
             "cell": "sky130_fd_sc_hd__sdfxtp_2", "corner": KIT, "kit_corner": True, "methods": methods}

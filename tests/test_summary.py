@@ -177,3 +177,13 @@ def test_gate_results_without_their_groups_or_tables_fail(tmp_path, damage, erro
     results.write_text(json.dumps(found))
     with pytest.raises(error):
         summary.gate_rows(path)
+
+
+def test_a_replay_table_whose_decks_failed_is_a_row_that_says_why(tmp_path):
+    folder = tmp_path / "replay" / "a" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    table = {"cell": "sky130_fd_sc_hd__dfxtp_1", "table": "D rise setup, fall hold", "states": ["none"],
+             "decks": 1, "points": 4, "runs": 8, "failed": ["ngspice exited with 1"]}
+    (folder / "report.json").write_text(json.dumps({"corner": "tt_025C_1v80", "method": "a", "tables": [table]}))
+    assert summary.replay_rows(tmp_path) == ["| dfxtp_1 | tt_025C_1v80 | a | D rise setup, fall hold | 1 | 1 | 4 "
+                                             "| failed: ngspice exited with 1 |  | 8 |"]

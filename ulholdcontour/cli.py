@@ -117,6 +117,7 @@ def table_job(args):
             "workers": min(workers, len(jobs)) if pooled else 1})
     except methods.EntryFailed as error:
         result["failed"] = str(error)
+        result.update(simulations=counted.simulations, cache_hits=counted.hits)
     finally:
         if pooled:
             runner.close()
@@ -244,6 +245,7 @@ def contour_job(args):
             "time_points": runner.time_points, "transients_by": dict(runner.ledger)})
     except (methods.EntryFailed, contour.ContourError) as error:
         result["failed"] = str(error)
+        result.update(simulations=runner.simulations, cache_hits=runner.hits)
     finally:
         runner.close()
         held.close()

@@ -49,13 +49,20 @@ def bin_of(value, width):
 
 
 def binned(values, width):
-    """Sparse histogram of values in bins of `width` (see bin_of)."""
-    counts = {}
-    for value in values:
-        key = bin_of(value, width)
-        counts[key] = counts.get(key, 0) + 1
-    keys = sorted(counts)
-    return {"width": width, "bin": keys, "count": [counts[key] for key in keys]}
+    """Histogram of values in bins of `width` (see bin_of): the first bin's number and every count from it."""
+    keys = [bin_of(value, width) for value in values]
+    if not keys:
+        raise FigureError("no values to bin")
+    first = min(keys)
+    counts = [0] * (max(keys) - first + 1)
+    for key in keys:
+        counts[key - first] += 1
+    return {"width": width, "first": first, "count": counts}
+
+
+def bin_counts(bins):
+    """{bin number: count} of a histogram written by binned, empty bins left out."""
+    return {bins["first"] + index: count for index, count in enumerate(bins["count"]) if count}
 
 
 def median(values):
@@ -95,7 +102,7 @@ def table_files(build, method, corner, cell):
 def table_columns(results):
     """One column entry a table: written or left out, its grid, rounds and error figures."""
     reasons = {item["item"]: item["reason"] for item in results["left_out"]}
-    columns = {name: [] for name in ("item", "status", "reason", "grid", "rounds", "states", "set_by",
+    columns = {name: [] for name in ("item", "reason", "grid", "rounds", "states", "set_by",
                                      "unseen_count", "unseen_median", "unseen_worst", "kit_count",
                                      "kit_median")}
     errors = []
@@ -107,7 +114,6 @@ def table_columns(results):
         errors += values
         kit = figure.get("kit_errors_pct")
         columns["item"].append(figure["item"])
-        columns["status"].append("left out" if figure["item"] in reasons else "written")
         columns["reason"].append(reasons.get(figure["item"], ""))
         columns["grid"].append(f"{figure['grid'][0]}x{figure['grid'][1]}")
         columns["rounds"].append(figure.get("rounds"))
@@ -122,7 +128,7 @@ def table_columns(results):
     for item, reason in reasons.items():
         if item not in columns["item"]:
             for name in columns:
-                columns[name].append({"item": item, "status": "left out", "reason": reason}.get(name))
+                columns[name].append({"item": item, "reason": reason}.get(name))
     return columns, errors
 
 
@@ -158,24 +164,28 @@ def replay_columns(build, method, corner, cell):
 
 def manifest(build, method, corner, cell, results):
     transients = hits = 0
-    grids = []
-    for path in table_files(build, method, corner, cell):
+    paths = table_files(build, method, corner, cell)
+    if not paths:
+        raise FigureError(f"no tables of method {method} for {cell} at {corner} in {build}")
+    for path in paths:
         part = read_json(path, "table")
-        transients += part.get("simulations", 0)
-        hits += part.get("cache_hits", 0)
-        if "index_1" in part:
-            grids.append(f"{path.name.removesuffix('.json')} {len(part['index_1'])}x{len(part['index_2'])}")
-    return {"transients": transients, "cache_hits": hits, "grids": grids}
+        transients += part["simulations"]
+        hits += part["cache_hits"]
+    return {"transients": transients, "cache_hits": hits}
 
 
-def rays_columns(corner, rays, labels):
-    columns = {"angle": [], "setup": [], "hold": [], "state": []}
+def rays_columns(corner, rays, states=True):
+    """The solved points of a contour, in ps, with the number of the state that set each root."""
+    columns = {"angle": [], "setup": [], "hold": []}
+    if states:
+        columns["state"] = []
     for ray in rays:
         theta = math.radians(ray["angle"])
-        columns["angle"].append(round(ray["angle"], 4))
+        columns["angle"].append(round(ray["angle"], 2))
         columns["setup"].append(ps(corner[0] + ray["root"] * math.cos(theta)))
         columns["hold"].append(ps(corner[1] + ray["root"] * math.sin(theta)))
-        columns["state"].append(None if ray["state"] is None else labels[ray["state"]])
+        if states:
+            columns["state"].append(ray["state"])
     return columns
 
 
@@ -227,16 +237,15 @@ def pair_figure(part):
         shown = {"at": names, "slews": [ns(entry["data_slew"]), ns(entry["clock_slew"])],
                  "corner": [ps(value) for value in entry["corner"]],
                  "written": [ps(value) for value in entry["pair"]],
-                 "setters": [label_of(labels, number) for number in entry["setters"]],
+                 "setters": entry["setters"],
                  "optimism": ps(entry["optimism"]), "knee": knee_of(entry),
-                 "envelope": rays_columns(entry["corner"], entry["rays"], labels)}
+                 "envelope": rays_columns(entry["corner"], entry["rays"], len(labels) > 1)}
         if entry.get("own"):
-            shown["own"] = [{"label": labels[number], "corner": [ps(value) for value in own["corner"]],
-                             "written": [ps(value) for value in own["pair"]]
-                             if own["ray_length"] == own["ray_length"] else None,
+            # each state's own contour, in the order of the pair's states
+            shown["own"] = [{"corner": [ps(value) for value in own["corner"]],
                              **({"failed": own["knee_failed"]} if own.get("knee_failed") else {}),
-                             **rays_columns(own["corner"], own["rays"], labels)}
-                            for number, own in enumerate(entry["own"])]
+                             **rays_columns(own["corner"], own["rays"], False)}
+                            for own in entry["own"]]
         entries.append(shown)
     worst = part["worst_pair"]
     at = next(entry for entry in part["contours"] if entry["grid"] and

@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import figures, samples  # noqa: E402
+from .pending import PendingError, read_rows  # noqa: E402
 from .figures import FigureError  # noqa: E402
 
 BOUND_PS = 5.0
@@ -31,15 +32,6 @@ class ReportError(ValueError):
 
 def short(cell):
     return cell.split("__")[-1]
-
-
-def pending_rows(path):
-    rows = {}
-    for line in Path(path).read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            rows[key] = reason.strip()
-    return rows
 
 
 # checks against the libraries
@@ -100,8 +92,8 @@ def looked_up(data, pair, slews):
 
 def draw_contour(axes, data, pair, entry, notes):
     envelope = entry["envelope"]
-    for own in entry.get("own", []):
-        axes.plot(own["setup"], own["hold"], "-", lw=0.8, alpha=0.7, label=f"state {own['label']}")
+    for number, own in enumerate(entry.get("own", [])):
+        axes.plot(own["setup"], own["hold"], "-", lw=0.8, alpha=0.7, label=f"state {pair['states'][number]}")
     axes.plot(envelope["setup"], envelope["hold"], "o-", color="tab:red", ms=3, lw=1.2,
               label="c: contour" + (" (envelope)" if entry.get("own") else ""))
     corner, written = entry["corner"], entry["written"]
@@ -161,13 +153,14 @@ def contour_figure(data, out):
 
 def bars(axes, bins, colour, label, step=False):
     width = bins["width"]
-    lefts = [key * width for key in bins["bin"]]
+    found = figures.bin_counts(bins)
+    lefts, counts = [key * width for key in found], list(found.values())
     if step:
-        for left, count in zip(lefts, bins["count"]):
+        for left, count in zip(lefts, counts):
             axes.plot([left, left, left + width, left + width], [0, count, count, 0], color=colour, lw=1)
         axes.plot([], [], color=colour, lw=1, label=label)
     else:
-        axes.bar(lefts, bins["count"], width=width, align="edge", color=colour, alpha=0.7, label=label)
+        axes.bar(lefts, counts, width=width, align="edge", color=colour, alpha=0.7, label=label)
 
 
 def unseen_figure(data, out):
@@ -286,8 +279,7 @@ def page(data, out_folder, slack_note=None):
     for method, part in data["methods"].items():
         columns = part["tables"]
         for index, item in enumerate(columns["item"]):
-            rows.append([method, item, columns["status"][index] + (f": {columns['reason'][index]}"
-                                                                    if columns["reason"][index] else ""),
+            rows.append([method, item, f"left out: {columns['reason'][index]}" if columns["reason"][index] else "written",
                          columns["grid"][index] or "", "" if columns["rounds"][index] is None else columns["rounds"][index],
                          columns["unseen_count"][index] or "", number(columns["unseen_median"][index]),
                          number(columns["unseen_worst"][index]), number(columns["kit_median"][index], 1)])
@@ -363,17 +355,21 @@ def slack_page(record, out_folder, name="slack"):
 
 # the index
 
+def grid_order(grid):
+    rows, columns = grid.split("x")
+    return int(rows) * int(columns), grid
+
+
 def manifest_rows(found):
     runs = {}
     for data in found:
         for method, part in data["methods"].items():
             entry = runs.setdefault(part["run"], {"cells": set(), "corners": set(), "methods": set(),
-                                                  "grids": [], "transients": 0, "hits": 0, "versions": set()})
+                                                  "grids": set(), "transients": 0, "hits": 0, "versions": set()})
             entry["cells"].add(short(data["cell"]))
             entry["corners"].add(data["corner"])
             entry["methods"].add(method)
-            entry["grids"] += [f"{short(data['cell'])} {data['corner']} {method} {grid}"
-                               for grid in part["manifest"]["grids"]]
+            entry["grids"] |= {grid for grid in part["tables"]["grid"] if grid}
             entry["transients"] += part["manifest"]["transients"]
             entry["hits"] += part["manifest"]["cache_hits"]
             entry["versions"].add((part["manifest"]["ngspice"], part["manifest"]["pdk"], part["manifest"]["revision"]))
@@ -385,7 +381,7 @@ def manifest_rows(found):
                   f"- corners: {', '.join(sorted(entry['corners']))}",
                   f"- methods: {', '.join(sorted(entry['methods']))}",
                   f"- transients {entry['transients']}, cache hits {entry['hits']}",
-                  f"- {versions}", f"- grids: {', '.join(entry['grids'])}", ""]
+                  f"- {versions}", f"- grids, data by clock slews: {', '.join(sorted(entry['grids'], key=grid_order))}", ""]
     return lines
 
 
@@ -462,7 +458,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        pending = pending_rows(args.pending)
+        pending = read_rows(args.pending)
         found = load_all(args.figures)
         for path, data in found:
             check_parts(data, path, args.libraries, args.samples)
@@ -487,10 +483,11 @@ def main(argv=None):
             print(slack_page(record, args.out))
         if args.index:
             print(index([data for _, data in found], args.libraries, pending, args.index))
-    except (FigureError, ReportError, samples.SampleError, KeyError, TypeError, IndexError) as error:
-        kind = type(error).__name__
-        print(f"report: {error}" if kind in ("FigureError", "ReportError", "SampleError")
-              else f"report: a figure file is garbled ({kind}: {error})")
+    except (FigureError, ReportError, samples.SampleError, PendingError, OSError) as error:
+        print(f"report: {error}")
+        return 1
+    except (KeyError, TypeError, IndexError, ValueError) as error:
+        print(f"report: a figure file is garbled ({type(error).__name__}: {error})")
         return 1
     return 0
 

@@ -193,9 +193,12 @@ def replay_rows(build):
             rows.append(f"| | {corner} | {method} | failed: {reasons} | | | | | | |")
             continue
         for table in report["tables"]:
+            # a table whose decks failed has no verdicts, only its reasons
+            held = f"failed: {'; '.join(table['failed'])} | " if "failed" in table else \
+                f"{table['passed']} | {table['missed']}"
             rows.append(f"| {table['cell'].split('__')[-1]} | {report['corner']} | {report['method']} "
                         f"| {table['table']} | {len(table['states'])} | {table['decks']} | {table['points']} "
-                        f"| {table['passed']} | {table['missed']} | {table['runs']} |")
+                        f"| {held} | {table['runs']} |")
     return rows
 
 
