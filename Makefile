@@ -440,15 +440,17 @@ $(GATES_REFERENCE_RECORD): build/signoff/gates-ff-reference/report.json
 	$(PYTHON) -m ulholdcontour.reference record --report $< --run build/signoff/gates-ff-reference.run \
 	  --corner $(REFERENCE_CORNER) --out $@
 
-# the study's merged libraries as committed samples, each headed by the run that made it
-# (STUDY_RUN, say "2026-12-21 at 3477be0"); signoff's rebuilt check does not read them
+# The study's merged libraries into the committed samples. Every cell group that the run built is
+# written under the run (STUDY_RUN, say "2026-12-21 at 3477be0"), and the sample's other cells keep
+# their own. All the build libraries are checked before any sample is written, so that a missing
+# one leaves every sample as it was. signoff's rebuilt check does not read the samples.
 study-samples:
 	@[ -n "$(STUDY_RUN)" ] || { echo "study-samples: name the run, STUDY_RUN=\"DATE at REVISION\""; exit 1; }
 	for m in $(STUDY_METHODS); do for k in $(CORNERS); do \
-	  [ -s build/lib/$$m/$$k.lib ] || { echo "study-samples: no build/lib/$$m/$$k.lib"; exit 1; }; \
-	  mkdir -p lib/samples/study/$$m; \
-	  { echo "/* The study run (make $(STUDY_NAME)) of $(STUDY_RUN), copied by make study-samples. */"; \
-	    cat build/lib/$$m/$$k.lib; } > lib/samples/study/$$m/$$k.lib; done; done
+	  [ -s build/lib/$$m/$$k.lib ] || { echo "study-samples: no build/lib/$$m/$$k.lib"; exit 1; }; done; done
+	for m in $(STUDY_METHODS); do for k in $(CORNERS); do \
+	  $(PYTHON) -m ulholdcontour.samples update --sample lib/samples/study/$$m/$$k.lib \
+	    --built build/lib/$$m/$$k.lib --run "make $(STUDY_NAME) of $(STUDY_RUN)" || exit 1; done; done
 
 # the speed list from an empty cache of its own, in both prior-state modes
 speed: venv

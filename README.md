@@ -326,6 +326,24 @@ the fault re-characterises that setup fall entry.
 `reports/cold.md` and `reports/hot.md` hold the cold and hot corners, with their records.
 `reports/runs.md` lists the runs that the documents quote.
 
+The study's libraries are committed as samples in `lib/samples/study/METHOD/CORNER.lib`. A
+corner can be built in parts, a few cells a run, so the first line inside every cell group names
+the run that built it:
+
+```
+  cell ("sky130_fd_sc_hd__dfxtp_1") {
+    /* run: make cold of 2026-12-23 (tables from fa2b5e2 and 0dd6735) */
+```
+
+`make study-samples STUDY_RUN="DATE at REVISION"` puts every cell of each build library
+(`build/lib/METHOD/CORNER.lib`) into its sample under the run `make STUDY_NAME of STUDY_RUN`. A
+rebuilt cell keeps its place, a new one is added at the end, and the sample's other cells are kept
+with their own runs. The build library's header must match the sample's apart from whitespace and
+the table templates, which depend on the cells' grids and are joined by name as in a merged
+library. `python -m ulholdcontour.samples runs SAMPLE` lists the cells of a sample with their
+runs. The samples that were committed with one run in their first line were rewritten in this
+form by `python -m ulholdcontour.samples convert`, which gave every cell that run.
+
 The study run of 2026-12-20 at 9960a46 characterised all five cells at tt_025C_1v80 with methods a
 and b (64 constraint tables, 91,372 transients) in 151 minutes on eight cores. Both signoff runs of
 `signoff/study.toml` ended in SIGNOFF PASS, and the delay and slew tables were 4.77% from the kit's
@@ -370,7 +388,8 @@ tables were done. Every one of the 64 tables of methods a and b met the 5 ps uns
 with the same figures as the study at c81ea5c. Method a's replay held 2,296 of 2,296 points and
 method b's 950 of 950, and study-a and study-b ended in SIGNOFF PASS. Of method b's 32 tables, 19
 were over the 10% kit median (10.0% to 29.0%), and they are left out of its library. The merged
-libraries of all three methods are committed in `lib/samples/study`, headed by the run that made them.
+libraries of all three methods are committed in `lib/samples/study`, where each cell group names
+the run that made it.
 
 All 16 of method c's contours met the bound, 15 in their first round and sdfxtp_2 SCE capturing
 a 1 in its second (12 by 33 points over four states, +4.39 and +4.51 ps, after +8.33 and +9.91 ps
