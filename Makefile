@@ -480,7 +480,9 @@ $(GATES_REFERENCE_RECORD): build/signoff/gates-ff-reference/report.json
 # The study's merged libraries into the committed samples. Every cell group that the run built is
 # written under the run (STUDY_RUN, say "2026-12-21 at 3477be0"), and the sample's other cells keep
 # their own. All the build libraries are checked before any sample is written, so that a missing
-# one leaves every sample as it was. signoff's rebuilt check does not read the samples.
+# one leaves every sample as it was. The figure files of the cells built go to reports/figures in
+# the same step and under the same run, and reports/report.md is written again. signoff's rebuilt
+# check does not read the samples.
 study-samples:
 	@[ -n "$(STUDY_RUN)" ] || { echo "study-samples: name the run, STUDY_RUN=\"DATE at REVISION\""; exit 1; }
 	for m in $(STUDY_METHODS); do for k in $(CORNERS); do \
@@ -488,6 +490,9 @@ study-samples:
 	for m in $(STUDY_METHODS); do for k in $(CORNERS); do \
 	  $(PYTHON) -m ulholdcontour.samples update --sample lib/samples/study/$$m/$$k.lib \
 	    --built build/lib/$$m/$$k.lib --run "make $(STUDY_NAME) of $(STUDY_RUN)" || exit 1; done; done
+	$(PYTHON) -m ulholdcontour.figures --build build $(foreach k,$(CORNERS),--corner $(k)) --keep \
+	  --run "make $(STUDY_NAME) of $(STUDY_RUN)" --libraries build/lib --out reports/figures
+	$(call STUDY_REPORT,reports/report.md)
 
 # the speed list from an empty cache of its own, in both prior-state modes
 speed: venv

@@ -52,7 +52,7 @@ def entry(x, y, corner, length, plotted, grid=True, labels=1):
     return item
 
 
-def contour_file(pin, edge, worst_first=True, labels=("none",)):
+def contour_file(pin, edge, worst_first=True, labels=("none",), cell=CELL):
     """Two grid entries of unequal optimism, the worst first or last, and one unseen centre."""
     setup, hold = f"{edge}_constraint", f"{'fall' if edge == 'rise' else 'rise'}_constraint"
     small = entry(SLEWS[0], SLEWS[0], (100.0, -20.0), 10.0, True, labels=len(labels))
@@ -62,7 +62,7 @@ def contour_file(pin, edge, worst_first=True, labels=("none",)):
     objects = [SimpleNamespace(optimism=item["optimism"], setters=item["setters"]) for item in grid]
     at, state, optimism = contour.worst_pair(objects)
     worst = grid[at]
-    return {"cell": CELL, "corner": HOT, "method": "c", "pin": pin,
+    return {"cell": cell, "corner": HOT, "method": "c", "pin": pin,
             "setup": {"timing_type": "setup_rising", "edge": setup},
             "hold": {"timing_type": "hold_rising", "edge": hold}, "labels": list(labels),
             "index_1": [SLEWS[0], SLEWS[2]], "index_2": [SLEWS[0], SLEWS[2]],
@@ -76,7 +76,7 @@ ITEMS = ["D setup_rising rise_constraint", "D setup_rising fall_constraint",
          "D hold_rising rise_constraint", "D hold_rising fall_constraint"]
 
 
-def results(method, corner, errors, left_out=(), kit=None):
+def results(method, corner, errors, left_out=(), kit=None, cell=CELL):
     figures_list, constraints = [], {}
     for item in ITEMS:
         pin, timing_type, which = item.split()
@@ -93,51 +93,55 @@ def results(method, corner, errors, left_out=(), kit=None):
             constraints.setdefault((pin, timing_type), {"pin": pin, "related_pin": "CLK",
                                                         "timing_type": timing_type})[which] = {
                 "index_1": [SLEWS[0], SLEWS[2]], "index_2": [SLEWS[0], SLEWS[2]], "values": values}
-    return {"cell": CELL, "corner": corner, "method": method, "figures": figures_list,
+    return {"cell": cell, "corner": corner, "method": method, "figures": figures_list,
             "constraints": list(constraints.values()),
             "left_out": [{"item": item, "reason": "kit median error 13.7% over the 10% bound"}
                          for item in left_out]}
 
 
-def replay_report(method, corner):
+def replay_report(method, corner, cell=CELL):
     return {"method": method, "corner": corner, "tables": [
-        {"cell": CELL, "table": "D rise setup, fall hold", "states": ["none"], "decks": 2, "points": 8,
+        {"cell": cell, "table": "D rise setup, fall hold", "states": ["none"], "decks": 2, "points": 8,
          "passed": 8, "missed": 0},
         {"cell": "sky130_fd_sc_hd__other", "table": "D rise setup, fall hold", "states": ["none"], "decks": 1,
          "points": 3, "passed": 3, "missed": 0}]}
 
 
 def make_build(root, corner=HOT, methods="abc", errors=(1.0, 0.99, 1.01, -5.01), left_out=(), kit=None,
-               worst_first=True, failed_contour=False):
+               worst_first=True, failed_contour=False, cell=CELL):
     build = root / "build"
     for method in methods:
-        write(build / "results" / method / corner / f"{CELL}.json",
-              results(method, corner, list(errors), left_out if method == "a" else (), kit))
-        write(build / "replay" / method / corner / "report.json", replay_report(method, corner))
+        write(build / "results" / method / corner / f"{cell}.json",
+              results(method, corner, list(errors), left_out if method == "a" else (), kit, cell))
+        write(build / "replay" / method / corner / "report.json", replay_report(method, corner, cell))
         library = build / "lib" / method / f"{corner}.lib"
         library.parent.mkdir(parents=True, exist_ok=True)
-        library.write_text(library_text([CELL], corner))
+        library.write_text(library_text([cell], corner))
         if method != "c":
             for item in ("D.setup.rise", "D.hold.fall"):
-                write(build / "tables" / method / corner / CELL / f"{item}.json",
+                write(build / "tables" / method / corner / cell / f"{item}.json",
                       {"simulations": 100, "cache_hits": 10, "index_1": [1, 2], "index_2": [1, 2, 3]})
     if "c" in methods:
         for edge in ("rise", "fall"):
-            part = contour_file("D", edge, worst_first)
+            part = contour_file("D", edge, worst_first, cell=cell)
             part["corner"] = corner
             if failed_contour and edge == "fall":
                 part = {key: part[key] for key in ("cell", "corner", "method", "pin", "setup", "hold", "labels",
                                                    "simulations", "cache_hits")}
                 part["failed"] = "round 2: search ran out of steps"
-            write(build / "tables" / "c" / corner / CELL / f"D.contour.{edge}.json", part)
+            write(build / "tables" / "c" / corner / cell / f"D.contour.{edge}.json", part)
     return build
+
+
+def pdk_root(folder):
+    write(folder / "sky130A" / ".config" / "nodeinfo.json",
+          {"build": {"open_pdks": "1.0.493"}, "reference": {"sky130_fd_sc_hd": "2a8fc299668dd3f2"}})
+    return folder
 
 
 @pytest.fixture(autouse=True)
 def pdk(tmp_path, monkeypatch):
-    info = tmp_path / "pdk" / "sky130A" / ".config" / "nodeinfo.json"
-    write(info, {"build": {"open_pdks": "1.0.493"}, "reference": {"sky130_fd_sc_hd": "2a8fc299668dd3f2"}})
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("PDK_ROOT", str(pdk_root(tmp_path / "pdk")))
 
 
 def figure_of(build, corner=HOT, keep=None):
@@ -435,7 +439,7 @@ def test_report_fails_on_a_row_for_a_drawn_cell(tmp_path, capsys):
     assert "is drawn" in capsys.readouterr().out
 
 
-def test_slack_page_draws_a_missing_method_as_a_gap(tmp_path, drawn):
+def slack_record():
     check = {"complete": ["a", "c"], "endpoints": ["_1_/D", "_2_/D"], "reference": "c",
              "reference_is": "method c", "slack": {"a": {"_1_/D": 0.1, "_2_/D": 0.2},
                                                    "c": {"_1_/D": 0.05, "_2_/D": 0.1}},
@@ -443,7 +447,11 @@ def test_slack_page_draws_a_missing_method_as_a_gap(tmp_path, drawn):
     record = {"generated": "by ulholdcontour.slack from make slack of 2026-12-23 at f17b4b9",
               "corners": [{"corner": KIT, "checks": {"setup": check, "hold": check}}],
               "left_out": {"ff_n40C_1v95": "no figure: the kit's ff tables follow the older models"}}
-    text = report.slack_page(record, tmp_path).read_text()
+    return record
+
+
+def test_slack_page_draws_a_missing_method_as_a_gap(tmp_path, drawn):
+    text = report.slack_page(slack_record(), tmp_path).read_text()
     assert "method b: no figure, dfxtp_1 D setup_rising rise_constraint: left out" in text
     assert any("ff_n40C_1v95: no figure" in gap for gap in drawn)
     assert (tmp_path / "slack.png").stat().st_size > 0
@@ -451,3 +459,8 @@ def test_slack_page_draws_a_missing_method_as_a_gap(tmp_path, drawn):
 
 def test_matplotlib_keeps_out_of_home():
     assert os.environ.get("MPLCONFIGDIR", "").endswith("build/matplotlib") or "MPLCONFIGDIR" not in os.environ
+
+
+def test_slack_record_with_no_corner_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="no corner"):
+        report.slack_page({"generated": "by a test", "corners": []}, tmp_path)

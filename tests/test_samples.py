@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -7,6 +8,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+import test_report as report_cases
 from ulholdcontour import samples
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -459,7 +461,7 @@ def make_study_samples(folder, *settings):
 def make_tree(folder):
     for method in "ab":
         build = folder / "build" / "lib" / method / "tt_025C_1v80.lib"
-        build.parent.mkdir(parents=True)
+        build.parent.mkdir(parents=True, exist_ok=True)
         build.write_text(built_library([(NEW, "0.5")]).replace(LIBRARY, f"ulholdcontour_{method}_tt_025C_1v80"))
         first = folder / "first" / method / "tt_025C_1v80.lib"
         first.parent.mkdir(parents=True)
@@ -468,13 +470,27 @@ def make_tree(folder):
 
 
 def test_make_study_samples_updates_each_sample(tmp_path):
+    # the build's results, replay and tables of the new cell for its figure file
+    report_cases.make_build(tmp_path, corner="tt_025C_1v80", methods="ab", cell=NEW, kit=[5.0, 8.0, 12.0])
     make_tree(tmp_path)
+    for name in ("corners.toml", "grids.toml"):
+        (tmp_path / "config").mkdir(exist_ok=True)
+        shutil.copy(ROOT / "config" / name, tmp_path / "config" / name)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(f"ulhc:report:tt_025C_1v80/{FIRST}  not drawn: its build is gone\n")
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "slack.json").write_text(json.dumps(report_cases.slack_record()))
     run = make_study_samples(tmp_path, "STUDY_RUN=2026-12-23 at 055efbc", "STUDY_NAME=cold", "STUDY_METHODS=a b",
-                             "CORNERS=tt_025C_1v80")
-    assert run.returncode == 0, run.stderr
+                             "CORNERS=tt_025C_1v80", f"PDK_ROOT={report_cases.pdk_root(tmp_path / 'pdk')}")
+    assert run.returncode == 0, run.stdout + run.stderr
     for method in "ab":
         path = tmp_path / "lib" / "samples" / "study" / method / "tt_025C_1v80.lib"
         assert samples.cell_runs(path) == {FIRST: ONE, NEW: "make cold of 2026-12-23 at 055efbc"}
+    figure = json.loads((tmp_path / "reports" / "figures" / "tt_025C_1v80" / f"{NEW}.json").read_text())
+    assert figure["runs"] == {"a": "make cold of 2026-12-23 at 055efbc", "b": "make cold of 2026-12-23 at 055efbc"}
+    index = (tmp_path / "reports" / "report.md").read_text()
+    assert f"| edfxtp_1 | tt_025C_1v80 | a | written | make cold of 2026-12-23 at 055efbc |" in index
+    assert f"| dfxtp_1 | tt_025C_1v80 | a | written | {ONE} | not drawn: its build is gone |" in index
 
 
 def test_make_study_samples_without_a_run_fails(tmp_path):

@@ -392,7 +392,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ulholdcontour.figures")
     parser.add_argument("--build", default="build")
     parser.add_argument("--corner", required=True, action="append")
-    parser.add_argument("--cell", required=True, action="append")
+    parser.add_argument("--cell", action="append", help="every cell with results at the corner when left out")
     parser.add_argument("--run", required=True, help="the run that made the build, as the samples name it")
     parser.add_argument("--libraries", default="build/lib", help="folder of METHOD/CORNER.lib")
     parser.add_argument("--out", required=True, help="folder of CORNER/CELL.json")
@@ -403,7 +403,11 @@ def main(argv=None):
     corners = config("corners")
     try:
         for corner in args.corner:
-            for cell in args.cell:
+            cells = args.cell or sorted({path.stem for method in METHODS
+                                         for path in (Path(args.build) / "results" / method / corner).glob("*.json")})
+            if not cells:
+                raise FigureError(f"no results at {corner} in {args.build}")
+            for cell in cells:
                 target = Path(args.out) / corner / f"{cell}.json"
                 keep = read(target) if args.keep and target.exists() else None
                 libraries = {method: Path(args.libraries) / method / f"{corner}.lib" for method in METHODS}

@@ -307,6 +307,8 @@ def page(data, out_folder, slack_note=None):
 
 def slack_page(record, out_folder, name="slack"):
     corners = record["corners"]
+    if not corners:
+        raise ReportError("the slack record has no corner")
     left = record.get("left_out", {})
     rows = len(corners) + len(left)
     figure, grid = plt.subplots(rows, 2, figsize=(11, 3.4 * rows), squeeze=False)
@@ -422,14 +424,16 @@ def index(found, library_folder, pending, out):
                 part = data["methods"].get(method) if data else None
                 if part is None:
                     why = pending.get(f"{NOT_DRAWN}{corner}/{cell}", "")
-                    rows.append([short(cell), corner, method, status, run,
-                                 f"not drawn: {why}" if cell in runs else "", "", ""])
+                    if cell in runs and not why:
+                        why = "not drawn: no figure file holds this method"
+                    rows.append([short(cell), corner, method, status, run, why if cell in runs else "", "", ""])
                     continue
                 worst = "; ".join(f"{pair['name']} {pair['worst']['optimism']:.2f} ps at "
                                   f"({pair['worst']['slews'][0]:g}, {pair['worst']['slews'][1]:g}) ns"
                                   for pair in data["methods"].get("c", {}).get("pairs", []) if "worst" in pair)
                 unseen, kit = errors_text(part)
-                rows.append([short(cell), corner, method, status, run, worst or "no contour", unseen, kit])
+                rows.append([short(cell), corner, method, status, run,
+                             worst or "no contour: method c is not in the figure file", unseen, kit])
     text += table(["cell", "corner", "method", "library", "run", "worst pair", "unseen-point errors",
                    "kit errors (entries at median)"], rows)
     text += ["## Runs", ""] + manifest_rows(found)

@@ -203,6 +203,14 @@ def cell_runs(path):
     return read(path, require_runs=True).runs()
 
 
+LEFT_OUT = re.compile(r"^\s*/\* left out: (.+) \*/$", re.M)
+
+
+def left_out_notes(path):
+    """The left-out notes that the writer puts in each cell group, as {cell: [note, ...]}."""
+    return {name: LEFT_OUT.findall(group) for name, (_, group) in read(path).cells.items()}
+
+
 # Writing
 
 
