@@ -599,3 +599,189 @@ not built yet, it says so, and its row stands on signoff/pending.
      - minor
      - Both lists were updated in the plan.
      - None needed.
+
+Findings of the review of the report and the remaining corners
+--------------------------------------------------------------
+
+The plan gained the study's report (contour plots, error histograms and the
+worst pair for each cell and corner), the order of the remaining corner runs,
+dfrtp_4's cause at ss_n40C_1v60 and the diverging latch contour there. One
+reviewer read the change against the requirements, the whole plan and the
+project as built, by reading only. Where the part that covers a finding is
+not built yet, the cover column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The CI sample builds dfxtp_1 at tt_025C_1v80 and ss_125C_1v60 and
+       would write its figure files over the study's in reports/figures/, so
+       that they name the CI run while the study sample names another, and
+       `make report` fails on every landing.
+     - serious
+     - The CI sample writes its figure files to build/figures/ and draws them
+       into build/report/ci/; only a study run writes reports/figures/, in
+       the step that writes its samples (`make study-samples`).
+     - `make test` takes the digests of reports/figures/,
+       lib/samples/study/ and reports/report.md before its run and fails when
+       any changed after it; tests/test_samples.py runs study-samples in a
+       copy of the checkout.
+   * - 43
+     - One run name a corner sample, while runs add cells and methods in
+       parts: a run of the cells that a corner lacks would drop dfxtp_1 from
+       the sample that `make slack` times.
+     - serious
+     - Each cell group of a sample carries its own run comment,
+       study-samples replaces only the cells that its run rebuilt, and a
+       figure file names each method's run.
+     - tests/test_samples.py (a cell added to a sample, the others kept with
+       their runs; a rebuilt cell replaced in its place, in both orders) and
+       tests/test_report.py (`make report` fails on a figure file that names
+       another run than its cell's group in the sample).
+   * - 44
+     - dfrtp_4 stays left out at ss_n40C_1v60, so a design with a dfrtp_4
+       register would leave no method complete at the only signed cold
+       corner.
+     - serious
+     - A cell joins the design once methods a and c write it at every signed
+       corner; a cell that can't be written at a corner stays out and the
+       slack table says why.
+     - Not built: the design still has dfxtp_1 registers alone, and the
+       change that adds a cell goes through its own review.
+   * - 45
+     - From the tt study's 248,975 transients and dfxtp_1's factor of 3.1
+       over tt at ss_125C_1v60, four cells need about 27 core-hours there,
+       two to three times the plan's budget.
+     - serious
+     - The budget is restated from these factors; dfrtp_4, edfxtp_1 and
+       dlxtp_1 go first within 3 h, sdfxtp_2 runs on its own, and each run
+       reports its share of slot time.
+     - Not measured yet: the next corner run's record gives its share of
+       slot time.
+   * - 46
+     - The written pair is (s_b + m, h_b + m), but the latch contour's
+       worst errors of -143.20 and +141.06 ps (make cold of 2026-12-23) are
+       each table's own worst and may lie at two centres, where the root
+       alone can give both signs.
+     - serious
+     - Method c's unseen check records its error's three parts (s_b, h_b,
+       root) and the centre of each table's worst, and the diagnosis starts
+       at both.
+     - Not built: the report draws each unseen centre's whole error, and
+       the parts and the test cases at both worst centres belong to the
+       cold corner's run of the cells left.
+   * - 47
+     - sdfxtp_2 has about 460 contour points at its plotted entries, about
+       50 kB as indented JSON, over the 32 kB limit of a figure file.
+     - minor
+     - Compact JSON in columns, with a size test on that cell.
+     - tests/test_report.py: an sdfxtp_2-shaped figure file of 462 points
+       is written at 31.2 kB, and one with more points fails the limit.
+   * - 48
+     - make starts the next cell's jobs whenever a slot frees, so
+       `cells-ordered` does not leave whole cells: the cold run stopped with
+       edfxtp_1's DE tables and dlxtp_1's contour both partial.
+     - minor
+     - The plan says so, and a stopped run lists each partial cell with what
+       it measured.
+     - The next corner run's record.
+   * - 49
+     - The kit histogram's 10% line reads as a bound on each entry, while it
+       bounds the median and method c's entries reach 192.6%.
+     - minor
+     - The median is marked beside the bound.
+     - tests/test_report.py (the kit histogram carries the median of the
+       entries), and
+       the pages of dfxtp_1 at ss_n40C_1v60, looked at as drawn.
+   * - 50
+     - The worst entry lies on method c's grid, which is not method a's, so
+       method a's pair there is interpolated.
+     - minor
+     - Method a's pair there is a lookup and is marked as looked up.
+     - tests/test_report.py (the worst pair with two entries of unequal
+       optimism in both orders; the lookup off the grid in both axes).
+   * - 51
+     - dlxtp_1 capturing a 0 at ss_n40C_1v60 has methods a and b written and
+       no method c contour, and the report had no rule for it.
+     - minor
+     - A figure that a cell lacks is drawn as a labelled gap with its reason.
+     - tests/test_report.py (a left-out table and a pair without a method c
+       contour are labelled gaps with their reasons; a page of method b
+       alone draws gaps for a and c).
+
+Findings of the review of a proposed speed change for side states
+-----------------------------------------------------------------
+
+The plan proposed that methods a and b search only the state that set the
+neighbouring entry and check every other state once at its value. One
+reviewer read it against the requirements, the whole plan and the code, by
+reading only. The change is not taken, and the plan names slot use as the
+lever for corner runs instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 52
+     - Method c reads every state's own s_b and h_b from method b, so a
+       checked state with no value would be searched afresh at every entry
+       (about 14,500 runs over sdfxtp_2 SCE's two contours), or, given the
+       setter's value, read every tie as state 0.
+     - serious
+     - Not taken.
+     - None needed.
+   * - 53
+     - SCE has four states and DE two, while the replay table's "states"
+       column counts decks, so the saving was overstated.
+     - serious
+     - Not taken; the replay's column is named for what it counts.
+     - The replay tables give the distinct states and the decks in columns
+       of their own (ulholdcontour/summary.py), with
+       tests/test_summary.py holding a row of two states over three decks.
+   * - 54
+     - Each state's round is one task on its own worker, and checks would
+       wait for the setter's search at each entry, so SCE's method b table
+       would take about 2.1 times as long on the wall.
+     - serious
+     - Not taken; slot use is the lever, with each corner run's share of
+       slot time reported.
+     - Not measured yet: the next corner run's record.
+   * - 55
+     - The speed list's three entries lie on the start grid's diagonal, two
+       steps apart, never on a crease, so it could not measure the change.
+     - minor
+     - Not taken.
+     - None needed.
+   * - 56
+     - Runs per entry divide by the states, so a checked state would halve
+       the figure with no table faster.
+     - minor
+     - The records give search runs per entry over all states.
+     - Not built: the records still give runs per entry and state; the next
+       corner run's record adds runs per entry over all states beside it.
+   * - 57
+     - With state A at 100 ps, B failing there and searched to 110 ps, and C
+       failing at 100 ps and searched to 105 ps, the proposal's rule would
+       write 105 ps.
+     - minor
+     - Not taken.
+     - None needed.
+   * - 58
+     - CI never runs side-state searches across a change of setter: it
+       builds only dfxtp_1, and the bench tests run one entry per table and
+       state.
+     - minor
+     - Stands as a gap.
+     - The corner runs exercise it, and their replays hold every written
+       point; CI does not.

@@ -402,6 +402,42 @@ pair were refined apart and the pin has side states (sdfxtp_2 SCE, four states, 
 runs). Method c's replay held 2,143 of 2,143 points, and study-c ended in SIGNOFF PASS.
 The study's constraint jobs took 248,975 transients and 79,391 cache hits.
 
+## Report
+
+The report lets a design team look at the contours and the errors rather than read tables. It is
+drawn with Matplotlib's Agg backend into PNG files and Markdown pages, from figure files alone, so
+it needs neither ngspice nor the build:
+
+- `build/report/CORNER/CELL.md`, a page for each cell and corner: the contours at the plotted
+  entries (method c's solved points on every ray, each side state's own contour and the envelope,
+  the pairs of methods a and b, the written 45 degree pair, and the knee or its bound); a histogram
+  of each method's unseen-point errors in 0.5 ps bins with both 5 ps bounds drawn; at the corners
+  with a kit table, a histogram of method b's kit errors with its median marked beside the 10%
+  bound, and methods a and c beside it as study figures (a 125 C page says that there is no kit
+  table); the worst pair (b and c with the states that set them, a looked up at c's entry and
+  marked so); each table's grid, rounds, unseen-point figures and whether it is written or left
+  out; and the replay's held and missed points per table. A table left out or a contour not built is drawn as a labelled gap with its reason.
+- `build/report/slack.md`: each method's slack at the union endpoints as grouped bars per corner
+  and check, the reference method named, and a missing figure drawn as a labelled gap.
+- `reports/report.md` (written by `make report-index` and by `make study-samples`, committed): for
+  each cell, corner and method, whether it is written, left out with its miss, or not built with
+  the reason, its run, the worst pair, and the count, median and worst of its unseen-point and kit
+  errors; and each run's manifest (cells, corners, methods, grids, transients and cache hits,
+  ngspice version, the PDK's own version string, git revision).
+
+A figure file (`python -m ulholdcontour.figures`) is compact JSON in columns, at most 32 kB, that
+names its generator and each method's run and holds the digest of each method's cell group in
+the library it was drawn from. Only a study run writes `reports/figures/CORNER/CELL.json`, in the
+`make study-samples` step that writes its samples and under the same run. The CI sample writes its
+figure files to `build/figures/` and draws them into `build/report/ci/`. `make report` draws every
+committed figure file into `build/report/` and fails on a figure file that is missing, garbled,
+over 32 kB, or whose digest or run differs from its cell's group in the sample, on a sample cell
+that has neither a figure file nor a `ulhc:report:CORNER/CELL` row on `signoff/pending` (a cell
+not drawn, with the run that will draw it), and on a row for a cell that is drawn. It also writes
+the index to `build/report/report.md` and fails when it differs from `reports/report.md`. `make
+test` runs it, and fails when the run changed `reports/figures/`, `lib/samples/study/` or
+`reports/report.md`.
+
 ## Corners
 
 `make cold` characterises the five cells at ss_n40C_1v60 by all three methods, a cell at a time
