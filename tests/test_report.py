@@ -176,6 +176,37 @@ def test_garbled_histogram_value_fails():
             figures.binned([1.0, value], 0.5)
 
 
+def test_bins_are_sparse_and_in_order():
+    # a kit error of 1,580% costs one bin, not 1,580 empty ones
+    assert figures.binned([1580.0, 3.2, 3.5, 0.0], 1.0) == {"width": 1.0, "bin": [0, 3, 1579], "count": [1, 2, 1]}
+
+
+@pytest.mark.parametrize("bins", [
+    {"width": 1.0, "bin": [1, 2], "count": [1]},
+    {"width": 1.0, "bin": [2, 1], "count": [1, 1]},
+    {"width": 1.0, "bin": [1, 1], "count": [1, 1]},
+    {"width": 1.0, "bin": [1], "count": [0]},
+    {"width": 1.0, "first": 0, "count": [1]},
+    [1, 2],
+])
+def test_garbled_bins_fail(bins):
+    with pytest.raises(FigureError):
+        figures.bin_counts(bins)
+
+
+def test_bins_beyond_the_reach_are_counted_and_not_drawn():
+    figure, axes = report.plt.subplots()
+    bins = figures.binned([2.0, 29.0, 30.0, 30.01, 1580.0], 1.0)
+    # the axis ends at 30%: 30.0 lies in (29, 30] and is drawn, 30.01 and 1,580 are not
+    assert report.bars(axes, bins, "tab:red", "c", step=True, reach=(0.0, 30.0)) == 2
+    report.plt.close(figure)
+
+
+def test_kit_axis_reaches_past_method_b_and_three_bounds():
+    assert report.kit_reach(figures.binned([2.0, 9.0], 1.0)) == (0.0, 30.0)
+    assert report.kit_reach(figures.binned([2.0, 41.5], 1.0)) == (0.0, 43.0)
+
+
 # the figure file against the build, by hand
 
 def test_contour_point_and_histogram_count_by_hand(tmp_path):
@@ -286,7 +317,7 @@ def sdfxtp_2_figure(rays_each=7):
     for method in "abc":
         tables = {name: [] for name in ("item", "reason", "grid", "rounds", "states", "set_by",
                                         "unseen_count", "unseen_median", "unseen_worst", "kit_count",
-                                        "kit_median")}
+                                        "kit_median", "kit_worst")}
         bins = {"item": [], "median": [], "bins": []}
         for pin in states:
             for item in ITEMS:
@@ -298,13 +329,15 @@ def sdfxtp_2_figure(rays_each=7):
                                    ("grid", "23x26"),
                                    ("rounds", 3), ("states", states[pin]), ("set_by", "SCE=0 SCD=1"),
                                    ("unseen_count", 598), ("unseen_median", -0.12), ("unseen_worst", 4.99),
-                                   ("kit_count", 49), ("kit_median", 24.5)):
+                                   ("kit_count", 9), ("kit_median", 24.5), ("kit_worst", 1580.31)):
                     tables[key].append(value)
                 bins["item"].append(name)
                 bins["median"].append(24.5)
-                bins["bins"].append({"width": 1.0, "first": 0, "count": [3, 0] * 30})
+                # the kit's tables have 3 by 3 entries, each in a bin of its own, one far out
+                bins["bins"].append({"width": 1.0, "bin": [3, 9, 14, 24, 31, 57, 120, 480, 1580],
+                                     "count": [1] * 9})
         methods[method] = {"run": RUN, "digest": "0" * 64, "tables": tables,
-                           "unseen_bins": {"width": 0.5, "first": -10, "count": [40] * 20},
+                           "unseen_bins": {"width": 0.5, "bin": list(range(-10, 10)), "count": [40] * 20},
                            "kit_bins": bins,
                            "replay": {"table": [p["name"] for p in pairs], "states": [2] * 6, "decks": [4] * 6,
                                       "points": [598] * 6, "held": [598] * 6, "missed": [0] * 6, "failed": [""] * 6},

@@ -49,20 +49,29 @@ def bin_of(value, width):
 
 
 def binned(values, width):
-    """Histogram of values in bins of `width` (see bin_of): the first bin's number and every count from it."""
+    """Histogram of values in bins of `width` (see bin_of), sparse: the number and count of every
+    bin that holds a value, in order. Kit errors of method c reach 1,600%, where a dense list
+    would fill the figure file with empty bins."""
     keys = [bin_of(value, width) for value in values]
     if not keys:
         raise FigureError("no values to bin")
-    first = min(keys)
-    counts = [0] * (max(keys) - first + 1)
+    found = {}
     for key in keys:
-        counts[key - first] += 1
-    return {"width": width, "first": first, "count": counts}
+        found[key] = found.get(key, 0) + 1
+    ordered = sorted(found)
+    return {"width": width, "bin": ordered, "count": [found[key] for key in ordered]}
 
 
 def bin_counts(bins):
-    """{bin number: count} of a histogram written by binned, empty bins left out."""
-    return {bins["first"] + index: count for index, count in enumerate(bins["count"]) if count}
+    """{bin number: count} of a histogram written by binned."""
+    try:
+        keys, counts = bins["bin"], bins["count"]
+    except (KeyError, TypeError):
+        raise FigureError(f"histogram without bins and counts: {bins!r}"[:200]) from None
+    if len(keys) != len(counts) or list(keys) != sorted(set(keys)) \
+            or not all(isinstance(count, int) and count > 0 for count in counts):
+        raise FigureError(f"garbled histogram: {bins!r}"[:200])
+    return dict(zip(keys, counts))
 
 
 def median(values):
@@ -104,7 +113,7 @@ def table_columns(results):
     reasons = {item["item"]: item["reason"] for item in results["left_out"]}
     columns = {name: [] for name in ("item", "reason", "grid", "rounds", "states", "set_by",
                                      "unseen_count", "unseen_median", "unseen_worst", "kit_count",
-                                     "kit_median")}
+                                     "kit_median", "kit_worst")}
     errors = []
     for figure in results["figures"]:
         found = figure.get("unseen_errors")
@@ -124,6 +133,7 @@ def table_columns(results):
         columns["unseen_worst"].append(round(max(values, key=abs), 2))
         columns["kit_count"].append(None if kit is None else len(kit))
         columns["kit_median"].append(None if kit is None else round(figure["kit_median_pct"], 2))
+        columns["kit_worst"].append(None if kit is None else round(max(kit, key=abs), 2))
     # a table that failed outright has no figure, only its reason
     for item, reason in reasons.items():
         if item not in columns["item"]:

@@ -117,7 +117,7 @@ def draw_contour(axes, data, pair, entry, notes):
     axes.set_ylabel("hold (ps)", fontsize=8)
     axes.tick_params(labelsize=7)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=6, loc="upper right")
+    axes.legend(fontsize=6, loc="best")
 
 
 def contour_figure(data, out):
@@ -151,16 +151,26 @@ def contour_figure(data, out):
     return save(figure, out), notes
 
 
-def bars(axes, bins, colour, label, step=False):
+def bars(axes, bins, colour, label, step=False, reach=None):
+    """Draw a histogram; with reach (low, high), bins outside it are counted and not drawn.
+    Returns the count left out."""
     width = bins["width"]
     found = figures.bin_counts(bins)
-    lefts, counts = [key * width for key in found], list(found.values())
+    shown = {key: count for key, count in found.items()
+             if reach is None or (key * width >= reach[0] and (key + 1) * width <= reach[1])}
+    beyond = sum(found.values()) - sum(shown.values())
+    lefts, counts = [key * width for key in shown], list(shown.values())
     if step:
         for left, count in zip(lefts, counts):
             axes.plot([left, left, left + width, left + width], [0, count, count, 0], color=colour, lw=1)
         axes.plot([], [], color=colour, lw=1, label=label)
     else:
         axes.bar(lefts, counts, width=width, align="edge", color=colour, alpha=0.7, label=label)
+    return beyond
+
+
+# the unseen-point axis spans twice the bound; an error beyond it is counted in the title
+UNSEEN_REACH = (-2 * BOUND_PS, 2 * BOUND_PS)
 
 
 def unseen_figure(data, out):
@@ -170,19 +180,27 @@ def unseen_figure(data, out):
         if part is None:
             gap(axes, f"method {method}: not built in the runs of this figure file")
             continue
-        bars(axes, part["unseen_bins"], COLOURS[method], f"method {method}")
+        beyond = bars(axes, part["unseen_bins"], COLOURS[method], f"method {method}", reach=UNSEEN_REACH)
         for sign in (-1, 1):
             axes.axvline(sign * BOUND_PS, color="black", ls="--", lw=1)
         axes.plot([], [], color="black", ls="--", lw=1, label=f"{BOUND_PS:g} ps bound")
         total = sum(part["unseen_bins"]["count"])
-        axes.set_title(f"method {method}: {total} unseen points, all tables", fontsize=8)
+        axes.set_xlim(*UNSEEN_REACH)
+        axes.set_title(f"method {method}: {total} unseen points, all tables"
+                       + (f", {beyond} beyond {UNSEEN_REACH[1]:g} ps and not drawn" if beyond else ""), fontsize=8)
         axes.set_xlabel("lookup less measured (ps), 0.5 ps bins", fontsize=8)
         axes.set_ylabel("unseen points", fontsize=8)
         axes.tick_params(labelsize=7)
-        axes.legend(fontsize=6)
+        axes.legend(fontsize=6, loc="upper left")
     figure.suptitle(f"{short(data['cell'])} at {data['corner']}: unseen-point errors", fontsize=10)
     figure.tight_layout()
     return save(figure, out)
+
+
+def kit_reach(bins):
+    """The kit axis: from 0 to past method b's greatest error, and at least three times the bound."""
+    found = figures.bin_counts(bins)
+    return 0.0, max(3 * KIT_BOUND_PCT, (max(found) + 2) * bins["width"])
 
 
 def kit_figure(data, out):
@@ -192,22 +210,28 @@ def kit_figure(data, out):
         gap(axes, "no kit histogram: method b has no kit errors in this figure file")
         return save(figure, out)
     items = part["kit_bins"]["item"]
-    figure, grid = plt.subplots(1, len(items), figsize=(3.6 * len(items), 3.2), squeeze=False)
+    figure, grid = plt.subplots(1, len(items), figsize=(3.6 * len(items), 3.4), squeeze=False)
     for index, (axes, item) in enumerate(zip(grid[0], items)):
-        bars(axes, part["kit_bins"]["bins"][index], COLOURS["b"], "method b")
+        own = part["kit_bins"]["bins"][index]
+        reach = kit_reach(own)
+        bars(axes, own, COLOURS["b"], "method b")
         for method in ("a", "c"):
             other = data["methods"].get(method, {}).get("kit_bins")
             if other and item in other["item"]:
-                bars(axes, other["bins"][other["item"].index(item)], COLOURS[method],
-                     f"method {method} (study figure)", step=True)
+                found = other["bins"][other["item"].index(item)]
+                total = sum(found["count"])
+                beyond = bars(axes, found, COLOURS[method], "", step=True, reach=reach)
+                axes.lines[-1].set_label(f"method {method} (study figure)"
+                                         + (f", {beyond} of {total} beyond {reach[1]:g}%" if beyond else ""))
         middle = part["kit_bins"]["median"][index]
         axes.axvline(middle, color=COLOURS["b"], lw=1.5, label=f"b median {middle:.1f}%")
         axes.axvline(KIT_BOUND_PCT, color="black", ls="--", lw=1, label=f"{KIT_BOUND_PCT:g}% bound on the median")
+        axes.set_xlim(*reach)
         axes.set_title(item, fontsize=8)
         axes.set_xlabel("error against the kit (%), 1% bins", fontsize=8)
         axes.set_ylabel("kit entries", fontsize=8)
         axes.tick_params(labelsize=7)
-        axes.legend(fontsize=6)
+        axes.legend(fontsize=6, loc="upper right")
     figure.suptitle(f"{short(data['cell'])} at {data['corner']}: constraint errors against the kit's tables",
                     fontsize=10)
     figure.tight_layout()
@@ -282,9 +306,10 @@ def page(data, out_folder, slack_note=None):
             rows.append([method, item, f"left out: {columns['reason'][index]}" if columns["reason"][index] else "written",
                          columns["grid"][index] or "", "" if columns["rounds"][index] is None else columns["rounds"][index],
                          columns["unseen_count"][index] or "", number(columns["unseen_median"][index]),
-                         number(columns["unseen_worst"][index]), number(columns["kit_median"][index], 1)])
+                         number(columns["unseen_worst"][index]), columns["kit_count"][index] or "",
+                         number(columns["kit_median"][index], 1), number(columns["kit_worst"][index], 1)])
     text += table(["method", "table", "library", "grid", "rounds", "unseen points", "median (ps)", "worst (ps)",
-                   "kit median (%)"], rows)
+                   "kit entries", "kit median (%)", "kit worst (%)"], rows)
     text += ["## Replay", ""]
     rows = []
     for method, part in data["methods"].items():
@@ -383,7 +408,7 @@ def manifest_rows(found):
                   f"- corners: {', '.join(sorted(entry['corners']))}",
                   f"- methods: {', '.join(sorted(entry['methods']))}",
                   f"- transients {entry['transients']}, cache hits {entry['hits']}",
-                  f"- {versions}", f"- grids, data by clock slews: {', '.join(sorted(entry['grids'], key=grid_order))}", ""]
+                  f"- at the step that wrote the figure files: {versions}", f"- grids, data by clock slews: {', '.join(sorted(entry['grids'], key=grid_order))}", ""]
     return lines
 
 
@@ -394,8 +419,8 @@ def errors_text(part):
     kit = [value for value in columns["kit_median"] if value is not None]
     unseen = f"{sum(counts)} points, table medians {min(columns['unseen_median'], key=abs):+.2f} to " \
              f"{max(columns['unseen_median'], key=abs):+.2f}, worst {max(worst, key=abs):+.2f} ps" if counts else ""
-    kits = ", ".join(f"{count} at {value:.1f}%" for count, value in
-                     zip(columns["kit_count"], columns["kit_median"]) if value is not None)
+    kits = ", ".join(f"{count} at {value:.1f}% (worst {worst:.1f}%)" for count, value, worst in
+                     zip(columns["kit_count"], columns["kit_median"], columns["kit_worst"]) if value is not None)
     return unseen, (f"{kits}" if kit else "")
 
 
@@ -435,7 +460,7 @@ def index(found, library_folder, pending, out):
                 rows.append([short(cell), corner, method, status, run,
                              worst or "no contour: method c is not in the figure file", unseen, kit])
     text += table(["cell", "corner", "method", "library", "run", "worst pair", "unseen-point errors",
-                   "kit errors (entries at median)"], rows)
+                   "kit errors (entries at median, worst)"], rows)
     text += ["## Runs", ""] + manifest_rows(found)
     Path(out).write_text("\n".join(text))
     return out
