@@ -202,9 +202,6 @@ def test_bins_beyond_the_reach_are_counted_and_not_drawn():
     report.plt.close(figure)
 
 
-def test_kit_axis_reaches_past_method_b_and_three_bounds():
-    assert report.kit_reach(figures.binned([2.0, 9.0], 1.0)) == (0.0, 30.0)
-    assert report.kit_reach(figures.binned([2.0, 41.5], 1.0)) == (0.0, 43.0)
 
 
 # the figure file against the build, by hand

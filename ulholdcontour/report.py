@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -197,10 +198,8 @@ def unseen_figure(data, out):
     return save(figure, out)
 
 
-def kit_reach(bins):
-    """The kit axis: from 0 to past method b's greatest error, and at least three times the bound."""
-    found = figures.bin_counts(bins)
-    return 0.0, max(3 * KIT_BOUND_PCT, (max(found) + 2) * bins["width"])
+# the kit axis spans five times the bound on the median; an error beyond it is counted in the legend
+KIT_REACH = (0.0, 5 * KIT_BOUND_PCT)
 
 
 def kit_figure(data, out):
@@ -210,28 +209,29 @@ def kit_figure(data, out):
         gap(axes, "no kit histogram: method b has no kit errors in this figure file")
         return save(figure, out)
     items = part["kit_bins"]["item"]
-    figure, grid = plt.subplots(1, len(items), figsize=(3.6 * len(items), 3.4), squeeze=False)
+    figure, grid = plt.subplots(1, len(items), figsize=(3.6 * len(items), 4.4), squeeze=False)
     for index, (axes, item) in enumerate(zip(grid[0], items)):
-        own = part["kit_bins"]["bins"][index]
-        reach = kit_reach(own)
-        bars(axes, own, COLOURS["b"], "method b")
-        for method in ("a", "c"):
+        reach = KIT_REACH
+        for method in METHODS:
             other = data["methods"].get(method, {}).get("kit_bins")
             if other and item in other["item"]:
                 found = other["bins"][other["item"].index(item)]
                 total = sum(found["count"])
-                beyond = bars(axes, found, COLOURS[method], "", step=True, reach=reach)
-                axes.lines[-1].set_label(f"method {method} (study figure)"
-                                         + (f", {beyond} of {total} beyond {reach[1]:g}%" if beyond else ""))
+                label = f"method {method}" + (" (study figure)" if method != "b" else "")
+                beyond = bars(axes, found, COLOURS[method], label, step=method != "b", reach=reach)
+                if beyond:
+                    (axes.lines[-1] if method != "b" else axes.containers[-1]).set_label(
+                        f"{label}, {beyond} of {total} beyond {reach[1]:g}%")
         middle = part["kit_bins"]["median"][index]
         axes.axvline(middle, color=COLOURS["b"], lw=1.5, label=f"b median {middle:.1f}%")
         axes.axvline(KIT_BOUND_PCT, color="black", ls="--", lw=1, label=f"{KIT_BOUND_PCT:g}% bound on the median")
         axes.set_xlim(*reach)
+        axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
         axes.set_title(item, fontsize=8)
         axes.set_xlabel("error against the kit (%), 1% bins", fontsize=8)
         axes.set_ylabel("kit entries", fontsize=8)
         axes.tick_params(labelsize=7)
-        axes.legend(fontsize=6, loc="upper right")
+        axes.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.2))
     figure.suptitle(f"{short(data['cell'])} at {data['corner']}: constraint errors against the kit's tables",
                     fontsize=10)
     figure.tight_layout()
