@@ -219,6 +219,8 @@ def test_contour_point_and_histogram_count_by_hand(tmp_path):
     counts = figures.bin_counts(data["methods"]["b"]["unseen_bins"])
     # four tables, each with 1.0 and 0.99 in (0.5, 1.0], 1.01 in (1.0, 1.5] and -5.01 in [-5.5, -5.0)
     assert counts == {1: 8, 2: 4, -11: 4}
+    # the sixteen values in order: four -5.01, four 0.99, four 1.0, four 1.01; the middle two 0.99 and 1.0
+    assert data["methods"]["b"]["unseen_median"] == pytest.approx(0.995, abs=0.0051)
     assert data["methods"]["b"]["tables"]["unseen_worst"] == [-5.01] * 4
     assert data["runs"] == {"a": RUN, "b": RUN, "c": RUN}
     assert list(data)[:2] == ["generator", "runs"]
@@ -335,6 +337,7 @@ def sdfxtp_2_figure(rays_each=7):
                                      "count": [1] * 9})
         methods[method] = {"run": RUN, "digest": "0" * 64, "tables": tables,
                            "unseen_bins": {"width": 0.5, "bin": list(range(-10, 10)), "count": [40] * 20},
+                           "unseen_median": -0.12,
                            "kit_bins": bins,
                            "replay": {"table": [p["name"] for p in pairs], "states": [2] * 6, "decks": [4] * 6,
                                       "points": [598] * 6, "held": [598] * 6, "missed": [0] * 6, "failed": [""] * 6},
@@ -494,3 +497,12 @@ def test_matplotlib_keeps_out_of_home():
 def test_slack_record_with_no_corner_fails(tmp_path):
     with pytest.raises(report.ReportError, match="no corner"):
         report.slack_page({"generated": "by a test", "corners": []}, tmp_path)
+
+
+def test_index_errors_give_count_median_and_worst(tmp_path):
+    build = make_build(tmp_path, corner=KIT, kit=[2.0, 9.0, 13.7, 20.0, 30.0])
+    unseen, kit = report.errors_text(figure_of(build, corner=KIT)["methods"]["b"])
+    # four tables of 1.0, 0.99, 1.01 and -5.01 ps; kit medians 13.7%, worst 30.0%
+    assert unseen.startswith("16 points, median +")
+    assert unseen.endswith(", worst -5.01 ps")
+    assert kit == ", ".join(["5 at 13.7% (worst 30.0%)"] * 4)

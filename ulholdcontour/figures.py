@@ -315,6 +315,7 @@ def method_part(build, method, corner, cell, run, library):
     columns, errors = table_columns(results)
     part = {"run": run, "digest": digests[cell], "tables": columns,
             "unseen_bins": binned(errors, UNSEEN_BIN),
+            "unseen_median": round(median(errors), 2),
             "replay": replay_columns(build, method, corner, cell),
             "manifest": manifest(build, method, corner, cell, results)}
     kit = kit_bins(results)
@@ -388,7 +389,7 @@ def read(path):
         if key not in data:
             raise FigureError(f"{path} has no {key}")
     for method, part in methods.items():
-        for key in ("run", "digest", "tables", "unseen_bins", "replay", "manifest"):
+        for key in ("run", "digest", "tables", "unseen_bins", "unseen_median", "replay", "manifest"):
             if key not in part:
                 raise FigureError(f"{path}: method {method} has no {key}")
         if data["runs"].get(method) != part["run"]:

@@ -413,15 +413,15 @@ def manifest_rows(found):
 
 
 def errors_text(part):
+    """The index's error figures of one method: unseen points over all its tables, kit errors per table."""
     columns = part["tables"]
     counts = [count for count in columns["unseen_count"] if count]
     worst = [value for value in columns["unseen_worst"] if value is not None]
-    kit = [value for value in columns["kit_median"] if value is not None]
-    unseen = f"{sum(counts)} points, table medians {min(columns['unseen_median'], key=abs):+.2f} to " \
-             f"{max(columns['unseen_median'], key=abs):+.2f}, worst {max(worst, key=abs):+.2f} ps" if counts else ""
+    unseen = (f"{sum(counts)} points, median {part['unseen_median']:+.2f}, worst {max(worst, key=abs):+.2f} ps"
+              if counts else "")
     kits = ", ".join(f"{count} at {value:.1f}% (worst {worst:.1f}%)" for count, value, worst in
                      zip(columns["kit_count"], columns["kit_median"], columns["kit_worst"]) if value is not None)
-    return unseen, (f"{kits}" if kit else "")
+    return unseen, kits
 
 
 def index(found, library_folder, pending, out):
