@@ -367,9 +367,9 @@ def drawn(monkeypatch):
     texts = []
     original = report.gap
 
-    def record(axes, text):
+    def record(axes, text, **options):
         texts.append(text)
-        original(axes, text)
+        original(axes, text, **options)
 
     monkeypatch.setattr(report, "gap", record)
     return texts
@@ -486,7 +486,7 @@ def slack_record():
 def test_slack_page_draws_a_missing_method_as_a_gap(tmp_path, drawn):
     text = report.slack_page(slack_record(), tmp_path).read_text()
     assert "method b: no figure, dfxtp_1 D setup_rising rise_constraint: left out" in text
-    assert any("ff_n40C_1v95: no figure" in gap for gap in drawn)
+    assert any("ff_n40C_1v95, setup and hold: no figure" in gap for gap in drawn)
     assert (tmp_path / "slack.png").stat().st_size > 0
 
 

@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -69,8 +70,10 @@ def library_cells(libraries, corners=None):
 
 # drawing
 
-def gap(axes, text):
-    axes.text(0.5, 0.5, text, ha="center", va="center", wrap=True, fontsize=8, transform=axes.transAxes,
+def gap(axes, text, width=48):
+    """A labelled gap: the reason, wrapped to the axes' width in characters, in place of a figure."""
+    text = textwrap.fill(text, width)
+    axes.text(0.5, 0.5, text, ha="center", va="center", fontsize=8, transform=axes.transAxes,
               bbox={"boxstyle": "round", "facecolor": "whitesmoke", "edgecolor": "grey"})
     axes.set_xticks([])
     axes.set_yticks([])
@@ -370,7 +373,8 @@ def slack_page(record, out_folder, name="slack"):
             axes.legend(fontsize=6)
     for row, (corner, reason) in enumerate(sorted(left.items()), start=len(corners)):
         for column in range(2):
-            gap(grid[row][column], f"{corner}: {reason}")
+            grid[row][column].remove()
+        gap(figure.add_subplot(rows, 1, row + 1), f"{corner}, setup and hold: {reason}", width=100)
         text.append(f"- {corner}: {reason}")
     figure.tight_layout()
     save(figure, Path(out_folder) / f"{name}.png")

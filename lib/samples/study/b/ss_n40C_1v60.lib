@@ -42,7 +42,7 @@ library ("ulholdcontour_b_ss_n40C_1v60") {
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
-    /* run: make cold of 2026-12-23 (tables from fa2b5e2 and 0dd6735) */
+    /* run: make cold of 2026-12-23 at c926d8d */
     area : 20.0192;
     /* left out: D setup_rising rise_constraint (kit median error 13.7% over the 10% bound) */
     /* left out: D setup_rising fall_constraint (kit median error 15.9% over the 10% bound) */

@@ -48,7 +48,7 @@ library ("ulholdcontour_c_ss_n40C_1v60") {
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
-    /* run: make cold of 2026-12-23 (tables from fa2b5e2 and 0dd6735) */
+    /* run: make cold of 2026-12-23 at c926d8d */
     area : 20.0192;
     ff ("IQ", "IQ_N") {
       clocked_on : "CLK";

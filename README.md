@@ -477,6 +477,15 @@ and method b's pair is optimistic by up to 1,492.6 ps capturing a 1, at (5, 0.84
 point. On the speed list of 2026-12-22 at fbccc48 a transient took 0.195 s at ss_n40C_1v60 against
 0.172 s at tt_025C_1v80 (1.13 times), with 532 time points against 435.
 
+The build of that run is gone, so dfxtp_1 was run again alone for its report page (`make cold` with
+`COLD_CELLS=sky130_fd_sc_hd__dfxtp_1`, 2026-12-23 at c926d8d, 26,570 transients and 6,190 cache
+hits, 22 minutes for the tables on three make slots). Its four cell groups came out value for value
+as the run before wrote them, so `make study-samples` changed only their run comments, and
+dlxtp_1's groups keep the run before. The signoff configurations of the corner name both cells,
+so that run's own cold-a, cold-b and cold-c failed on the missing dlxtp_1 and on the netlists of
+the other cells; run on the composed samples (`-D libs=lib/samples/study`, after the extraction of
+all five cells) each ended in SIGNOFF PASS.
+
 ff_n40C_1v95 is measured and left out. `make ff-reference` characterises dfxtp_1's delay, slew and
 pin capacitance there, writes a library with no constraint arc, runs
 `signoff run signoff/ff-reference.toml --only reference` and copies the median into
@@ -510,6 +519,11 @@ errors in ps.
 | ff_125C_1v95 | setup fall | 6x6, -4.70 | 6x6, -4.74 | 8x6, +3.87 |
 | ff_125C_1v95 | hold rise | 6x5, -4.50 | 6x5, -4.39 | 8x6, -3.70 |
 | ff_125C_1v95 | hold fall | 6x6, +4.90 | 6x6, -4.75 | 8x6, -3.97 |
+
+`make hot` of 2026-12-23 at c926d8d, run again for the report because that build was gone, gave the
+same tables value for value (28,540 transients and 7,472 cache hits, 22 minutes for the tables on
+three make slots beside two other runs; hot-a, hot-b and hot-c SIGNOFF PASS); the samples at both
+corners and `reports/hot.md` now come from it.
 
 Every table met the 5 ps bound and is written. Method a took 7.6 to 8.2 runs an entry and method b
 4.5 to 6.5. Method c's contours took 11.5 runs capturing a 1 and 19.7 capturing a 0 at
