@@ -472,6 +472,13 @@ def test_report_fails_on_a_row_for_a_drawn_cell(tmp_path, capsys):
     assert "is drawn" in capsys.readouterr().out
 
 
+def test_a_build_report_ignores_the_study_rows(tmp_path):
+    # CI draws its own build of a cell whose study page is not drawn; the row is the study's
+    args = study(tmp_path, pending_rows=f"ulhc:report:{HOT}/{CELL}  not drawn: the build is gone\n")
+    args.remove("--samples")
+    assert report.main(args) == 0
+
+
 def slack_record():
     check = {"complete": ["a", "c"], "endpoints": ["_1_/D", "_2_/D"], "reference": "c",
              "reference_is": "method c", "slack": {"a": {"_1_/D": 0.1, "_2_/D": 0.2},

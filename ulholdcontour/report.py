@@ -502,7 +502,8 @@ def main(argv=None):
                 continue
             raise ReportError(f"{cell} at {corner} by method {method} is in {args.libraries} and has no figure"
                               + (f" and no {NOT_DRAWN}{corner}/{cell} row on {args.pending}" if args.samples else ""))
-        for key in pending:
+        # the not-drawn rows name the study's pages; a build's own pages (CI's) don't answer them
+        for key in pending if args.samples else ():
             if key.startswith(NOT_DRAWN):
                 corner, _, cell = key[len(NOT_DRAWN):].partition("/")
                 if any((data["corner"], data["cell"]) == (corner, cell) for _, data in found):
