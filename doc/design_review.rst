@@ -682,7 +682,8 @@ not built yet, the cover column says so.
      - minor
      - Compact JSON in columns, with a size test on that cell.
      - tests/test_report.py: an sdfxtp_2-shaped figure file of 462 points
-       is written at 31.2 kB, and one with more points fails the limit.
+       is written in 29,022 of the 32,768 bytes, and one with more points
+       fails the limit.
    * - 48
      - make starts the next cell's jobs whenever a slot frees, so
        `cells-ordered` does not leave whole cells: the cold run stopped with
@@ -698,7 +699,8 @@ not built yet, the cover column says so.
      - The median is marked beside the bound.
      - tests/test_report.py (the kit histogram carries the median of the
        entries), and
-       the pages of dfxtp_1 at ss_n40C_1v60, looked at as drawn.
+       the kit histograms of dfxtp_1 at tt_025C_1v80 and ss_n40C_1v60, looked
+       at as drawn (2026-12-23).
    * - 50
      - The worst entry lies on method c's grid, which is not method a's, so
        method a's pair there is interpolated.

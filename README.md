@@ -402,6 +402,15 @@ pair were refined apart and the pin has side states (sdfxtp_2 SCE, four states, 
 runs). Method c's replay held 2,143 of 2,143 points, and study-c ended in SIGNOFF PASS.
 The study's constraint jobs took 248,975 transients and 79,391 cache hits.
 
+That build is gone. For its report page dfxtp_1 was run again alone (`make study
+STUDY_CELLS=sky130_fd_sc_hd__dfxtp_1` on 2026-12-23 at a28191c, 36,453 transients and 9,056 cache
+hits, 4 min 49 s for the tables on four make slots), and its cell groups in all three samples
+came out value for value as at 1adbf54, so `make study-samples` changed only their run comments.
+The configurations of the study name all five cells, so that run's own study-a, study-b and
+study-c failed on the cells it did not build; run on the composed samples
+(`-D libs=lib/samples/study`) each ended in SIGNOFF PASS. The other four cells at tt_025C_1v80
+are not drawn and stand on `signoff/pending` until the next study run at that corner.
+
 ## Report
 
 The report lets a design team look at the contours and the errors rather than read tables. It is
@@ -437,6 +446,13 @@ not drawn, with the run that will draw it), and on a row for a cell that is draw
 the index to `build/report/report.md` and fails when it differs from `reports/report.md`. `make
 test` runs it, and fails when the run changed `reports/figures/`, `lib/samples/study/` or
 `reports/report.md`.
+
+The pages drawn today are dfxtp_1's at tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60 and
+ff_125C_1v95, from the re-runs of 2026-12-23 named under Results and Corners; their figure files
+are 6,488 to 8,075 bytes. The CI sample's dfxtp_1 writes 7,966 bytes at tt_025C_1v80 and 1,395
+at ss_125C_1v60, method b alone (the build of 2026-12-23 in `reports/runs.md`). The test of an
+sdfxtp_2-shaped file (462 contour points over its side states, nine kit entries a table, each in
+a bin of its own) writes 29,022 of the 32,768 bytes allowed.
 
 ## Corners
 

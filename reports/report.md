@@ -6,9 +6,9 @@ Each page is build/report/CORNER/CELL.md after `make report`. Unseen-point figur
 
 | cell | corner | method | library | run | worst pair | unseen-point errors | kit errors (entries at median, worst) |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | tt_025C_1v80 | a | written | make study of 2026-12-22 at 1adbf54 | not drawn: the build of the study run at 1adbf54 that wrote this cell's groups in the tt_025C_1v80 samples is gone, so it has no figure file; the next study run at this corner (make study) draws it |  |  |
-| dfxtp_1 | tt_025C_1v80 | b | written, left out: D setup_rising rise_constraint (kit median error 20.2% over the 10% bound); D setup_rising fall_constraint (kit median error 13.2% over the 10% bound); D hold_rising rise_constraint (kit median error 10.7% over the 10% bound) | make study of 2026-12-22 at 1adbf54 | not drawn: the build of the study run at 1adbf54 that wrote this cell's groups in the tt_025C_1v80 samples is gone, so it has no figure file; the next study run at this corner (make study) draws it |  |  |
-| dfxtp_1 | tt_025C_1v80 | c | written | make study of 2026-12-22 at 1adbf54 | not drawn: the build of the study run at 1adbf54 that wrote this cell's groups in the tt_025C_1v80 samples is gone, so it has no figure file; the next study run at this corner (make study) draws it |  |  |
+| dfxtp_1 | tt_025C_1v80 | a | written | make study of 2026-12-23 at a28191c | D fall setup, rise hold 323.17 ps at (1.5, 1.5) ns; D rise setup, fall hold 265.81 ps at (1.5, 0.122474) ns | 138 points, median +0.30, worst +4.90 ps | 9 at 17.1% (worst 54.4%), 9 at 8.1% (worst 28.5%), 9 at 14.0% (worst 73.3%), 9 at 30.1% (worst 88.0%) |
+| dfxtp_1 | tt_025C_1v80 | b | written, left out: D setup_rising rise_constraint (kit median error 20.2% over the 10% bound); D setup_rising fall_constraint (kit median error 13.2% over the 10% bound); D hold_rising rise_constraint (kit median error 10.7% over the 10% bound) | make study of 2026-12-23 at a28191c | D fall setup, rise hold 323.17 ps at (1.5, 1.5) ns; D rise setup, fall hold 265.81 ps at (1.5, 0.122474) ns | 150 points, median +0.33, worst +4.83 ps | 9 at 20.2% (worst 87.0%), 9 at 13.2% (worst 39.3%), 9 at 10.7% (worst 67.1%), 9 at 6.4% (worst 28.2%) |
+| dfxtp_1 | tt_025C_1v80 | c | written | make study of 2026-12-23 at a28191c | D fall setup, rise hold 323.17 ps at (1.5, 1.5) ns; D rise setup, fall hold 265.81 ps at (1.5, 0.122474) ns | 182 points, median -0.70, worst +4.90 ps | 9 at 133.6% (worst 281.2%), 9 at 60.2% (worst 152.3%), 9 at 97.9% (worst 243.5%), 9 at 182.7% (worst 557.9%) |
 | dfrtp_4 | tt_025C_1v80 | a | written | make study of 2026-12-22 at 1adbf54 | not drawn: the build of the study run at 1adbf54 that wrote this cell's groups in the tt_025C_1v80 samples is gone, so it has no figure file; the next study run at this corner (make study) draws it |  |  |
 | dfrtp_4 | tt_025C_1v80 | b | written, left out: D setup_rising rise_constraint (kit median error 16.5% over the 10% bound); D setup_rising fall_constraint (kit median error 10.0% over the 10% bound); D hold_rising rise_constraint (kit median error 19.4% over the 10% bound) | make study of 2026-12-22 at 1adbf54 | not drawn: the build of the study run at 1adbf54 that wrote this cell's groups in the tt_025C_1v80 samples is gone, so it has no figure file; the next study run at this corner (make study) draws it |  |  |
 | dfrtp_4 | tt_025C_1v80 | c | written | make study of 2026-12-22 at 1adbf54 | not drawn: the build of the study run at 1adbf54 that wrote this cell's groups in the tt_025C_1v80 samples is gone, so it has no figure file; the next study run at this corner (make study) draws it |  |  |
@@ -86,3 +86,12 @@ Each page is build/report/CORNER/CELL.md after `make report`. Unseen-point figur
 - transients 28540, cache hits 7472
 - at the step that wrote the figure files: ngspice-45, PDK open_pdks 1.0.493, sky130_fd_sc_hd 2a8fc299668d, revision a28191c
 - grids, data by clock slews: 6x5, 6x6, 8x6, 11x8, 11x11, 11x12, 13x12, 16x12
+
+### make study of 2026-12-23 at a28191c
+
+- cells: dfxtp_1
+- corners: tt_025C_1v80
+- methods: a, b, c
+- transients 7913, cache hits 1584
+- at the step that wrote the figure files: ngspice-45, PDK open_pdks 1.0.493, sky130_fd_sc_hd 2a8fc299668d, revision 8bd5772
+- grids, data by clock slews: 7x6, 7x7, 7x8, 8x7, 8x8

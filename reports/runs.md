@@ -5,6 +5,10 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-23 a28191c, tt dfxtp_1 | `make study STUDY_CELLS=sky130_fd_sc_hd__dfxtp_1 CORNERS=tt_025C_1v80 JOBS=4` in a clone, for the report page whose build was gone, then at 8bd5772 `make study-samples STUDY_NAME=study CORNERS=tt_025C_1v80` and, after the extraction of all five cells, `signoff run signoff/study.toml -D method=a` (and b) and `signoff/study-c.toml` with `-D libs=lib/samples/study`; `reports/figures/tt_025C_1v80` and the run comments of dfxtp_1 in the tt_025C_1v80 samples come from this run | four make slots, nothing else running after its first four minutes | 4 min 49 s for the tables, 7 min in all | 36,453 constraint transients and 9,056 cache hits; the three cell groups value for value as the study at 1adbf54 wrote them; the run's own study-a, study-b and study-c SIGNOFF FAIL on liberty and rebuilt (the four cells it did not build), and on the composed samples all three SIGNOFF PASS (study-a 102 of 102 arcs items) |
+| 2026-12-23 c926d8d, hot | `make hot JOBS=3` in a clone, for the report pages whose build was gone, then at a28191c `make study-samples STUDY_NAME=hot CORNERS="ss_125C_1v60 ff_125C_1v95"`; `reports/hot.md`, `reports/hot.json`, the two figure files and the run comments of dfxtp_1 in the samples at both corners come from this run | three make slots, beside the cold re-run's three and a two-slot `make test` | 22 min for the tables, 30 min 16 s in all | 28,540 constraint transients and 7,472 cache hits; every table as in the run of 2026-12-22 at 75af6fb (grids, unseen worst errors, runs per entry, greatest optimism 771.1 and 959.1 ps at ss_125C_1v60 and 139.8 and 189.5 ps at ff_125C_1v95), and the samples value for value; the replay held a 429 and 138, b 451 and 138, c 375 and 122 points; hot-a, hot-b and hot-c SIGNOFF PASS |
+| 2026-12-23 c926d8d, cold dfxtp_1 | `make cold COLD_CELLS=sky130_fd_sc_hd__dfxtp_1 JOBS=3` in a clone, for the report page whose build was gone, then at a28191c `make study-samples STUDY_NAME=cold CORNERS=ss_n40C_1v60` and, after the extraction of all five cells, `signoff run signoff/cold.toml -D method=a` (and b) and `signoff/cold-c.toml` with `-D libs=lib/samples/study`; the figure file and the run comments of dfxtp_1 in the ss_n40C_1v60 samples come from this run, and `reports/cold.md` stays that of the five-cell run | three make slots, beside the hot re-run and a `make test` | 22 min for the tables, 25 min 42 s in all | 26,570 constraint transients and 6,190 cache hits; the three cell groups value for value as the cold run of 2026-12-23 wrote them; the replay held a 472 and c 435 points, and b had no constraint value to replay (all four tables over the kit median, 13.7, 15.9, 16.1 and 10.1%); the run's own cold-a, cold-b and cold-c SIGNOFF FAIL on liberty and rebuilt (dlxtp_1 and the other netlists not built), and on the composed samples all three SIGNOFF PASS |
+| 2026-12-23 c926d8d, make test | `make test JOBS=2` in a clone; it stopped at the CI report, which held the study's not-drawn row of dfxtp_1 at tt_025C_1v80 against the CI sample's own page, so 8bd5772 applies those rows to the study's pages alone; then, from the same build at 8bd5772, the rest of the graph, `make pytest`, `make report`, `make summary` and `make pending` | two make slots, beside the hot and cold re-runs | 35 min to the stop, 4 min for the rest | green after the mend: 870 tests, the CI figure files 7,966 bytes at tt_025C_1v80 and 1,395 at ss_125C_1v60 (method b alone, drawn with the gaps of a and c), faults, ci-a, ci-b, ci-c, ci-hot and ci-gates SIGNOFF PASS (4 of 4 faults caught), `make report` of the committed figure files, the pending guard true |
 | 2026-12-23 f17b4b9, slack | `make slack` in a fresh clone: the committed study libraries with the new cold samples, the gates at the four signed corners, the maps, OpenSTA at each corner, the SDF read back and the timed paths; `reports/slack.md` and `reports/slack.json` come from this run | four make slots on cores beside the cold run's replay | 8 min | every map gave the same netlist and every SDF read back; at ss_n40C_1v60 method a now has a hold figure: +105.9 ps on stage[1] where method c gives -33.6 ps (a - c +135.1 to +139.6 ps), setup a - c +161.1 to +181.8 ps; method b has no figure there (kit median); the other corners as in the run of 2026-12-22 at d20b963 |
 | 2026-12-23 cold | `make cold` in its steps for the five cells at ss_n40C_1v60 with up to six rounds: `make -k -j8 cells-ordered` of methods a, b and c from fa2b5e2 at 02:19:43, started again from the cache at 02:43 (0dd6735, the goals of each cell in order), at 03:15 (dlxtp_1 before sdfxtp_2) and at 03:58 (without sdfxtp_2), whose characterisation code is that of fa2b5e2; edfxtp_1's four method b DE jobs stopped at 04:10 and dlxtp_1's last contour at 04:39; then at 38e6699 and 17e11df the extraction, the replay of the written libraries, cold-a, cold-b and cold-c, and `reports/cold.md`, `reports/cold.json` and the samples in `lib/samples/study` at ss_n40C_1v60 | eight make slots; until 02:54 beside 21 worker processes orphaned by the stopped starts of 01:50 and 02:07, which then were stopped | 2 h 19 min of tables, stopped; 12 min for the rest | the completed jobs took 164,503 constraint transients and 49,293 cache hits (dfxtp_1 26,940, dfrtp_4 27,270, edfxtp_1's D pin 37,613, dlxtp_1 72,680); the stopped jobs' counts were not recorded. Written: dfxtp_1 by a, b and c and dlxtp_1 by a and b. dfxtp_1: a within the 5 ps bound by round 3, b by round 5 (hold rise 14 by 11) with all four tables over the kit median (13.7, 15.9, 16.1 and 10.1%), c 12.5 and 18.5 runs a contour (round 1 and 0), greatest optimism 1,492.6 and 1,795.8 ps. dlxtp_1: setup fall by a and b in round 6 (29 by 27 and 29 by 28), b's setup rise and hold tables over the kit median (55.5, 50.1, 12.0%), its contour capturing a 1 in round 2 (23 by 26, 22.2 runs a contour), the one capturing a 0 stopped in round 2 on 33 by 42 points (-143.20 and +141.06 ps). dfrtp_4: all twelve constraint tables within the bound by round 5, left out for its delay and slew tables (14.8% from the kit's at the median of 868 entries, in a first cold-a run with dfxtp_1, dfrtp_4 and dlxtp_1 at 38e6699, which failed reference at 11.31% of 1,636). edfxtp_1: D pin built (a's hold rise +5.10 ps after six rounds on 20 by 23), DE b tables stopped after rounds 3 and 4 (up to 39 by 22, +5.54 to +11.57 ps). sdfxtp_2: two b tables started and stopped. Replay: a 1,755 of 1,755, b 812 of 812, c 435 of 435. cold-a, cold-b and cold-c SIGNOFF PASS (reference 5.97% at the median) |
 | 2026-12-23 fa2b5e2 far probe | the reference delay and its self-check (far values doubled) of method b at the four corner entries of a 5 by 5 grid at ss_n40C_1v60, in the first side state, with a far margin of 1 ns and of 2 ns: dfxtp_1 D, dfrtp_4 D and dlxtp_1 D setup fall, edfxtp_1 D setup fall and DE setup rise, sdfxtp_2 SCE setup rise (a probe script on the code of bb60d1f with the far value replaced, build folder of its own) | five processes beside the first cold run's eight | about 4 min | with 1 ns the self-check failed at the least slews on dfrtp_4 (moved 0.109 ps; clock-to-Q 909.5 ps) and edfxtp_1 (1.353 ps on D, 1.098 ps on DE; clock-to-Q 632.9 ps), as the first cold run's tables had; with 2 ns every entry passed, moving at most 0.05 ps. The far margin at ss_n40C_1v60 is 2 ns from fa2b5e2 |
