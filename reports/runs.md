@@ -5,6 +5,7 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-23 299f477 | `.ci/run` on a fresh clone with an empty HOME, the first with the report: the CI sample's figure files and pages, `make report` of the four committed figure files against the study samples, and the check that the run leaves reports/figures, lib/samples/study and reports/report.md as they were | `taskset -c 0,1`, nothing else running on the machine | 36 min 18 s | green: 870 tests, the replay held 189, 56 and 147 points at tt_025C_1v80 and 451 of method b at ss_125C_1v60, faults (4 of 4 caught), ci-a, ci-b, ci-c, ci-hot and ci-gates SIGNOFF PASS, the pending guard true. Timeline from the start: method b's tt tables 3.3 min, the contours 5.4 and 5.8, method b's ss_125C_1v60 tables 10.9 to 13.0, method a's tables 15.5, the libraries 26.8, the replay of method a and test_second_simulation 28.9, the slack, the CI figure files and pages 32.6, the faults 35.8, the last signoff run 36.2, `make report` 36.3 |
 | 2026-12-23 a28191c, tt dfxtp_1 | `make study STUDY_CELLS=sky130_fd_sc_hd__dfxtp_1 CORNERS=tt_025C_1v80 JOBS=4` in a clone, for the report page whose build was gone, then at 8bd5772 `make study-samples STUDY_NAME=study CORNERS=tt_025C_1v80` and, after the extraction of all five cells, `signoff run signoff/study.toml -D method=a` (and b) and `signoff/study-c.toml` with `-D libs=lib/samples/study`; `reports/figures/tt_025C_1v80` and the run comments of dfxtp_1 in the tt_025C_1v80 samples come from this run | four make slots, nothing else running after its first four minutes | 4 min 49 s for the tables, 7 min in all | 36,453 constraint transients and 9,056 cache hits; the three cell groups value for value as the study at 1adbf54 wrote them; the run's own study-a, study-b and study-c SIGNOFF FAIL on liberty and rebuilt (the four cells it did not build), and on the composed samples all three SIGNOFF PASS (study-a 102 of 102 arcs items) |
 | 2026-12-23 c926d8d, hot | `make hot JOBS=3` in a clone, for the report pages whose build was gone, then at a28191c `make study-samples STUDY_NAME=hot CORNERS="ss_125C_1v60 ff_125C_1v95"`; `reports/hot.md`, `reports/hot.json`, the two figure files and the run comments of dfxtp_1 in the samples at both corners come from this run | three make slots, beside the cold re-run's three and a two-slot `make test` | 22 min for the tables, 30 min 16 s in all | 28,540 constraint transients and 7,472 cache hits; every table as in the run of 2026-12-22 at 75af6fb (grids, unseen worst errors, runs per entry, greatest optimism 771.1 and 959.1 ps at ss_125C_1v60 and 139.8 and 189.5 ps at ff_125C_1v95), and the samples value for value; the replay held a 429 and 138, b 451 and 138, c 375 and 122 points; hot-a, hot-b and hot-c SIGNOFF PASS |
 | 2026-12-23 c926d8d, cold dfxtp_1 | `make cold COLD_CELLS=sky130_fd_sc_hd__dfxtp_1 JOBS=3` in a clone, for the report page whose build was gone, then at a28191c `make study-samples STUDY_NAME=cold CORNERS=ss_n40C_1v60` and, after the extraction of all five cells, `signoff run signoff/cold.toml -D method=a` (and b) and `signoff/cold-c.toml` with `-D libs=lib/samples/study`; the figure file and the run comments of dfxtp_1 in the ss_n40C_1v60 samples come from this run, and `reports/cold.md` stays that of the five-cell run | three make slots, beside the hot re-run and a `make test` | 22 min for the tables, 25 min 42 s in all | 26,570 constraint transients and 6,190 cache hits; the three cell groups value for value as the cold run of 2026-12-23 wrote them; the replay held a 472 and c 435 points, and b had no constraint value to replay (all four tables over the kit median, 13.7, 15.9, 16.1 and 10.1%); the run's own cold-a, cold-b and cold-c SIGNOFF FAIL on liberty and rebuilt (dlxtp_1 and the other netlists not built), and on the composed samples all three SIGNOFF PASS |
