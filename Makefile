@@ -426,20 +426,32 @@ test: venv
 
 # the study at tt: every cell and method, outside CI; `make cold` runs it for the five cells at
 # ss_n40C_1v60 a cell at a time, with its own signoff configurations and record, `make hot` for
-# dfxtp_1 at the 125 C corners
+# the 125 C corners. Each signoff configuration (STUDY_CONFIGS, default STUDY_NAME) names the cells
+# of one set of corners, and signs STUDY_LIBS. A run that adds cells to a corner whose samples hold
+# others (STUDY_LIBS=lib/samples/study) writes its cells into the samples first (study-samples, under
+# STUDY_RUN) and then signs the samples, where every cell of the corner stands.
 STUDY_METHODS ?= a b c
 STUDY_NAME ?= study
 STUDY_GOAL ?= ordered
+STUDY_CONFIGS ?= $(STUDY_NAME)
+STUDY_LIBS ?= build/lib
+# the flip-flops whose netlists the signoff configurations compare; all five are extracted
+FLOP_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_2 \
+              sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1
 study: venv
+	$(if $(filter lib/samples/study,$(STUDY_LIBS)),@[ -n "$(STUDY_RUN)" ] || \
+	  { echo "study: name the run that writes and signs the samples: STUDY_RUN=\"DATE at REVISION\""; exit 1; })
 	$(MAKE) -j$(JOBS) $(STUDY_GOAL) CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" CORNERS="$(CORNERS)"
 	rm -f build/extracted.ok
-	$(MAKE) extracted CELLS="$(STUDY_CELLS)"
+	$(MAKE) extracted CELLS="$(FLOP_CELLS)"
 	status=0; $(MAKE) replay-check CELLS="$(STUDY_CELLS)" METHODS="$(STUDY_METHODS)" CORNERS="$(CORNERS)" || status=1; \
-	for m in $(STUDY_METHODS); do \
-	  if [ $$m = c ]; then config="signoff/$(STUDY_NAME)-c.toml"; else config="signoff/$(STUDY_NAME).toml -D method=$$m"; fi; \
-	  signoff run $$config > build/signoff-$(STUDY_NAME)-$$m.txt 2>&1 || status=1; \
-	  tail -n 30 build/signoff-$(STUDY_NAME)-$$m.txt; \
-	done; \
+	$(if $(filter lib/samples/study,$(STUDY_LIBS)),$(MAKE) study-samples STUDY_NAME=$(STUDY_NAME) \
+	  CORNERS="$(CORNERS)" STUDY_METHODS="$(STUDY_METHODS)" STUDY_RUN="$(STUDY_RUN)" || exit 1;) \
+	for n in $(STUDY_CONFIGS); do for m in $(STUDY_METHODS); do \
+	  if [ $$m = c ]; then config="signoff/$$n-c.toml"; else config="signoff/$$n.toml -D method=$$m"; fi; \
+	  signoff run $$config -D libs=$(STUDY_LIBS) > build/signoff-$$n-$$m.txt 2>&1 || status=1; \
+	  tail -n 30 build/signoff-$$n-$$m.txt; \
+	done; done; \
 	$(PYTHON) -m ulholdcontour.summary build reports/$(STUDY_NAME).md reports/$(STUDY_NAME).json; exit $$status
 
 # the cold corner's cells in the order that the plan builds them when the corner can't be built
@@ -449,9 +461,14 @@ COLD_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd_
 cold: venv
 	$(MAKE) study STUDY_NAME=cold STUDY_CELLS="$(COLD_CELLS)" CORNERS=ss_n40C_1v60 STUDY_GOAL=cells-ordered
 
-# the 125 C corners, which have no kit table, with their own signoff configurations and record
+# the 125 C corners, which have no kit table, a cell at a time in the order of HOT_CELLS, with their
+# own signoff configurations (hot for ss_125C_1v60, hot-ff for ff_125C_1v95) and record
+HOT_CELLS ?= sky130_fd_sc_hd__dfxtp_1
+HOT_CORNERS ?= ss_125C_1v60 ff_125C_1v95
+HOT_CONFIGS := $(if $(filter ss_125C_1v60,$(HOT_CORNERS)),hot) $(if $(filter ff_125C_1v95,$(HOT_CORNERS)),hot-ff)
 hot: venv
-	$(MAKE) study STUDY_NAME=hot STUDY_CELLS=sky130_fd_sc_hd__dfxtp_1 CORNERS="ss_125C_1v60 ff_125C_1v95"
+	$(MAKE) study STUDY_NAME=hot STUDY_CELLS="$(HOT_CELLS)" CORNERS="$(HOT_CORNERS)" STUDY_GOAL=cells-ordered \
+	  STUDY_CONFIGS="$(HOT_CONFIGS)"
 
 # The gates at every corner: signed at the four corners of signoff/gates.toml, measured at
 # ff_n40C_1v95 by signoff's reference check alone (its own configuration and record, so that its

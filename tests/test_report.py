@@ -513,3 +513,18 @@ def test_index_errors_give_count_median_and_worst(tmp_path):
     assert unseen.startswith("16 points, median +")
     assert unseen.endswith(", worst -5.01 ps")
     assert kit == ", ".join(["5 at 13.7% (worst 30.0%)"] * 4)
+
+
+def test_knee_against_the_written_pair_by_hand(tmp_path):
+    data = figure_of(make_build(tmp_path))
+    rows = [row for row in report.knee_rows(data) if row[0] == "D rise setup, fall hold" and row[1] == "least slews"]
+    # corner (100, -20) ps, ray of 10 ps at 45 degrees: written (107.07, -12.93); knee on the 40 ps ray at
+    # 30 degrees: (134.64, 0.00); s + h 94.14 against 134.64
+    assert rows == [["D rise setup, fall hold", "least slews", "(0.01, 0.01)", "(107.1, -12.9)", "(134.6, 0.0)",
+                     "30.00", "-40.5"]]
+
+
+def test_a_knee_not_found_is_a_row_that_says_so(tmp_path):
+    data = figure_of(make_build(tmp_path))
+    data["methods"]["c"]["pairs"][0]["entries"][0]["knee"] = {"failed": "ray at 82.5 degrees: no bracket"}
+    assert report.knee_rows(data)[0][4:] == ["not found: ray at 82.5 degrees: no bracket", "", ""]

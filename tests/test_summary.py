@@ -89,9 +89,25 @@ def test_a_method_c_figure_over_side_states_has_no_single_setter(tmp_path, round
     contours.mkdir(parents=True)
     (contours / "SCE.contour.rise.json").write_text(json.dumps({"simulations": 10, "cache_hits": 2}))
     rows, simulations, hits = summary.table_rows(tmp_path)
-    assert rows == [f"| sdfxtp_2 | tt_025C_1v80 | c | SCE setup_rising rise | 12x33 | {shown} | 4 |  | +4.39 | 72.5 "
-                    "|  | written |"]
+    # method c's runs are per entry over all four states: 72.5 a written entry, 18.1 a state
+    assert rows == [f"| sdfxtp_2 | tt_025C_1v80 | c | SCE setup_rising rise | 12x33 | {shown} | 4 |  | +4.39 | 18.1 "
+                    "| 72.5 |  | written |"]
     assert (simulations, hits) == (10, 2)
+
+
+@pytest.mark.parametrize("method, recorded, states, expected", [
+    ("a", 6.0, 2, (6.0, 12.0)),
+    ("b", 4.5, 1, (4.5, 4.5)),
+    ("c", 72.5, 4, (18.125, 72.5)),
+    ("c", 12.0, 1, (12.0, 12.0)),
+])
+def test_runs_per_entry_per_state_and_over_all_states(method, recorded, states, expected):
+    assert summary.runs_per_entry(method, recorded, states) == expected
+
+
+def test_runs_per_entry_over_no_state_fails():
+    with pytest.raises(ValueError):
+        summary.runs_per_entry("a", 6.0, 0)
 
 
 def test_a_replay_that_failed_is_a_row_that_says_why(tmp_path):

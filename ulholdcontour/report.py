@@ -279,6 +279,31 @@ def worst_rows(data):
     return rows
 
 
+def tenths(value):
+    """A value in ps to 0.1, with no sign on a zero."""
+    text = f"{value:.1f}"
+    return "0.0" if text == "-0.0" else text
+
+
+def knee_rows(data):
+    """At each plotted entry: the written pair, the knee (the least s + h on the contour) and how much
+    more s + h the written pair takes."""
+    rows = []
+    for pair in (data["methods"].get("c") or {}).get("pairs", []):
+        for entry in pair.get("entries", []):
+            written, knee = entry["written"], entry["knee"]
+            lead = [pair["name"], " and ".join(entry["at"]), f"({entry['slews'][0]:g}, {entry['slews'][1]:g})",
+                    f"({tenths(written[0])}, {tenths(written[1])})"]
+            if "failed" in knee:
+                rows.append(lead + [f"not found: {knee['failed']}", "", ""])
+                continue
+            angle = "collapsed" if knee["angle"] is None else \
+                f"{'a bound at ' if knee['bound'] else ''}{knee['angle']:.2f}"
+            rows.append(lead + [f"({tenths(knee['setup'])}, {tenths(knee['hold'])})", angle,
+                                tenths(written[0] + written[1] - knee["setup"] - knee["hold"])])
+    return rows
+
+
 def page(data, out_folder, slack_note=None):
     """One cell's page and its pictures; returns the page's path."""
     cell, corner = data["cell"], data["corner"]
@@ -294,6 +319,13 @@ def page(data, out_folder, slack_note=None):
     rows = worst_rows(data)
     text += table(["pair", "slews (ns)", "b (ps)", "c (ps)", "optimism (ps)", "a (ps)"], rows) if rows else \
         ["No worst pair: method c is not built in the runs of this figure file.", ""]
+    rows = knee_rows(data)
+    if rows:
+        text += ["## Knee against the written pair", "", "At each plotted entry, the knee is the least s + h on "
+                 "the contour (a bound where it stays on the last ray); the last column is the written pair's "
+                 "s + h less the knee's.", ""]
+        text += table(["pair", "entry", "slews (ns)", "written (ps)", "knee (ps)", "knee angle (degrees)",
+                       "s + h over the knee (ps)"], rows)
     text += ["## Unseen-point errors", "", f"![unseen-point errors]({unseen_figure(data, folder / f'{stem}.unseen.png')})",
              ""]
     if data["kit_corner"]:

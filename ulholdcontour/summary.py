@@ -103,6 +103,16 @@ def knee_rows(build):
     return rows
 
 
+def runs_per_entry(method, recorded, states):
+    """Search runs per entry and state, and per entry over all its states. Methods a and b record
+    the first (every state is searched at every entry), method c's contour the second."""
+    if states < 1:
+        raise ValueError(f"a table over {states} states")
+    if method == "c":
+        return recorded / states, recorded
+    return recorded, recorded * states
+
+
 def table_rows(build):
     rows, simulations, hits, counted = [], 0, 0, set()
     for path in sorted(build.glob("results/*/*/*.json")):
@@ -124,15 +134,16 @@ def table_rows(build):
             # method c records its setters per entry, not one state for the greatest value
             worst_state = figure.get("greatest_set_by", "") if states > 1 else ""
             rounds = figure.get("rounds")
+            per_state, every_state = runs_per_entry(results["method"], figure["runs_per_entry"], states)
             rows.append(f"| {results['cell'].split('__')[-1]} | {results['corner']} | {results['method']} "
                         f"| {pin} {timing_type} {edge.split('_')[0]} | {figure['grid'][0]}x{figure['grid'][1]} "
                         f"| {'' if rounds is None else rounds} | {states} | {worst_state} "
-                        f"| {figure['unseen_worst_ps']:+.2f} | {figure['runs_per_entry']:.1f} "
+                        f"| {figure['unseen_worst_ps']:+.2f} | {per_state:.1f} | {every_state:.1f} "
                         f"| {'' if kit is None else f'{kit:.1f}'} | {left} |")
         for item in results["left_out"]:
             if not any(figure["item"] == item["item"] for figure in results["figures"]):
                 rows.append(f"| {results['cell'].split('__')[-1]} | {results['corner']} | {results['method']} "
-                            f"| {item['item']} | | | | | | | | {item['reason']} |")
+                            f"| {item['item']} | | | | | | | | | {item['reason']} |")
     return rows, simulations, hits
 
 
@@ -244,8 +255,9 @@ def main(build="build", out=None, record=None, note=None):
     if rows:
         text += [f"Constraint tables took {simulations} transients and {hits} cache hits.", "",
                  "| cell | corner | method | table | grid | rounds | states | state of the greatest entry "
-                 "| unseen worst (ps) | runs per entry | kit median (%) | library |",
-                 "|---|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
+                 "| unseen worst (ps) | runs per entry and state | runs per entry, all states | kit median (%) "
+                 "| library |",
+                 "|---|---|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
     text += section("The design's gates: one timing group a related pin and sense, each delay entry the "
                     "slowest state's and each transition entry that state's slew. The worst centre is "
                     "the greatest error of linear interpolation at a cell centre over the split bound "
