@@ -99,7 +99,8 @@ that moved last, so that two runs can close a good bracket.
 | `signoff/study.toml`, `signoff/study-c.toml` | the same for the study run |
 | `signoff/ci-hot.toml` | the CI sample's method b library of dfxtp_1 at ss_125C_1v60 |
 | `signoff/cold.toml`, `signoff/cold-c.toml` | the same for the cells that the cold run writes at ss_n40C_1v60 (`make cold`) |
-| `signoff/hot.toml`, `signoff/hot-c.toml` | the same for dfxtp_1 at ss_125C_1v60 and ff_125C_1v95 (`make hot`) |
+| `signoff/hot.toml`, `signoff/hot-c.toml` | the same for the cells written at ss_125C_1v60 (`make hot`) |
+| `signoff/hot-ff.toml`, `signoff/hot-ff-c.toml` | the same for the cells written at ff_125C_1v95 (`make hot`) |
 | `signoff/ff-reference.toml` | dfxtp_1's delay, slew and capacitance at ff_n40C_1v95, for signoff's reference check alone (`make ff-reference`) |
 | `signoff/pending` | every item not met or not built yet, with its reason |
 
@@ -513,10 +514,15 @@ libs.tech/ngspice in a build folder of its own and writes no library. Against th
 the kit's own index points, those came within 5.98% at the median, and the combined models' tables
 within 16.26%, so the kit's ff tables follow the older models.
 
-`make hot` characterises dfxtp_1 at ss_125C_1v60 and ff_125C_1v95 by all three methods, replays
-every written value, runs `signoff/hot.toml` for methods a and b and `signoff/hot-c.toml` for
-method c, and writes `reports/hot.md` and the record `reports/hot.json`, which the pending guard
-reads in CI. The kit
+`make hot` characterises the cells of `HOT_CELLS` (default dfxtp_1) at the corners of
+`HOT_CORNERS` (default ss_125C_1v60 and ff_125C_1v95) by all three methods, a cell at a time,
+replays every written value, runs `signoff/hot.toml` (ss_125C_1v60) and `signoff/hot-ff.toml`
+(ff_125C_1v95) for methods a and b and their `-c` twins for method c, and writes `reports/hot.md`
+and the record `reports/hot.json`, which the pending guard reads in CI. signoff judges each cell
+at every corner of a configuration, so each corner has its own, naming the cells written there. A
+run that adds cells to a corner whose samples hold others passes `STUDY_LIBS=lib/samples/study`
+and `STUDY_RUN`: its cells go into the samples first (`make study-samples`), and signoff then signs
+the samples, where every cell of the corner stands. The kit
 ships no 125 C library, so the operating conditions come from `config/corners.toml`, and units,
 thresholds and index ranges from the same process at -40 C (0.01 to 5 ns at ss, to 1.5 ns at ff).
 A 125 C corner whose range source is missing, or has no kit library, is refused before any run.
