@@ -70,7 +70,7 @@ def variables(*settings):
     for line in run.stdout.splitlines():
         name, _, value = line.partition(" := ")
         if name in ("LIBS", "REPLAYS", "SIGNOFFS", "SAMPLE_GATE_CORNERS", "SIGNED_GATE_CORNERS", "GATES", "MAPS",
-                    "GATE_MAPS", "SLACKS", "CELL_GOALS", "COLD_CELLS"):
+                    "GATE_MAPS", "SLACKS", "CELL_GOALS", "COLD_CELLS", "HOT_CONFIGS"):
             found[name] = value.split()
     assert {"LIBS", "REPLAYS", "SIGNOFFS", "GATES"} <= set(found), run.stderr
     return found
@@ -167,3 +167,32 @@ def test_cold_signoff_configurations_name_the_cells_that_make_cold_builds(name):
         # edfxtp_1's phrase holds dfxtp_1's, so a name counts only where no letter comes before it
         assert (cell in cells) != any(re.search(rf"(?<![a-z]){phrase}", row) for phrase in phrases), short
     assert [corner["name"] for corner in settings["corner"]] == ["ss_n40C_1v60"]
+
+
+@pytest.mark.parametrize("corners, configs", [
+    ("ss_125C_1v60 ff_125C_1v95", ["hot", "hot-ff"]),
+    ("ss_125C_1v60", ["hot"]),
+    ("ff_125C_1v95", ["hot-ff"]),
+])
+def test_each_hot_corner_has_its_own_signoff_configuration(corners, configs):
+    # signoff judges each cell at every corner of a configuration, so the cells of a corner run
+    # at one 125 C corner are signed by that corner's configuration alone
+    assert variables(f"HOT_CORNERS={corners}")["HOT_CONFIGS"] == configs
+    for name in configs:
+        assert (ROOT / "signoff" / f"{name}.toml").exists() and (ROOT / "signoff" / f"{name}-c.toml").exists()
+
+
+def test_a_study_that_signs_the_samples_must_name_its_run(tmp_path):
+    env = {key: value for key, value in os.environ.items()
+           if not key.startswith("MAKE") and not key.startswith("STUDY_")
+           and key not in ("HOT", "METHODS", "CORNERS", "CELLS", "GATE_CORNERS")}
+    (tmp_path / "config").mkdir()
+    (tmp_path / "config" / "cells.toml").write_text((ROOT / "config" / "cells.toml").read_text())
+    (tmp_path / "pyproject.toml").write_text("")
+    (tmp_path / ".venv").mkdir()
+    (tmp_path / ".venv" / ".installed").write_text("")
+    run = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "study", "STUDY_LIBS=lib/samples/study",
+                          "STUDY_CELLS=sky130_fd_sc_hd__dlxtp_1"], cwd=tmp_path, env=env,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "name the run that writes and signs the samples" in run.stdout
