@@ -528,3 +528,23 @@ def test_a_knee_not_found_is_a_row_that_says_so(tmp_path):
     data = figure_of(make_build(tmp_path))
     data["methods"]["c"]["pairs"][0]["entries"][0]["knee"] = {"failed": "ray at 82.5 degrees: no bracket"}
     assert report.knee_rows(data)[0][4:] == ["not found: ray at 82.5 degrees: no bracket", "", ""]
+
+
+def test_figures_are_written_for_the_cells_in_the_libraries_only(tmp_path):
+    build = make_build(tmp_path)
+    # a second cell with results whose tables failed, left out of every library of the run
+    for method in "abc":
+        write(build / "results" / method / HOT / "sky130_fd_sc_hd__edfxtp_1.json", {"cell": "x"})
+    assert figures.written_cells(build, build / "lib", HOT) == [CELL]
+    out = tmp_path / "figures"
+    assert figures.main(["--build", str(build), "--corner", HOT, "--run", RUN,
+                         "--libraries", str(build / "lib"), "--out", str(out)]) == 0
+    assert [path.name for path in (out / HOT).iterdir()] == [f"{CELL}.json"]
+
+
+def test_figures_with_no_written_cell_fail(tmp_path):
+    build = make_build(tmp_path)
+    for method in "abc":
+        (build / "lib" / method / f"{HOT}.lib").write_text(library_text(["sky130_fd_sc_hd__other"], HOT))
+    assert figures.main(["--build", str(build), "--corner", HOT, "--run", RUN,
+                         "--libraries", str(build / "lib"), "--out", str(tmp_path / "figures")]) == 1

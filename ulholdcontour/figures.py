@@ -399,6 +399,20 @@ def read(path):
     return data
 
 
+def written_cells(build, libraries, corner):
+    """The cells with results at a corner that some method's library there holds; a cell whose
+    results stand but that the run left out of its libraries has no figure file."""
+    found = set()
+    for method in METHODS:
+        library = Path(libraries) / method / f"{corner}.lib"
+        if not library.exists():
+            continue
+        held = samples.cell_digests(library)
+        found |= {path.stem for path in (Path(build) / "results" / method / corner).glob("*.json")
+                  if path.stem in held}
+    return sorted(found)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ulholdcontour.figures")
     parser.add_argument("--build", default="build")
@@ -414,10 +428,10 @@ def main(argv=None):
     corners = config("corners")
     try:
         for corner in args.corner:
-            cells = args.cell or sorted({path.stem for method in METHODS
-                                         for path in (Path(args.build) / "results" / method / corner).glob("*.json")})
+            cells = args.cell or written_cells(args.build, args.libraries, corner)
             if not cells:
-                raise FigureError(f"no results at {corner} in {args.build}")
+                raise FigureError(f"no cell with results at {corner} in {args.build} is in a library of "
+                                  f"{args.libraries}")
             for cell in cells:
                 target = Path(args.out) / corner / f"{cell}.json"
                 keep = read(target) if args.keep and target.exists() else None
