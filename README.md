@@ -547,7 +547,19 @@ same tables value for value (28,540 transients and 7,472 cache hits, 22 minutes 
 three make slots beside two other runs; hot-a, hot-b and hot-c SIGNOFF PASS); the samples at both
 corners and `reports/hot.md` now come from it.
 
-Every table met the 5 ps bound and is written. Method a took 7.6 to 8.2 runs an entry and method b
+`make hot HOT_CELLS="sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1"
+HOT_CORNERS=ss_125C_1v60` (2026-12-23 at a27825f, tables for 62 minutes on eight make slots) wrote
+dfrtp_4 and dlxtp_1 by all three methods, each without one table: dfrtp_4's hold fall, whose
+reference moved 0.101 ps with the far values doubled, and dlxtp_1's hold fall, whose far run moves
+Q by 13% of the swing, so method c has no contour capturing a 1 for either. Every other table met
+the 5 ps bound, and the replay held every written point. edfxtp_1 is not built: its reference
+self-check fails on D's setup fall and hold rise and on DE's setup rise and hold fall tables with a
+far margin of 1, 2 or 3 ns (0.101 to 0.783 ps), so the corner keeps 1 ns. The slots were busy 0.96
+of the time until the last table but edfxtp_1's two DE tables ended (10:01), and 0.66 over the run
+(the mean one-minute load over the eight slots, sampled every 30 s). `reports/hot.md` and
+`signoff/pending` hold every figure.
+
+For dfxtp_1 every table met the 5 ps bound and is written. Method a took 7.6 to 8.2 runs an entry and method b
 4.5 to 6.5. Method c's contours took 11.5 runs capturing a 1 and 19.7 capturing a 0 at
 ss_125C_1v60, and 12.4 and 17.6 at ff_125C_1v95. Method b's pair is optimistic by up to 771.1 ps
 capturing a 1 (at (5, 0.432) ns) and 959.1 ps capturing a 0 (at (5, 5) ns) at ss_125C_1v60, and by

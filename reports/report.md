@@ -39,18 +39,18 @@ Each page is build/report/CORNER/CELL.md after `make report`. Unseen-point figur
 | dfxtp_1 | ss_125C_1v60 | a | written | make hot of 2026-12-23 at c926d8d | D fall setup, rise hold 959.12 ps at (5, 5) ns; D rise setup, fall hold 771.07 ps at (5, 0.432048) ns | 350 points, median +0.05, worst +4.30 ps |  |
 | dfxtp_1 | ss_125C_1v60 | b | written | make hot of 2026-12-23 at c926d8d | D fall setup, rise hold 959.12 ps at (5, 5) ns; D rise setup, fall hold 771.07 ps at (5, 0.432048) ns | 370 points, median +0.00, worst +4.75 ps |  |
 | dfxtp_1 | ss_125C_1v60 | c | written | make hot of 2026-12-23 at c926d8d | D fall setup, rise hold 959.12 ps at (5, 5) ns; D rise setup, fall hold 771.07 ps at (5, 0.432048) ns | 594 points, median -0.57, worst -4.85 ps |  |
-| dfrtp_4 | ss_125C_1v60 | a | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
-| dfrtp_4 | ss_125C_1v60 | b | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
-| dfrtp_4 | ss_125C_1v60 | c | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
+| dfrtp_4 | ss_125C_1v60 | a | written, left out: D hold_rising fall_constraint (characterisation failed: reference delay moved 0.101 ps with far values doubled) | make hot of 2026-12-23 at a27825f | D fall setup, rise hold 993.61 ps at (5, 5) ns | 250 points, median -0.05, worst +4.90 ps |  |
+| dfrtp_4 | ss_125C_1v60 | b | written, left out: D hold_rising fall_constraint (characterisation failed: reference delay moved 0.101 ps with far values doubled) | make hot of 2026-12-23 at a27825f | D fall setup, rise hold 993.61 ps at (5, 5) ns | 260 points, median -0.05, worst +4.77 ps |  |
+| dfrtp_4 | ss_125C_1v60 | c | written, left out: D setup_rising rise_constraint (characterisation failed: method b's hold fall table (/work/flow/build/tables/b/ss_125C_1v60/sky130_fd_sc_hd__dfrtp_4/D.hold.fall.json) has no grid: reference delay moved 0.101 ps with far values doubled); D hold_rising fall_constraint (characterisation failed: method b's hold fall table (/work/flow/build/tables/b/ss_125C_1v60/sky130_fd_sc_hd__dfrtp_4/D.hold.fall.json) has no grid: reference delay moved 0.101 ps with far values doubled) | make hot of 2026-12-23 at a27825f | D fall setup, rise hold 993.61 ps at (5, 5) ns | 330 points, median -0.57, worst +4.06 ps |  |
 | sdfxtp_2 | ss_125C_1v60 | a | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
 | sdfxtp_2 | ss_125C_1v60 | b | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
 | sdfxtp_2 | ss_125C_1v60 | c | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
 | edfxtp_1 | ss_125C_1v60 | a | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
 | edfxtp_1 | ss_125C_1v60 | b | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
 | edfxtp_1 | ss_125C_1v60 | c | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
-| dlxtp_1 | ss_125C_1v60 | a | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
-| dlxtp_1 | ss_125C_1v60 | b | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
-| dlxtp_1 | ss_125C_1v60 | c | not built (signoff/pending ulhc:corner:ss_125C_1v60) |  |  |  |  |
+| dlxtp_1 | ss_125C_1v60 | a | written, left out: D hold_falling fall_constraint (characterisation failed: far run moves Q by 13% of the swing where it must stay) | make hot of 2026-12-23 at a27825f | D fall setup, rise hold 874.60 ps at (5, 5) ns | 270 points, median +0.20, worst +4.30 ps |  |
+| dlxtp_1 | ss_125C_1v60 | b | written, left out: D hold_falling fall_constraint (characterisation failed: far run moves Q by 13% of the swing where it must stay) | make hot of 2026-12-23 at a27825f | D fall setup, rise hold 874.60 ps at (5, 5) ns | 270 points, median +0.34, worst +4.62 ps |  |
+| dlxtp_1 | ss_125C_1v60 | c | written, left out: D setup_falling rise_constraint (characterisation failed: method b's hold fall table (/work/flow/build/tables/b/ss_125C_1v60/sky130_fd_sc_hd__dlxtp_1/D.hold.fall.json) has no grid: far run moves Q by 13% of the swing where it must stay); D hold_falling fall_constraint (characterisation failed: method b's hold fall table (/work/flow/build/tables/b/ss_125C_1v60/sky130_fd_sc_hd__dlxtp_1/D.hold.fall.json) has no grid: far run moves Q by 13% of the swing where it must stay) | make hot of 2026-12-23 at a27825f | D fall setup, rise hold 874.60 ps at (5, 5) ns | 364 points, median -0.58, worst -3.96 ps |  |
 | dfxtp_1 | ff_125C_1v95 | a | written | make hot of 2026-12-23 at c926d8d | D fall setup, rise hold 189.46 ps at (1.5, 1.5) ns; D rise setup, fall hold 139.76 ps at (1.5, 0.122474) ns | 95 points, median -0.10, worst +4.90 ps |  |
 | dfxtp_1 | ff_125C_1v95 | b | written | make hot of 2026-12-23 at c926d8d | D fall setup, rise hold 189.46 ps at (1.5, 1.5) ns; D rise setup, fall hold 139.76 ps at (1.5, 0.122474) ns | 95 points, median -0.06, worst +4.88 ps |  |
 | dfxtp_1 | ff_125C_1v95 | c | written | make hot of 2026-12-23 at c926d8d | D fall setup, rise hold 189.46 ps at (1.5, 1.5) ns; D rise setup, fall hold 139.76 ps at (1.5, 0.122474) ns | 140 points, median -0.74, worst +4.16 ps |  |
@@ -77,6 +77,15 @@ Each page is build/report/CORNER/CELL.md after `make report`. Unseen-point figur
 - transients 26570, cache hits 6190
 - at the step that wrote the figure files: ngspice-45, PDK open_pdks 1.0.493, sky130_fd_sc_hd 2a8fc299668d, revision a28191c
 - grids, data by clock slews: 10x9, 10x11, 10x12, 13x10, 11x12, 14x11, 14x12, 15x15, 16x15
+
+### make hot of 2026-12-23 at a27825f
+
+- cells: dfrtp_4, dlxtp_1
+- corners: ss_125C_1v60
+- methods: a, b, c
+- transients 34352, cache hits 11531
+- at the step that wrote the figure files: ngspice-45, PDK open_pdks 1.0.493, sky130_fd_sc_hd 2a8fc299668d, revision 54c120a
+- grids, data by clock slews: 11x8, 11x9, 11x12, 12x11, 16x12, 15x14
 
 ### make hot of 2026-12-23 at c926d8d
 

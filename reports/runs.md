@@ -5,6 +5,8 @@ elsewhere in the project name one of these runs.
 
 | run | what was run | where | wall time | result |
 |---|---|---|---|---|
+| 2026-12-23 a27825f, hot | `make -k -j8 cells-ordered` of dfrtp_4, edfxtp_1 and dlxtp_1 at ss_125C_1v60 by methods a, b and c (09:37:31 to 10:39:36), then at 54c120a `make hot HOT_CELLS="sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1" HOT_CORNERS=ss_125C_1v60 STUDY_LIBS=lib/samples/study` for the extraction, the replay, the samples and figure files, hot-a, hot-b and hot-c on the samples, and hot-ff-a, hot-ff-b and hot-ff-c on dfxtp_1's ff_125C_1v95 samples; `reports/hot.md` (written from the hot corners' part of the build) and the samples and figure files of dfrtp_4 and dlxtp_1 at ss_125C_1v60 come from this run | eight make slots, nothing else running | 62 min for the tables, 4 min for the rest | dfrtp_4 and dlxtp_1 written without their hold fall tables (dfrtp_4: reference moved 0.101 ps with the far values doubled; dlxtp_1: the far run moves Q by 13% of the swing) and without the contour capturing a 1; every other table within the 5 ps bound by round 3 (method c's dlxtp_1 in round 2); replay a 638, b 649, c 425 points, none missed; every signoff run SIGNOFF PASS. edfxtp_1 not built: four of its eight tables of methods a and b failed the reference self-check, and its method b DE setup fall and hold rise tables were stopped at 10:39 after rounds 4 and 3 (26 by 30 at +5.70 ps, 22 by 28 at +13.73 ps); they ended last, and from 10:01 they alone held slots. Slot use: mean one-minute load 7.64 of 8 to 10:06 and 5.26 over the run (0.66); the shell's `time` gave 107.8 CPU minutes for make's tree, below what the load shows, and why it leaves part of the workers out was not looked into |
+| 2026-12-23 hot, stopped tries | the same tables, first at 616aede with the 1 ns far margin (09:25:59, stopped after 3 minutes when edfxtp_1's reference moved 0.600 and 0.783 ps), then with 2 ns at 6df23e3 for dfxtp_1, dfrtp_4, edfxtp_1 and dlxtp_1 (09:29:14, stopped after 8 minutes at 0.101 and 0.143 ps), and a probe of edfxtp_1's D setup fall and DE setup rise reference with 3 ns in a clone of its own (0.107 ps on both); the corner keeps 1 ns, and the third try took the first's runs from the cache | eight make slots | 11 min | edfxtp_1 over the 0.1 ps self-check at 1, 2 and 3 ns |
 | 2026-12-23 299f477 | `.ci/run` on a fresh clone with an empty HOME, the first with the report: the CI sample's figure files and pages, `make report` of the four committed figure files against the study samples, and the check that the run leaves reports/figures, lib/samples/study and reports/report.md as they were | `taskset -c 0,1`, nothing else running on the machine | 36 min 18 s | green: 870 tests, the replay held 189, 56 and 147 points at tt_025C_1v80 and 451 of method b at ss_125C_1v60, faults (4 of 4 caught), ci-a, ci-b, ci-c, ci-hot and ci-gates SIGNOFF PASS, the pending guard true. Timeline from the start: method b's tt tables 3.3 min, the contours 5.4 and 5.8, method b's ss_125C_1v60 tables 10.9 to 13.0, method a's tables 15.5, the libraries 26.8, the replay of method a and test_second_simulation 28.9, the slack, the CI figure files and pages 32.6, the faults 35.8, the last signoff run 36.2, `make report` 36.3 |
 | 2026-12-23 a28191c, tt dfxtp_1 | `make study STUDY_CELLS=sky130_fd_sc_hd__dfxtp_1 CORNERS=tt_025C_1v80 JOBS=4` in a clone, for the report page whose build was gone, then at 8bd5772 `make study-samples STUDY_NAME=study CORNERS=tt_025C_1v80` and, after the extraction of all five cells, `signoff run signoff/study.toml -D method=a` (and b) and `signoff/study-c.toml` with `-D libs=lib/samples/study`; `reports/figures/tt_025C_1v80` and the run comments of dfxtp_1 in the tt_025C_1v80 samples come from this run | four make slots, nothing else running after its first four minutes | 4 min 49 s for the tables, 7 min in all | 36,453 constraint transients and 9,056 cache hits; the three cell groups value for value as the study at 1adbf54 wrote them; the run's own study-a, study-b and study-c SIGNOFF FAIL on liberty and rebuilt (the four cells it did not build), and on the composed samples all three SIGNOFF PASS (study-a 102 of 102 arcs items) |
 | 2026-12-23 c926d8d, hot | `make hot JOBS=3` in a clone, for the report pages whose build was gone, then at a28191c `make study-samples STUDY_NAME=hot CORNERS="ss_125C_1v60 ff_125C_1v95"`; `reports/hot.md`, `reports/hot.json`, the two figure files and the run comments of dfxtp_1 in the samples at both corners come from this run | three make slots, beside the cold re-run's three and a two-slot `make test` | 22 min for the tables, 30 min 16 s in all | 28,540 constraint transients and 7,472 cache hits; every table as in the run of 2026-12-22 at 75af6fb (grids, unseen worst errors, runs per entry, greatest optimism 771.1 and 959.1 ps at ss_125C_1v60 and 139.8 and 189.5 ps at ff_125C_1v95), and the samples value for value; the replay held a 429 and 138, b 451 and 138, c 375 and 122 points; hot-a, hot-b and hot-c SIGNOFF PASS |
